@@ -1,0 +1,53 @@
+# SkyWater SKY130, 1.8 V core devices
+set pdk [file join $::env(PDK_ROOT) sky130A]
+
+set kit [dict create \
+    name sky130 \
+    signoff_kit sky130 \
+    vdd 1.8 \
+    models [dict create \
+        library [file join $pdk libs.tech combined sky130.lib.spice] \
+        sections {tt tt ss ss ff ff} \
+        mismatch_sections {tt tt_mm ss ss_mm ff ff_mm}] \
+    corners {
+        tt {process tt vdd 1.8 temp 27}
+        ss {process ss vdd 1.62 temp 125}
+        ff {process ff vdd 1.98 temp -40}
+    } \
+    devices {
+        nmos {
+            model sky130_fd_pr__nfet_01v8
+            inner msky130_fd_pr__nfet_01v8
+            polarity n
+            lmin 0.15 wmin 0.42 grid 0.005
+            avt_mv_um 3.4
+        }
+        pmos {
+            model sky130_fd_pr__pfet_01v8
+            inner msky130_fd_pr__pfet_01v8
+            polarity p
+            lmin 0.15 wmin 0.42 grid 0.005
+            avt_mv_um 5.9
+        }
+    } \
+    tables {
+        lengths {0.15 0.25 0.5 1.0 2.0}
+        width 2.0
+        vgs_step 0.025
+        vds {0.1 0.2 0.35 0.5 0.7 0.9 1.2 1.5 1.8}
+        kd_vcn {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.45}
+    } \
+    xschem [dict create \
+        rc [file join $pdk libs.tech xschem xschemrc] \
+        nmos sky130_fd_pr/nfet_01v8.sym \
+        pmos sky130_fd_pr/pfet_01v8.sym] \
+    magic [dict create \
+        rc [file join $pdk libs.tech magic sky130A.magicrc] \
+        tech sky130A \
+        nmos sky130::sky130_fd_pr__nfet_01v8 \
+        pmos sky130::sky130_fd_pr__pfet_01v8 \
+        local {li1 met1} \
+        straps {met2 met3} \
+        vias {li1-met1 mcon met1-met2 via met2-met3 via2} \
+        grid 0.005] \
+]

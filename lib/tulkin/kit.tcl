@@ -1,0 +1,42 @@
+namespace eval tulkin::kit {}
+
+proc tulkin::kit::path {name} {
+    return [file join $::tulkin::home kits $name.tcl]
+}
+
+proc tulkin::kit::load {name} {
+    if {![regexp {^[a-z0-9_]+$} $name]} {
+        error "bad kit name '$name'"
+    }
+    set file [path $name]
+    if {![file exists $file]} {
+        set known [lmap item [glob -nocomplain -directory [file dirname $file] *.tcl] {file rootname [file tail $item]}]
+        error "unknown kit '$name' (known: [join [lsort $known] {, }])"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set interpreter [interp create]
+    try {
+        $interpreter eval [list source $file]
+        set kit [$interpreter eval {set kit}]
+    } finally {
+        interp delete $interpreter
+    }
+    tulkin::util::require_keys $kit {name vdd models corners devices tables xschem magic} "kit file $file"
+    return $kit
+}
+
+proc tulkin::kit::corner {kit name} {
+    if {![dict exists $kit corners $name]} {
+        error "kit [dict get $kit name] has no corner '$name'"
+    }
+    return [dict get $kit corners $name]
+}
+
+proc tulkin::kit::device {kit role} {
+    if {![dict exists $kit devices $role]} {
+        error "kit [dict get $kit name] has no device '$role'"
+    }
+    return [dict get $kit devices $role]
+}

@@ -1,0 +1,39 @@
+package require Tcl 8.6
+package provide tulkin 0.1
+
+namespace eval tulkin {
+    variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable library [file dirname [file normalize [info script]]]
+}
+
+foreach part {util kit target line lookup tables size schematic benches layout} {
+    source [file join $tulkin::library $part.tcl]
+}
+
+proc tulkin::usage {} {
+    return "usage: tulkin tables KIT | size TARGET KIT | schematic TARGET KIT | benches TARGET KIT | layout TARGET KIT"
+}
+
+proc tulkin::main {arguments} {
+    set step [lindex $arguments 0]
+    set rest [lrange $arguments 1 end]
+    switch -- $step {
+        tables {
+            if {[llength $rest] != 1} {error [usage]}
+            tables::build [kit::load [lindex $rest 0]]
+        }
+        size - schematic - benches - layout {
+            if {[llength $rest] != 2} {error [usage]}
+            lassign $rest targetName kitName
+            set kit [kit::load $kitName]
+            set target [target::load $targetName]
+            switch -- $step {
+                size {size::run $target $kit}
+                schematic {schematic::run $target $kit}
+                benches {benches::run $target $kit}
+                layout {layout::run $target $kit}
+            }
+        }
+        default {error [usage]}
+    }
+}

@@ -1,0 +1,79 @@
+namespace eval tulkin::util {}
+
+# Output folders live under build/KIT/ beside the repository's sources.
+proc tulkin::util::build_dir {args} {
+    set path [file join $::tulkin::home build {*}$args]
+    file mkdir $path
+    return $path
+}
+
+proc tulkin::util::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc tulkin::util::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# One thread per ngspice run, in a folder of its own.
+proc tulkin::util::ngspice {folder deck} {
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+    write_file [file join $folder run.spice] $deck
+    set status [catch {
+        exec sh -c {cd "$1" && exec ngspice -b run.spice >run.out 2>&1} sh $folder
+    } message]
+    set output [read_file [file join $folder run.out]]
+    if {$status} {
+        error "ngspice failed in $folder: $message\n[string range $output end-2000 end]"
+    }
+    return $output
+}
+
+# Start several ngspice runs at once, at most WORKERS together, and wait for all.
+proc tulkin::util::ngspice_parallel {jobs workers} {
+    set pending $jobs
+    set running {}
+    set failures {}
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $running] < $workers && [llength $pending]} {
+            set pending [lassign $pending folder deck]
+            file mkdir $folder
+            write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+            write_file [file join $folder run.spice] $deck
+            set pid [exec sh -c {cd "$1" && ngspice -b run.spice >run.out 2>&1; echo $? >run.status} sh $folder &]
+            lappend running $folder
+        }
+        after 200
+        set still {}
+        foreach folder $running {
+            set statusFile [file join $folder run.status]
+            if {![file exists $statusFile]} {
+                lappend still $folder
+                continue
+            }
+            set code [string trim [read_file $statusFile]]
+            if {$code ne "0"} {
+                lappend failures $folder
+            }
+        }
+        set running $still
+    }
+    if {[llength $failures]} {
+        error "ngspice failed in [join $failures {, }]"
+    }
+}
+
+proc tulkin::util::require_keys {dictionary keys where} {
+    foreach key $keys {
+        if {![dict exists $dictionary {*}$key]} {
+            error "$where has no [join $key .]"
+        }
+    }
+}

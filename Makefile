@@ -1,19 +1,35 @@
 TARGET ?= dll500
 KITS ?= sky130
 TULKIN = tclsh bin/tulkin
+LIBRARY = $(wildcard lib/tulkin/*.tcl)
 
-.PHONY: all test clean $(KITS)
+.PHONY: all test cells clean $(KITS) $(addprefix cells-,$(KITS))
 
 all: $(KITS)
 
-$(KITS): %:
+$(KITS): %: build/%/$(TARGET)/sizing.tcl cells-%
+
+# The k_d table at ff is the last that the tables step writes
+build/%/tables/kd_ff.tsv: kits/%.tcl lib/tulkin/tables.tcl lib/tulkin/kd.tcl lib/tulkin/netlist.tcl
 	$(TULKIN) tables $*
+
+build/%/$(TARGET)/sizing.tcl: build/%/tables/kd_ff.tsv targets/$(TARGET).tcl $(LIBRARY)
 	$(TULKIN) size $(TARGET) $*
+
+cells-%: build/%/$(TARGET)/sizing.tcl
 	$(TULKIN) schematic $(TARGET) $*
 	$(TULKIN) benches $(TARGET) $*
 	$(TULKIN) layout $(TARGET) $*
 
-test:
+# Views only, from the sizing that is already built
+cells:
+	for kit in $(KITS); do \
+	    $(TULKIN) schematic $(TARGET) $$kit && \
+	    $(TULKIN) benches $(TARGET) $$kit && \
+	    $(TULKIN) layout $(TARGET) $$kit || exit 1; \
+	done
+
+test: $(foreach kit,$(KITS),build/$(kit)/tables/kd_ff.tsv)
 	tclsh tests/all.tcl
 
 clean:

@@ -17,22 +17,27 @@ set kit [dict create \
     devices {
         nmos {
             model sky130_fd_pr__nfet_01v8
+            table nfet_01v8
             inner msky130_fd_pr__nfet_01v8
             polarity n
             lmin 0.15 wmin 0.42 grid 0.005
             avt_mv_um 3.4
+            diffusion_um 0.29
         }
         pmos {
             model sky130_fd_pr__pfet_01v8
+            table pfet_01v8
             inner msky130_fd_pr__pfet_01v8
             polarity p
             lmin 0.15 wmin 0.42 grid 0.005
             avt_mv_um 5.9
+            diffusion_um 0.29
         }
     } \
     tables {
         lengths {0.15 0.25 0.5 1.0 2.0}
         width 2.0
+        nf 1
         vgs_step 0.025
         vds {0.1 0.2 0.35 0.5 0.7 0.9 1.2 1.5 1.8}
         kd_vcn {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.45}
@@ -51,3 +56,25 @@ set kit [dict create \
         vias {li1-met1 mcon met1-met2 via met2-met3 via2} \
         grid 0.005] \
 ]
+
+# SIZING
+# Loads on each tap that the line does not hold yet, and the stage that k_d is measured on.
+dict set kit sizing {
+    tap_buffer_ff 2.5
+    multiplexer_ff 1.5
+    tap_wire_ff 3.0
+    finger_max_um 2.0
+    diffusion_um 0.29
+    p_to_n 2.0
+    keeper {w 0.42 l 0.15}
+}
+dict set kit kd_stage {
+    tail      {type nmos w 2.0 l 1.0 nf 4}
+    head      {type pmos w 2.0 l 1.0 nf 8}
+    switch_n  {type nmos w 0.6 l 0.15 nf 1}
+    switch_p  {type pmos w 1.2 l 0.15 nf 1}
+    keeper_n  {type nmos w 0.42 l 0.15 nf 1}
+    keeper_p  {type pmos w 0.42 l 0.15 nf 1}
+    replica_n {type nmos w 2.0 l 1.0 nf 2}
+    replica_p {type pmos w 2.0 l 1.0 nf 4}
+}

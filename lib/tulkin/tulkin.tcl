@@ -6,7 +6,7 @@ namespace eval tulkin {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {util kit target line lookup tables size schematic benches layout} {
+foreach part {util kit target line netlist lookup tables kd size schematic benches layout} {
     source [file join $tulkin::library $part.tcl]
 }
 

@@ -33,8 +33,9 @@ proc tulkin::kd::deck {kit corner points} {
     foreach vcn $points {
         lappend lines "alterparam vcn=$vcn" "reset" \
             "tran 5p [expr {1.5 * $period}]" \
-            "meas tran ar when v(ap,an)=0 rise=2" "meas tran br when v(bp,bn)=0 rise=2" \
-            "meas tran af when v(ap,an)=0 fall=1" "meas tran bf when v(bp,bn)=0 fall=1" \
+            "let da = v(ap) - v(an)" "let db = v(bp) - v(bn)" \
+            "meas tran ar when da=0 rise=2" "meas tran br when db=0 rise=2" \
+            "meas tran af when da=0 fall=1" "meas tran bf when db=0 fall=1" \
             "let rising = br - ar" "let falling = bf - af" \
             "echo point $vcn \$&rising \$&falling"
     }
@@ -49,12 +50,14 @@ proc tulkin::kd::external_load {kit} {
 
 proc tulkin::kd::points {kit corner} {
     set vdd [dict get [tulkin::kit::corner $kit $corner] vdd]
+    set high [expr {$vdd - $::tulkin::size::compliance}]
     set points {}
     foreach vcn [dict get $kit tables kd_vcn] {
-        if {$vcn >= 0.35 && $vcn <= $vdd - 0.35 + 1e-9} {
+        if {$vcn < $high - 0.02} {
             lappend points $vcn
         }
     }
+    lappend points [format %.3f $high]
     return $points
 }
 
@@ -152,22 +155,27 @@ proc tulkin::kd::read {path} {
     return $rows
 }
 
-# Linear in VCN between stored points, and an error outside them.
-proc tulkin::kd::at {rows vcn} {
-    set first [dict get [lindex $rows 0] vcn]
-    set last [dict get [lindex $rows end] vcn]
-    if {$vcn < $first || $vcn > $last} {
-        error "k_d asked at vcn $vcn, outside the stored $first to $last"
+# Linear in the tail current between stored points, and an error outside
+# them. k_d follows the current rather than VCN, so that it carries over to a
+# tail of other width and length.
+proc tulkin::kd::at {rows current} {
+    set microamps [expr {$current * 1e6}]
+    set first [dict get [lindex $rows 0] it_ua]
+    set last [dict get [lindex $rows end] it_ua]
+    if {$microamps < $first || $microamps > $last} {
+        error [format "k_d asked at %.4g uA, outside the stored %.4g to %.4g uA" $microamps $first $last]
     }
     foreach low [lrange $rows 0 end-1] high [lrange $rows 1 end] {
-        set x0 [dict get $low vcn]
-        set x1 [dict get $high vcn]
-        if {$vcn >= $x0 && $vcn <= $x1} {
-            set fraction [expr {($vcn - $x0) / ($x1 - $x0)}]
+        set x0 [dict get $low it_ua]
+        set x1 [dict get $high it_ua]
+        if {$x1 <= $x0} {
+            error "k_d table is not rising in tail current"
+        }
+        if {$microamps <= $x1} {
+            set fraction [expr {($microamps - $x0) / ($x1 - $x0)}]
             return [expr {[dict get $low kd] + $fraction * ([dict get $high kd] - [dict get $low kd])}]
         }
     }
-    error "k_d table is not sorted by vcn"
 }
 
 proc tulkin::kd::least {rows} {

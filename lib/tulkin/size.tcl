@@ -6,6 +6,8 @@ namespace eval tulkin::size {
     variable switch_resistance_share 0.10
     # Range to cover with VCN at its compliance limits, 20 % beyond 600 and 400 MHz
     variable range {ss 1.44 ff 0.66}
+    # Predicted range beyond the range limits, for the error of the delay model
+    variable range_design_margin 1.10
     # Corner and reference frequency of each lock point, as a multiple of fref
     variable tuning {tt 1.0 ss 1.2 ff 0.8}
     # Tap-4 terms outside the line, in ps, and the systematic part in deg
@@ -103,12 +105,16 @@ proc tulkin::size::threshold_sigma {kit size} {
     return [expr {$avt / sqrt([width $size] * [dict get $size l])}]
 }
 
-# Fingers of at most the kit's finger width, on the kit's grid.
+# Fingers of at most the kit's finger width, on the kit's grid. A device of
+# more than one finger gets an even count, so that its replica can take half.
 proc tulkin::size::fingers {kit type total l} {
     set device [tulkin::kit::device $kit $type]
     set grid [dict get $device grid]
     set most [dict get $kit sizing finger_max_um]
     set nf [expr {max(1, int(ceil($total / $most - 1e-9)))}]
+    if {$nf > 1 && $nf % 2} {
+        incr nf
+    }
     set w [expr {max([dict get $device wmin], round($total / $nf / $grid) * $grid)}]
     return [dict create type $type w [format %.3f $w] l $l nf $nf]
 }
@@ -127,16 +133,18 @@ proc tulkin::size::lock_vcn {kit corner devices kdRows frequency taps external} 
         set current [expr {$kd * $load * $vdd / $delay}]
         set density [expr {$current / [width $tail]}]
         set vcn [tulkin::lookup::vgs_for $table id_w $density l [dict get $tail l] vds [expr {$vdd / 2}]]
-        set first [dict get [lindex $kdRows 0] vcn]
-        set last [dict get [lindex $kdRows end] vcn]
-        set kd [tulkin::kd::at $kdRows [expr {min($last, max($first, $vcn))}]]
+        set kd [tulkin::kd::at $kdRows $current]
     }
     return [dict create vcn $vcn current $current load $load kd $kd delay $delay]
 }
 
-proc tulkin::size::line_frequency {kit corner devices kd vcn taps external} {
+# With no k_d given, it is looked up at the tail current.
+proc tulkin::size::line_frequency {kit corner devices kdRows vcn taps external {kd {}}} {
     set vdd [corner_vdd $kit $corner]
     set current [tail_current $kit $corner [dict get $devices tail] $vcn]
+    if {$kd eq ""} {
+        set kd [tulkin::kd::at $kdRows $current]
+    }
     set load [output_load $kit $corner $devices $external]
     set delay [stage_delay $kd $load $vdd $current]
     return [expr {1.0 / ($taps * $delay)}]
@@ -149,8 +157,9 @@ proc tulkin::size::switches {kit devices kdRows delay external {start 0}} {
     set wmin [dict get [tulkin::kit::device $kit nmos] wmin]
     set ratio [dict get $kit sizing p_to_n]
     set l [dict get [tulkin::kit::device $kit nmos] lmin]
-    set kd [tulkin::kd::at $kdRows [dict get [lindex $kdRows [expr {[llength $kdRows] / 2}]] vcn]]
-    for {set wn [expr {max($wmin, $start)}]} {$wn <= 4.0} {set wn [expr {$wn + 0.02}]} {
+    set kd [dict get [lindex $kdRows [expr {[llength $kdRows] / 2}]] kd]
+    set reference [width [dict get $kit kd_stage switch_n]]
+    for {set wn [expr {max($wmin, $reference, $start)}]} {$wn <= 4.0} {set wn [expr {$wn + 0.02}]} {
         dict set devices switch_n [fingers $kit nmos $wn $l]
         dict set devices switch_p [fingers $kit pmos [expr {$ratio * $wn}] $l]
         set load [output_load $kit tt $devices $external]
@@ -193,6 +202,7 @@ proc tulkin::size::tail {kit devices kdTables fref taps external} {
 }
 
 proc tulkin::size::tail_check {kit devices kdTables fref taps external} {
+    variable range_design_margin
     variable shares
     variable compliance
     variable range
@@ -213,7 +223,7 @@ proc tulkin::size::tail_check {kit devices kdTables fref taps external} {
         error "tail mismatch"
     }
     set edges [range_edges $kit $devices $kdTables $taps $external]
-    if {[dict get $edges fmax] < [dict get $range ss] * $fref || [dict get $edges fmin] > [dict get $range ff] * $fref} {
+    if {[dict get $edges fmax] < $range_design_margin * [dict get $range ss] * $fref || [dict get $edges fmin] * $range_design_margin > [dict get $range ff] * $fref} {
         error "range"
     }
     return [dict create devices $devices locks $locks tail_sigma $sigma edges $edges]
@@ -225,10 +235,9 @@ proc tulkin::size::range_edges {kit devices kdTables taps external} {
     variable compliance
     set vdd [corner_vdd $kit ss]
     set high [expr {$vdd - $compliance}]
-    set rows [dict get $kdTables ss]
-    set fmax [line_frequency $kit ss $devices [tulkin::kd::at $rows $high] $high $taps $external]
+    set fmax [line_frequency $kit ss $devices [dict get $kdTables ss] $high $taps $external]
     set least [tulkin::kd::least [dict get $kdTables ff]]
-    set fmin [line_frequency $kit ff $devices $least $compliance $taps $external]
+    set fmin [line_frequency $kit ff $devices {} $compliance $taps $external $least]
     return [dict create fmax $fmax fmin $fmin vcn_high $high vcn_low $compliance]
 }
 
@@ -275,13 +284,18 @@ proc tulkin::size::head {kit devices locks} {
     return $best
 }
 
-# A replica of half the fingers where the count is even.
-proc tulkin::size::replica {size} {
-    set nf [dict get $size nf]
-    if {$nf % 2 == 0} {
-        dict set size nf [expr {$nf / 2}]
+# The replica branch takes half the fingers of the tail and of the head, so
+# that the head mirrors the tail's current one to one.
+proc tulkin::size::replicas {devices} {
+    set halve [expr {[dict get $devices tail nf] % 2 == 0 && [dict get $devices head nf] % 2 == 0}]
+    foreach {replica role} {replica_n tail replica_p head} {
+        set size [dict get $devices $role]
+        if {$halve} {
+            dict set size nf [expr {[dict get $size nf] / 2}]
+        }
+        dict set devices $replica $size
     }
-    return $size
+    return $devices
 }
 
 # MISMATCH BUDGET
@@ -365,8 +379,7 @@ proc tulkin::size::design {target kit} {
     if {[dict get $terms stage] > $stage_sigma_limit} {
         error "stage delay sigma [format %.2f [expr {100 * [dict get $terms stage]}]] % is over its [expr {100 * $stage_sigma_limit}] % budget"
     }
-    dict set devices replica_n [replica [dict get $devices tail]]
-    dict set devices replica_p [replica [dict get $devices head]]
+    set devices [replicas $devices]
 
     set nominal [dict get $locks tt-1.0]
     set power {}

@@ -20,7 +20,9 @@ proc tulkin::main {arguments} {
     switch -- $step {
         tables {
             if {[llength $rest] != 1} {error [usage]}
-            tables::build [kit::load [lindex $rest 0]]
+            set kit [kit::load [lindex $rest 0]]
+            tables::build $kit
+            kd::build $kit
         }
         size - schematic - benches - layout {
             if {[llength $rest] != 2} {error [usage]}

@@ -45,6 +45,7 @@ proc tulkin::util::ngspice_parallel {jobs workers} {
         while {[llength $running] < $workers && [llength $pending]} {
             set pending [lassign $pending folder deck]
             file mkdir $folder
+            file delete -force [file join $folder run.status] [file join $folder run.out]
             write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
             write_file [file join $folder run.spice] $deck
             set pid [exec sh -c {cd "$1" && ngspice -b run.spice >run.out 2>&1; echo $? >run.status} sh $folder &]

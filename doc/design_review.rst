@@ -1,0 +1,173 @@
+Design review findings
+======================
+
+The plan was read against the requirements before design work began, and a
+second reading added four cases. This note keeps each finding with its failing
+case, the fix that the design carries, and the test or run that covers it. A
+finding whose part is not built yet names the part that will carry its test,
+and its row stays in signoff/pending until that test exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Interpolator units drawn as starved inverters fight each other. The
+       pull-ups of the late units source current into the falling node, the
+       net discharge becomes (8 - 2w) I_U and the code steps read 2, 2, 2, 2,
+       0, 0, 0, 0 LSB, so DNL is near 1 LSB at every corner.
+     - serious
+     - Each unit is a switched NMOS current sink. Two series PMOS switches,
+       gated by both multiplexer outputs, precharge the node, so a late unit
+       stays idle until its own edge.
+     - Interpolator (not built yet): the interp bench on row dnl at every
+       corner, and a unit test of the sizer's slew condition.
+   * - DR2
+     - Tap 0 taken from the CMOS splitter has a far faster edge than the
+       starved taps. The PFD and the tap buffers then detect tap 0 and tap 8 at
+       different points of their edges, and the loop nulls 25 to 40 ps into
+       the static phase error.
+     - serious
+     - Tap 0 is the output of starved stage 0, and a dummy stage loads stage
+       8, so taps 0 to 8 share driver, edge rate and load.
+     - The line bench prints the 20 to 80 % rise times of tap 0 and tap 8
+       (rise_tap0_ps, rise_tap8_ps). Loop (not built yet): the track bench on
+       row static_phase_error at 400 and 600 MHz, ss and ff.
+   * - DR3
+     - The delay equation ignored the input ramp. At the slow corner the
+       switch carries the full tail current only late in its input's swing,
+       so t_d is 25 to 45 % above the step-input value and the range kept too
+       little margin.
+     - serious
+     - k_d is measured for each corner over VCN, with one stage driving
+       another, and stored beside the device tables. The range check keeps
+       20 % margin (720 MHz at ss, 330 MHz at ff).
+     - Rows line_fmax and line_fmin at every corner, the stretch row
+       delay_prediction, and a unit test that repeats one stored k_d point in
+       a second simulation.
+   * - DR4
+     - After a pause of clk_ref, DN stays set, VCN drains and the line stops
+       passing edges. Relock takes about as long as the pause.
+     - serious
+     - A missing-edge guard asserts the internal reset. Its clock is settled
+       by case R2.1 below.
+     - Loop (not built yet): an acquire case with a paused reference that
+       relocks within 200 cycles of the restart.
+   * - DR5
+     - The tap-4 budget summed to exactly 5 deg and left out the charge pump
+       offset and the switch thresholds, which bring it to 5.5 deg.
+     - serious
+     - The budget is split into 1.5 deg systematic, 3.0 deg random at three
+       sigma and 0.5 deg margin, so a stage's delay sigma must stay within
+       1.3 %.
+     - The sizing report prints every term. The line rows line_tap4 and
+       line_tap4_mismatch cover the line's own share now. Loop (not built
+       yet): the track bench on rows tap4_corners and tap4_mismatch.
+   * - DR6
+     - SKY130 power did not close once every switching output, crowbar current
+       and the buffers' internal load were counted (2.07 mW against 2.0 mW).
+     - serious
+     - Every output and the crowbar current are counted, C_L including tap
+       wiring is held at or below 20 fF, and the prediction must stay at or
+       below 1.75 mW.
+     - The sizing report predicts the line's power from C_L and the total
+       against 1.75 mW. Loop (not built yet): the track bench on row power,
+       and a test of the predicted power against one simulation.
+   * - DR7
+     - A bench started near lock by .ic on VCN alone leaves the PFD unprimed,
+       so about half of the Monte Carlo samples pair tap 0 with its own tap-8
+       edge and run to D_min. A short run also leaves part of the starting
+       error in the window at the lowest loop gain.
+     - serious
+     - Such benches also set the primed flip-flop state by .ic on labelled
+       nets, and run long enough to leave under 1 ps of settling error.
+     - Loop (not built yet): the track bench at both gain extremes (ss at
+       600 MHz, ff at 400 MHz) and a case started on the wrong side of T.
+   * - DR8
+     - With the detector inputs exchanged the line stalls and tap 8 stops
+       crossing. A failing measure voids the run, and a crash does not count
+       as a catch.
+     - serious
+     - The acquire bench counts a cycle without a tap-8 crossing as unlocked
+       and always prints locked and lock_cycles.
+     - Loop (not built yet): the fault swapped_detector on row lock_range.
+   * - DR9
+     - The CI budget was a linear extrapolation from a small BSIM4 deck with
+       no slack, while the PSP models and coupling capacitors cost more.
+     - serious
+     - Each bench's cost per simulated nanosecond on the extracted netlist is
+       measured and recorded, and bench lengths follow from it.
+     - doc/ci_time.rst, and the wall time that .ci/run prints.
+   * - DR10
+     - The common-centroid order was written as a unit order, which places
+       weight 1 two and a half pitches off centre.
+     - minor
+     - Unit i sits at position (3, 4, 2, 5, 1, 6, 0, 7)[i].
+     - Interpolator (not built yet): a unit test of the placement against the
+       centroid of every weight.
+   * - DR11
+     - The doubled-up-mirror fault is caught only when the mirror's output
+       device is widened. Widening its diode halves the current instead.
+     - minor
+     - The fault names the output device.
+     - Loop (not built yet): the fault doubled_up_mirror on row
+       static_phase_error.
+
+Second review
+-------------
+
+These cases came from a reading of the plan and the specification. Each was
+worked through against the plan's equations and timing. None could be
+simulated yet, because the parts they concern are not built, so each rule below
+is part of that part's description and its case is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Id
+     - Case
+     - Rule for the design
+     - State
+   * - R2.1
+     - The missing-edge guard counts tap-0 edges, but tap 0 comes from stage
+       0, which VCN starves like the rest. After a long pause VCN has drained,
+       stage 0 no longer toggles, the count stays at zero and the block never
+       leaves its dead state. A pause of a few cycles does not show this.
+     - The guard is clocked from the buffered reference ahead of stage 0, and
+       holds the internal reset for at least two reference cycles. The acquire
+       bench gets a case with a 10 us pause at 500 MHz.
+     - Holds for the plan. Loop not built yet; listed as case:guard_long_pause.
+   * - R2.2
+     - In lock, tap 8 of one cycle meets tap 0 of the next. If tap 8 leads by
+       10 ps in one cycle and lags by 50 ps in the next, two tap-0 edges pass
+       between two tap-8 edges, and a two-edge guard resets a healthy loop.
+     - The guard fires after three reference edges without a tap-8 edge. A
+       case moves a locked loop from early to late and requires no reset.
+     - Holds for the plan. Loop not built yet; listed as case:guard_early_to_late.
+   * - R2.3
+     - code has no register. A step from 31 to 32 whose bit 5 arrives 200 ps
+       before bits 4 and 3 fall shows k = 7 for a moment, while taps 7 and 8
+       are low, so the node precharges and clk_out gets an extra edge. The DNL
+       and INL rows look only at held codes and miss it.
+     - code is registered on chip and applied only while the old and new taps
+       are all low. The port table states set-up, hold and the largest step,
+       and the interp bench counts clk_out edges per cycle.
+     - Holds for the plan. Interpolator not built yet; listed as case:code_glitch.
+   * - R2.4
+     - With t(64) = t(0) + T, a static phase error e falls whole on the step
+       from code 63 to 0, DNL(63) = -(63/64) e / LSB. The static budget of
+       12 ps before margin costs 0.38 LSB there, on top of the 0.40 LSB that
+       the DNL budget already spends.
+     - The DNL budget carries the wrap step, and the loop is designed for a
+       static phase error of at most 3 ps at 500 MHz (0.1 LSB), so the DNL
+       sum stays within the specification's 0.5 LSB.
+     - Holds for the plan. Loop not built yet; listed as case:dnl_wrap_step.

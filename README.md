@@ -1,0 +1,37 @@
+# Tulkin
+
+Tulkin sizes and draws a delay-locked line (DLL) with a phase interpolator from a target that gives the reference frequency, the tap count and the interpolator bits. It characterises the kit's devices in ngspice, sizes every device from equations, emits schematics and testbenches through xschem and draws the layout through Magic. The first target is dll500 (500 MHz, 8 taps, 3 bits). This release builds the delay stage and the delay line on SKY130. The loop, the interpolator and the SG13G2 kit follow.
+
+## Use
+
+On a fresh machine with the tools below and `PDK_ROOT` set:
+
+```
+make          # tables, sizing, schematics, testbenches and layout of dll500 on SKY130
+make test     # unit tests, ending in a line "N passed, N failed"
+```
+
+Each step can be run alone, and writes under build/KIT/:
+
+| Step | Command | Writes |
+|---|---|---|
+| Characterise | `tclsh bin/tulkin tables sky130` | tables/DEVICE_CORNER.tsv, tables/kd_CORNER.tsv |
+| Size | `tclsh bin/tulkin size dll500 sky130` | dll500/sizing.tcl, dll500/sizing.md |
+| Schematics | `tclsh bin/tulkin schematic dll500 sky130` | dll500/xschem/, dll500/spice/ |
+| Testbenches | `tclsh bin/tulkin benches dll500 sky130` | dll500/xschem/tb_*.sch, dll500/benches/ |
+| Layout | `tclsh bin/tulkin layout dll500 sky130` | dll500/mag/, dll500/gds/ |
+
+## Tools
+
+Tcl 8.6 with tcltest, GNU make, ngspice, xschem, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT/sky130A`. Sign-off needs the `signoff` command:
+
+```
+signoff run signoff/dll500_sky130.toml
+```
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending, which is the project's list of open items.
+
+## Documents
+
+- doc/design_review.rst holds the findings against the plan and the test or run that covers each.
+- doc/ci_time.rst records the simulation cost of each testbench.

@@ -35,12 +35,12 @@ set kit [dict create \
         }
     } \
     tables {
-        lengths {0.15 0.25 0.5 1.0 2.0}
+        lengths {0.15 0.25 0.5 1.0 2.0 3.0 4.0}
         width 2.0
         nf 1
         vgs_step 0.025
         vds {0.1 0.2 0.35 0.5 0.7 0.9 1.2 1.5 1.8}
-        kd_vcn {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.45}
+        kd_vcn {0.7 0.75 0.8 0.85 0.9 1.0 1.1 1.2 1.3 1.45}
     } \
     xschem [dict create \
         rc [file join $pdk libs.tech xschem xschemrc] \
@@ -54,7 +54,24 @@ set kit [dict create \
         local {li1 met1} \
         straps {met2 met3} \
         vias {li1-met1 mcon met1-met2 via met2-met3 via2} \
-        grid 0.005] \
+        grid 0.005 \
+        generator {guard 0 full_metal 1 viasrc 100 viadrn 100 viagate 100} \
+        gates {nmos {topc 1 botc 0} pmos {topc 0 botc 1}} \
+        split_length 0.26 \
+        layers {
+            li locali metal1 metal1 metal2 metal2 metal3 metal3
+            mcon viali via1 via1 via2 via2 nwell nwell
+            ptap psubdiff ptap_contact psubdiffcont
+            ntap nsubdiff ntap_contact nsubdiffcont
+        } \
+        rules {
+            licon 0.17 via1 0.26 via1_metal 0.36 via2 0.28 via2_metal 0.38
+            wire1 0.23 wire2 0.2 wire3 0.4 label 0.1
+            strip 0.34 rail 0.48 contact_inset 0.2 well_margin 0.18
+            pitch 0.5 track_margin 0.45 device_margin 0.5 strip_margin 0.4
+            unit_gap 0.3 device_gap 0.6 channel_margin 0.5
+            port_pitch 0.8 port_margin 0.6 tap_rise 1.0
+        }] \
 ]
 
 # SIZING
@@ -64,17 +81,16 @@ dict set kit sizing {
     multiplexer_ff 1.5
     tap_wire_ff 3.0
     finger_max_um 2.0
-    diffusion_um 0.29
     p_to_n 2.0
     keeper {w 0.42 l 0.15}
 }
 dict set kit kd_stage {
-    tail      {type nmos w 2.0 l 1.0 nf 4}
-    head      {type pmos w 2.0 l 1.0 nf 8}
-    switch_n  {type nmos w 0.6 l 0.15 nf 1}
-    switch_p  {type pmos w 1.2 l 0.15 nf 1}
+    tail      {type nmos w 1.665 l 2.0 nf 4}
+    head      {type pmos w 1.805 l 2.0 nf 14}
+    switch_n  {type nmos w 0.900 l 0.15 nf 1}
+    switch_p  {type pmos w 1.800 l 0.15 nf 1}
     keeper_n  {type nmos w 0.42 l 0.15 nf 1}
     keeper_p  {type pmos w 0.42 l 0.15 nf 1}
-    replica_n {type nmos w 2.0 l 1.0 nf 2}
-    replica_p {type pmos w 2.0 l 1.0 nf 4}
+    replica_n {type nmos w 1.665 l 2.0 nf 2}
+    replica_p {type pmos w 1.805 l 2.0 nf 7}
 }

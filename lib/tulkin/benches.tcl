@@ -1,1 +1,275 @@
-namespace eval tulkin::benches {}
+namespace eval tulkin::benches {
+    variable search_steps 12
+    variable step 4e-12
+    variable edge 50e-12
+    variable start 100e-12
+    # Runs end this many periods after the measured edge. A stop time on an
+    # edge of the input pulses makes ngspice abort with a timestep too small,
+    # so each window ends a quarter period away from the edges.
+    variable window 1.75
+    variable slow_window 5.25
+
+    # Figures that tb_line prints, in order
+    variable line_figures {
+        delay_ps tap4_deg delay_error_pct vcn_v fmax_mhz fmin_mhz rise_tap0_ps rise_tap8_ps
+    }
+
+    # Measures of tb_line that fail by design: a search step or the slow end
+    # of the range can leave tap 8 without a crossing inside the run.
+    variable line_may_fail {step_t0 step_t8 slow_t0 slow_t8}
+}
+
+proc tulkin::benches::run {target kit} {
+    set targetName [dict get $target name]
+    set kitName [dict get $kit name]
+    set sizing [tulkin::line::load_sizing [tulkin::schematic::sizing_path $targetName $kitName]]
+    set folder [tulkin::util::build_dir $kitName $targetName]
+    line $sizing $target $kit $folder
+}
+
+# Writes FOLDER/xschem/tb_line.sch and its netlist FOLDER/benches/line.spice.
+proc tulkin::benches::line {sizing target kit folder} {
+    tulkin::util::require_keys $sizing {target taps {bench tap_load_ff} {bench td_ps}} "sizing"
+    search_range $sizing
+    tulkin::util::require_keys $target {fref} "target"
+    set cell [dict get $sizing target]_line
+    set drawings [file join $folder xschem]
+    set decks [file join $folder benches]
+    if {![file exists [file join $drawings $cell.sym]]} {
+        error "no symbol [file join $drawings $cell.sym] (run tulkin schematic first)"
+    }
+    file mkdir $decks
+
+    set body [line_script $sizing $target $cell $drawings $decks]
+    tulkin::schematic::run_xschem $kit $drawings tb_line $body
+    set deck [file join $decks line.spice]
+    if {![file exists $deck]} {
+        error "xschem wrote no deck $deck (see [file join $drawings tb_line.log])"
+    }
+    title_deck $deck "* tb_line: [dict get $sizing target] line on [dict get $kit name], VCN searched for one period over eight stages"
+    return $deck
+}
+
+proc tulkin::benches::line_script {sizing target cell drawings decks} {
+    variable edge
+    variable start
+    set taps [dict get $sizing taps]
+    set period [expr {1.0 / [dict get $target fref]}]
+    set load [dict get $sizing bench tap_load_ff]
+    set ports [tulkin::line::line_ports $taps]
+
+    set text "xschem clear force schematic\n"
+    # The line is a cell of its own that the sign-off tool supplies, so the
+    # deck names it and holds no copy of it.
+    append text [list xschem instance $cell.sym 0 0 0 0 "name=xdut"] \n
+    append text [list xschem setprop symbol $cell.sym spice_primitive true] \n
+    set nets {}
+    foreach port $ports {
+        lappend nets $port $port
+    }
+    append text [list label_pins xdut 0 $nets] \n
+
+    # SUPPLY, CONTROL AND INPUT
+    set high [expr {$period / 2 - $edge}]
+    set pulse [format "pulse(%s %s %g %g %g %g %g)" 0 {{vdd}} $start $edge $edge $high $period]
+    set inverse [format "pulse(%s %s %g %g %g %g %g)" {{vdd}} 0 $start $edge $edge $high $period]
+    set sources [list \
+        Vvdd vdd 0 "{vdd}" \
+        Vvss vss 0 0 \
+        Vvcn vcn vss [tulkin::schematic::decimal [expr {[tcl::mathop::+ {*}[search_range $sizing]] / 2}]] \
+        Vinp inp vss $pulse \
+        Vinn inn vss $inverse]
+    set x -600
+    foreach {name plus minus value} $sources {
+        append text [list xschem instance vsource.sym $x 400 0 0 "name=$name value=\"$value\""] \n
+        append text [list label_pins $name $x [list p $plus m $minus]] \n
+        incr x 200
+    }
+
+    # TAP LOADS
+    set x 0
+    for {set k 0} {$k <= $taps} {incr k} {
+        foreach net [list tp$k tn$k] {
+            append text [list xschem instance capa.sym $x 700 0 0 "name=C$net value=${load}f m=1"] \n
+            append text [list label_pins C$net $x [list p $net m vss]] \n
+            incr x 100
+        }
+    }
+
+    set code [string map {\\ \\\\ \" \\\"} [control $sizing $target]]
+    append text [list xschem instance code.sym -600 900 0 0 "name=control only_toplevel=false value=\"$code\""] \n
+    append text [list xschem saveas [file join $drawings tb_line.sch] schematic] \n
+    append text [list set netlist_dir $decks] \n
+    append text "set top_is_subckt 0\n"
+    append text [list xschem set netlist_name line.spice] \n
+    append text "xschem netlist\n"
+    return $text
+}
+
+# The VCN range searched, from the sizing's bench.vcn_low and vcn_high, or
+# else the compliance margin bench.vcn_margin kept from either rail.
+proc tulkin::benches::search_range {sizing} {
+    if {[dict exists $sizing bench vcn_low] && [dict exists $sizing bench vcn_high]} {
+        set low [dict get $sizing bench vcn_low]
+        set high [dict get $sizing bench vcn_high]
+    } elseif {[dict exists $sizing bench vcn_margin] && [dict exists $sizing vdd]} {
+        set low [dict get $sizing bench vcn_margin]
+        set high [expr {[dict get $sizing vdd] - $low}]
+    } else {
+        error "sizing has neither bench.vcn_low and bench.vcn_high nor bench.vcn_margin and vdd"
+    }
+    if {![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
+        error "sizing has a bad VCN range '$low' to '$high'"
+    }
+    return [list [tulkin::schematic::decimal $low] [tulkin::schematic::decimal $high]]
+}
+
+# CONTROL SCRIPT
+proc tulkin::benches::control {sizing target} {
+    variable search_steps
+    variable step
+    variable start
+    variable window
+    variable slow_window
+    set taps [dict get $sizing taps]
+    set half [expr {$taps / 2}]
+    set period [expr {1.0 / [dict get $target fref]}]
+    set edge_time [expr {$start + $period}]
+    set stop [expr {$edge_time + $window * $period}]
+    set slow_stop [expr {$edge_time + $slow_window * $period}]
+    lassign [search_range $sizing] low high
+    set values [dict create \
+        @STEPS@ $search_steps \
+        @STEP@ [format %g $step] \
+        @STOP@ [format %g $stop] \
+        @SLOW_STOP@ [format %g $slow_stop] \
+        @PERIOD@ [format %g $period] \
+        @EDGE_TIME@ [format %g $edge_time] \
+        @TAPS@ $taps \
+        @LAST@ tp$taps \
+        @LASTN@ tn$taps \
+        @HALF@ tp$half \
+        @HALFN@ tn$half \
+        @TD_PS@ [dict get $sizing bench td_ps] \
+        @VCN_LOW@ $low \
+        @VCN_HIGH@ $high]
+    return [string map $values {
+.control
+* Crossings are taken on the rising edge of inp that starts the second period,
+* after one period of settling. The inputs are complementary pulses with 50 ps edges.
+let period = @PERIOD@
+let edge_time = @EDGE_TIME@
+let slow_stop = @SLOW_STOP@
+let td_predicted_ps = @TD_PS@
+save v(vdd) v(tp0) v(tn0) v(@HALF@) v(@HALFN@) v(@LAST@) v(@LASTN@)
+
+* VCN SEARCH
+* A step without a tap-8 crossing inside the run counts as too slow. The run
+* ends well after tap 8 is due, so a later crossing is too slow anyway.
+set vcn_low = @VCN_LOW@
+set vcn_high = @VCN_HIGH@
+repeat @STEPS@
+  let vcn_try = ($vcn_low + $vcn_high) / 2
+  alter vvcn dc = $&vcn_try
+  tran @STEP@ @STOP@
+  let diff0 = v(tp0) - v(tn0)
+  let diff8 = v(@LAST@) - v(@LASTN@)
+  let step_t0 = -1
+  let step_t8 = -1
+  meas tran step_t0 when diff0=0 rise=2
+  meas tran step_t8 when diff8=0 rise=2
+  let too_slow = 1
+  if step_t0 > 0
+    if step_t8 > step_t0
+      if step_t8 - step_t0 < period
+        let too_slow = 0
+      end
+    end
+  end
+  if too_slow > 0
+    set vcn_low = $&vcn_try
+  else
+    set vcn_high = $&vcn_try
+  end
+  destroy all
+end
+
+* LINE AT THE VCN FOUND
+let vcn_v = ($vcn_low + $vcn_high) / 2
+alter vvcn dc = $&vcn_v
+tran @STEP@ @STOP@
+let supply = v(vdd)[0]
+let level_low = 0.2 * supply
+let level_high = 0.8 * supply
+let diff0 = v(tp0) - v(tn0)
+let diff4 = v(@HALF@) - v(@HALFN@)
+let diff8 = v(@LAST@) - v(@LASTN@)
+meas tran line_t0 when diff0=0 rise=2
+meas tran line_t4 when diff4=0 rise=2
+meas tran line_t8 when diff8=0 rise=2
+meas tran rise0 trig v(tp0) val=$&level_low rise=2 targ v(tp0) val=$&level_high rise=2
+meas tran rise8 trig v(@LAST@) val=$&level_low rise=2 targ v(@LAST@) val=$&level_high rise=2
+let delay_ps = 1e12 * (line_t8 - line_t0) / @TAPS@
+let tap4_deg = 360 * (line_t4 - line_t0) / period - 180
+let delay_error_pct = 100 * (td_predicted_ps - delay_ps) / delay_ps
+let rise_tap0_ps = 1e12 * rise0
+let rise_tap8_ps = 1e12 * rise8
+print delay_ps
+print tap4_deg
+print delay_error_pct
+print vcn_v
+print rise_tap0_ps
+print rise_tap8_ps
+destroy all
+
+* RANGE AT THE ENDS OF VCN
+alter vvcn dc = @VCN_HIGH@
+tran @STEP@ @STOP@
+let diff0 = v(tp0) - v(tn0)
+let diff8 = v(@LAST@) - v(@LASTN@)
+meas tran fast_t0 when diff0=0 rise=2
+meas tran fast_t8 when diff8=0 rise=2
+let fmax_mhz = 1e-6 / (fast_t8 - fast_t0)
+print fmax_mhz
+destroy all
+
+* The slow end runs longer. If tap 8 does not cross within it, fmin_mhz is
+* printed as the inverse of the window after tap 0 (after the input edge if
+* tap 0 does not cross either), which is an upper bound.
+alter vvcn dc = @VCN_LOW@
+tran @STEP@ @SLOW_STOP@
+let diff0 = v(tp0) - v(tn0)
+let diff8 = v(@LAST@) - v(@LASTN@)
+let slow_t0 = -1
+let slow_t8 = -1
+meas tran slow_t0 when diff0=0 rise=2
+meas tran slow_t8 when diff8=0 rise=2
+let window = slow_stop - edge_time
+if slow_t0 > 0
+  let window = slow_stop - slow_t0
+end
+let fmin_mhz = 1e-6 / window
+if slow_t8 > slow_t0
+  if slow_t0 > 0
+    let fmin_mhz = 1e-6 / (slow_t8 - slow_t0)
+  end
+end
+if slow_t8 < 0
+  echo note: tap 8 does not cross at the low end of VCN, fmin_mhz is an upper bound
+end
+print fmin_mhz
+.endc
+}]
+}
+
+# xschem heads the deck with the schematic's path. A testbench's first line
+# is its title, so it gets one that names the bench.
+proc tulkin::benches::title_deck {path title} {
+    set lines [split [tulkin::util::read_file $path] \n]
+    if {[string match {\*\* sch_path:*} [lindex $lines 0]]} {
+        set lines [lreplace $lines 0 0 $title]
+    } else {
+        set lines [linsert $lines 0 $title]
+    }
+    tulkin::util::write_file $path [join $lines \n]
+}

@@ -1,1 +1,274 @@
-namespace eval tulkin::layout {}
+namespace eval tulkin::layout {
+    # FLOORPLAN
+    # Device pairs from left to right, NMOS below and PMOS above. A channel
+    # carries a net between the rows in the gap after the slot it names.
+    # The tail and head pair is the widest, so it sits at the input end, where
+    # only the two input tracks cross it and both see the same length.
+    variable stage_plan {
+        slots {{mt mh} {mna mpa} {mnb mpb} {mnka mpka} {mnkb mpkb}}
+        channels {outn 1 outp 2}
+        left {inp inn}
+        right {outp outn}
+        nets {ts hs}
+    }
+    variable replica_plan {
+        slots {{mrn mrp}}
+        channels {vcp 0}
+        left {}
+        right {}
+        nets {}
+    }
+    variable middle {inp vcn outp outn vcp inn}      ;# tracks between the rows, bottom up
+    variable through {vcn vcp}                       ;# tracks that run the whole row
+    variable rails {vss vdd}                         ;# bottom, top
+    variable links {outp inp outn inn}               ;# output of one stage, input of the next
+    variable line_labels {vcp}                       ;# labelled in the line, not a port
+    variable magic_files {paint devices cells line}
+}
+
+proc tulkin::layout::run {target kit} {
+    set name [dict get $target name]
+    set folder [file join $::tulkin::home build [dict get $kit name] $name]
+    set sizing [tulkin::line::load_sizing [file join $folder sizing.tcl]]
+    foreach {key expected} [list target $name kit [dict get $kit name]] {
+        if {![dict exists $sizing $key] || [dict get $sizing $key] ne $expected} {
+            error "sizing in $folder is not for $key $expected"
+        }
+    }
+    set started [clock milliseconds]
+    set cells [draw $sizing $kit $folder]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    foreach {cell size} $cells {
+        lassign $size width height
+        puts [format "%-20s %8.2f x %6.2f um" $cell $width $height]
+    }
+    puts [format "layout of %s on %s in %.1f s" $name [dict get $kit name] $seconds]
+}
+
+# Draws the stage cells, the replica and the line into FOLDER/mag and
+# FOLDER/gds. WHICH is "all" or "stage" (the stage cells alone).
+# Returns the cell names with their width and height in um.
+proc tulkin::layout::draw {sizing kit folder {which all}} {
+    tulkin::util::require_keys $kit {
+        {magic rc} {magic nmos} {magic pmos} {magic grid} {magic generator}
+        {magic gates} {magic split_length} {magic layers} {magic rules}
+    } "kit [dict get $kit name]"
+    set plan [plan $sizing $kit $folder $which]
+    foreach sub {mag gds layout} {
+        file mkdir [file join $folder $sub]
+    }
+    foreach cell [dict get $plan write] {
+        file delete [file join $folder mag $cell.mag] [file join $folder gds $cell.gds]
+    }
+    set script [file join $folder layout draw.tcl]
+    tulkin::util::write_file $script [script $plan]
+    set log [magic $kit [file join $folder mag] $script]
+    tulkin::util::write_file [file join $folder layout magic.log] $log
+    if {[regexp {tulkin-error: ([^\n]*)} $log -> message]} {
+        error "magic failed drawing the layout: $message (see [file join $folder layout magic.log])"
+    }
+    if {![regexp {tulkin-cells: ([^\n]*)} $log -> sizes]} {
+        error "magic ended without drawing the layout (see [file join $folder layout magic.log])"
+    }
+    set grid [dict get $kit magic grid]
+    set result {}
+    foreach {cell size} $sizes {
+        lassign $size width height
+        foreach path [list [file join $folder mag $cell.mag] [file join $folder gds $cell.gds]] {
+            if {$cell in [dict get $plan write] && ![file exists $path]} {
+                error "magic wrote no $path"
+            }
+        }
+        lappend result $cell [list [expr {$width * $grid}] [expr {$height * $grid}]]
+    }
+    return $result
+}
+
+proc tulkin::layout::plan {sizing kit folder which} {
+    variable stage_plan
+    variable replica_plan
+    variable middle
+    variable through
+    variable rails
+    variable links
+    variable line_labels
+    set target [dict get $sizing target]
+    set sizes [dict get $sizing devices]
+
+    set slices {}
+    dict for {cell devices} [tulkin::line::cells $sizing] {
+        set slice $stage_plan
+        dict set slice devices [devices $::tulkin::line::stage_devices $devices $kit]
+        dict set slice ports $::tulkin::line::stage_ports
+        dict set slices $cell $slice
+    }
+    set write [dict keys $slices]
+    set plan [dict create target $target folder [file normalize $folder] \
+        magic [dict get $kit magic] middle $middle through $through rails $rails links $links]
+
+    if {$which eq "all"} {
+        set replica ${target}_replica
+        set slice $replica_plan
+        dict set slice devices [devices $::tulkin::line::replica_devices $sizes $kit]
+        dict set slice ports {}
+        dict set slices $replica $slice
+        set instances {}
+        foreach instance [tulkin::line::instances $sizing] {
+            lappend instances [dict create name [dict get $instance name] \
+                cell [dict get $instance cell] nets [dict get $instance nets]]
+        }
+        set line ${target}_line
+        dict set plan line [dict create name $line instances $instances replica $replica \
+            ports [tulkin::line::line_ports [dict get $sizing taps]] nets $line_labels]
+        lappend write $replica $line
+    } elseif {$which ne "stage"} {
+        error "unknown layout part '$which' (all or stage)"
+    }
+    dict set plan slices $slices
+    dict set plan write $write
+    return $plan
+}
+
+# Device list for one cell: netlist entries from line.tcl with sizes by role.
+proc tulkin::layout::devices {entries sizes kit} {
+    set grid [dict get $kit magic grid]
+    set result {}
+    foreach {name role drain gate source bulk} $entries {
+        if {![dict exists $sizes $role]} {
+            error "sizing has no size for $role ($name)"
+        }
+        set size [dict get $sizes $role]
+        foreach key {type w l nf} {
+            if {![dict exists $size $key]} {
+                error "size of $role has no $key"
+            }
+        }
+        dict with size {}
+        set limits [tulkin::kit::device $kit $type]
+        foreach {key value} [list w $w l $l] {
+            if {![string is double -strict $value]} {
+                error "$role $key '$value' is not a number"
+            }
+            if {$value < [dict get $limits ${key}min] - 1e-9} {
+                error "$role $key $value is under the kit's least [dict get $limits ${key}min]"
+            }
+            if {abs($value / $grid - round($value / $grid)) > 1e-6} {
+                error "$role $key $value is off the $grid um grid"
+            }
+        }
+        if {![string is integer -strict $nf] || $nf < 1} {
+            error "$role nf '$nf' is not a whole number of fingers"
+        }
+        dict set result $name [dict create type $type w $w l $l nf $nf \
+            drain $drain gate $gate source $source]
+    }
+    return $result
+}
+
+proc tulkin::layout::script {plan} {
+    variable magic_files
+    set lines {}
+    foreach part $magic_files {
+        lappend lines [list source [file join $::tulkin::library magic $part.tcl]]
+    }
+    lappend lines [list set plan $plan]
+    lappend lines {
+if {[catch {tulkin::magic::build $plan} result]} {
+    puts "tulkin-error: [string map {\n { }} $result]"
+    puts $::errorInfo
+} else {
+    puts "tulkin-cells: [dict map {cell size} $result {list [dict get $size width] [dict get $size height]}]"
+}
+quit -noprompt
+}
+    return [join $lines \n]
+}
+
+# Runs Magic in batch in FOLDER on a script and returns what it printed.
+proc tulkin::layout::magic {kit folder script} {
+    set found 0
+    foreach directory [split $::env(PATH) :] {
+        if {$directory ne "" && [file executable [file join $directory magic]]} {
+            set found 1
+        }
+    }
+    if {!$found} {
+        error "magic is not on the PATH"
+    }
+    set rc [dict get $kit magic rc]
+    if {![file exists $rc]} {
+        error "no Magic startup file $rc"
+    }
+    set status [catch {
+        exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" 2>&1} \
+            sh $folder $rc $script << ""
+    } output]
+    if {$status && ![regexp {tulkin-(cells|error|extracted):} $output]} {
+        error "magic did not run: [string range $output end-2000 end]"
+    }
+    return $output
+}
+
+# EXTRACTION
+
+# A flat SPICE netlist of CELL as Magic extracts it, for quick checks of the
+# drawn geometry. Sign-off runs its own extraction.
+proc tulkin::layout::extract {kit folder cell} {
+    set work [file join $folder layout extract]
+    file delete -force $work
+    file mkdir $work
+    set mag [file normalize [file join $folder mag]]
+    set spice [file join [file normalize $work] $cell.spice]
+    set script [file join $work extract.tcl]
+    tulkin::util::write_file $script [join [list \
+        [list addpath $mag] \
+        [list load $cell] \
+        [list extract path [file normalize $work]] \
+        "extract no all" \
+        "extract all" \
+        "ext2spice lvs" \
+        "ext2spice hierarchy off" \
+        [list ext2spice -o $spice] \
+        {puts "tulkin-extracted: done"} \
+        "quit -noprompt"] \n]
+    set output [magic $kit $work $script]
+    if {![file exists $spice]} {
+        error "magic extracted no netlist of $cell: [string range $output end-1000 end]"
+    }
+    return [tulkin::util::read_file $spice]
+}
+
+# Transistors of a flat SPICE netlist: name, model, drain, gate, source, bulk,
+# and w and l in um.
+proc tulkin::layout::transistors {spice} {
+    set text [string map {"\n+" " "} $spice]
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^[xm]} $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        set nodes {}
+        set values {}
+        foreach field [lrange $fields 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $field -> key value]} {
+                dict set values [string tolower $key] $value
+            } else {
+                lappend nodes $field
+            }
+        }
+        if {[llength $nodes] != 5 || ![dict exists $values w] || ![dict exists $values l]} continue
+        lassign $nodes drain gate source bulk model
+        lappend result [dict create name [lindex $fields 0] model $model drain $drain gate $gate \
+            source $source bulk $bulk w [um [dict get $values w]] l [um [dict get $values l]]]
+    }
+    return $result
+}
+
+proc tulkin::layout::um {value} {
+    if {[regexp -nocase {^([-+0-9.e]+)u$} $value -> number]} {
+        return [expr {double($number)}]
+    }
+    if {[string is double -strict $value]} {
+        return [expr {$value < 1e-3 ? $value * 1e6 : double($value)}]
+    }
+    error "size '$value' is not a length"
+}

@@ -3,12 +3,13 @@ namespace eval tulkin::netlist {}
 # One device line as the kit's symbols netlist it, with the junction areas
 # of a straight multi-finger device.
 proc tulkin::netlist::device {kit name size nets} {
-    set model [dict get [tulkin::kit::device $kit [dict get $size type]] model]
+    set device [tulkin::kit::device $kit [dict get $size type]]
+    set model [dict get $device model]
     dict with size {}
     set total [expr {$w * $nf}]
     set drains [expr {($nf + 1) / 2}]
     set sources [expr {($nf + 2) / 2}]
-    set diffusion [dict get $kit sizing diffusion_um]
+    set diffusion [dict get $device diffusion_um]
     return [format "x%s %s %s L=%g W=%g nf=%d ad=%g as=%g pd=%g ps=%g m=1" \
         $name [join $nets] $model $l $total $nf \
         [expr {$drains * $w * $diffusion}] [expr {$sources * $w * $diffusion}] \

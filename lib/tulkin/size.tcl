@@ -115,7 +115,7 @@ proc tulkin::size::fingers {kit type total l} {
     if {$nf > 1 && $nf % 2} {
         incr nf
     }
-    set w [expr {max([dict get $device wmin], round($total / $nf / $grid) * $grid)}]
+    set w [expr {max([dict get $device wmin], round(double($total) / $nf / $grid) * $grid)}]
     return [dict create type $type w [format %.3f $w] l $l nf $nf]
 }
 

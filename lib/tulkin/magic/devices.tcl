@@ -1,0 +1,146 @@
+# The kit's generator draws each device as a cell of its own. Its terminals are
+# read back from the saved cell, so no generator rule is repeated here.
+proc tulkin::magic::device_cell {type w l nf} {
+    variable kit
+    variable devices
+    set key [list $type $w $l $nf]
+    if {[dict exists $devices $key]} {
+        return [dict get $devices $key]
+    }
+    set parameters [dict merge [dict get $kit generator] [dict get $kit gates $type] [list w $w l $l nf $nf]]
+    set cell [magic::gencell_makecell [dict get $kit $type] {*}$parameters]
+    load $cell
+    save $cell
+    set geometry [read_geometry $cell.mag]
+    dict set geometry cell $cell
+    dict set devices $key $geometry
+    return $geometry
+}
+
+proc tulkin::magic::read_geometry {path} {
+    lassign [tech lambda] numerator denominator
+    set factor [expr {double($denominator) / $numerator}]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rects [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set factor [expr {double($denominator) / $numerator * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {int(round($v * $factor))}}]
+        }
+    }
+
+    # Outline and diffusion
+    set extent {}
+    set diff {}
+    dict for {name list} $rects {
+        if {$name in {checkpaint nwell properties labels}} continue
+        foreach rect $list {
+            set extent [union $extent $rect]
+            if {[regexp {diff|^nmos$|^pmos$} $name]} {
+                set diff [union $diff $rect]
+            }
+        }
+    }
+    if {$extent eq "" || $diff eq ""} {
+        error "generated cell $path has no device"
+    }
+    lassign $diff dx1 dy1 dx2 dy2
+
+    # Terminals: contacts inside the diffusion are sources and drains, the rest gates
+    set columns {}
+    set gates {}
+    foreach contact [dict get $rects viali] {
+        set metal $contact
+        foreach rect [dict get $rects metal1] {
+            if {[touches $rect $contact]} {
+                set metal [union $metal $rect]
+            }
+        }
+        lassign $contact cx1 cy1 cx2 cy2
+        if {$cy1 >= $dy1 && $cy2 <= $dy2} {
+            lappend columns $metal
+        } else {
+            lappend gates $metal
+        }
+    }
+    set columns [lsort -integer -index 0 $columns]
+    set gates [lsort -integer -index 0 $gates]
+    set well {}
+    if {[dict exists $rects nwell]} {
+        foreach rect [dict get $rects nwell] {
+            set well [union $well $rect]
+        }
+    }
+    return [dict create extent $extent diff $diff columns $columns gates $gates well $well]
+}
+
+proc tulkin::magic::union {a b} {
+    if {$a eq ""} {return $b}
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+}
+
+proc tulkin::magic::touches {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
+proc tulkin::magic::shift {rect dx dy} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# A device of the netlist as one or more generated cells side by side. Fingers
+# shorter than the kit's split length would need gate contacts on both sides,
+# so such a device is drawn as NF single-finger cells instead.
+# Returns the units (cell and x offset), its width, and every terminal
+# relative to the left edge and to the diffusion edge that faces the gates.
+proc tulkin::magic::device_layout {device} {
+    variable kit
+    dict with device {}
+    set split [expr {$nf > 1 && $l < [dict get $kit split_length]}]
+    if {$split} {
+        set geometry [device_cell $type $w $l 1]
+        set copies $nf
+    } else {
+        set geometry [device_cell $type $w $l $nf]
+        set copies 1
+    }
+    lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
+    lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
+    set unitWidth [expr {$ex2 - $ex1}]
+    set gap [rule unit_gap]
+
+    # Gates face the middle of the cell: NMOS gates above, PMOS gates below.
+    set edge [expr {$type eq "nmos" ? $dy2 : $dy1}]
+
+    set units {}
+    set columns {}
+    set gates {}
+    for {set copy 0} {$copy < $copies} {incr copy} {
+        set dx [expr {$copy * ($unitWidth + $gap) - $ex1}]
+        set dy [expr {-$edge}]
+        lappend units [list [dict get $geometry cell] $dx $dy]
+        set index 0
+        foreach column [dict get $geometry columns] {
+            set net [expr {$index % 2 ? $source : $drain}]
+            lappend columns [list $net [shift $column $dx $dy]]
+            incr index
+        }
+        foreach pad [dict get $geometry gates] {
+            lappend gates [shift $pad $dx $dy]
+        }
+    }
+    set width [expr {$copies * $unitWidth + ($copies - 1) * $gap}]
+    return [dict create units $units width $width columns $columns gates $gates \
+        low [expr {$ey1 - $edge}] high [expr {$ey2 - $edge}] \
+        well [expr {[llength [dict get $geometry well]] ? [shift [dict get $geometry well] 0 [expr {-$edge}]] : ""}]]
+}

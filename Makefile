@@ -1,7 +1,7 @@
 TARGET ?= dll500
 KITS ?= sky130
 TULKIN = tclsh bin/tulkin
-LIBRARY = $(wildcard lib/tulkin/*.tcl)
+LIBRARY = $(wildcard lib/tulkin/*.tcl lib/tulkin/magic/*.tcl)
 
 .PHONY: all test cells clean $(KITS) $(addprefix cells-,$(KITS))
 

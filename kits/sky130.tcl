@@ -40,7 +40,7 @@ set kit [dict create \
         nf 1
         vgs_step 0.025
         vds {0.1 0.2 0.35 0.5 0.7 0.9 1.2 1.5 1.8}
-        kd_vcn {0.7 0.75 0.8 0.85 0.9 1.0 1.1 1.2 1.3 1.45}
+        kd_delays_ps {100 130 160 200 250 320 420 600 900}
     } \
     xschem [dict create \
         rc [file join $pdk libs.tech xschem xschemrc] \
@@ -80,17 +80,19 @@ dict set kit sizing {
     tap_buffer_ff 2.5
     multiplexer_ff 1.5
     tap_wire_ff 3.0
-    finger_max_um 2.0
+    stage_wire_ff 4.0
+    max_load_ff 20.0
+    finger_max_um 4.0
     p_to_n 2.0
     keeper {w 0.42 l 0.15}
 }
 dict set kit kd_stage {
-    tail      {type nmos w 1.665 l 2.0 nf 4}
-    head      {type pmos w 1.805 l 2.0 nf 14}
-    switch_n  {type nmos w 0.900 l 0.15 nf 1}
-    switch_p  {type pmos w 1.800 l 0.15 nf 1}
+    tail      {type nmos w 4.000 l 2.0 nf 4}
+    head      {type pmos w 3.510 l 1.0 nf 16}
+    switch_n  {type nmos w 1.470 l 0.15 nf 1}
+    switch_p  {type pmos w 2.940 l 0.15 nf 1}
     keeper_n  {type nmos w 0.42 l 0.15 nf 1}
     keeper_p  {type pmos w 0.42 l 0.15 nf 1}
-    replica_n {type nmos w 1.665 l 2.0 nf 2}
-    replica_p {type pmos w 1.805 l 2.0 nf 7}
+    replica_n {type nmos w 4.000 l 2.0 nf 2}
+    replica_p {type pmos w 3.510 l 1.0 nf 8}
 }

@@ -55,9 +55,10 @@ test benches-6 {every tap output has the bench tap load to vss} -body {
 test benches-7 {the predicted stage delay and the VCN range come from the sizing} -body {
     list [expr {[lsearch -exact $lines {let td_predicted_ps = 250.0}] >= 0}] \
         [expr {[lsearch -exact $lines {set vcn_low = 0.35}] >= 0}] \
-        [expr {[lsearch -exact $lines {set vcn_high = 1.45}] >= 0}] \
+        [expr {[lsearch -exact $lines {let vcn_top = supply - 0.35}] >= 0}] \
+        [expr {[lsearch -exact $lines {alter vvcn dc = 0.85}] >= 0}] \
         [expr {[lsearch -exact $lines {repeat 12}] >= 0}]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test benches-8 {the deck carries no absolute path} -body {
     string first [file normalize $folder] $text
@@ -72,21 +73,21 @@ test benches-10 {the bench needs the line's symbol} -body {
 } -returnCodes error -match glob -result {no symbol *dll500_line.sym (run tulkin schematic first)}
 
 # VCN RANGE
-test benches-11 {the range comes from a margin to either rail} -body {
-    tulkin::benches::search_range {vdd 1.8 bench {vcn_margin 0.35}}
-} -result {0.35 1.45}
+test benches-11 {the range keeps the sizing's margin from either rail} -body {
+    tulkin::benches::search_range {bench {vcn_margin 0.35 vcn_predicted 0.9}}
+} -result 0.35
 
-test benches-12 {a range just closed fails} -body {
-    tulkin::benches::search_range {bench {vcn_low 0.9 vcn_high 0.9}}
-} -returnCodes error -result {sizing has a bad VCN range '0.9' to '0.9'}
+test benches-12 {a margin just at zero fails} -body {
+    tulkin::benches::search_range {bench {vcn_margin 0 vcn_predicted 0.9}}
+} -returnCodes error -result {sizing has a bad VCN margin '0'}
 
-test benches-13 {a garbled range fails} -body {
-    tulkin::benches::search_range {bench {vcn_low low vcn_high 1.45}}
-} -returnCodes error -result {sizing has a bad VCN range 'low' to '1.45'}
+test benches-13 {a garbled margin fails} -body {
+    tulkin::benches::search_range {bench {vcn_margin low vcn_predicted 0.9}}
+} -returnCodes error -result {sizing has a bad VCN margin 'low'}
 
-test benches-14 {a sizing without a range fails} -body {
-    tulkin::benches::search_range {bench {vcn_low 0.35}}
-} -returnCodes error -match glob -result {sizing has neither *}
+test benches-14 {a sizing without a margin fails} -body {
+    tulkin::benches::search_range {bench {vcn_predicted 0.9}}
+} -returnCodes error -result {sizing has no bench.vcn_margin}
 
 test benches-15 {a sizing without the tap load fails} -body {
     set broken $sizing
@@ -131,6 +132,15 @@ test benches-17 {on the model the search sets eight stages to one period} -body 
 test benches-18 {on the model the VCN found is near the model's answer} -body {
     expr {abs([dict get $model_figures vcn_v] - 0.9) < 0.05}
 } -result 1
+
+# The model's stage delay goes as 1 / (VCN - 0.4 V). It delays 250 ps at the
+# VCN that the search finds, so at the sizing's 0.85 V it delays
+# 250 * (vcn_v - 0.4) / 0.45 ps, and the predicted 250 ps is off by the rest.
+test benches-18b {on the model the prediction error matches the hand calculation} -body {
+    set simulated [expr {250.0 * ([dict get $model_figures vcn_v] - 0.4) / 0.45}]
+    set expected [expr {100.0 * abs(250.0 - $simulated) / $simulated}]
+    list [expr {$expected > 3}] [expr {abs([dict get $model_figures delay_error_pct] - $expected) < 0.5}]
+} -result {1 1}
 
 test benches-19 {on the model tap 8 never crosses at the low end and fmin is the bound of the run} -body {
     format %.2f [dict get $model_figures fmin_mhz]

@@ -14,9 +14,9 @@ namespace eval tulkin::benches {
         delay_ps tap4_deg delay_error_pct vcn_v fmax_mhz fmin_mhz rise_tap0_ps rise_tap8_ps
     }
 
-    # Measures of tb_line that fail by design: a search step or the slow end
-    # of the range can leave tap 8 without a crossing inside the run.
-    variable line_may_fail {step_t0 step_t8 slow_t0 slow_t8}
+    # Measures of tb_line that fail by design: a search step, the slow end of
+    # the range or the predicted VCN can leave tap 8 without a crossing.
+    variable line_may_fail {step_t0 step_t8 slow_t0 slow_t8 predicted_t0 predicted_t8}
 }
 
 proc tulkin::benches::run {target kit} {
@@ -76,7 +76,7 @@ proc tulkin::benches::line_script {sizing target cell drawings decks} {
     set sources [list \
         Vvdd vdd 0 "{vdd}" \
         Vvss vss 0 0 \
-        Vvcn vcn vss [tulkin::schematic::decimal [expr {[tcl::mathop::+ {*}[search_range $sizing]] / 2}]] \
+        Vvcn vcn vss [tulkin::schematic::decimal [dict get $sizing bench vcn_predicted]] \
         Vinp inp vss $pulse \
         Vinn inn vss $inverse]
     set x -600
@@ -106,22 +106,15 @@ proc tulkin::benches::line_script {sizing target cell drawings decks} {
     return $text
 }
 
-# The VCN range searched, from the sizing's bench.vcn_low and vcn_high, or
-# else the compliance margin bench.vcn_margin kept from either rail.
+# The VCN range searched runs from the compliance margin bench.vcn_margin
+# to the supply less that margin. The deck takes the supply from the corner.
 proc tulkin::benches::search_range {sizing} {
-    if {[dict exists $sizing bench vcn_low] && [dict exists $sizing bench vcn_high]} {
-        set low [dict get $sizing bench vcn_low]
-        set high [dict get $sizing bench vcn_high]
-    } elseif {[dict exists $sizing bench vcn_margin] && [dict exists $sizing vdd]} {
-        set low [dict get $sizing bench vcn_margin]
-        set high [expr {[dict get $sizing vdd] - $low}]
-    } else {
-        error "sizing has neither bench.vcn_low and bench.vcn_high nor bench.vcn_margin and vdd"
+    tulkin::util::require_keys $sizing {{bench vcn_margin} {bench vcn_predicted}} "sizing"
+    set margin [dict get $sizing bench vcn_margin]
+    if {![string is double -strict $margin] || $margin <= 0} {
+        error "sizing has a bad VCN margin '$margin'"
     }
-    if {![string is double -strict $low] || ![string is double -strict $high] || $low >= $high} {
-        error "sizing has a bad VCN range '$low' to '$high'"
-    }
-    return [list [tulkin::schematic::decimal $low] [tulkin::schematic::decimal $high]]
+    return [tulkin::schematic::decimal $margin]
 }
 
 # CONTROL SCRIPT
@@ -137,7 +130,7 @@ proc tulkin::benches::control {sizing target} {
     set edge_time [expr {$start + $period}]
     set stop [expr {$edge_time + $window * $period}]
     set slow_stop [expr {$edge_time + $slow_window * $period}]
-    lassign [search_range $sizing] low high
+    set margin [search_range $sizing]
     set values [dict create \
         @STEPS@ $search_steps \
         @STEP@ [format %g $step] \
@@ -151,8 +144,8 @@ proc tulkin::benches::control {sizing target} {
         @HALF@ tp$half \
         @HALFN@ tn$half \
         @TD_PS@ [dict get $sizing bench td_ps] \
-        @VCN_LOW@ $low \
-        @VCN_HIGH@ $high]
+        @MARGIN@ $margin \
+        @VCN_PREDICTED@ [tulkin::schematic::decimal [dict get $sizing bench vcn_predicted]]]
     return [string map $values {
 .control
 * Crossings are taken on the rising edge of inp that starts the second period,
@@ -166,8 +159,13 @@ save v(vdd) v(tp0) v(tn0) v(@HALF@) v(@HALFN@) v(@LAST@) v(@LASTN@)
 * VCN SEARCH
 * A step without a tap-8 crossing inside the run counts as too slow. The run
 * ends well after tap 8 is due, so a later crossing is too slow anyway.
-set vcn_low = @VCN_LOW@
-set vcn_high = @VCN_HIGH@
+op
+let supply = v(vdd)
+let vcn_top = supply - @MARGIN@
+set vcn_top = "$&vcn_top"
+destroy all
+set vcn_low = @MARGIN@
+set vcn_high = $vcn_top
 repeat @STEPS@
   let vcn_try = ($vcn_low + $vcn_high) / 2
   alter vvcn dc = $&vcn_try
@@ -211,19 +209,39 @@ meas tran rise0 trig v(tp0) val=$&level_low rise=2 targ v(tp0) val=$&level_high 
 meas tran rise8 trig v(@LAST@) val=$&level_low rise=2 targ v(@LAST@) val=$&level_high rise=2
 let delay_ps = 1e12 * (line_t8 - line_t0) / @TAPS@
 let tap4_deg = 360 * (line_t4 - line_t0) / period - 180
-let delay_error_pct = 100 * (td_predicted_ps - delay_ps) / delay_ps
 let rise_tap0_ps = 1e12 * rise0
 let rise_tap8_ps = 1e12 * rise8
 print delay_ps
 print tap4_deg
-print delay_error_pct
 print vcn_v
 print rise_tap0_ps
 print rise_tap8_ps
 destroy all
 
+* PREDICTION
+* The sizer predicts that the stage delays td_predicted_ps at its VCN. The
+* error is taken on the delay simulated there, and is 100 % when tap 8 does
+* not cross inside the run.
+alter vvcn dc = @VCN_PREDICTED@
+tran @STEP@ @STOP@
+let diff0 = v(tp0) - v(tn0)
+let diff8 = v(@LAST@) - v(@LASTN@)
+let predicted_t0 = -1
+let predicted_t8 = -1
+meas tran predicted_t0 when diff0=0 rise=2
+meas tran predicted_t8 when diff8=0 rise=2
+let delay_error_pct = 100
+if predicted_t0 > 0
+  if predicted_t8 > predicted_t0
+    let simulated_ps = 1e12 * (predicted_t8 - predicted_t0) / @TAPS@
+    let delay_error_pct = 100 * abs(td_predicted_ps - simulated_ps) / simulated_ps
+  end
+end
+print delay_error_pct
+destroy all
+
 * RANGE AT THE ENDS OF VCN
-alter vvcn dc = @VCN_HIGH@
+alter vvcn dc = $vcn_top
 tran @STEP@ @STOP@
 let diff0 = v(tp0) - v(tn0)
 let diff8 = v(@LAST@) - v(@LASTN@)
@@ -236,7 +254,7 @@ destroy all
 * The slow end runs longer. If tap 8 does not cross within it, fmin_mhz is
 * printed as the inverse of the window after tap 0 (after the input edge if
 * tap 0 does not cross either), which is an upper bound.
-alter vvcn dc = @VCN_LOW@
+alter vvcn dc = @MARGIN@
 tran @STEP@ @SLOW_STOP@
 let diff0 = v(tp0) - v(tn0)
 let diff8 = v(@LAST@) - v(@LASTN@)

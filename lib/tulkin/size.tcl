@@ -1,6 +1,6 @@
 namespace eval tulkin::size {
     # Shares of the stage's delay sigma, relative, and their root-sum-square limit
-    variable shares {tail 0.006 head 0.006 switch 0.009 load 0.003}
+    variable shares {tail 0.005 head 0.005 switch 0.010 load 0.003}
     variable stage_sigma_limit 0.013
     variable compliance 0.35
     variable switch_resistance_share 0.10
@@ -138,10 +138,22 @@ proc tulkin::size::lock_vcn {kit corner devices kdRows frequency taps external} 
     return [dict create vcn $vcn current $current load $load kd $kd delay $delay]
 }
 
-# With no k_d given, it is looked up at the tail current.
+# The head's current at the most source-gate voltage that compliance leaves
+# it, VCP 0.35 V above ground.
+proc tulkin::size::head_capacity {kit corner head} {
+    variable compliance
+    set vdd [corner_vdd $kit $corner]
+    set table [table $kit $corner pmos]
+    set density [tulkin::lookup::value $table id_w l [dict get $head l] vgs [expr {$vdd - $compliance}] vds [expr {$vdd / 2}]]
+    return [expr {$density * [width $head]}]
+}
+
+# The stage current is the tail's at VCN, or less where the head cannot
+# follow. With no k_d given, it is looked up at that current.
 proc tulkin::size::line_frequency {kit corner devices kdRows vcn taps external {kd {}}} {
     set vdd [corner_vdd $kit $corner]
     set current [tail_current $kit $corner [dict get $devices tail] $vcn]
+    set current [expr {min($current, [head_capacity $kit $corner [dict get $devices head]])}]
     if {$kd eq ""} {
         set kd [tulkin::kd::at $kdRows $current]
     }
@@ -175,28 +187,32 @@ proc tulkin::size::switches {kit devices kdRows delay external {start 0}} {
 }
 
 # Least gate area of the tail that locks inside the compliance range at
-# every corner, meets its mismatch share and covers the range.
+# every corner, meets its mismatch share and covers the range. The tail and
+# the head are never narrower than those of the k_d reference stage: the
+# charge on their shared nodes sets the edge, so k_d measured on the
+# reference holds only for a stage with at least its node capacitance.
 proc tulkin::size::tail {kit devices kdTables fref taps external} {
-    variable shares
-    variable compliance
-    variable range
-    variable tuning
     set best {}
     set bestArea Inf
+    set reasons {}
+    set least [width [dict get $kit kd_stage tail]]
     foreach l [dict get $kit tables lengths] {
-        for {set total 0.5} {$total <= 80.0} {set total [expr {$total * 1.04}]} {
+        for {set total $least} {$total <= 80.0} {set total [expr {$total * 1.04}]} {
             set tail [fingers $kit nmos $total $l]
             dict set devices tail $tail
             set area [expr {[width $tail] * $l}]
             if {$area >= $bestArea} break
-            if {[catch {tail_check $kit $devices $kdTables $fref $taps $external} result]} continue
+            if {[catch {tail_check $kit $devices $kdTables $fref $taps $external} result]} {
+                dict incr reasons [lindex [split $result] 0]
+                continue
+            }
             set best $result
             set bestArea $area
             break
         }
     }
     if {$best eq ""} {
-        error "no tail device in the stored lengths meets compliance, mismatch and range together"
+        error "no tail device in the stored lengths meets compliance, mismatch and range together (candidates refused by each first word of the reason: $reasons)"
     }
     return $best
 }
@@ -213,14 +229,14 @@ proc tulkin::size::tail_check {kit devices kdTables fref taps external} {
         set lock [lock_vcn $kit $corner $devices [dict get $kdTables $corner] [expr {$factor * $fref}] $taps $external]
         set vcn [dict get $lock vcn]
         if {$vcn < $compliance || $vcn > $vdd - $compliance} {
-            error "lock at $corner outside compliance"
+            error "compliance: lock at $corner"
         }
         dict set locks $corner-$factor $lock
     }
     set nominal [dict get $locks tt-1.0]
     set sigma [current_sigma $kit tt [dict get $devices tail] [dict get $nominal vcn]]
-    if {$sigma > [dict get $shares tail]} {
-        error "tail mismatch"
+    if {$sigma / 2 > [dict get $shares tail]} {
+        error "mismatch of the tail"
     }
     set edges [range_edges $kit $devices $kdTables $taps $external]
     if {[dict get $edges fmax] < $range_design_margin * [dict get $range ss] * $fref || [dict get $edges fmin] * $range_design_margin > [dict get $range ff] * $fref} {
@@ -248,8 +264,9 @@ proc tulkin::size::head {kit devices locks} {
     variable compliance
     set best {}
     set bestArea Inf
+    set least [width [dict get $kit kd_stage head]]
     foreach l [dict get $kit tables lengths] {
-        for {set total 0.5} {$total <= 80.0} {set total [expr {$total * 1.04}]} {
+        for {set total $least} {$total <= 120.0} {set total [expr {$total * 1.04}]} {
             set head [fingers $kit pmos $total $l]
             set area [expr {[width $head] * $l}]
             if {$area >= $bestArea} break
@@ -272,7 +289,7 @@ proc tulkin::size::head {kit devices locks} {
                     dict set result vsg $vsg
                 }
             }
-            if {!$fits || $sigma > [dict get $shares head]} continue
+            if {!$fits || $sigma / 2 > [dict get $shares head]} continue
             set best [dict create head $head sigma $sigma vsg [dict get $result vsg]]
             set bestArea $area
             break
@@ -299,15 +316,16 @@ proc tulkin::size::replicas {devices} {
 }
 
 # MISMATCH BUDGET
-# Relative sigma of one stage's delay. A switch threshold offset moves the
-# edge by the offset over the input slew, and the differential crossing
-# averages the falling and the rising side.
-proc tulkin::size::stage_sigma {kit devices lock tailSigma headSigma} {
+# Relative sigma of one stage's delay. The tail sets the falling output and
+# the head the rising one, and the differential crossing averages the two, so
+# each current's sigma counts half. A switch threshold offset moves its edge
+# by the offset over the input slew, measured beside k_d, and counts half too.
+proc tulkin::size::stage_sigma {kit devices lock tailSigma headSigma kdRows} {
     variable shares
-    set slew [expr {[dict get $lock current] / [dict get $lock load]}]
+    set slew [expr {[tulkin::kd::at $kdRows [dict get $lock current] slew_mv_ps] * 1e9}]
     set thresholds [expr {hypot([threshold_sigma $kit [dict get $devices switch_n]], [threshold_sigma $kit [dict get $devices switch_p]]) / 2}]
     set switch [expr {$thresholds / $slew / [dict get $lock delay]}]
-    set terms [dict create tail $tailSigma head $headSigma switch $switch load [dict get $shares load]]
+    set terms [dict create tail [expr {$tailSigma / 2}] head [expr {$headSigma / 2}] switch $switch load [dict get $shares load]]
     set sum 0.0
     dict for {name value} $terms {
         set sum [expr {$sum + $value * $value}]
@@ -345,14 +363,30 @@ proc tulkin::size::line_power {kit corner devices external fref taps} {
     return [expr {(1 + $crowbar) * $capacitance * $vdd * $vdd * $fref}]
 }
 
+# The whole load of a stage output against the kit's most, and the stage
+# delay sigma against its budget.
+proc tulkin::size::limits {kit load sigma} {
+    variable stage_sigma_limit
+    set most [dict get $kit sizing max_load_ff]
+    set femtofarads [expr {$load * 1e15}]
+    if {$femtofarads > $most} {
+        error [format "C_L of %.2f fF is over the kit's %.1f fF" $femtofarads $most]
+    }
+    if {$sigma > $stage_sigma_limit} {
+        error [format "stage delay sigma %.3f %% is over its %.2f %% budget" [expr {100 * $sigma}] [expr {100 * $stage_sigma_limit}]]
+    }
+}
+
 # SIZING
 proc tulkin::size::design {target kit} {
     variable shares
     variable stage_sigma_limit
+    variable range
+    variable range_design_margin
     set fref [dict get $target fref]
     set taps [dict get $target taps]
     set delay [expr {1.0 / ($fref * $taps)}]
-    set external [tulkin::kd::external_load $kit]
+    set external [tulkin::kd::node_load $kit]
     set kdTables {}
     foreach corner [dict keys [dict get $kit corners]] {
         dict set kdTables $corner [tulkin::kd::read [tulkin::kd::table_path $kit $corner]]
@@ -372,13 +406,21 @@ proc tulkin::size::design {target kit} {
         set locks [dict get $tail locks]
         set head [head $kit $devices $locks]
         dict set devices head [dict get $head head]
-        set terms [stage_sigma $kit $devices [dict get $locks tt-1.0] [dict get $tail tail_sigma] [dict get $head sigma]]
+
+        # A head too weak for the top of the range grows until it is not
+        for {set growth 0} {$growth < 30} {incr growth} {
+            set edges [range_edges $kit $devices $kdTables $taps $external]
+            if {[dict get $edges fmax] >= $range_design_margin * [dict get $range ss] * $fref} break
+            set size [dict get $devices head]
+            dict set devices head [fingers $kit pmos [expr {1.1 * [width $size]}] [dict get $size l]]
+        }
+        dict set tail edges $edges
+        set terms [stage_sigma $kit $devices [dict get $locks tt-1.0] [dict get $tail tail_sigma] [dict get $head sigma] [dict get $kdTables tt]]
+
         if {[dict get $terms switch] <= [dict get $shares switch]} break
-        set start [expr {[width [dict get $devices switch_n]] * 1.1}]
+        set start [expr {[width [dict get $devices switch_n]] * 1.02}]
     }
-    if {[dict get $terms stage] > $stage_sigma_limit} {
-        error "stage delay sigma [format %.2f [expr {100 * [dict get $terms stage]}]] % is over its [expr {100 * $stage_sigma_limit}] % budget"
-    }
+    limits $kit [dict get $locks tt-1.0 load] [dict get $terms stage]
     set devices [replicas $devices]
 
     set nominal [dict get $locks tt-1.0]
@@ -427,7 +469,7 @@ proc tulkin::size::sizing_file {target kit design} {
         lappend lines [format "        %-14s %.4g" $key $value]
     }
     lappend lines "    \}" "    bench \{" \
-        [format "        tap_load_ff    %.4g" [dict get $design external]] \
+        [format "        tap_load_ff    %.4g" [tulkin::kd::external_load $kit]] \
         [format "        td_ps          %.4g" [expr {[dict get $nominal delay] * 1e12}]] \
         [format "        vcn_predicted  %.4f" [dict get $nominal vcn]] \
         [format "        vcn_margin     %.4g" $compliance] \
@@ -451,7 +493,7 @@ proc tulkin::size::report {target kit design} {
     }
     lappend lines "" "## Stage at the typical corner" "" "| Quantity | Value |" "|---|---|" \
         [format "| C_L, whole load on one output | %.2f fF |" [expr {[dict get $nominal load] * 1e15}]] \
-        [format "| of which tap buffer, multiplexer and wiring | %.2f fF |" [dict get $design external]] \
+        [format "| of which tap buffer, multiplexer, tap wire and the stage's own wiring | %.2f fF |" [dict get $design external]] \
         [format "| k_d at the lock point | %.3f |" [dict get $nominal kd]] \
         [format "| I_T | %.1f uA |" [expr {[dict get $nominal current] * 1e6}]] \
         [format "| VCN at lock | %.3f V |" [dict get $nominal vcn]] \

@@ -26,7 +26,7 @@ set sizing {
     bench {
         tap_load_ff 8.0
         td_ps 250.0
-        vcn_low 0.35
-        vcn_high 1.45
+        vcn_predicted 0.85
+        vcn_margin 0.35
     }
 }

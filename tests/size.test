@@ -1,0 +1,62 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set kit [tulkin::kit::load sky130]
+
+# DELAY EQUATION
+test size-1 {the stage delay against a hand calculation} -body {
+    format %.1f [expr {[tulkin::size::stage_delay 0.5 20e-15 1.8 40e-6] * 1e12}]
+} -result 450.0
+
+test size-2 {twice the tail current halves the delay} -body {
+    expr {[tulkin::size::stage_delay 0.5 20e-15 1.8 40e-6] / [tulkin::size::stage_delay 0.5 20e-15 1.8 80e-6]}
+} -result 2.0
+
+# FINGERS AND REPLICA
+test size-3 {a wide device gets an even count of fingers on the grid} -body {
+    tulkin::size::fingers $kit nmos 7 2.0
+} -result {type nmos w 1.750 l 2.0 nf 4}
+
+test size-4 {a narrow device keeps one finger} -body {
+    tulkin::size::fingers $kit pmos 1.5 0.15
+} -result {type pmos w 1.500 l 0.15 nf 1}
+
+test size-5 {the replica takes half of both the tail and the head} -body {
+    set devices [tulkin::size::replicas {tail {type nmos w 1 l 2 nf 4} head {type pmos w 2 l 2 nf 8}}]
+    list [dict get $devices replica_n nf] [dict get $devices replica_p nf]
+} -result {2 4}
+
+test size-6 {the replica keeps every finger when either count is odd} -body {
+    set devices [tulkin::size::replicas {tail {type nmos w 1 l 2 nf 1} head {type pmos w 2 l 2 nf 8}}]
+    list [dict get $devices replica_n nf] [dict get $devices replica_p nf]
+} -result {1 8}
+
+# TAP-4 BUDGET
+# One stage at 1 % of 250 ps gives sqrt(2) * 2.5 = 3.536 ps at tap 4. With
+# 2.1 and 1.9 ps beside it the sigma is 4.530 ps, and three sigma of a 2 ns
+# period is 3 * 4.530 * 360 / 2000 = 2.446 deg.
+test size-7 {the tap-4 budget against a hand calculation} -body {
+    set budget [tulkin::size::tap4_budget {stage 0.01} 250e-12 2e-9]
+    list [format %.3f [dict get $budget line_ps]] [format %.3f [dict get $budget sigma_ps]] \
+        [format %.3f [dict get $budget three_sigma_deg]]
+} -result {3.536 4.530 2.446}
+
+# LIMITS
+test size-8 {a load just over the kit's most fails} -body {
+    tulkin::size::limits $kit 20.01e-15 0.01
+} -returnCodes error -result {C_L of 20.01 fF is over the kit's 20.0 fF}
+
+test size-9 {a load just under the kit's most passes} -body {
+    tulkin::size::limits $kit 19.99e-15 0.01
+} -result {}
+
+test size-10 {a stage sigma just over its budget fails} -body {
+    tulkin::size::limits $kit 15e-15 0.01301
+} -returnCodes error -result {stage delay sigma 1.301 % is over its 1.30 % budget}
+
+test size-11 {a kit without a load limit fails} -body {
+    set broken $kit
+    dict unset broken sizing max_load_ff
+    tulkin::size::limits $broken 15e-15 0.01
+} -returnCodes error -match glob -result {key "max_load_ff" not known in dictionary}
+
+cleanupTests

@@ -16,7 +16,7 @@ build/%/tables/kd_ff.tsv: kits/%.tcl lib/tulkin/tables.tcl lib/tulkin/kd.tcl lib
 build/%/$(TARGET)/sizing.tcl: build/%/tables/kd_ff.tsv targets/$(TARGET).tcl $(LIBRARY)
 	$(TULKIN) size $(TARGET) $*
 
-cells-%: build/%/$(TARGET)/sizing.tcl
+$(addprefix cells-,$(KITS)): cells-%: build/%/$(TARGET)/sizing.tcl
 	$(TULKIN) schematic $(TARGET) $*
 	$(TULKIN) benches $(TARGET) $*
 	$(TULKIN) layout $(TARGET) $*

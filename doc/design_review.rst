@@ -145,14 +145,14 @@ is part of that part's description and its case is listed in signoff/pending.
      - The guard is clocked from the buffered reference ahead of stage 0, and
        holds the internal reset for at least two reference cycles. The acquire
        bench gets a case with a 10 us pause at 500 MHz.
-     - Holds for the plan. Loop not built yet; listed as case:guard_long_pause.
+     - Holds for the plan. Loop not built yet; listed as miss:guard_long_pause.
    * - R2.2
      - In lock, tap 8 of one cycle meets tap 0 of the next. If tap 8 leads by
        10 ps in one cycle and lags by 50 ps in the next, two tap-0 edges pass
        between two tap-8 edges, and a two-edge guard resets a healthy loop.
      - The guard fires after three reference edges without a tap-8 edge. A
        case moves a locked loop from early to late and requires no reset.
-     - Holds for the plan. Loop not built yet; listed as case:guard_early_to_late.
+     - Holds for the plan. Loop not built yet; listed as miss:guard_early_to_late.
    * - R2.3
      - code has no register. A step from 31 to 32 whose bit 5 arrives 200 ps
        before bits 4 and 3 fall shows k = 7 for a moment, while taps 7 and 8
@@ -161,7 +161,7 @@ is part of that part's description and its case is listed in signoff/pending.
      - code is registered on chip and applied only while the old and new taps
        are all low. The port table states set-up, hold and the largest step,
        and the interp bench counts clk_out edges per cycle.
-     - Holds for the plan. Interpolator not built yet; listed as case:code_glitch.
+     - Holds for the plan. Interpolator not built yet; listed as miss:code_glitch.
    * - R2.4
      - With t(64) = t(0) + T, a static phase error e falls whole on the step
        from code 63 to 0, DNL(63) = -(63/64) e / LSB. The static budget of
@@ -170,4 +170,4 @@ is part of that part's description and its case is listed in signoff/pending.
      - The DNL budget carries the wrap step, and the loop is designed for a
        static phase error of at most 3 ps at 500 MHz (0.1 LSB), so the DNL
        sum stays within the specification's 0.5 LSB.
-     - Holds for the plan. Loop not built yet; listed as case:dnl_wrap_step.
+     - Holds for the plan. Loop not built yet; listed as miss:dnl_wrap_step.

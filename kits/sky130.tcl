@@ -87,12 +87,12 @@ dict set kit sizing {
     keeper {w 0.42 l 0.15}
 }
 dict set kit kd_stage {
-    tail      {type nmos w 4.000 l 2.0 nf 4}
+    tail      {type nmos w 3.465 l 1.0 nf 8}
     head      {type pmos w 3.510 l 1.0 nf 16}
     switch_n  {type nmos w 1.470 l 0.15 nf 1}
     switch_p  {type pmos w 2.940 l 0.15 nf 1}
     keeper_n  {type nmos w 0.42 l 0.15 nf 1}
     keeper_p  {type pmos w 0.42 l 0.15 nf 1}
-    replica_n {type nmos w 4.000 l 2.0 nf 2}
+    replica_n {type nmos w 3.465 l 1.0 nf 4}
     replica_p {type pmos w 3.510 l 1.0 nf 8}
 }

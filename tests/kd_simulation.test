@@ -12,6 +12,10 @@ set row [lindex [lsort -real -command {apply {{a b} {
     expr {abs([dict get $a td_ps] - 250) < abs([dict get $b td_ps] - 250) ? -1 : 1}
 }}} $rows] 0]
 
+# The second run keeps the replica on vcp with no buffer, as in the line, and
+# runs long enough for vcp to recover from the start-up kick: the stored
+# point claims the settled delay. Stage B's rising and falling delays are
+# averaged as in the table.
 proc second_run {kit row} {
     set vdd [dict get [tulkin::kit::corner $kit tt] vdd]
     set stage [dict get $kit kd_stage]
@@ -30,11 +34,12 @@ proc second_run {kit row} {
             "c${name}p ${name}p vss $load" "c${name}n ${name}n vss $load"
         set previous [list ${name}p ${name}n]
     }
-    # Four whole periods settle the head and tail nodes before the edge measured
-    set start [expr {0.5e-9 + 4 * $cycle}]
-    lappend deck ".control" "tran 2p [expr {$start + $cycle / 4}]" \
-        "meas tran ta when v(ap)=v(an) rise=1 td=$start" "meas tran tb when v(bp)=v(bn) rise=1 td=$start" \
-        "let delay = tb - ta" "echo delay \$&delay" ".endc" ".end"
+    set start [expr {0.5e-9 + 60 * $cycle}]
+    lappend deck ".control" "set num_threads=1" "tran 4p [expr {$start + 1.5 * $cycle}]" \
+        "let da = v(ap) - v(an)" "let db = v(bp) - v(bn)" \
+        "meas tran ar when da=0 rise=1 td=$start" "meas tran br when db=0 rise=1 td=$start" \
+        "meas tran af when da=0 fall=1 td=$start" "meas tran bf when db=0 fall=1 td=$start" \
+        "let delay = (br - ar + bf - af) / 2" "echo delay \$&delay" ".endc" ".end"
     close [file tempfile probe]
     file delete $probe
     set folder [file join [file dirname $probe] tulkin-kd-[pid]]
@@ -46,7 +51,7 @@ proc second_run {kit row} {
     return $delay
 }
 
-test kd-simulation-1 {the stored delay near 250 ps at tt comes back within 3 % at its VCN} -body {
+test kd-simulation-1 {the stored delay near 250 ps at tt comes back within 3 % after 60 periods at its VCN} -body {
     set delay [expr {[second_run $kit $row] * 1e12}]
     set stored [dict get $row td_ps]
     expr {abs($delay - $stored) / $stored < 0.03 ? "ok" : "stored $stored ps, second run $delay ps"}

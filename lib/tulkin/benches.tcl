@@ -122,6 +122,7 @@ proc tulkin::benches::control {sizing target} {
     variable search_steps
     variable step
     variable start
+    variable edge
     variable window
     variable slow_window
     set taps [dict get $sizing taps]
@@ -134,6 +135,8 @@ proc tulkin::benches::control {sizing target} {
     set values [dict create \
         @STEPS@ $search_steps \
         @STEP@ [format %g $step] \
+        @START@ [format %g $start] \
+        @EDGE@ [format %g $edge] \
         @STOP@ [format %g $stop] \
         @SLOW_STOP@ [format %g $slow_stop] \
         @PERIOD@ [format %g $period] \
@@ -163,6 +166,7 @@ op
 let supply = v(vdd)
 let vcn_top = supply - @MARGIN@
 set vcn_top = "$&vcn_top"
+set supply_v = "$&supply"
 destroy all
 set vcn_low = @MARGIN@
 set vcn_high = $vcn_top
@@ -241,15 +245,31 @@ print delay_error_pct
 destroy all
 
 * RANGE AT THE ENDS OF VCN
+* The fast end runs at the line's own frequency, since the delay depends on
+* how long the head and tail nodes rest between edges: the input period is
+* set to the last measured line delay, four times over, and each run takes
+* the fourth edge.
 alter vvcn dc = $vcn_top
-tran @STEP@ @STOP@
-let diff0 = v(tp0) - v(tn0)
-let diff8 = v(@LAST@) - v(@LASTN@)
-meas tran fast_t0 when diff0=0 rise=2
-meas tran fast_t8 when diff8=0 rise=2
-let fmax_mhz = 1e-6 / (fast_t8 - fast_t0)
+set cycle = "$&period"
+repeat 4
+  let half = $cycle / 2 - @EDGE@
+  let fast_stop = @START@ + 5.25 * $cycle
+  alter @vinp[pulse] = [ 0 $supply_v @START@ @EDGE@ @EDGE@ $&half $cycle ]
+  alter @vinn[pulse] = [ $supply_v 0 @START@ @EDGE@ @EDGE@ $&half $cycle ]
+  tran @STEP@ $&fast_stop
+  let diff0 = v(tp0) - v(tn0)
+  let diff8 = v(@LAST@) - v(@LASTN@)
+  meas tran fast_t0 when diff0=0 rise=4
+  meas tran fast_t8 when diff8=0 rise=4
+  let line_cycle = fast_t8 - fast_t0
+  set cycle = "$&line_cycle"
+  destroy all
+end
+let fmax_mhz = 1e-6 / $cycle
 print fmax_mhz
-destroy all
+let half = period / 2 - @EDGE@
+alter @vinp[pulse] = [ 0 $supply_v @START@ @EDGE@ @EDGE@ $&half $&period ]
+alter @vinn[pulse] = [ $supply_v 0 @START@ @EDGE@ @EDGE@ $&half $&period ]
 
 * The slow end runs longer. If tap 8 does not cross within it, fmin_mhz is
 * printed as the inverse of the window after tap 0 (after the input edge if

@@ -3,6 +3,8 @@ namespace eval tulkin::kd {
     variable stages 8
     # Bisection steps of the VCN search
     variable steps 10
+    # Periods before the measured edge
+    variable settle 6
     variable columns {vcn td_ps it_ua cl_ff kd slew_mv_ps}
 }
 
@@ -12,9 +14,17 @@ namespace eval tulkin::kd {
 # rest. Each point is therefore taken at the period of a locked line, eight
 # stage delays: VCN is searched until stage B delays one eighth of the input
 # period, as the loop would set it.
+#
+# From the operating point, where no current flows, the first edges move the
+# heads from the linear region into saturation, and their channel charge
+# kicks vcp. The replica restores vcp only over some 30 periods, and the
+# settled vcp is its operating point again. So the heads take the replica's
+# voltage through a buffer, which the kick cannot move, and the point is
+# taken after six periods, when the head and tail nodes have settled.
 proc tulkin::kd::deck {kit corner delays} {
     variable stages
     variable steps
+    variable settle
     set values [tulkin::kit::corner $kit $corner]
     set vdd [dict get $values vdd]
     set stage [dict get $kit kd_stage]
@@ -27,7 +37,8 @@ proc tulkin::kd::deck {kit corner delays} {
         "vsupply vdd 0 $vdd" \
         "vground vss 0 0" \
         "vcontrol vcn 0 $vdd" \
-        [tulkin::netlist::replica $kit $stage] \
+        [tulkin::netlist::replica $kit $stage replica] \
+        "ebias vcp 0 replica 0 1" \
         "vinp inp 0 pulse(0 $vdd 0.5n 50p 50p [expr {$first / 2 - 50e-12}] $first)" \
         "vinn inn 0 pulse($vdd 0 0.5n 50p 50p [expr {$first / 2 - 50e-12}] $first)"]
     set previous {inp inn}
@@ -41,9 +52,9 @@ proc tulkin::kd::deck {kit corner delays} {
         set target [expr {$delay * 1e-12}]
         set cycle [expr {$stages * $target}]
         set width [expr {$cycle / 2 - 50e-12}]
-        set risen [expr {0.5e-9 + 2 * $cycle}]
-        set fallen [expr {0.5e-9 + 1.5 * $cycle}]
-        set stop [expr {0.5e-9 + 3.5 * $cycle}]
+        set risen [expr {0.5e-9 + $settle * $cycle}]
+        set fallen [expr {0.5e-9 + ($settle - 0.5) * $cycle}]
+        set stop [expr {0.5e-9 + ($settle + 1.5) * $cycle}]
         set step [expr {max(2e-12, $cycle / 1000)}]
         set run [list "tran $step $stop" \
             "let da = v(ap) - v(an)" "let db = v(bp) - v(bn)" \

@@ -26,10 +26,13 @@ proc tulkin::netlist::stage {kit name devices} {
     return [join $lines \n]
 }
 
-proc tulkin::netlist::replica {kit devices} {
+# The replica that turns VCN into the head's bias, on net vcp or on another
+# net that a deck names.
+proc tulkin::netlist::replica {kit devices {bias vcp}} {
     set lines {}
     foreach {device role drain gate source bulk} $::tulkin::line::replica_devices {
-        lappend lines [device $kit $device [dict get $devices $role] [list $drain $gate $source $bulk]]
+        set nets [lmap net [list $drain $gate $source $bulk] {expr {$net eq "vcp" ? $bias : $net}}]
+        lappend lines [device $kit $device [dict get $devices $role] $nets]
     }
     return [join $lines \n]
 }

@@ -1,7 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# One stored k_d point against a second simulation: the reference stage pair
-# run at the stored VCN alone, with no search, at the period of a locked line.
 set kit [tulkin::kit::load sky130]
 set path [tulkin::kd::table_path $kit tt]
 if {![file exists $path]} {
@@ -12,11 +10,11 @@ set row [lindex [lsort -real -command {apply {{a b} {
     expr {abs([dict get $a td_ps] - 250) < abs([dict get $b td_ps] - 250) ? -1 : 1}
 }}} $rows] 0]
 
-# The second run keeps the replica on vcp with no buffer, as in the line, and
-# runs long enough for vcp to recover from the start-up kick: the stored
-# point claims the settled delay. Stage B's rising and falling delays are
-# averaged as in the table.
-proc second_run {kit row} {
+# The second run sets VCN to the stored value with no search and runs at
+# eight times the stored delay. With the bias buffered, as in the table, it
+# takes the edge after ten periods. With the replica on vcp directly, as in
+# the line, it takes the edge after sixty periods, when vcp has settled.
+proc second_run {kit row buffered} {
     set vdd [dict get [tulkin::kit::corner $kit tt] vdd]
     set stage [dict get $kit kd_stage]
     set load [expr {[tulkin::kd::node_load $kit] * 1e-15}]
@@ -24,18 +22,25 @@ proc second_run {kit row} {
     set deck [list "* stored k_d point run again at a fixed VCN" \
         [tulkin::netlist::model_library $kit tt] ".temp 27" \
         [tulkin::netlist::stage $kit kd_stage $stage] \
-        "vsupply vdd 0 $vdd" "vground vss 0 0" "vcontrol vcn 0 [dict get $row vcn]" \
-        [tulkin::netlist::replica $kit $stage] \
+        "vsupply vdd 0 $vdd" "vground vss 0 0" "vcontrol vcn 0 [dict get $row vcn]"]
+    if {$buffered} {
+        lappend deck [tulkin::netlist::replica $kit $stage replica] "ebias vcp 0 replica 0 1"
+        set periods 10
+    } else {
+        lappend deck [tulkin::netlist::replica $kit $stage]
+        set periods 60
+    }
+    lappend deck \
         "vinp inp 0 pulse(0 $vdd 0.5n 50p 50p [expr {$cycle / 2 - 50e-12}] $cycle)" \
-        "vinn inn 0 pulse($vdd 0 0.5n 50p 50p [expr {$cycle / 2 - 50e-12}] $cycle)"]
+        "vinn inn 0 pulse($vdd 0 0.5n 50p 50p [expr {$cycle / 2 - 50e-12}] $cycle)"
     set previous {inp inn}
     foreach name {a b c d} {
         lappend deck "x$name [join $previous] ${name}p ${name}n vcn vcp vdd vss kd_stage" \
             "c${name}p ${name}p vss $load" "c${name}n ${name}n vss $load"
         set previous [list ${name}p ${name}n]
     }
-    set start [expr {0.5e-9 + 60 * $cycle}]
-    lappend deck ".control" "set num_threads=1" "tran 4p [expr {$start + 1.5 * $cycle}]" \
+    set start [expr {0.5e-9 + $periods * $cycle}]
+    lappend deck ".control" "set num_threads=1" "tran 2p [expr {$start + 1.25 * $cycle}]" \
         "let da = v(ap) - v(an)" "let db = v(bp) - v(bn)" \
         "meas tran ar when da=0 rise=1 td=$start" "meas tran br when db=0 rise=1 td=$start" \
         "meas tran af when da=0 fall=1 td=$start" "meas tran bf when db=0 fall=1 td=$start" \
@@ -51,10 +56,19 @@ proc second_run {kit row} {
     return $delay
 }
 
-test kd-simulation-1 {the stored delay near 250 ps at tt comes back within 3 % after 60 periods at its VCN} -body {
-    set delay [expr {[second_run $kit $row] * 1e12}]
+proc compare {kit row buffered} {
+    set delay [expr {[second_run $kit $row $buffered] * 1e12}]
     set stored [dict get $row td_ps]
     expr {abs($delay - $stored) / $stored < 0.03 ? "ok" : "stored $stored ps, second run $delay ps"}
+}
+
+test kd-simulation-1 {the stored delay near 250 ps at tt comes back within 3 % at its VCN} -body {
+    compare $kit $row 1
+} -result ok
+
+# A listed miss: the settled vcp of the replica sits above its operating point
+test kd-simulation-2 {the stored delay holds within 3 % once vcp has settled without its buffer} -body {
+    compare $kit $row 0
 } -result ok
 
 cleanupTests

@@ -84,13 +84,15 @@ test schematic-5 {the line holds eleven stage instances with their nets in port 
     list [llength $found] [expr {$found eq $expected}]
 } -result {11 1}
 
-test schematic-6 {the front dummy has inp on vss and inn on vdd} -body {
+test schematic-6 {the front stage takes the line input and drives stage 0} -body {
+    set nets {}
     foreach element [dict get $line_netlist dll500_line elements] {
-        if {[lindex $element 0] eq "xdf"} {
-            return [lrange [lindex $element 1] 0 1]
+        if {[lindex $element 0] in {xdf xs0}} {
+            lappend nets [lindex $element 0] [lrange [lindex $element 1] 0 3]
         }
     }
-} -result {vss vdd}
+    set nets
+} -result {xdf {inp inn fdp fdn} xs0 {fdp fdn tp0 tn0}}
 
 test schematic-7 {the line holds the two replica devices with their nets and sizes} -body {
     set expected {}

@@ -2,7 +2,7 @@ namespace eval tulkin::kd {
     # Stage delays in one period of a locked line
     variable stages 8
     # Bisection steps of the VCN search
-    variable steps 10
+    variable steps 13
     # Periods before the measured edge
     variable settle 6
     variable columns {vcn td_ps it_ua cl_ff kd slew_mv_ps}

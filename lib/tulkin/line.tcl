@@ -30,15 +30,17 @@ proc tulkin::line::line_ports {taps} {
     return $ports
 }
 
-# The row from left to right: a dummy with tied inputs, stages 0 to TAPS, and
-# the dummy that loads the last stage. Each entry is a dict with the instance
-# name, its stage cell, the device sizes that cell is drawn with, and its nets.
+# The row from left to right: a front stage, stages 0 to TAPS, and the dummy
+# that loads the last stage. The front stage takes the input, so that stage 0
+# is driven by a starved edge like every later stage and tap 0 has the edge
+# rate of tap 8. Each entry is a dict with the instance name, its stage cell,
+# the device sizes that cell is drawn with, and its nets.
 proc tulkin::line::instances {sizing} {
     set taps [dict get $sizing taps]
     set target [dict get $sizing target]
     set row {}
-    lappend row [list xdf {inp vss inn vdd outp fdp outn fdn}]
-    set previous {inp inn}
+    lappend row [list xdf {inp inp inn inn outp fdp outn fdn}]
+    set previous {fdp fdn}
     for {set k 0} {$k <= $taps} {incr k} {
         lappend row [list xs$k [list inp [lindex $previous 0] inn [lindex $previous 1] outp tp$k outn tn$k]]
         set previous [list tp$k tn$k]

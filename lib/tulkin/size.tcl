@@ -352,14 +352,16 @@ proc tulkin::size::tap4_budget {terms delay period} {
 }
 
 # POWER
-# Every switching output (two per active stage) and the end dummy's own
-# outputs swing rail to rail once per cycle each way, plus crowbar current.
+# Every switching output (two per stage) swings rail to rail once per cycle
+# each way, plus crowbar current. The taps carry the external load, the front
+# stage drives stage 0 alone, and the end dummy drives nothing.
 proc tulkin::size::line_power {kit corner devices external fref taps} {
     variable crowbar
     set vdd [corner_vdd $kit $corner]
     set loaded [output_load $kit $corner $devices $external]
-    set own [expr {[output_load $kit $corner $devices 0.0] - [gate_cap $kit $corner [dict get $devices switch_n]] - [gate_cap $kit $corner [dict get $devices switch_p]]}]
-    set capacitance [expr {2 * ($taps + 1) * $loaded + 2 * $own}]
+    set front [output_load $kit $corner $devices 0.0]
+    set own [expr {$front - [gate_cap $kit $corner [dict get $devices switch_n]] - [gate_cap $kit $corner [dict get $devices switch_p]]}]
+    set capacitance [expr {2 * ($taps + 1) * $loaded + 2 * $front + 2 * $own}]
     return [expr {(1 + $crowbar) * $capacitance * $vdd * $vdd * $fref}]
 }
 

@@ -2,9 +2,9 @@
 
 # One row of stage cells with the replica at its end. Neighbours are joined in
 # the gap between them: the output track of the left cell drops through a
-# metal1 jog onto the input track of the right cell. Every labelled tap rises
-# in metal3 from its output track to one height above the row, so all taps of
-# one polarity have the same length.
+# metal1 jog onto the input track of the right cell. Taps are labelled on the
+# output track where the jog starts, because any wire added for a label loads
+# the tap.
 proc tulkin::magic::line {line frame plan cells} {
     lassign [dict get $plan rails] bottom top
     set middle [dict get $frame middle]
@@ -13,8 +13,6 @@ proc tulkin::magic::line {line frame plan cells} {
     set strip [rule strip]
     set wire1 [rule wire1]
     set wire2 [rule wire2]
-    set wire3 [rule wire3]
-    set rise [expr {$height + [rule tap_rise]}]
     set ports [dict get $line ports]
 
     set name [dict get $line name]
@@ -59,16 +57,12 @@ proc tulkin::magic::line {line frame plan cells} {
                     via1 $xo $yi
                     wire metal2 $wire2 $xo $yi $xi $yi
                 } elseif {$netIn in $ports} {
-                    wire metal2 $wire2 $xo $yi $xi $yi
-                    via2 $xo $yi
-                    wire metal3 $wire3 $xo $yi $xo $rise
-                    tag $netIn metal3 $xo $rise [expr {[lsearch $ports $netIn] + 1}]
+                    centred metal2 $xi $yi [rule label] [rule label]
+                    tag $netIn metal2 $xi $yi [expr {[lsearch $ports $netIn] + 1}]
                 }
             }
             if {$netOut in $ports} {
-                via2 $xo $yo
-                wire metal3 $wire3 $xo $yo $xo $rise
-                tag $netOut metal3 $xo $rise [expr {[lsearch $ports $netOut] + 1}]
+                tag $netOut metal2 $xo $yo [expr {[lsearch $ports $netOut] + 1}]
             }
         }
     }
@@ -104,7 +98,7 @@ proc tulkin::magic::line {line frame plan cells} {
     }
 
     save $name
-    return [dict create width $width height $rise]
+    return [dict create width $width height $height]
 }
 
 # BUILD

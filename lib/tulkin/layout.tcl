@@ -18,7 +18,7 @@ namespace eval tulkin::layout {
         right {}
         nets {}
     }
-    variable middle {inp vcn outp outn vcp inn}      ;# tracks between the rows, bottom up
+    variable middle {inp - outp vcn vcp outn - inn}  ;# tracks between the rows, bottom up, "-" left empty
     variable through {vcn vcp}                       ;# tracks that run the whole row
     variable rails {vss vdd}                         ;# bottom, top
     variable links {outp inp outn inn}               ;# output of one stage, input of the next

@@ -47,10 +47,11 @@ proc tulkin::magic::frame {plan} {
     set stripMargin [rule strip_margin]
 
     # NMOS half, upwards from the bottom rail
+    set sidePitch [rule side_pitch]
     set y [expr {$rail + $trackMargin}]
     set nmosTrackY {}
     for {set i 0} {$i < $nmosTracks} {incr i} {
-        lappend nmosTrackY [expr {$y + $i * $pitch}]
+        lappend nmosTrackY [expr {$y + $i * $sidePitch}]
     }
     set nmosEdge [expr {[lindex $nmosTrackY end] + $deviceMargin - $nmosLow}]
     set ptap [expr {$nmosEdge + $nmosHigh + $stripMargin + [half $strip]}]
@@ -59,7 +60,9 @@ proc tulkin::magic::frame {plan} {
     set y [expr {$ptap + [half $strip] + $trackMargin}]
     set middle {}
     foreach net [dict get $plan middle] {
-        dict set middle $net $y
+        if {$net ne "-"} {
+            dict set middle $net $y
+        }
         incr y $pitch
     }
     set ntap [expr {$y - $pitch + $trackMargin + [half $strip]}]
@@ -70,7 +73,7 @@ proc tulkin::magic::frame {plan} {
     set y [expr {$pmosEdge + $pmosHigh + $deviceMargin}]
     set pmosTrackY {}
     for {set i 0} {$i < $pmosTracks} {incr i} {
-        lappend pmosTrackY [expr {$y + $i * $pitch}]
+        lappend pmosTrackY [expr {$y + $i * $sidePitch}]
     }
     set height [expr {[lindex $pmosTrackY end] + $trackMargin + $rail}]
 
@@ -176,8 +179,31 @@ proc tulkin::magic::slice {cell slice frame plan} {
     set margin [rule well_margin]
     fill nwell [expr {-$margin}] [dict get $frame well] [expr {$width + $margin}] [expr {$height + $margin}]
 
-    # Devices, with sources and drains run out to their tracks
+    # Track order. Outputs take the tracks next to the devices, so that their
+    # columns and channels stay short, and the internal nets the outer ones.
     set trackNets [dict create nmos {} pmos {}]
+    dict for {name device} [dict get $slice devices] {
+        set type [dict get $device type]
+        foreach terminal {drain source} {
+            set net [dict get $device $terminal]
+            if {$net in [list $bottom $top] || $net in [dict get $trackNets $type]} continue
+            dict lappend trackNets $type $net
+        }
+    }
+    foreach type {nmos pmos} {
+        set inner {}
+        set outer {}
+        foreach net [dict get $trackNets $type] {
+            if {$net in $right} {
+                lappend inner $net
+            } else {
+                lappend outer $net
+            }
+        }
+        dict set trackNets $type [expr {$type eq "nmos" ? [concat $outer [lreverse $inner]] : [concat $inner $outer]}]
+    }
+
+    # Devices, with sources and drains run out to their tracks
     set points [dict create]
     dict for {name device} [dict get $slice devices] {
         set layout [dict get $layouts $name]
@@ -203,12 +229,7 @@ proc tulkin::magic::slice {cell slice frame plan} {
                 }
                 continue
             }
-            set nets [dict get $trackNets $type]
-            if {$net ni $nets} {
-                lappend nets $net
-                dict set trackNets $type $nets
-            }
-            set y [lindex [dict get $frame ${type}_tracks] [lsearch $nets $net]]
+            set y [lindex [dict get $frame ${type}_tracks] [lsearch [dict get $trackNets $type] $net]]
             if {$type eq "nmos"} {
                 fill metal1 $x1 $y $x2 $y1
             } else {

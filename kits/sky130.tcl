@@ -65,12 +65,12 @@ set kit [dict create \
             ntap nsubdiff ntap_contact nsubdiffcont
         } \
         rules {
-            licon 0.17 via1 0.26 via1_metal 0.36 via2 0.28 via2_metal 0.38
-            wire1 0.23 wire2 0.2 wire3 0.4 label 0.1
+            licon 0.17 via1 0.26 via1_metal 0.36
+            wire1 0.23 wire2 0.2 label 0.1
             strip 0.34 rail 0.48 contact_inset 0.2 well_margin 0.18
             pitch 0.5 side_pitch 1.0 track_margin 0.45 device_margin 0.5 strip_margin 0.4
             unit_gap 0.3 device_gap 0.6 channel_margin 0.5
-            port_pitch 0.8 port_margin 0.6 tap_rise 1.0
+            port_pitch 0.8 port_margin 0.6
         }] \
 ]
 

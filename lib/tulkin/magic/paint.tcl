@@ -68,14 +68,6 @@ proc tulkin::magic::via1 {x y} {
     centred via1 $x $y $cut $cut
 }
 
-proc tulkin::magic::via2 {x y} {
-    set cut [rule via2]
-    set long [rule via2_metal]
-    centred metal2 $x $y $long $cut
-    centred metal3 $x $y $long $long
-    centred via2 $x $y $cut $cut
-}
-
 # TAPS
 
 # A tap strip along x with its contacts, held back from both ends so that

@@ -82,17 +82,17 @@ dict set kit sizing {
     tap_wire_ff 3.0
     stage_wire_ff 4.0
     max_load_ff 20.0
-    finger_max_um 4.0
+    finger_max_um 8.0
     p_to_n 2.0
     keeper {w 0.42 l 0.15}
 }
 dict set kit kd_stage {
-    tail      {type nmos w 3.465 l 1.0 nf 8}
-    head      {type pmos w 3.510 l 1.0 nf 16}
+    tail      {type nmos w 6.930 l 1.0 nf 4}
+    head      {type pmos w 7.020 l 1.0 nf 8}
     switch_n  {type nmos w 1.470 l 0.15 nf 1}
     switch_p  {type pmos w 2.940 l 0.15 nf 1}
     keeper_n  {type nmos w 0.42 l 0.15 nf 1}
     keeper_p  {type pmos w 0.42 l 0.15 nf 1}
-    replica_n {type nmos w 3.465 l 1.0 nf 4}
-    replica_p {type pmos w 3.510 l 1.0 nf 8}
+    replica_n {type nmos w 6.930 l 1.0 nf 2}
+    replica_p {type pmos w 7.020 l 1.0 nf 4}
 }

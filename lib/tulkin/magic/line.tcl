@@ -67,11 +67,18 @@ proc tulkin::magic::line {line frame plan cells} {
         }
     }
 
-    # Inputs tied to a rail
+    # Inputs of the first cell and inputs tied to a rail
     foreach here $row {
         set portX [dict get $cells [dict get $here cell] port_x]
         foreach {output input} [dict get $plan links] {
             set net [dict get $here nets $input]
+            if {$here eq [lindex $row 0] && $net in $ports} {
+                set xt [expr {[dict get $here x] + [dict get $portX $input]}]
+                set yi [dict get $middle $input]
+                centred metal2 $xt $yi [rule label] [rule label]
+                tag $net metal2 $xt $yi [expr {[lsearch $ports $net] + 1}]
+                continue
+            }
             if {$net ni [list $bottom $top]} continue
             set xt [expr {[dict get $here x] + [dict get $portX $input]}]
             set yi [dict get $middle $input]

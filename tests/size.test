@@ -13,8 +13,8 @@ test size-2 {twice the tail current halves the delay} -body {
 
 # FINGERS AND REPLICA
 test size-3 {a wide device gets an even count of fingers on the grid} -body {
-    tulkin::size::fingers $kit nmos 9 2.0
-} -result {type nmos w 2.250 l 2.0 nf 4}
+    tulkin::size::fingers $kit nmos 17 2.0
+} -result {type nmos w 4.250 l 2.0 nf 4}
 
 test size-4 {a narrow device keeps one finger} -body {
     tulkin::size::fingers $kit pmos 1.5 0.15

@@ -40,7 +40,8 @@ First review
        8, so taps 0 to 8 share driver, edge rate and load.
      - The line bench prints the 20 to 80 % rise times of tap 0 and tap 8
        (rise_tap0_ps, rise_tap8_ps). Loop (not built yet): the track bench on
-       row static_phase_error at 400 and 600 MHz, ss and ff.
+       row static_phase_error at 400 and 600 MHz, ss and ff. See B3 below for
+       the front stage that the first build added.
    * - DR3
      - The delay equation ignored the input ramp. At the slow corner the
        switch carries the full tail current only late in its input's swing,
@@ -48,8 +49,9 @@ First review
        little margin.
      - serious
      - k_d is measured for each corner over VCN, with one stage driving
-       another, and stored beside the device tables. The range check keeps
-       20 % margin (720 MHz at ss, 330 MHz at ff).
+       another at the period of a locked line, and stored beside the device
+       tables. The range check keeps 20 % margin (720 MHz at ss, 330 MHz at
+       ff). See B1 and B2 below.
      - Rows line_fmax and line_fmin at every corner, the stretch row
        delay_prediction, and a unit test that repeats one stored k_d point in
        a second simulation.
@@ -171,3 +173,82 @@ is part of that part's description and its case is listed in signoff/pending.
        static phase error of at most 3 ps at 500 MHz (0.1 LSB), so the DNL
        sum stays within the specification's 0.5 LSB.
      - Holds for the plan. Loop not built yet; listed as miss:dnl_wrap_step.
+
+Findings from the first build
+-----------------------------
+
+These came up while the stage, the line and their benches were built and run.
+Figures name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Id
+     - Case
+     - Fix
+     - Test or run
+   * - B1
+     - The stage delay follows the input period, because hs and ts hold
+       charge between edges. At tt and VCN 0.684 V one stage delayed 240 ps
+       at a 2.00 ns period and 227 ps at 1.92 ns (k_d deck of the first
+       build). A k_d taken at another period than the locked line's does
+       not apply to the line.
+     - The k_d deck searches VCN until a stage delays one eighth of its input
+       period. The search takes 13 bisection steps, so the stored delay stays
+       within 0.3 % of its target and the period is eight times the stored
+       delay.
+     - kd-simulation-1 repeats the stored point nearest 250 ps at its VCN
+       with no search. It failed by 8 % with a 10-step search.
+   * - B2
+     - From the operating point no current flows and every head sits in the
+       linear region. The first edges move the heads into saturation, and
+       their channel charge pulls vcp down by about 25 mV in a four-stage
+       chain at tt. The replica restores vcp over some 30 periods there, and
+       over more in the line, where eleven heads share one replica.
+     - The k_d deck feeds the heads from the replica through a unity buffer
+       and takes its edge after six periods.
+     - kd-simulation-2 repeats the stored point with the replica on vcp
+       directly after 60 periods: 251.9 ps against 248.9 ps stored. Still
+       open: the line bench takes its edges in the second period. A 100 ns
+       run of the schematic line at tt and VCN 0.677 V gave 138 ps per stage
+       in the second period and 150 ps after 45 periods. The loop must be
+       designed with this slow vcp in its path.
+   * - B3
+     - The front dummy had tied inputs, so stage 0 was driven by the input's
+       50 ps edge. Tap 0 rose in 163 ps and tap 8 in 311 ps (tt, extracted,
+       first sign-off run), and tap 4 read -6.6 deg at ff.
+     - The front stage takes the line input and drives stage 0, so tap 0 is
+       the output of a stage driven by a starved edge.
+     - Line bench: tap 0 and tap 8 rose in 251 ps and 279 ps at tt, and tap 4
+       read -3.5 deg at ff (second sign-off run, before the layout rework).
+   * - B4
+     - fmax was measured with the input still at 500 MHz, so the stage nodes
+       rested for most of each period. It read 697 MHz at ss.
+     - The fast end runs at the line's own frequency, with the input period
+       set to the last measured line delay four times over.
+     - Row line_fmax: 723 MHz at ss in the second sign-off run, before the
+       layout rework.
+   * - B5
+     - The first layout ran every output across the whole cell beside hs and
+       ts. Extraction put 15 to 17 fF of wiring on each tap net, against the
+       4 fF that the sizer counts for the stage's own wiring.
+     - The stage is drawn in stacked rows with the switches and keepers in a
+       core between the tail and the head.
+     - Extracted tap-net capacitance from the PEX netlist of the sign-off
+       run.
+   * - B6
+     - The halved_starve patch halved the tail's finger width to 1.7325 um,
+       off the 0.005 um grid, so the layout step refused it and the fault's
+       build failed, which is no catch.
+     - The patch halves the tail's finger count.
+     - The fault entry in the sign-off run.
+   * - B7
+     - The sizer's mismatch model counts the tail, the head and the switch
+       thresholds. The 40 samples of line_tap4_mismatch gave a sigma of
+       1.26 deg at tap 4 (second sign-off run), against 0.76 deg predicted
+       for the open line. The minimum-size keepers and the slower edges of
+       the extracted line are not in the model.
+     - None yet.
+     - Row line_tap4_mismatch measures the line. No test compares the
+       sizer's stage sigma with a simulation.

@@ -142,6 +142,16 @@ test benches-18b {on the model the prediction error matches the hand calculation
     list [expr {$expected > 3}] [expr {abs([dict get $model_figures delay_error_pct] - $expected) < 0.5}]
 } -result {1 1}
 
+# The model stage delay goes as 1 / (VCN - 0.4 V) whatever the period. It
+# delays 250 ps at the VCN found, so at the top of the range, 1.45 V, it
+# delays 250 * (vcn_v - 0.4) / 1.05 ps and the line runs eight times slower.
+test benches-18c {on the model fmax matches the hand calculation} -body {
+    set top [expr {250e-12 * ([dict get $model_figures vcn_v] - 0.4) / 1.05}]
+    set expected [expr {1e-6 / (8 * $top)}]
+    set fmax [dict get $model_figures fmax_mhz]
+    expr {abs($fmax - $expected) < 0.02 * $expected ? "ok" : "$fmax against $expected"}
+} -result ok
+
 test benches-19 {on the model tap 8 never crosses at the low end and fmin is the bound of the run} -body {
     format %.2f [dict get $model_figures fmin_mhz]
 } -result [format %.2f [expr {1e-6 / (5.25 * 2e-9)}]]

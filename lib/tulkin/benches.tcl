@@ -212,7 +212,7 @@ meas tran line_t8 when diff8=0 rise=2
 meas tran rise0 trig v(tp0) val=$&level_low rise=2 targ v(tp0) val=$&level_high rise=2
 meas tran rise8 trig v(@LAST@) val=$&level_low rise=2 targ v(@LAST@) val=$&level_high rise=2
 let delay_ps = 1e12 * (line_t8 - line_t0) / @TAPS@
-let tap4_deg = 360 * (line_t4 - line_t0) / period - 180
+let tap4_deg = 360 * (line_t4 - line_t0) / (line_t8 - line_t0) - 180
 let rise_tap0_ps = 1e12 * rise0
 let rise_tap8_ps = 1e12 * rise8
 print delay_ps

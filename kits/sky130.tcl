@@ -71,6 +71,7 @@ set kit [dict create \
             pitch 0.5 side_pitch 1.0 track_margin 0.45 device_margin 0.5 strip_margin 0.4
             unit_gap 0.3 device_gap 0.6 channel_margin 0.5
             port_pitch 0.8 port_margin 0.6
+            metal1_space 0.14 core_margin 0.3 strip_gap 0.7
         }] \
 ]
 

@@ -1,28 +1,28 @@
 namespace eval tulkin::layout {
     # FLOORPLAN
-    # Device pairs from left to right, NMOS below and PMOS above. A channel
-    # carries a net between the rows in the gap after the slot it names.
-    # The tail and head pair is the widest, so it sits at the input end, where
-    # only the two input tracks cross it and both see the same length.
+    # Outer devices sit in the rows next to the rails, gated from the through
+    # tracks. Slots pair an NMOS and a PMOS finger column in the inner rows,
+    # left to right. Each switch shares its drains with its keeper, so that an
+    # output rises once between them.
     variable stage_plan {
-        slots {{mt mh} {mna mpa} {mnb mpb} {mnka mpka} {mnkb mpkb}}
-        channels {outn 1 outp 2}
+        outer {mt mh}
+        slots {{mna mpa} {mnka mpka} {mnkb mpkb} {mnb mpb}}
         left {inp inn}
         right {outp outn}
         nets {ts hs}
     }
     variable replica_plan {
-        slots {{mrn mrp}}
-        channels {vcp 0}
+        outer {mrn mrp}
+        slots {}
         left {}
         right {}
         nets {}
     }
-    variable middle {inp - outp vcn vcp outn - inn}  ;# tracks between the rows, bottom up, "-" left empty
-    variable through {vcn vcp}                       ;# tracks that run the whole row
-    variable rails {vss vdd}                         ;# bottom, top
-    variable links {outp inp outn inn}               ;# output of one stage, input of the next
-    variable line_labels {vcp}                       ;# labelled in the line, not a port
+    variable middle {inp outp - outn inn}  ;# core tracks, bottom up, "-" left empty
+    variable through {vcn vcp}             ;# gate tracks that run the whole row
+    variable rails {vss vdd}               ;# bottom, top
+    variable links {outp inp outn inn}     ;# output of one stage, input of the next
+    variable line_labels {vcp}             ;# labelled in the line, not a port
     variable magic_files {paint devices cells line}
 }
 

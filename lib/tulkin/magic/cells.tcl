@@ -1,93 +1,254 @@
 # FRAME
 
-# Every cell of a row shares one frame: rails, tap strips, the well edge and
-# the middle tracks sit at the same heights, so that cells abut in any order.
-# NMOS and PMOS devices turn their gates towards the middle tracks, and their
-# sources and drains run out to tracks beside the rails.
+# Every cell of the row shares one frame, so that rails, tracks, tap strips
+# and the well edge line up when cells abut in any order. Outer rows hold the
+# devices gated from a through track (tail, head and the replica), inner rows
+# the switches and keepers. The core between the inner rows carries the
+# middle tracks and the tap strips that close both halves.
 proc tulkin::magic::frame {plan} {
-    set nmosLow 0
-    set nmosHigh 0
-    set pmosLow 0
-    set pmosHigh 0
-    set nmosTracks 1
-    set pmosTracks 1
-    lassign [dict get $plan rails] bottom top
+    set rows {nmos_outer nmos_inner pmos_inner pmos_outer}
+    foreach row $rows {
+        dict set low $row 0
+        dict set high $row 0
+        dict set counts $row 1
+    }
+    set gateNets [dict create nmos {} pmos {}]
     dict for {cell slice} [dict get $plan slices] {
-        set nmosNets {}
-        set pmosNets {}
-        dict for {name device} [dict get $slice devices] {
-            set layout [device_layout [dict merge $device [list name $name]]]
-            set type [dict get $device type]
-            if {$type eq "nmos"} {
-                set nmosLow [expr {min($nmosLow, [dict get $layout low])}]
-                set nmosHigh [expr {max($nmosHigh, [dict get $layout high])}]
-            } else {
-                set pmosLow [expr {min($pmosLow, [dict get $layout low])}]
-                set pmosHigh [expr {max($pmosHigh, [dict get $layout high])}]
-            }
-            foreach terminal {drain source} {
-                set net [dict get $device $terminal]
-                if {$net in [list $bottom $top]} continue
-                if {$type eq "nmos"} {
-                    if {$net ni $nmosNets} {lappend nmosNets $net}
-                } elseif {$net ni $pmosNets} {
-                    lappend pmosNets $net
-                }
-            }
+        set sides [side_nets $slice $plan]
+        foreach row $rows {
+            dict set counts $row [expr {max([dict get $counts $row], [llength [dict get $sides $row]])}]
         }
-        set nmosTracks [expr {max($nmosTracks, [llength $nmosNets])}]
-        set pmosTracks [expr {max($pmosTracks, [llength $pmosNets])}]
+        dict for {name device} [dict get $slice devices] {
+            set type [dict get $device type]
+            if {$name in [dict get $slice outer]} {
+                set row ${type}_outer
+                set layout [device_layout $device]
+                set bottomY [dict get $layout low]
+                set topY [dict get $layout high]
+                if {[dict get $device gate] ni [dict get $gateNets $type]} {
+                    dict lappend gateNets $type [dict get $device gate]
+                }
+            } else {
+                set row ${type}_inner
+                lassign [dict get [unit_layout $type [dict get $device w] [dict get $device l]] extent] left bottomY right topY
+            }
+            dict set low $row [expr {min([dict get $low $row], $bottomY)}]
+            dict set high $row [expr {max([dict get $high $row], $topY)}]
+        }
     }
 
     set pitch [rule pitch]
+    set sidePitch [rule side_pitch]
     set rail [rule rail]
     set strip [rule strip]
     set trackMargin [rule track_margin]
     set deviceMargin [rule device_margin]
     set stripMargin [rule strip_margin]
+    set coreMargin [rule core_margin]
+    set tracks [dict create]
+    set gates [dict create]
 
-    # NMOS half, upwards from the bottom rail
-    set sidePitch [rule side_pitch]
+    # NMOS half, up from the bottom rail
     set y [expr {$rail + $trackMargin}]
-    set nmosTrackY {}
-    for {set i 0} {$i < $nmosTracks} {incr i} {
-        lappend nmosTrackY [expr {$y + $i * $sidePitch}]
+    dict set tracks nmos_outer [ladder $y $sidePitch [dict get $counts nmos_outer]]
+    dict set edges nmos_outer [expr {[lindex [dict get $tracks nmos_outer] end] + $deviceMargin - [dict get $low nmos_outer]}]
+    set y [expr {[dict get $edges nmos_outer] + [dict get $high nmos_outer] + $trackMargin}]
+    foreach net [dict get $gateNets nmos] {
+        dict set gates $net $y
+        incr y $pitch
     }
-    set nmosEdge [expr {[lindex $nmosTrackY end] + $deviceMargin - $nmosLow}]
-    set ptap [expr {$nmosEdge + $nmosHigh + $stripMargin + [half $strip]}]
+    dict set tracks nmos_inner [ladder $y $sidePitch [dict get $counts nmos_inner]]
+    dict set edges nmos_inner [expr {[lindex [dict get $tracks nmos_inner] end] + $deviceMargin - [dict get $low nmos_inner]}]
 
-    # Middle tracks
-    set y [expr {$ptap + [half $strip] + $trackMargin}]
-    set middle {}
+    # Core
+    set bottom [expr {[dict get $edges nmos_inner] + [dict get $high nmos_inner]}]
+    set y [expr {$bottom + $coreMargin}]
+    set middle [dict create]
     foreach net [dict get $plan middle] {
         if {$net ne "-"} {
             dict set middle $net $y
         }
         incr y $pitch
     }
-    set ntap [expr {$y - $pitch + $trackMargin + [half $strip]}]
+    set top [expr {max($y - $pitch + $coreMargin, $bottom + 2 * $stripMargin + $strip + [rule strip_gap])}]
+    set ptap [expr {$bottom + $stripMargin + [half $strip]}]
+    set ntap [expr {$top - $stripMargin - [half $strip]}]
     set well [expr {$ntap - [half $strip] - [rule well_margin]}]
 
     # PMOS half, up to the top rail
-    set pmosEdge [expr {$ntap + [half $strip] + $stripMargin - $pmosLow}]
-    set y [expr {$pmosEdge + $pmosHigh + $deviceMargin}]
-    set pmosTrackY {}
-    for {set i 0} {$i < $pmosTracks} {incr i} {
-        lappend pmosTrackY [expr {$y + $i * $sidePitch}]
+    dict set edges pmos_inner [expr {$top - [dict get $low pmos_inner]}]
+    set y [expr {[dict get $edges pmos_inner] + [dict get $high pmos_inner] + $deviceMargin}]
+    dict set tracks pmos_inner [ladder $y $sidePitch [dict get $counts pmos_inner]]
+    set y [expr {[lindex [dict get $tracks pmos_inner] end] + $pitch}]
+    foreach net [dict get $gateNets pmos] {
+        dict set gates $net $y
+        incr y $pitch
     }
-    set height [expr {[lindex $pmosTrackY end] + $trackMargin + $rail}]
+    dict set edges pmos_outer [expr {$y - $pitch + $trackMargin - [dict get $low pmos_outer]}]
+    set y [expr {[dict get $edges pmos_outer] + [dict get $high pmos_outer] + $deviceMargin}]
+    dict set tracks pmos_outer [ladder $y $sidePitch [dict get $counts pmos_outer]]
+    set height [expr {[lindex [dict get $tracks pmos_outer] end] + $trackMargin + $rail}]
 
-    return [dict create nmos_tracks $nmosTrackY nmos_edge $nmosEdge ptap $ptap \
-        middle $middle ntap $ntap well $well pmos_edge $pmosEdge \
-        pmos_tracks $pmosTrackY height $height]
+    return [dict create tracks $tracks edges $edges gates $gates middle $middle \
+        ptap $ptap ntap $ntap well $well height $height]
+}
+
+proc tulkin::magic::ladder {start step count} {
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {$start + $i * $step}]
+    }
+    return $result
+}
+
+# Nets of a cell on the tracks beside each row, in order of appearance.
+# Outer devices take every source and drain off the rails, inner devices their
+# sources alone, because their drains rise into the core.
+proc tulkin::magic::side_nets {slice plan} {
+    set rails [dict get $plan rails]
+    set result [dict create nmos_outer {} nmos_inner {} pmos_inner {} pmos_outer {}]
+    dict for {name device} [dict get $slice devices] {
+        set type [dict get $device type]
+        if {$name in [dict get $slice outer]} {
+            set row ${type}_outer
+            set terminals {drain source}
+        } else {
+            set row ${type}_inner
+            set terminals {source}
+        }
+        foreach terminal $terminals {
+            set net [dict get $device $terminal]
+            if {$net ni $rails && $net ni [dict get $result $row]} {
+                dict lappend result $row $net
+            }
+        }
+    }
+    return $result
+}
+
+# INNER BLOCK
+
+# Switches and keepers as single fingers, NMOS below PMOS, a slot of the plan
+# per inverter. Fingers alternate in direction, so that neighbours face each
+# other with drains or with sources. Facing drains of one net share a riser
+# halfway between them. Returns the finger positions, the riser positions and
+# the extent along x.
+proc tulkin::magic::block {cell slice units} {
+    set devices [dict get $slice devices]
+    set space [rule metal1_space]
+    set cut [rule via1]
+    set halfCut [half $cut]
+    set gap [rule unit_gap]
+
+    set positions {}
+    foreach pair [dict get $slice slots] {
+        set count 0
+        set types {}
+        foreach name $pair {
+            set type [dict get $devices $name type]
+            if {$type in $types} {
+                error "slot {$pair} of $cell holds two $type devices"
+            }
+            lappend types $type
+            set count [expr {max($count, [dict get $devices $name nf])}]
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            set position {}
+            foreach name $pair {
+                if {$i < [dict get $devices $name nf]} {
+                    dict set position [dict get $devices $name type] $name
+                }
+            }
+            lappend positions $position
+        }
+    }
+
+    # Riser offsets beside the gate pads
+    foreach name [dict keys $units] {
+        lassign [dict get $units $name gate] gx1 gy1 gx2 gy2
+        dict set offsets $name [list [expr {$gx1 - $space - $halfCut}] [expr {$gx2 + $space + $halfCut}]]
+    }
+
+    set xs {}
+    set risers [dict create]
+    set x 0
+    set count [llength $positions]
+    for {set g 0} {$g < $count} {incr g} {
+        lappend xs $x
+        set here [lindex $positions $g]
+        set next [expr {$g + 1 < $count ? [lindex $positions $g+1] : {}}]
+        set step 0
+        set nets {}
+        set reachHere 0
+        set reachNext 0
+        foreach type {nmos pmos} {
+            set a [expr {[dict exists $here $type] ? [dict get $here $type] : ""}]
+            set b [expr {[dict exists $next $type] ? [dict get $next $type] : ""}]
+            if {$a ne "" && $b ne ""} {
+                set step [expr {max($step, [lindex [dict get $units $a extent] 2] - [lindex [dict get $units $b extent] 0] + $gap)}]
+            }
+            if {$g % 2} continue
+            if {$a ne ""} {
+                lappend nets [dict get $devices $a drain]
+                set reachHere [expr {max($reachHere, [lindex [dict get $offsets $a] 1])}]
+            }
+            if {$b ne ""} {
+                lappend nets [dict get $devices $b drain]
+                set reachNext [expr {min($reachNext, [lindex [dict get $offsets $b] 0])}]
+            }
+        }
+        if {$next eq ""} {
+            foreach type {nmos pmos} {
+                if {$g % 2 == 0 && [dict exists $here $type]} {
+                    dict set risers $g,right,$type [expr {$x + [lindex [dict get $offsets [dict get $here $type]] 1]}]
+                }
+            }
+            break
+        }
+        set shared [expr {[llength [lsort -unique $nets]] == 1}]
+        if {$shared} {
+            set step [expr {max($step, 2 * max($reachHere, -$reachNext))}]
+        } elseif {[llength $nets]} {
+            set step [expr {max($step, $reachHere - $reachNext + $cut + $space)}]
+        }
+        set step [expr {$step + $step % 2}]
+        foreach type {nmos pmos} {
+            if {$g % 2} continue
+            if {[dict exists $here $type]} {
+                dict set risers $g,right,$type [expr {$shared ? $x + $step / 2 : $x + $reachHere}]
+            }
+            if {[dict exists $next $type]} {
+                dict set risers [expr {$g + 1}],left,$type [expr {$shared ? $x + $step / 2 : $x + $step + $reachNext}]
+            }
+        }
+        incr x $step
+    }
+
+    set left 0
+    set right 0
+    foreach position $positions x $xs {
+        dict for {type name} $position {
+            lassign [dict get $units $name extent] ex1 - ex2
+            set left [expr {min($left, $x + $ex1)}]
+            set right [expr {max($right, $x + $ex2)}]
+        }
+    }
+    dict for {key x} $risers {
+        set right [expr {max($right, $x + $halfCut)}]
+    }
+    return [dict create positions $positions xs $xs risers $risers left $left right $right]
 }
 
 # STAGE AND REPLICA CELLS
 
 proc tulkin::magic::slice {cell slice frame plan} {
-    lassign [dict get $plan rails] bottom top
+    set rails [dict get $plan rails]
+    lassign $rails bottom top
     set through [dict get $plan through]
     set middle [dict get $frame middle]
+    set gates [dict get $frame gates]
+    set tracks [dict get $frame tracks]
+    set edges [dict get $frame edges]
     set strip [rule strip]
     set pitch [rule pitch]
     set wire1 [rule wire1]
@@ -96,73 +257,107 @@ proc tulkin::magic::slice {cell slice frame plan} {
     set portMargin [rule port_margin]
     set deviceGap [rule device_gap]
     set channelMargin [rule channel_margin]
+    set space [rule metal1_space]
     set rail [rule rail]
     set height [dict get $frame height]
+    set devices [dict get $slice devices]
+    set outer [dict get $slice outer]
 
     cellname create $cell
     load $cell
 
-    # Device layouts
-    set layouts {}
-    dict for {name device} [dict get $slice devices] {
-        dict set layouts $name [device_layout [dict merge $device [list name $name]]]
+    set inner {}
+    foreach name [dict keys $devices] {
+        if {$name in $outer} continue
+        if {$name ni [concat {*}[dict get $slice slots]]} {
+            error "device $name of $cell has no place in the plan"
+        }
+        lappend inner $name
     }
 
-    # Placement along x: input ports, device pairs with their channels, output ports
-    set left [dict get $slice left]
-    set right [dict get $slice right]
+    # Placement along x: the outer rows and the inner block flush right, the
+    # input ports at the left and the output ports and risers after them
+    set units [dict create]
+    foreach name $inner {
+        set device [dict get $devices $name]
+        dict set units $name [unit_layout [dict get $device type] [dict get $device w] [dict get $device l]]
+    }
+    set block [block $cell $slice $units]
+    set layouts [dict create]
+    set rowWidth [dict create nmos 0 pmos 0]
+    foreach name $outer {
+        set device [dict get $devices $name]
+        set layout [device_layout $device]
+        dict set layouts $name $layout
+        set type [dict get $device type]
+        if {[dict get $rowWidth $type] > 0} {
+            dict incr rowWidth $type $deviceGap
+        }
+        dict incr rowWidth $type [dict get $layout width]
+    }
+    set blockWidth [expr {[dict get $block right] - [dict get $block left]}]
+    set xd [expr {$strip + $portMargin}]
+    set contentRight [expr {$xd + max([dict get $rowWidth nmos], [dict get $rowWidth pmos], $blockWidth)}]
+    set blockX [expr {$contentRight - [dict get $block right]}]
+
     set portX {}
-    if {[llength $left]} {
-        set x [expr {$strip + $portMargin}]
-        foreach net [lreverse $left] {
-            dict set portX $net $x
-            incr x $portPitch
-        }
-        set x [expr {$x - $portPitch + $portMargin}]
-    } else {
-        set x [expr {$strip + $portMargin}]
+    set x $xd
+    foreach net [lreverse [dict get $slice left]] {
+        dict set portX $net $x
+        incr x $portPitch
     }
-    set channels [dict get $slice channels]
-    set placed {}
-    set channelX {}
-    set index 0
-    foreach pair [dict get $slice slots] {
-        set slotWidth 0
-        foreach name $pair {
-            set slotWidth [expr {max($slotWidth, [dict get $layouts $name width])}]
-        }
-        foreach name $pair {
-            dict set placed $name [expr {$x + ($slotWidth - [dict get $layouts $name width]) / 2}]
-        }
-        incr x $slotWidth
-        set inChannel {}
-        foreach {net after} $channels {
-            if {$after == $index} {
-                lappend inChannel $net
-            }
-        }
-        if {[llength $inChannel]} {
-            incr x $channelMargin
-            foreach net $inChannel {
-                dict set channelX $net $x
-                incr x $pitch
-            }
-            set x [expr {$x - $pitch + $channelMargin}]
-        } else {
-            incr x $deviceGap
-        }
-        incr index
+    set portEnd $contentRight
+    set x [expr {$contentRight + $portMargin}]
+    foreach net [dict get $slice right] {
+        dict set portX $net $x
+        set portEnd [expr {$x + $portMargin}]
+        incr x $portPitch
     }
-    set x [expr {$x - $deviceGap}]
-    if {[llength $right]} {
-        set x [expr {$x + $portMargin}]
-        foreach net $right {
-            dict set portX $net $x
-            incr x $portPitch
+
+    # Nets on more than one side track rise beside the rows, in channels that
+    # they share where their spans do not overlap
+    set sides [side_nets $slice $plan]
+    set spans [dict create]
+    dict for {row nets} $sides {
+        foreach net $nets {
+            dict lappend spans $net [lindex [dict get $tracks $row] [lsearch $nets $net]]
         }
-        set width [expr {$x - $portPitch + $portMargin + $strip}]
-    } else {
-        set width [expr {$x + $portMargin + $strip}]
+    }
+    dict for {name device} $devices {
+        set gate [dict get $device gate]
+        if {$name in $outer && [dict exists $spans $gate]} {
+            dict lappend spans $gate [dict get $gates $gate]
+        }
+    }
+    set channels {}
+    set riserX [dict create]
+    set reach [expr {[half [rule via1_metal]] + $space}]
+    dict for {net ys} $spans {
+        set ys [lsort -integer -unique $ys]
+        if {[llength $ys] < 2} continue
+        dict set spans $net $ys
+        set low [expr {[lindex $ys 0] - $reach}]
+        set high [expr {[lindex $ys end] + $reach}]
+        set index 0
+        foreach taken $channels {
+            set free 1
+            foreach span $taken {
+                if {$low < [lindex $span 1] && [lindex $span 0] < $high} {
+                    set free 0
+                }
+            }
+            if {$free} break
+            incr index
+        }
+        if {$index == [llength $channels]} {
+            lappend channels {}
+        }
+        lset channels $index [concat [lindex $channels $index] [list [list $low $high]]]
+        dict set riserX $net [expr {$contentRight + $channelMargin + $index * $pitch}]
+    }
+    set width [expr {$portEnd + $strip}]
+    if {[llength $channels]} {
+        set width [expr {max($width, $contentRight + $channelMargin + ([llength $channels] - 1) * $pitch + $channelMargin + $strip)}]
     }
 
     # Rails, tap strips, edge columns and well
@@ -179,37 +374,19 @@ proc tulkin::magic::slice {cell slice frame plan} {
     set margin [rule well_margin]
     fill nwell [expr {-$margin}] [dict get $frame well] [expr {$width + $margin}] [expr {$height + $margin}]
 
-    # Track order. Outputs take the tracks next to the devices, so that their
-    # columns and channels stay short, and the internal nets the outer ones.
-    set trackNets [dict create nmos {} pmos {}]
-    dict for {name device} [dict get $slice devices] {
-        set type [dict get $device type]
-        foreach terminal {drain source} {
-            set net [dict get $device $terminal]
-            if {$net in [list $bottom $top] || $net in [dict get $trackNets $type]} continue
-            dict lappend trackNets $type $net
-        }
-    }
-    foreach type {nmos pmos} {
-        set inner {}
-        set outer {}
-        foreach net [dict get $trackNets $type] {
-            if {$net in $right} {
-                lappend inner $net
-            } else {
-                lappend outer $net
-            }
-        }
-        dict set trackNets $type [expr {$type eq "nmos" ? [concat $outer [lreverse $inner]] : [concat $inner $outer]}]
-    }
-
-    # Devices, with sources and drains run out to their tracks
+    # Outer devices, sources and drains to the rail or to the track beside it
     set points [dict create]
-    dict for {name device} [dict get $slice devices] {
+    set x [dict create]
+    foreach type {nmos pmos} {
+        dict set x $type [expr {$contentRight - [dict get $rowWidth $type]}]
+    }
+    foreach name $outer {
+        set device [dict get $devices $name]
         set layout [dict get $layouts $name]
         set type [dict get $device type]
-        set x0 [dict get $placed $name]
-        set y0 [dict get $frame ${type}_edge]
+        set x0 [dict get $x $type]
+        dict incr x $type [expr {[dict get $layout width] + $deviceGap}]
+        set y0 [dict get $edges ${type}_outer]
         foreach unit [dict get $layout units] {
             lassign $unit unitCell dx dy
             box values 0 0 0 0
@@ -220,28 +397,27 @@ proc tulkin::magic::slice {cell slice frame plan} {
         foreach column [dict get $layout columns] {
             lassign $column net rect
             lassign [shift $rect $x0 $y0] x1 y1 x2 y2
-            set xc [expr {($x1 + $x2) / 2}]
             if {$net eq $railNet} {
-                if {$type eq "nmos"} {
-                    fill metal1 $x1 $railY $x2 $y1
-                } else {
-                    fill metal1 $x1 $y2 $x2 $railY
-                }
-                continue
+                set y $railY
+            } else {
+                set nets [dict get $sides ${type}_outer]
+                set y [lindex [dict get $tracks ${type}_outer] [lsearch $nets $net]]
             }
-            set y [lindex [dict get $frame ${type}_tracks] [lsearch [dict get $trackNets $type] $net]]
             if {$type eq "nmos"} {
                 fill metal1 $x1 $y $x2 $y1
             } else {
                 fill metal1 $x1 $y2 $x2 $y
             }
-            via1 $xc $y
-            dict lappend points $type:$net $xc
+            if {$net ne $railNet} {
+                set xc [expr {($x1 + $x2) / 2}]
+                via1 $xc $y
+                dict lappend points ${type}_outer:$net $xc
+            }
         }
 
-        # Gate pads joined along x, then one drop to the middle track
-        set pads [dict get $layout gates]
+        # Gate pads joined along x, then one drop to the gate track
         set bus {}
+        set pads [dict get $layout gates]
         foreach pad $pads {
             set bus [union $bus [shift $pad $x0 $y0]]
         }
@@ -250,37 +426,86 @@ proc tulkin::magic::slice {cell slice frame plan} {
         set pad [shift [lindex $pads [expr {[llength $pads] / 2}]] $x0 $y0]
         set xc [expr {([lindex $pad 0] + [lindex $pad 2]) / 2}]
         set gate [dict get $device gate]
-        if {![dict exists $middle $gate]} {
-            error "gate net $gate of $name has no middle track"
-        }
-        set y [dict get $middle $gate]
+        set y [dict get $gates $gate]
         wire metal1 $wire1 $xc [expr {($by1 + $by2) / 2}] $xc $y
         via1 $xc $y
-        dict lappend points middle:$gate $xc
+        dict lappend points gate:$gate $xc
     }
 
-    # Channels between the NMOS tracks, the middle and the PMOS tracks
-    dict for {net xc} $channelX {
-        set ys {}
-        foreach type {nmos pmos} {
-            set index [lsearch [dict get $trackNets $type] $net]
-            if {$index >= 0} {
-                set y [lindex [dict get $frame ${type}_tracks] $index]
-                lappend ys $y
-                dict lappend points $type:$net $xc
+    # Inner fingers. Sources run out to the track beside the row, drains
+    # through a short bar to their riser, and gates and risers up or down
+    # into the core.
+    set requests {}
+    set index 0
+    foreach position [dict get $block positions] offset [dict get $block xs] {
+        set x0 [expr {$blockX + $offset}]
+        dict for {type name} $position {
+            set device [dict get $devices $name]
+            set unit [dict get $units $name]
+            set y0 [dict get $edges ${type}_inner]
+            box values 0 0 0 0
+            getcell [dict get $unit cell] child 0 0 parent [expr {$x0 + [dict get $unit dx]}] [expr {$y0 + [dict get $unit dy]}]
+            set sideTerminals [expr {$index % 2 ? {left drain right source} : {left source right drain}}]
+            foreach {side terminal} $sideTerminals {
+                set net [dict get $device $terminal]
+                lassign [shift [dict get $unit $side] $x0 $y0] x1 y1 x2 y2
+                set xc [expr {($x1 + $x2) / 2}]
+                if {$terminal eq "source"} {
+                    set nets [dict get $sides ${type}_inner]
+                    set y [lindex [dict get $tracks ${type}_inner] [lsearch $nets $net]]
+                    if {$type eq "nmos"} {
+                        fill metal1 $x1 $y $x2 $y1
+                    } else {
+                        fill metal1 $x1 $y2 $x2 $y
+                    }
+                    via1 $xc $y
+                    dict lappend points ${type}_inner:$net $xc
+                    continue
+                }
+                set xr [expr {$blockX + [dict get $block risers $index,$side,$type]}]
+                set h [half $wire1]
+                if {$type eq "nmos"} {
+                    set barY1 [expr {$y2 - $wire1}]
+                    set barY2 $y2
+                } else {
+                    set barY1 $y1
+                    set barY2 [expr {$y1 + $wire1}]
+                }
+                fill metal1 [expr {min($x1, $xr - $h)}] $barY1 [expr {max($x2, $xr + $h)}] $barY2
+                lappend requests $net $xr [expr {($barY1 + $barY2) / 2}] "drain of $name"
             }
+            lassign [shift [dict get $unit gate] $x0 $y0] x1 y1 x2 y2
+            lappend requests [dict get $device gate] [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] "gate of $name"
         }
-        if {[dict exists $middle $net]} {
-            lappend ys [dict get $middle $net]
-            dict lappend points middle:$net $xc
+        incr index
+    }
+
+    # Core verticals, one per net and x, with a via to the net's middle track
+    set verticals [dict create]
+    foreach {net xc y what} $requests {
+        if {![dict exists $middle $net]} {
+            error "$what is on $net, which has no middle track"
         }
-        if {[llength $ys] < 2} {
-            error "channel $net of $cell joins nothing"
-        }
-        set ys [lsort -integer $ys]
+        dict lappend verticals [list $net $xc] $y
+    }
+    dict for {key ys} $verticals {
+        lassign $key net xc
+        set y [dict get $middle $net]
+        set ys [lsort -integer [concat $ys $y]]
         wire metal1 $wire1 $xc [lindex $ys 0] $xc [lindex $ys end]
+        via1 $xc $y
+        dict lappend points middle:$net $xc
+    }
+
+    # Risers
+    dict for {net xr} $riserX {
+        set ys [dict get $spans $net]
+        wire metal1 $wire1 $xr [lindex $ys 0] $xr [lindex $ys end]
         foreach y $ys {
-            via1 $xc $y
+            via1 $xr $y
+        }
+        foreach key [dict keys $points *:$net] {
+            dict lappend points $key $xr
         }
     }
 
@@ -289,18 +514,21 @@ proc tulkin::magic::slice {cell slice frame plan} {
         dict lappend points middle:$net $x
     }
     dict for {key xs} $points {
-        lassign [split $key :] type net
-        if {$type eq "middle"} {
+        lassign [split $key :] row net
+        if {$row eq "gate"} {
             if {$net in $through} continue
+            set y [dict get $gates $net]
+        } elseif {$row eq "middle"} {
             set y [dict get $middle $net]
         } else {
-            set y [lindex [dict get $frame ${type}_tracks] [lsearch [dict get $trackNets $type] $net]]
+            set nets [dict get $sides $row]
+            set y [lindex [dict get $tracks $row] [lsearch $nets $net]]
         }
         set xs [lsort -integer $xs]
         wire metal2 $wire2 [lindex $xs 0] $y [lindex $xs end] $y
     }
     foreach net $through {
-        set y [dict get $middle $net]
+        set y [dict get $gates $net]
         fill metal2 0 [expr {$y - [half $wire2]}] $width [expr {$y + [half $wire2]}]
     }
 
@@ -311,7 +539,7 @@ proc tulkin::magic::slice {cell slice frame plan} {
         if {[dict exists $portX $net]} {
             tag $net metal2 [dict get $portX $net] [dict get $middle $net] $number
         } elseif {$net in $through} {
-            tag $net metal2 [expr {$strip + $portMargin}] [dict get $middle $net] $number
+            tag $net metal2 $xd [dict get $gates $net] $number
         } elseif {$net eq $bottom} {
             tag $net metal1 [expr {$width / 2}] [expr {$rail / 2}] $number
         } elseif {$net eq $top} {
@@ -321,10 +549,10 @@ proc tulkin::magic::slice {cell slice frame plan} {
         }
     }
     foreach net [dict get $slice nets] {
-        foreach type {nmos pmos} {
-            if {[dict exists $points $type:$net]} {
-                set y [lindex [dict get $frame ${type}_tracks] [lsearch [dict get $trackNets $type] $net]]
-                tag $net metal2 [lindex [lsort -integer [dict get $points $type:$net]] 0] $y
+        foreach row {nmos_inner pmos_inner nmos_outer pmos_outer} {
+            if {[dict exists $points $row:$net]} {
+                set y [lindex [dict get $tracks $row] [lsearch [dict get $sides $row] $net]]
+                tag $net metal2 [lindex [lsort -integer [dict get $points $row:$net]] 0] $y
                 break
             }
         }

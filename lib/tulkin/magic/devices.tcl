@@ -144,3 +144,19 @@ proc tulkin::magic::device_layout {device} {
         low [expr {$ey1 - $edge}] high [expr {$ey2 - $edge}] \
         well [expr {[llength [dict get $geometry well]] ? [shift [dict get $geometry well] 0 [expr {-$edge}]] : ""}]]
 }
+
+# One finger of a switch or keeper, centred on x = 0 with the diffusion edge
+# that faces the gate on y = 0. Returns the cell, its offset, its extent, the
+# left and right columns and the gate pad.
+proc tulkin::magic::unit_layout {type w l} {
+    set geometry [device_cell $type $w $l 1]
+    lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
+    lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
+    set dx [expr {-($ex1 + $ex2) / 2}]
+    set dy [expr {$type eq "nmos" ? -$dy2 : -$dy1}]
+    lassign [dict get $geometry columns] left right
+    return [dict create cell [dict get $geometry cell] dx $dx dy $dy \
+        extent [shift [dict get $geometry extent] $dx $dy] \
+        left [shift $left $dx $dy] right [shift $right $dx $dy] \
+        gate [shift [lindex [dict get $geometry gates] 0] $dx $dy]]
+}

@@ -7,7 +7,7 @@
 # the tap.
 proc tulkin::magic::line {line frame plan cells} {
     lassign [dict get $plan rails] bottom top
-    set middle [dict get $frame middle]
+    set middle [dict merge [dict get $frame middle] [dict get $frame gates]]
     set height [dict get $frame height]
     set rail [rule rail]
     set strip [rule strip]

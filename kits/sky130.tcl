@@ -58,6 +58,7 @@ set kit [dict create \
         generator {guard 0 full_metal 1 viasrc 100 viadrn 100 viagate 100} \
         gates {nmos {topc 1 botc 0} pmos {topc 0 botc 1}} \
         split_length 0.26 \
+        finger_vias 20 \
         layers {
             li locali metal1 metal1 metal2 metal2 metal3 metal3
             mcon viali via1 via1 via2 via2 nwell nwell
@@ -71,7 +72,7 @@ set kit [dict create \
             pitch 0.5 side_pitch 1.0 track_margin 0.45 device_margin 0.5 strip_margin 0.4
             unit_gap 0.3 device_gap 0.6 channel_margin 0.5
             port_pitch 0.8 port_margin 0.6
-            metal1_space 0.14 core_margin 0.3 strip_gap 0.7
+            metal1_space 0.14 core_margin 0.3 strip_gap 0.7 finger_gap 0.8
         }] \
 ]
 

@@ -6,7 +6,7 @@ namespace eval tulkin::layout {
     # output rises once between them.
     variable stage_plan {
         outer {mt mh}
-        slots {{mna mpa} {mnka mpka} {mnkb mpkb} {mnb mpb}}
+        slots {{mna mpa} {mnka mpka} {mnb mpb} {mnkb mpkb}}
         left {inp inn}
         right {outp outn}
         nets {ts hs}

@@ -138,7 +138,7 @@ proc tulkin::magic::block {cell slice units} {
     set space [rule metal1_space]
     set cut [rule via1]
     set halfCut [half $cut]
-    set gap [rule unit_gap]
+    set gap [rule finger_gap]
 
     set positions {}
     foreach pair [dict get $slice slots] {
@@ -263,9 +263,6 @@ proc tulkin::magic::slice {cell slice frame plan} {
     set devices [dict get $slice devices]
     set outer [dict get $slice outer]
 
-    cellname create $cell
-    load $cell
-
     set inner {}
     foreach name [dict keys $devices] {
         if {$name in $outer} continue
@@ -277,10 +274,16 @@ proc tulkin::magic::slice {cell slice frame plan} {
 
     # Placement along x: the outer rows and the inner block flush right, the
     # input ports at the left and the output ports and risers after them
+    # Fingers with the drain on either side, generated before the cell is
+    # opened, because the generator loads each new device cell for editing
     set units [dict create]
+    set fingers [dict create]
     foreach name $inner {
         set device [dict get $devices $name]
-        dict set units $name [unit_layout [dict get $device type] [dict get $device w] [dict get $device l]]
+        foreach side {left right} {
+            dict set fingers $name,$side [unit_layout [dict get $device type] [dict get $device w] [dict get $device l] $side]
+        }
+        dict set units $name [dict get $fingers $name,right]
     }
     set block [block $cell $slice $units]
     set layouts [dict create]
@@ -359,6 +362,9 @@ proc tulkin::magic::slice {cell slice frame plan} {
     if {[llength $channels]} {
         set width [expr {max($width, $contentRight + $channelMargin + ([llength $channels] - 1) * $pitch + $channelMargin + $strip)}]
     }
+
+    cellname create $cell
+    load $cell
 
     # Rails, tap strips, edge columns and well
     rail ptap 0 $width 0 $rail
@@ -441,7 +447,7 @@ proc tulkin::magic::slice {cell slice frame plan} {
         set x0 [expr {$blockX + $offset}]
         dict for {type name} $position {
             set device [dict get $devices $name]
-            set unit [dict get $units $name]
+            set unit [dict get $fingers $name,[expr {$index % 2 ? "left" : "right"}]]
             set y0 [dict get $edges ${type}_inner]
             box values 0 0 0 0
             getcell [dict get $unit cell] child 0 0 parent [expr {$x0 + [dict get $unit dx]}] [expr {$y0 + [dict get $unit dy]}]

@@ -1,13 +1,13 @@
 # The kit's generator draws each device as a cell of its own. Its terminals are
 # read back from the saved cell, so no generator rule is repeated here.
-proc tulkin::magic::device_cell {type w l nf} {
+proc tulkin::magic::device_cell {type w l nf {extra {}}} {
     variable kit
     variable devices
-    set key [list $type $w $l $nf]
+    set key [list $type $w $l $nf $extra]
     if {[dict exists $devices $key]} {
         return [dict get $devices $key]
     }
-    set parameters [dict merge [dict get $kit generator] [dict get $kit gates $type] [list w $w l $l nf $nf]]
+    set parameters [dict merge [dict get $kit generator] [dict get $kit gates $type] [list w $w l $l nf $nf] $extra]
     set cell [magic::gencell_makecell [dict get $kit $type] {*}$parameters]
     load $cell
     save $cell
@@ -146,10 +146,23 @@ proc tulkin::magic::device_layout {device} {
 }
 
 # One finger of a switch or keeper, centred on x = 0 with the diffusion edge
-# that faces the gate on y = 0. Returns the cell, its offset, its extent, the
-# left and right columns and the gate pad.
-proc tulkin::magic::unit_layout {type w l} {
-    set geometry [device_cell $type $w $l 1]
+# that faces the gate on y = 0, and its drain on the side DRAIN (left or
+# right). Metal1 covers only the end of each column that is wired, the drain
+# towards the gate and the source away from it, because full columns side by
+# side load the output. Returns the cell, its offset, its extent, the left and
+# right columns and the gate pad.
+proc tulkin::magic::unit_layout {type w l {drain right}} {
+    variable kit
+    set coverage [dict get $kit finger_vias]
+    set near [expr {$type eq "nmos" ? "-" : "+"}]
+    set far [expr {$type eq "nmos" ? "+" : "-"}]
+    # The generator puts its drain in the left column
+    if {$drain eq "left"} {
+        set vias [list viadrn $near$coverage viasrc $far$coverage]
+    } else {
+        set vias [list viadrn $far$coverage viasrc $near$coverage]
+    }
+    set geometry [device_cell $type $w $l 1 $vias]
     lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
     lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
     set dx [expr {-($ex1 + $ex2) / 2}]

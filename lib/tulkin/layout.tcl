@@ -1,12 +1,12 @@
 namespace eval tulkin::layout {
     # FLOORPLAN
     # Outer devices sit in the rows next to the rails, gated from the through
-    # tracks. Slots pair an NMOS and a PMOS finger column in the inner rows,
-    # left to right. Each switch shares its drains with its keeper, so that an
-    # output rises once between them.
+    # tracks. Slots stack an NMOS and a PMOS finger in the inner rows, left to
+    # right, each with the side of its drain. Each switch faces the keeper on
+    # its output, so that they share one riser.
     variable stage_plan {
         outer {mt mh}
-        slots {{mna mpa} {mnka mpka} {mnb mpb} {mnkb mpkb}}
+        slots {{mna mpa} right {mnka mpka} left {mnb mpb} right {mnkb mpkb} left}
         left {inp inn}
         right {outp outn}
         nets {ts hs}

@@ -128,20 +128,23 @@ proc tulkin::magic::side_nets {slice plan} {
 
 # INNER BLOCK
 
-# Switches and keepers as single fingers, NMOS below PMOS, a slot of the plan
-# per inverter. Fingers alternate in direction, so that neighbours face each
-# other with drains or with sources. Facing drains of one net share a riser
-# halfway between them. Returns the finger positions, the riser positions and
-# the extent along x.
+# Switches and keepers as single fingers, NMOS below PMOS, one slot of the
+# plan per inverter with the side of its first drain. Further fingers of a
+# slot alternate, so that they share drains and sources. A drain rises halfway
+# to the next finger, where one riser serves facing drains of one net.
+# Returns the finger positions with their drain sides, the risers and the
+# extent along x.
 proc tulkin::magic::block {cell slice units} {
     set devices [dict get $slice devices]
     set space [rule metal1_space]
     set cut [rule via1]
     set halfCut [half $cut]
-    set gap [rule finger_gap]
 
     set positions {}
-    foreach pair [dict get $slice slots] {
+    foreach {pair first} [dict get $slice slots] {
+        if {$first ni {left right}} {
+            error "slot {$pair} of $cell has drain side '$first' (left or right)"
+        }
         set count 0
         set types {}
         foreach name $pair {
@@ -152,20 +155,21 @@ proc tulkin::magic::block {cell slice units} {
             lappend types $type
             set count [expr {max($count, [dict get $devices $name nf])}]
         }
+        set other [expr {$first eq "left" ? "right" : "left"}]
         for {set i 0} {$i < $count} {incr i} {
             set position {}
             foreach name $pair {
                 if {$i < [dict get $devices $name nf]} {
-                    dict set position [dict get $devices $name type] $name
+                    dict set position [dict get $devices $name type] [list $name [expr {$i % 2 ? $other : $first}]]
                 }
             }
             lappend positions $position
         }
     }
 
-    # Riser offsets beside the gate pads
+    # Least riser offsets beside each gate pad
     foreach name [dict keys $units] {
-        lassign [dict get $units $name gate] gx1 gy1 gx2 gy2
+        lassign [dict get $units $name gate] gx1 - gx2
         dict set offsets $name [list [expr {$gx1 - $space - $halfCut}] [expr {$gx2 + $space + $halfCut}]]
     }
 
@@ -179,61 +183,85 @@ proc tulkin::magic::block {cell slice units} {
         set next [expr {$g + 1 < $count ? [lindex $positions $g+1] : {}}]
         set step 0
         set nets {}
-        set reachHere 0
-        set reachNext 0
+        set reach 0
+        set clear 0
+        set gap [rule unit_gap]
+        foreach type {nmos pmos} {
+            foreach {position want} [list $here right $next left] {
+                if {[dict exists $position $type] && [lindex [dict get $position $type] 1] eq $want} {
+                    set gap [rule finger_gap]
+                }
+            }
+        }
         foreach type {nmos pmos} {
             set a [expr {[dict exists $here $type] ? [dict get $here $type] : ""}]
             set b [expr {[dict exists $next $type] ? [dict get $next $type] : ""}]
-            if {$a ne "" && $b ne ""} {
-                set step [expr {max($step, [lindex [dict get $units $a extent] 2] - [lindex [dict get $units $b extent] 0] + $gap)}]
-            }
-            if {$g % 2} continue
+            lassign $a nameA sideA
+            lassign $b nameB sideB
             if {$a ne ""} {
-                lappend nets [dict get $devices $a drain]
-                set reachHere [expr {max($reachHere, [lindex [dict get $offsets $a] 1])}]
+                set step [expr {max($step, [lindex [dict get $units $nameA extent] 2] - [lindex [dict get $units $nameA extent] 0] + $gap)}]
             }
-            if {$b ne ""} {
-                lappend nets [dict get $devices $b drain]
-                set reachNext [expr {min($reachNext, [lindex [dict get $offsets $b] 0])}]
+            if {$a ne "" && $b ne ""} {
+                set step [expr {max($step, [lindex [dict get $units $nameA extent] 2] - [lindex [dict get $units $nameB extent] 0] + $gap)}]
             }
-        }
-        if {$next eq ""} {
-            foreach type {nmos pmos} {
-                if {$g % 2 == 0 && [dict exists $here $type]} {
-                    dict set risers $g,right,$type [expr {$x + [lindex [dict get $offsets [dict get $here $type]] 1]}]
+            if {$a ne "" && $sideA eq "right"} {
+                lappend nets [dict get $devices $nameA drain]
+                set reach [expr {max($reach, [lindex [dict get $offsets $nameA] 1])}]
+                if {$b ne "" && $sideB ne "left"} {
+                    set clear [expr {max($clear, $halfCut + $space - [lindex [dict get $units $nameB left] 0])}]
                 }
             }
-            break
+            if {$b ne "" && $sideB eq "left"} {
+                lappend nets [dict get $devices $nameB drain]
+                set reach [expr {max($reach, -[lindex [dict get $offsets $nameB] 0])}]
+                if {$a ne "" && $sideA ne "right"} {
+                    set clear [expr {max($clear, $halfCut + $space + [lindex [dict get $units $nameA right] 2])}]
+                }
+            }
         }
-        set shared [expr {[llength [lsort -unique $nets]] == 1}]
-        if {$shared} {
-            set step [expr {max($step, 2 * max($reachHere, -$reachNext))}]
-        } elseif {[llength $nets]} {
-            set step [expr {max($step, $reachHere - $reachNext + $cut + $space)}]
+        if {[llength [lsort -unique $nets]] > 1} {
+            set step [expr {max($step, 2 * $reach + $cut + $space)}]
+        } else {
+            set step [expr {max($step, 2 * $reach, 2 * $clear)}]
         }
         set step [expr {$step + $step % 2}]
         foreach type {nmos pmos} {
-            if {$g % 2} continue
-            if {[dict exists $here $type]} {
-                dict set risers $g,right,$type [expr {$shared ? $x + $step / 2 : $x + $reachHere}]
-            }
-            if {[dict exists $next $type]} {
-                dict set risers [expr {$g + 1}],left,$type [expr {$shared ? $x + $step / 2 : $x + $step + $reachNext}]
+            foreach {position offset want} [list $here 0 right $next $step left] {
+                if {![dict exists $position $type]} continue
+                lassign [dict get $position $type] name side
+                if {$side ne $want} continue
+                if {[llength [lsort -unique $nets]] > 1} {
+                    set riser [expr {$want eq "right" ? $reach : $step - $reach}]
+                } else {
+                    set riser [expr {$step / 2}]
+                }
+                dict set risers [expr {$g + ($offset ? 1 : 0)}],$type [expr {$x + $riser}]
             }
         }
         incr x $step
     }
 
+    # Drains on the left of the first fingers
+    foreach type {nmos pmos} {
+        set position [lindex $positions 0]
+        if {[dict exists $position $type] && [lindex [dict get $position $type] 1] eq "left"} {
+            set name [lindex [dict get $position $type] 0]
+            set width [expr {[lindex [dict get $units $name extent] 2] - [lindex [dict get $units $name extent] 0] + [rule finger_gap]}]
+            dict set risers 0,$type [expr {-max(-[lindex [dict get $offsets $name] 0], $width / 2)}]
+        }
+    }
+
     set left 0
     set right 0
     foreach position $positions x $xs {
-        dict for {type name} $position {
-            lassign [dict get $units $name extent] ex1 - ex2
+        dict for {type entry} $position {
+            lassign [dict get $units [lindex $entry 0] extent] ex1 - ex2
             set left [expr {min($left, $x + $ex1)}]
             set right [expr {max($right, $x + $ex2)}]
         }
     }
     dict for {key x} $risers {
+        set left [expr {min($left, $x - $halfCut)}]
         set right [expr {max($right, $x + $halfCut)}]
     }
     return [dict create positions $positions xs $xs risers $risers left $left right $right]
@@ -298,10 +326,14 @@ proc tulkin::magic::slice {cell slice frame plan} {
         }
         dict incr rowWidth $type [dict get $layout width]
     }
+    # The output ports follow the block inside the core, where the outer rows
+    # leave room
+    set right [dict get $slice right]
+    set portsWidth [expr {[llength $right] ? 2 * $portMargin + ([llength $right] - 1) * $portPitch : 0}]
     set blockWidth [expr {[dict get $block right] - [dict get $block left]}]
     set xd [expr {$strip + $portMargin}]
-    set contentRight [expr {$xd + max([dict get $rowWidth nmos], [dict get $rowWidth pmos], $blockWidth)}]
-    set blockX [expr {$contentRight - [dict get $block right]}]
+    set contentRight [expr {$xd + max([dict get $rowWidth nmos], [dict get $rowWidth pmos], $blockWidth + $portsWidth)}]
+    set blockX [expr {$contentRight - $portsWidth - [dict get $block right]}]
 
     set portX {}
     set x $xd
@@ -309,11 +341,9 @@ proc tulkin::magic::slice {cell slice frame plan} {
         dict set portX $net $x
         incr x $portPitch
     }
-    set portEnd $contentRight
-    set x [expr {$contentRight + $portMargin}]
-    foreach net [dict get $slice right] {
+    set x [expr {$contentRight - $portsWidth + $portMargin}]
+    foreach net $right {
         dict set portX $net $x
-        set portEnd [expr {$x + $portMargin}]
         incr x $portPitch
     }
 
@@ -358,9 +388,9 @@ proc tulkin::magic::slice {cell slice frame plan} {
         lset channels $index [concat [lindex $channels $index] [list [list $low $high]]]
         dict set riserX $net [expr {$contentRight + $channelMargin + $index * $pitch}]
     }
-    set width [expr {$portEnd + $strip}]
+    set width [expr {$contentRight + $strip}]
     if {[llength $channels]} {
-        set width [expr {max($width, $contentRight + $channelMargin + ([llength $channels] - 1) * $pitch + $channelMargin + $strip)}]
+        set width [expr {$contentRight + 2 * $channelMargin + ([llength $channels] - 1) * $pitch + $strip}]
     }
 
     cellname create $cell
@@ -445,13 +475,14 @@ proc tulkin::magic::slice {cell slice frame plan} {
     set index 0
     foreach position [dict get $block positions] offset [dict get $block xs] {
         set x0 [expr {$blockX + $offset}]
-        dict for {type name} $position {
+        dict for {type entry} $position {
+            lassign $entry name drainSide
             set device [dict get $devices $name]
-            set unit [dict get $fingers $name,[expr {$index % 2 ? "left" : "right"}]]
+            set unit [dict get $fingers $name,$drainSide]
             set y0 [dict get $edges ${type}_inner]
             box values 0 0 0 0
             getcell [dict get $unit cell] child 0 0 parent [expr {$x0 + [dict get $unit dx]}] [expr {$y0 + [dict get $unit dy]}]
-            set sideTerminals [expr {$index % 2 ? {left drain right source} : {left source right drain}}]
+            set sideTerminals [expr {$drainSide eq "left" ? {left drain right source} : {left source right drain}}]
             foreach {side terminal} $sideTerminals {
                 set net [dict get $device $terminal]
                 lassign [shift [dict get $unit $side] $x0 $y0] x1 y1 x2 y2
@@ -468,7 +499,7 @@ proc tulkin::magic::slice {cell slice frame plan} {
                     dict lappend points ${type}_inner:$net $xc
                     continue
                 }
-                set xr [expr {$blockX + [dict get $block risers $index,$side,$type]}]
+                set xr [expr {$blockX + [dict get $block risers $index,$type]}]
                 set h [half $wire1]
                 if {$type eq "nmos"} {
                     set barY1 [expr {$y2 - $wire1}]

@@ -67,12 +67,12 @@ set kit [dict create \
         } \
         rules {
             licon 0.17 via1 0.26 via1_metal 0.36
-            wire1 0.23 wire2 0.2 label 0.1
+            wire1 0.14 wire2 0.14 label 0.1
             strip 0.34 rail 0.48 contact_inset 0.2 well_margin 0.18
             pitch 0.5 side_pitch 1.0 track_margin 0.45 device_margin 0.5 strip_margin 0.4
             unit_gap 0.3 device_gap 0.6 channel_margin 0.5
             port_pitch 0.8 port_margin 0.6
-            metal1_space 0.14 core_margin 0.3 strip_gap 0.7 finger_gap 0.8
+            metal1_space 0.14 core_pitch 0.5 core_margin 0.3 strip_gap 0.7 finger_gap 0.8
         }] \
 ]
 

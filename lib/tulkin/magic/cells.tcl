@@ -64,13 +64,14 @@ proc tulkin::magic::frame {plan} {
     set bottom [expr {[dict get $edges nmos_inner] + [dict get $high nmos_inner]}]
     set y [expr {$bottom + $coreMargin}]
     set middle [dict create]
+    set corePitch [rule core_pitch]
     foreach net [dict get $plan middle] {
         if {$net ne "-"} {
             dict set middle $net $y
         }
-        incr y $pitch
+        incr y $corePitch
     }
-    set top [expr {max($y - $pitch + $coreMargin, $bottom + 2 * $stripMargin + $strip + [rule strip_gap])}]
+    set top [expr {max($y - $corePitch + $coreMargin, $bottom + 2 * $stripMargin + $strip + [rule strip_gap])}]
     set ptap [expr {$bottom + $stripMargin + [half $strip]}]
     set ntap [expr {$top - $stripMargin - [half $strip]}]
     set well [expr {$ntap - [half $strip] - [rule well_margin]}]

@@ -113,7 +113,7 @@ test layout-16 {short switch fingers drawn one per cell keep the total width} -b
     lrange [drawn split [resized $sizing switch_n nf 3] sky130_fd_pr__nfet_01v8 inp] 0 1
 } -result {3.000 0.15}
 
-test layout-17 {the widest NMOS sets the row height, whichever device it is} -body {
+test layout-17 {a wider tail or a wider switch makes its own row taller} -body {
     set base [lindex [drawn sized $sizing sky130_fd_pr__nfet_01v8 vcn] 2]
     set wideTail [drawn widetail [resized $sizing tail w 4.0] sky130_fd_pr__nfet_01v8 vcn]
     set wideSwitch [drawn wideswitch [resized $sizing switch_n w 4.0] sky130_fd_pr__nfet_01v8 inp]

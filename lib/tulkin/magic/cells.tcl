@@ -301,8 +301,6 @@ proc tulkin::magic::slice {cell slice frame plan} {
         lappend inner $name
     }
 
-    # Placement along x: the outer rows and the inner block flush right, the
-    # input ports at the left and the output ports and risers after them
     # Fingers with the drain on either side, generated before the cell is
     # opened, because the generator loads each new device cell for editing
     set units [dict create]
@@ -315,6 +313,8 @@ proc tulkin::magic::slice {cell slice frame plan} {
         dict set units $name [dict get $fingers $name,right]
     }
     set block [block $cell $slice $units]
+
+    # Outer rows
     set layouts [dict create]
     set rowWidth [dict create nmos 0 pmos 0]
     foreach name $outer {
@@ -327,8 +327,9 @@ proc tulkin::magic::slice {cell slice frame plan} {
         }
         dict incr rowWidth $type [dict get $layout width]
     }
-    # The output ports follow the block inside the core, where the outer rows
-    # leave room
+
+    # Placement along x. The outer rows and the block sit flush right, and the
+    # output ports follow the block inside the core, where the rows leave room.
     set right [dict get $slice right]
     set portsWidth [expr {[llength $right] ? 2 * $portMargin + ([llength $right] - 1) * $portPitch : 0}]
     set blockWidth [expr {[dict get $block right] - [dict get $block left]}]
@@ -413,16 +414,16 @@ proc tulkin::magic::slice {cell slice frame plan} {
 
     # Outer devices, sources and drains to the rail or to the track beside it
     set points [dict create]
-    set x [dict create]
+    set rowX [dict create]
     foreach type {nmos pmos} {
-        dict set x $type [expr {$contentRight - [dict get $rowWidth $type]}]
+        dict set rowX $type [expr {$contentRight - [dict get $rowWidth $type]}]
     }
     foreach name $outer {
         set device [dict get $devices $name]
         set layout [dict get $layouts $name]
         set type [dict get $device type]
-        set x0 [dict get $x $type]
-        dict incr x $type [expr {[dict get $layout width] + $deviceGap}]
+        set x0 [dict get $rowX $type]
+        dict incr rowX $type [expr {[dict get $layout width] + $deviceGap}]
         set y0 [dict get $edges ${type}_outer]
         foreach unit [dict get $layout units] {
             lassign $unit unitCell dx dy

@@ -1,10 +1,10 @@
 # LINE
 
-# One row of stage cells with the replica at its end. Neighbours are joined in
-# the gap between them: the output track of the left cell drops through a
-# metal1 jog onto the input track of the right cell. Taps are labelled on the
-# output track where the jog starts, because any wire added for a label loads
-# the tap.
+# One row of stage cells with the replica at its end. Neighbours are joined
+# across the cell edge: the output track of the left cell steps through a
+# metal1 jog onto the input track of the right cell, one core track away.
+# Taps are labelled on the output track where the jog starts, because any wire
+# added for a label loads the tap.
 proc tulkin::magic::line {line frame plan cells} {
     lassign [dict get $plan rails] bottom top
     set middle [dict merge [dict get $frame middle] [dict get $frame gates]]
@@ -67,25 +67,18 @@ proc tulkin::magic::line {line frame plan cells} {
         }
     }
 
-    # Inputs of the first cell and inputs tied to a rail
-    foreach here $row {
-        set portX [dict get $cells [dict get $here cell] port_x]
-        foreach {output input} [dict get $plan links] {
-            set net [dict get $here nets $input]
-            if {$here eq [lindex $row 0] && $net in $ports} {
-                set xt [expr {[dict get $here x] + [dict get $portX $input]}]
-                set yi [dict get $middle $input]
-                centred metal2 $xt $yi [rule label] [rule label]
-                tag $net metal2 $xt $yi [expr {[lsearch $ports $net] + 1}]
-                continue
-            }
-            if {$net ni [list $bottom $top]} continue
-            set xt [expr {[dict get $here x] + [dict get $portX $input]}]
-            set yi [dict get $middle $input]
-            set yr [expr {$net eq $bottom ? $rail / 2 : $height - $rail / 2}]
-            via1 $xt $yi
-            wire metal1 $wire1 $xt $yi $xt $yr
+    # Inputs of the first cell
+    set here [lindex $row 0]
+    set portX [dict get $cells [dict get $here cell] port_x]
+    foreach {output input} [dict get $plan links] {
+        set net [dict get $here nets $input]
+        if {$net ni $ports} {
+            error "input $input of [dict get $here name] is on $net, which is no port of the line"
         }
+        set xt [expr {[dict get $here x] + [dict get $portX $input]}]
+        set yi [dict get $middle $input]
+        centred metal2 $xt $yi [rule label] [rule label]
+        tag $net metal2 $xt $yi [expr {[lsearch $ports $net] + 1}]
     }
 
     # Labels on the rails and the control lines

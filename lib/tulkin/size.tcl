@@ -3,7 +3,7 @@ namespace eval tulkin::size {
     variable shares {tail 0.005 head 0.005 switch 0.010 load 0.003}
     variable stage_sigma_limit 0.013
     variable compliance 0.35
-    variable switch_resistance_share 0.10
+    variable switch_resistance_share 0.12
     # Range to cover with VCN at its compliance limits, 20 % beyond 600 and 400 MHz
     variable range {ss 1.44 ff 0.66}
     # Predicted range beyond the range limits, for the error of the delay model

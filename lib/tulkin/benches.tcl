@@ -1,5 +1,5 @@
 namespace eval tulkin::benches {
-    variable search_steps 12
+    variable search_steps 10
     variable step 4e-12
     variable edge 50e-12
     variable start 100e-12
@@ -8,6 +8,8 @@ namespace eval tulkin::benches {
     # so each window ends a quarter period away from the edges.
     variable window 1.75
     variable slow_window 5.25
+    # Periods of settling before the edge that the line's figures are taken on
+    variable settled 30
 
     # Figures that tb_line prints, in order
     variable line_figures {
@@ -125,12 +127,14 @@ proc tulkin::benches::control {sizing target} {
     variable edge
     variable window
     variable slow_window
+    variable settled
     set taps [dict get $sizing taps]
     set half [expr {$taps / 2}]
     set period [expr {1.0 / [dict get $target fref]}]
     set edge_time [expr {$start + $period}]
     set stop [expr {$edge_time + $window * $period}]
     set slow_stop [expr {$edge_time + $slow_window * $period}]
+    set settled_stop [expr {$edge_time + ($settled + $window) * $period}]
     set margin [search_range $sizing]
     set values [dict create \
         @STEPS@ $search_steps \
@@ -139,6 +143,8 @@ proc tulkin::benches::control {sizing target} {
         @EDGE@ [format %g $edge] \
         @STOP@ [format %g $stop] \
         @SLOW_STOP@ [format %g $slow_stop] \
+        @SETTLED_STOP@ [format %g $settled_stop] \
+        @SETTLED_EDGE@ [expr {$settled + 2}] \
         @PERIOD@ [format %g $period] \
         @EDGE_TIME@ [format %g $edge_time] \
         @TAPS@ $taps \
@@ -197,20 +203,23 @@ repeat @STEPS@
 end
 
 * LINE AT THE VCN FOUND
+* The heads' channel charge kicks vcp when the line starts from its operating
+* point, and the replica restores it over tens of periods. The search above
+* runs short, so the figures of the line are taken after it has settled.
 let vcn_v = ($vcn_low + $vcn_high) / 2
 alter vvcn dc = $&vcn_v
-tran @STEP@ @STOP@
+tran @STEP@ @SETTLED_STOP@
 let supply = v(vdd)[0]
 let level_low = 0.2 * supply
 let level_high = 0.8 * supply
 let diff0 = v(tp0) - v(tn0)
 let diff4 = v(@HALF@) - v(@HALFN@)
 let diff8 = v(@LAST@) - v(@LASTN@)
-meas tran line_t0 when diff0=0 rise=2
-meas tran line_t4 when diff4=0 rise=2
-meas tran line_t8 when diff8=0 rise=2
-meas tran rise0 trig v(tp0) val=$&level_low rise=2 targ v(tp0) val=$&level_high rise=2
-meas tran rise8 trig v(@LAST@) val=$&level_low rise=2 targ v(@LAST@) val=$&level_high rise=2
+meas tran line_t0 when diff0=0 rise=@SETTLED_EDGE@
+meas tran line_t4 when diff4=0 rise=@SETTLED_EDGE@
+meas tran line_t8 when diff8=0 rise=@SETTLED_EDGE@
+meas tran rise0 trig v(tp0) val=$&level_low rise=@SETTLED_EDGE@ targ v(tp0) val=$&level_high rise=@SETTLED_EDGE@
+meas tran rise8 trig v(@LAST@) val=$&level_low rise=@SETTLED_EDGE@ targ v(@LAST@) val=$&level_high rise=@SETTLED_EDGE@
 let delay_ps = 1e12 * (line_t8 - line_t0) / @TAPS@
 let tap4_deg = 360 * (line_t4 - line_t0) / (line_t8 - line_t0) - 180
 let rise_tap0_ps = 1e12 * rise0

@@ -11,6 +11,8 @@ make          # tables, sizing, schematics, testbenches and layout of dll500 on 
 make test     # unit tests, ending in a line "N passed, N failed"
 ```
 
+A failing test case that stays in is listed as `miss:NAME` in signoff/pending. The test runner counts it as failed but does not fail on it, and it fails when a listed case passes, so that its row is removed.
+
 Each step can be run alone, and writes under build/KIT/:
 
 | Step | Command | Writes |

@@ -6,27 +6,38 @@
 # the switches and keepers. The core between the inner rows carries the
 # middle tracks and the tap strips that close both halves.
 proc tulkin::magic::frame {plan} {
-    set rows {nmos_outer nmos_inner pmos_inner pmos_outer}
+    set rows {nmos_rail nmos_outer nmos_inner pmos_inner pmos_outer pmos_rail}
     foreach row $rows {
         dict set low $row 0
         dict set high $row 0
         dict set counts $row 1
     }
     set gateNets [dict create nmos {} pmos {}]
+    set railGates [dict create nmos {} pmos {}]
     dict for {cell slice} [dict get $plan slices] {
         set sides [side_nets $slice $plan]
         foreach row $rows {
-            dict set counts $row [expr {max([dict get $counts $row], [llength [dict get $sides $row]])}]
+            if {[dict exists $sides $row]} {
+                dict set counts $row [expr {max([dict get $counts $row], [llength [dict get $sides $row]])}]
+            }
         }
         dict for {name device} [dict get $slice devices] {
             set type [dict get $device type]
+            set gate [dict get $device gate]
             if {$name in [dict get $slice outer]} {
+                lassign [dict get $slice stacks $name] layout second
+                if {$second ne ""} {
+                    dict set low ${type}_rail [expr {min([dict get $low ${type}_rail], [dict get $second low])}]
+                    dict set high ${type}_rail [expr {max([dict get $high ${type}_rail], [dict get $second high])}]
+                    if {$gate ni [dict get $railGates $type]} {
+                        dict lappend railGates $type $gate
+                    }
+                }
                 set row ${type}_outer
-                set layout [device_layout $device]
                 set bottomY [dict get $layout low]
                 set topY [dict get $layout high]
-                if {[dict get $device gate] ni [dict get $gateNets $type]} {
-                    dict lappend gateNets $type [dict get $device gate]
+                if {$gate ni [dict get $gateNets $type]} {
+                    dict lappend gateNets $type $gate
                 }
             } else {
                 set row ${type}_inner
@@ -47,9 +58,18 @@ proc tulkin::magic::frame {plan} {
     set coreMargin [rule core_margin]
     set tracks [dict create]
     set gates [dict create]
+    set seconds [dict create]
 
     # NMOS half, up from the bottom rail
     set y [expr {$rail + $trackMargin}]
+    if {[llength [dict get $railGates nmos]]} {
+        foreach net [dict get $railGates nmos] {
+            dict set seconds $net $y
+            incr y $pitch
+        }
+        dict set edges nmos_rail [expr {$y - $pitch + $trackMargin - [dict get $low nmos_rail]}]
+        set y [expr {[dict get $edges nmos_rail] + [dict get $high nmos_rail] + $deviceMargin}]
+    }
     dict set tracks nmos_outer [ladder $y $sidePitch [dict get $counts nmos_outer]]
     dict set edges nmos_outer [expr {[lindex [dict get $tracks nmos_outer] end] + $deviceMargin - [dict get $low nmos_outer]}]
     set y [expr {[dict get $edges nmos_outer] + [dict get $high nmos_outer] + $trackMargin}]
@@ -88,9 +108,19 @@ proc tulkin::magic::frame {plan} {
     dict set edges pmos_outer [expr {$y - $pitch + $trackMargin - [dict get $low pmos_outer]}]
     set y [expr {[dict get $edges pmos_outer] + [dict get $high pmos_outer] + $deviceMargin}]
     dict set tracks pmos_outer [ladder $y $sidePitch [dict get $counts pmos_outer]]
-    set height [expr {[lindex [dict get $tracks pmos_outer] end] + $trackMargin + $rail}]
+    set y [expr {[lindex [dict get $tracks pmos_outer] end] + $trackMargin}]
+    if {[llength [dict get $railGates pmos]]} {
+        dict set edges pmos_rail [expr {$y - $trackMargin + $deviceMargin - [dict get $low pmos_rail]}]
+        set y [expr {[dict get $edges pmos_rail] + [dict get $high pmos_rail] + $trackMargin}]
+        foreach net [dict get $railGates pmos] {
+            dict set seconds $net $y
+            incr y $pitch
+        }
+        set y [expr {$y - $pitch + $trackMargin}]
+    }
+    set height [expr {$y + $rail}]
 
-    return [dict create tracks $tracks edges $edges gates $gates middle $middle \
+    return [dict create tracks $tracks edges $edges gates $gates seconds $seconds middle $middle \
         ptap $ptap ntap $ntap well $well height $height]
 }
 
@@ -104,7 +134,8 @@ proc tulkin::magic::ladder {start step count} {
 
 # Nets of a cell on the tracks beside each row, in order of appearance.
 # Outer devices take every source and drain off the rails, inner devices their
-# sources alone, because their drains rise into the core.
+# sources alone, because their drains rise into the core. A stacked device
+# also takes its rail net, which the row beside the rail cuts off.
 proc tulkin::magic::side_nets {slice plan} {
     set rails [dict get $plan rails]
     set result [dict create nmos_outer {} nmos_inner {} pmos_inner {} pmos_outer {}]
@@ -113,15 +144,54 @@ proc tulkin::magic::side_nets {slice plan} {
         if {$name in [dict get $slice outer]} {
             set row ${type}_outer
             set terminals {drain source}
+            set stacked [expr {[llength [dict get $slice stacks $name]] > 1}]
         } else {
             set row ${type}_inner
             set terminals {source}
+            set stacked 0
         }
         foreach terminal $terminals {
             set net [dict get $device $terminal]
-            if {$net ni $rails && $net ni [dict get $result $row]} {
+            if {($net ni $rails || $stacked) && $net ni [dict get $result $row]} {
                 dict lappend result $row $net
             }
+        }
+    }
+    return $result
+}
+
+# Outer devices in one row, or in two when one row would be wider than the
+# switches, keepers and output ports, so that the small devices set the cell
+# width. The second row lies beside the rail with its gates towards it.
+proc tulkin::magic::stacks {cell slice} {
+    set devices [dict get $slice devices]
+    set units [dict create]
+    foreach {pair side} [dict get $slice slots] {
+        foreach name $pair {
+            set device [dict get $devices $name]
+            dict set units $name [unit_layout [dict get $device type] [dict get $device w] [dict get $device l]]
+        }
+    }
+    set inner 0
+    if {[dict size $units]} {
+        set block [block $cell $slice $units]
+        set right [dict get $slice right]
+        set inner [expr {[dict get $block right] - [dict get $block left]}]
+        if {[llength $right]} {
+            set inner [expr {$inner + 2 * [rule port_margin] + ([llength $right] - 1) * [rule port_pitch]}]
+        }
+    }
+    set result [dict create]
+    foreach name [dict get $slice outer] {
+        set device [dict get $devices $name]
+        set layout [device_layout $device]
+        set nf [dict get $device nf]
+        if {$inner > 0 && $nf > 1 && [dict get $layout width] > $inner} {
+            set near [device_layout [dict replace $device nf [expr {($nf + 1) / 2}]]]
+            set far [device_layout [dict replace $device nf [expr {$nf / 2}]] 1]
+            dict set result $name [list $near $far]
+        } else {
+            dict set result $name [list $layout]
         }
     }
     return $result
@@ -319,7 +389,7 @@ proc tulkin::magic::slice {cell slice frame plan} {
     set rowWidth [dict create nmos 0 pmos 0]
     foreach name $outer {
         set device [dict get $devices $name]
-        set layout [device_layout $device]
+        set layout [lindex [dict get $slice stacks $name] 0]
         dict set layouts $name $layout
         set type [dict get $device type]
         if {[dict get $rowWidth $type] > 0} {
@@ -358,10 +428,20 @@ proc tulkin::magic::slice {cell slice frame plan} {
             dict lappend spans $net [lindex [dict get $tracks $row] [lsearch $nets $net]]
         }
     }
+    set seconds [dict get $frame seconds]
     dict for {name device} $devices {
         set gate [dict get $device gate]
-        if {$name in $outer && [dict exists $spans $gate]} {
+        if {$name ni $outer} continue
+        if {[llength [dict get $slice stacks $name]] > 1} {
+            dict lappend spans $gate [dict get $gates $gate] [dict get $seconds $gate]
+        } elseif {[dict exists $spans $gate]} {
             dict lappend spans $gate [dict get $gates $gate]
+        }
+    }
+    set railY [dict create $bottom [expr {$rail / 2}] $top [expr {$height - $rail / 2}]]
+    dict for {net y} $railY {
+        if {[dict exists $spans $net]} {
+            dict lappend spans $net $y
         }
     }
     set channels {}
@@ -420,54 +500,60 @@ proc tulkin::magic::slice {cell slice frame plan} {
     }
     foreach name $outer {
         set device [dict get $devices $name]
-        set layout [dict get $layouts $name]
         set type [dict get $device type]
-        set x0 [dict get $rowX $type]
-        dict incr rowX $type [expr {[dict get $layout width] + $deviceGap}]
-        set y0 [dict get $edges ${type}_outer]
-        foreach unit [dict get $layout units] {
-            lassign $unit unitCell dx dy
-            box values 0 0 0 0
-            getcell $unitCell child 0 0 parent [expr {$x0 + $dx}] [expr {$y0 + $dy}]
-        }
-        set railNet [expr {$type eq "nmos" ? $bottom : $top}]
-        set railY [expr {$type eq "nmos" ? $rail / 2 : $height - $rail / 2}]
-        foreach column [dict get $layout columns] {
-            lassign $column net rect
-            lassign [shift $rect $x0 $y0] x1 y1 x2 y2
-            if {$net eq $railNet} {
-                set y $railY
-            } else {
-                set nets [dict get $sides ${type}_outer]
-                set y [lindex [dict get $tracks ${type}_outer] [lsearch $nets $net]]
-            }
-            if {$type eq "nmos"} {
-                fill metal1 $x1 $y $x2 $y1
-            } else {
-                fill metal1 $x1 $y2 $x2 $y
-            }
-            if {$net ne $railNet} {
-                set xc [expr {($x1 + $x2) / 2}]
-                via1 $xc $y
-                dict lappend points ${type}_outer:$net $xc
-            }
-        }
-
-        # Gate pads joined along x, then one drop to the gate track
-        set bus {}
-        set pads [dict get $layout gates]
-        foreach pad $pads {
-            set bus [union $bus [shift $pad $x0 $y0]]
-        }
-        lassign $bus bx1 by1 bx2 by2
-        fill metal1 $bx1 $by1 $bx2 $by2
-        set pad [shift [lindex $pads [expr {[llength $pads] / 2}]] $x0 $y0]
-        set xc [expr {([lindex $pad 0] + [lindex $pad 2]) / 2}]
         set gate [dict get $device gate]
-        set y [dict get $gates $gate]
-        wire metal1 $wire1 $xc [expr {($by1 + $by2) / 2}] $xc $y
-        via1 $xc $y
-        dict lappend points gate:$gate $xc
+        set x0 [dict get $rowX $type]
+        dict incr rowX $type [expr {[dict get $layouts $name width] + $deviceGap}]
+        set railNet [expr {$type eq "nmos" ? $bottom : $top}]
+        set stacked [expr {[llength [dict get $slice stacks $name]] > 1}]
+        set nets [dict get $sides ${type}_outer]
+        set row 0
+        foreach layout [dict get $slice stacks $name] {
+            set y0 [dict get $edges ${type}_[expr {$row ? "rail" : "outer"}]]
+            foreach unit [dict get $layout units] {
+                lassign $unit unitCell dx dy
+                box values 0 0 0 0
+                getcell $unitCell child 0 0 parent [expr {$x0 + $dx}] [expr {$y0 + $dy}]
+            }
+
+            # Sources and drains to the rail or to the tracks, which lie
+            # between the rows of a stacked device
+            foreach column [dict get $layout columns] {
+                lassign $column net rect
+                lassign [shift $rect $x0 $y0] x1 y1 x2 y2
+                if {$net eq $railNet && !$stacked} {
+                    set y [dict get $railY $net]
+                } else {
+                    set y [lindex [dict get $tracks ${type}_outer] [lsearch $nets $net]]
+                }
+                if {($type eq "nmos") != $row} {
+                    fill metal1 $x1 $y $x2 $y1
+                } else {
+                    fill metal1 $x1 $y2 $x2 $y
+                }
+                if {$net ne $railNet || $stacked} {
+                    set xc [expr {($x1 + $x2) / 2}]
+                    via1 $xc $y
+                    dict lappend points ${type}_outer:$net $xc
+                }
+            }
+
+            # Gate pads joined along x, then one drop to the gate track
+            set bus {}
+            set pads [dict get $layout gates]
+            foreach pad $pads {
+                set bus [union $bus [shift $pad $x0 $y0]]
+            }
+            lassign $bus bx1 by1 bx2 by2
+            fill metal1 $bx1 $by1 $bx2 $by2
+            set pad [shift [lindex $pads [expr {[llength $pads] / 2}]] $x0 $y0]
+            set xc [expr {([lindex $pad 0] + [lindex $pad 2]) / 2}]
+            set y [dict get [expr {$row ? $seconds : $gates}] $gate]
+            wire metal1 $wire1 $xc [expr {($by1 + $by2) / 2}] $xc $y
+            via1 $xc $y
+            dict lappend points [expr {$row ? "second" : "gate"}]:$gate $xc
+            incr row
+        }
     }
 
     # Inner fingers. Sources run out to the track beside the row, drains
@@ -541,7 +627,9 @@ proc tulkin::magic::slice {cell slice frame plan} {
         set ys [dict get $spans $net]
         wire metal1 $wire1 $xr [lindex $ys 0] $xr [lindex $ys end]
         foreach y $ys {
-            via1 $xr $y
+            if {![dict exists $railY $net] || $y != [dict get $railY $net]} {
+                via1 $xr $y
+            }
         }
         foreach key [dict keys $points *:$net] {
             dict lappend points $key $xr
@@ -557,6 +645,8 @@ proc tulkin::magic::slice {cell slice frame plan} {
         if {$row eq "gate"} {
             if {$net in $through} continue
             set y [dict get $gates $net]
+        } elseif {$row eq "second"} {
+            set y [dict get $seconds $net]
         } elseif {$row eq "middle"} {
             set y [dict get $middle $net]
         } else {

@@ -103,15 +103,21 @@ proc tulkin::magic::shift {rect dx dy} {
 # so such a device is drawn as NF single-finger cells instead.
 # Returns the units (cell and x offset), its width, and every terminal
 # relative to the left edge and to the diffusion edge that faces the gates.
-proc tulkin::magic::device_layout {device} {
+proc tulkin::magic::device_layout {device {flipped 0}} {
     variable kit
     dict with device {}
+    set extra {}
+    if {$flipped} {
+        dict for {key value} [dict get $kit gates $type] {
+            dict set extra [string map {topc botc botc topc} $key] $value
+        }
+    }
     set split [expr {$nf > 1 && $l < [dict get $kit split_length]}]
     if {$split} {
-        set geometry [device_cell $type $w $l 1]
+        set geometry [device_cell $type $w $l 1 $extra]
         set copies $nf
     } else {
-        set geometry [device_cell $type $w $l $nf]
+        set geometry [device_cell $type $w $l $nf $extra]
         set copies 1
     }
     lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
@@ -119,8 +125,9 @@ proc tulkin::magic::device_layout {device} {
     set unitWidth [expr {$ex2 - $ex1}]
     set gap [rule unit_gap]
 
-    # Gates face the middle of the cell: NMOS gates above, PMOS gates below.
-    set edge [expr {$type eq "nmos" ? $dy2 : $dy1}]
+    # Gates face the middle of the cell: NMOS gates above, PMOS gates below,
+    # and the other way round in the flipped row of a stacked device.
+    set edge [expr {($type eq "nmos") != $flipped ? $dy2 : $dy1}]
 
     set units {}
     set columns {}

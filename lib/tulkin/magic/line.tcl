@@ -105,6 +105,9 @@ proc tulkin::magic::line {line frame plan cells} {
 
 proc tulkin::magic::build {plan} {
     setup [dict get $plan magic]
+    dict for {cell slice} [dict get $plan slices] {
+        dict set plan slices $cell stacks [stacks $cell $slice]
+    }
     set frame [frame $plan]
     set cells {}
     dict for {cell slice} [dict get $plan slices] {

@@ -209,11 +209,13 @@ Figures name the run that gave them.
      - The k_d deck feeds the heads from the replica through a unity buffer
        and takes its edge after six periods.
      - kd-simulation-2 repeats the stored point with the replica on vcp
-       directly after 60 periods: 251.9 ps against 248.9 ps stored. Still
-       open: the line bench takes its edges in the second period. A 100 ns
+       directly after 60 periods: 251.9 ps against 248.9 ps stored. A 100 ns
        run of the schematic line at tt and VCN 0.677 V gave 138 ps per stage
-       in the second period and 150 ps after 45 periods. The loop must be
-       designed with this slow vcp in its path.
+       in the second period and 150 ps after 45 periods, so the line bench
+       takes its figures after 30 periods (B8). Still open: from the tables,
+       eleven heads on one replica give vcp a time constant of about 11 ns
+       at tt and 14 ns at ss, five to seven reference periods, which the
+       loop must allow for or the replica must shorten.
    * - B3
      - The front dummy had tied inputs, so stage 0 was driven by the input's
        50 ps edge. Tap 0 rose in 163 ps and tap 8 in 311 ps (tt, extracted,
@@ -234,9 +236,12 @@ Figures name the run that gave them.
        ts. Extraction put 15 to 17 fF of wiring on each tap net, against the
        4 fF that the sizer counts for the stage's own wiring.
      - The stage is drawn in stacked rows with the switches and keepers in a
-       core between the tail and the head.
-     - Extracted tap-net capacitance from the PEX netlist of the sign-off
-       run.
+       core between the tail and the head, and the head splits into two rows
+       when one row would be wider than the core.
+     - PEX netlist of the layout-only sign-off runs: 4.35 fF on tp and 4.87 fF
+       on tn with the head in two rows. tn runs beside the next stage's inn
+       track, which couples neighbouring tn nets by 0.26 fF each. The kit's
+       stage wiring estimate is the measured worst, 4.9 fF.
    * - B6
      - The halved_starve patch halved the tail's finger width to 1.7325 um,
        off the 0.005 um grid, so the layout step refused it and the fault's
@@ -252,3 +257,14 @@ Figures name the run that gave them.
      - None yet.
      - Row line_tap4_mismatch measures the line. No test compares the
        sizer's stage sigma with a simulation.
+   * - B8
+     - With the stacked-row layout the line bench still took its edges in the
+       second period, while vcp and the head and tail nodes settled. Tap 4
+       read +7.5 deg at ss and -15.6 deg at ff, and tap 8 rose in 360 ps
+       against 174 ps at tap 0 at tt (third sign-off run), because tap 8 is
+       taken a period later than tap 0 in a line that is still changing.
+     - The VCN search stays short, and the line's figures are taken on the
+       32nd edge, after 30 periods at the VCN found. Tap 4 is taken against
+       the measured delay of taps 0 to 8, so the search's resolution does
+       not enter it.
+     - Rows line_tap4 and line_tap4_mismatch.

@@ -82,7 +82,7 @@ dict set kit sizing {
     tap_buffer_ff 2.5
     multiplexer_ff 1.5
     tap_wire_ff 3.0
-    stage_wire_ff 5.2
+    stage_wire_ff 4.9
     max_load_ff 20.0
     finger_max_um 8.0
     p_to_n 1.5
@@ -91,8 +91,8 @@ dict set kit sizing {
 dict set kit kd_stage {
     tail      {type nmos w 6.930 l 1.0 nf 4}
     head      {type pmos w 7.020 l 1.0 nf 8}
-    switch_n  {type nmos w 1.470 l 0.15 nf 1}
-    switch_p  {type pmos w 2.205 l 0.15 nf 1}
+    switch_n  {type nmos w 1.550 l 0.15 nf 1}
+    switch_p  {type pmos w 2.325 l 0.15 nf 1}
     keeper_n  {type nmos w 0.42 l 0.15 nf 1}
     keeper_p  {type pmos w 0.42 l 0.15 nf 1}
     replica_n {type nmos w 6.930 l 1.0 nf 2}

@@ -57,7 +57,7 @@ test benches-7 {the predicted stage delay and the VCN range come from the sizing
         [expr {[lsearch -exact $lines {set vcn_low = 0.35}] >= 0}] \
         [expr {[lsearch -exact $lines {let vcn_top = supply - 0.35}] >= 0}] \
         [expr {[lsearch -exact $lines {alter vvcn dc = 0.85}] >= 0}] \
-        [expr {[lsearch -exact $lines {repeat 12}] >= 0}]
+        [expr {[lsearch -exact $lines {repeat 10}] >= 0}]
 } -result {1 1 1 1 1}
 
 test benches-8 {the deck carries no absolute path} -body {

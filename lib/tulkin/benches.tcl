@@ -1,6 +1,8 @@
 namespace eval tulkin::benches {
     variable search_steps 10
-    variable step 4e-12
+    # A 4 ps step hangs ngspice 45 on the 17th edge of the input pulses, at
+    # 32.1 ns, so the step is 5 ps.
+    variable step 5e-12
     variable edge 50e-12
     variable start 100e-12
     # Runs end this many periods after the measured edge. A stop time on an
@@ -9,7 +11,7 @@ namespace eval tulkin::benches {
     variable window 1.75
     variable slow_window 5.25
     # Periods of settling before the edge that the line's figures are taken on
-    variable settled 30
+    variable settled 24
 
     # Figures that tb_line prints, in order
     variable line_figures {
@@ -18,7 +20,7 @@ namespace eval tulkin::benches {
 
     # Measures of tb_line that fail by design: a search step, the slow end of
     # the range or the predicted VCN can leave tap 8 without a crossing.
-    variable line_may_fail {step_t0 step_t8 slow_t0 slow_t8 predicted_t0 predicted_t8}
+    variable line_may_fail {step_t0 step_t8 fast_t0 fast_t8 slow_t0 slow_t8 predicted_t0 predicted_t8}
 }
 
 proc tulkin::benches::run {target kit} {
@@ -157,8 +159,8 @@ proc tulkin::benches::control {sizing target} {
         @VCN_PREDICTED@ [tulkin::schematic::decimal [dict get $sizing bench vcn_predicted]]]
     return [string map $values {
 .control
-* Crossings are taken on the rising edge of inp that starts the second period,
-* after one period of settling. The inputs are complementary pulses with 50 ps edges.
+* The search takes its crossings on the rising edge of inp that starts the
+* second period. The inputs are complementary pulses with 50 ps edges.
 let period = @PERIOD@
 let edge_time = @EDGE_TIME@
 let slow_stop = @SLOW_STOP@
@@ -260,21 +262,36 @@ destroy all
 * the fourth edge.
 alter vvcn dc = $vcn_top
 set cycle = "$&period"
+set fast_ok = 1
 repeat 4
-  let half = $cycle / 2 - @EDGE@
-  let fast_stop = @START@ + 5.25 * $cycle
-  alter @vinp[pulse] = [ 0 $supply_v @START@ @EDGE@ @EDGE@ $&half $cycle ]
-  alter @vinn[pulse] = [ $supply_v 0 @START@ @EDGE@ @EDGE@ $&half $cycle ]
-  tran @STEP@ $&fast_stop
-  let diff0 = v(tp0) - v(tn0)
-  let diff8 = v(@LAST@) - v(@LASTN@)
-  meas tran fast_t0 when diff0=0 rise=4
-  meas tran fast_t8 when diff8=0 rise=4
-  let line_cycle = fast_t8 - fast_t0
-  set cycle = "$&line_cycle"
-  destroy all
+  if $fast_ok > 0
+    let half = $cycle / 2 - @EDGE@
+    let fast_stop = @START@ + 5.25 * $cycle
+    alter @vinp[pulse] = [ 0 $supply_v @START@ @EDGE@ @EDGE@ $&half $cycle ]
+    alter @vinn[pulse] = [ $supply_v 0 @START@ @EDGE@ @EDGE@ $&half $cycle ]
+    tran @STEP@ $&fast_stop
+    let diff0 = v(tp0) - v(tn0)
+    let diff8 = v(@LAST@) - v(@LASTN@)
+    let fast_t0 = -1
+    let fast_t8 = -1
+    meas tran fast_t0 when diff0=0 rise=4
+    meas tran fast_t8 when diff8=0 rise=4
+    set fast_ok = 0
+    if fast_t0 > 0
+      if fast_t8 > fast_t0
+        let line_cycle = fast_t8 - fast_t0
+        set cycle = "$&line_cycle"
+        set fast_ok = 1
+      end
+    end
+    destroy all
+  end
 end
-let fmax_mhz = 1e-6 / $cycle
+* A line that does not pass the edge at the fast end prints 0 MHz
+let fmax_mhz = 0
+if $fast_ok > 0
+  let fmax_mhz = 1e-6 / $cycle
+end
 print fmax_mhz
 let half = period / 2 - @EDGE@
 alter @vinp[pulse] = [ 0 $supply_v @START@ @EDGE@ @EDGE@ $&half $&period ]

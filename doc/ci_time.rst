@@ -8,10 +8,11 @@ Measurement
 -----------
 
 We took the tt deck that ``signoff run signoff/dll500_sky130.toml`` wrote for
-the line bench, with the extracted cells it includes (stacked-row layout,
-226 devices and 344 parasitic capacitors), set VCN to 0.72 V and replaced the
-control block by one ``tran 4e-12 20n`` with one thread. ngspice 45 ran it on
-the CI machine while other simulations shared its cores.
+the line bench, with the extracted cells it includes (stacked-row layout with
+the head in two rows, 226 devices and 352 parasitic capacitors), set VCN to
+0.72 V and replaced the control block by one ``tran 5e-12 20n`` with one
+thread. ngspice 45 ran it on the CI machine while other simulations shared
+its cores.
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +21,11 @@ the CI machine while other simulations shared its cores.
      - CPU time for 20 ns
      - CPU seconds per simulated ns
    * - Extracted line (tt)
-     - 23.5 s
-     - 1.18
+     - 19.6 s
+     - 0.98
    * - Schematic line (tt)
-     - 10.7 s
-     - 0.53
+     - 9.0 s
+     - 0.45
 
 Extraction roughly doubles the cost, because every tap net and every stage's
 hs and ts carry coupling capacitors.
@@ -32,14 +33,13 @@ hs and ts carry coupling capacitors.
 Bench lengths
 -------------
 
-One run of the line bench simulates about 118 ns: twelve search steps of
-5.6 ns, the locked and predicted runs of 5.6 ns each, four runs at the line's
-own frequency at the fast end (about 27 ns together) and 12.6 ns at the slow
-end. At 1.18 CPU seconds per nanosecond this is about 140 CPU seconds per run.
+One run of the line bench simulates about 155 ns: ten search steps of 5.6 ns,
+53.6 ns at the VCN found (24 periods of settling and the measured period), the
+predicted run of 5.6 ns, four runs at the line's own frequency at the fast end
+(about 27 ns together) and 12.6 ns at the slow end. At 0.98 CPU seconds per
+nanosecond this is about 150 CPU seconds per run.
 
 The dll500_sky130 configuration runs the bench at three corners, 40 mismatch
 samples at tt and three corners again for the fault, about 46 runs or
-6400 CPU seconds. signoff runs them side by side, and its spec check took
-1031 s of wall time in the second sign-off run of the first build. The wall
-time that .ci/run prints at its end is the figure to watch as benches are
-added.
+7000 CPU seconds. signoff runs them side by side. The wall time that .ci/run
+prints at its end is the figure to watch as benches are added.

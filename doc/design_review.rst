@@ -212,7 +212,7 @@ Figures name the run that gave them.
        directly after 60 periods: 251.9 ps against 248.9 ps stored. A 100 ns
        run of the schematic line at tt and VCN 0.677 V gave 138 ps per stage
        in the second period and 150 ps after 45 periods, so the line bench
-       takes its figures after 30 periods (B8). Still open: from the tables,
+       takes its figures after 24 periods (B8). Still open: from the tables,
        eleven heads on one replica give vcp a time constant of about 11 ns
        at tt and 14 ns at ss, five to seven reference periods, which the
        loop must allow for or the replica must shorten.
@@ -264,7 +264,15 @@ Figures name the run that gave them.
        against 174 ps at tap 0 at tt (third sign-off run), because tap 8 is
        taken a period later than tap 0 in a line that is still changing.
      - The VCN search stays short, and the line's figures are taken on the
-       32nd edge, after 30 periods at the VCN found. Tap 4 is taken against
+       26th edge, after 24 periods at the VCN found. Tap 4 is taken against
        the measured delay of taps 0 to 8, so the search's resolution does
        not enter it.
      - Rows line_tap4 and line_tap4_mismatch.
+   * - B9
+     - With a 4 ps step ngspice 45 stopped on the 17th edge of the input
+       pulses, at 32.1 ns, with a timestep too small on the input source. It
+       hung on the behavioural line and aborted on the extracted line, so
+       every settled figure of the fourth sign-off run was missing.
+     - The bench steps by 5 ps. A 65.6 ns run of the extracted line at tt
+       passed the same edge with 5 ps and with 3 ps.
+     - Every run of the line bench in the sign-off run.

@@ -57,7 +57,7 @@ test benches-7 {the predicted stage delay and the VCN range come from the sizing
         [expr {[lsearch -exact $lines {set vcn_low = 0.35}] >= 0}] \
         [expr {[lsearch -exact $lines {let vcn_top = supply - 0.35}] >= 0}] \
         [expr {[lsearch -exact $lines {alter vvcn dc = 0.85}] >= 0}] \
-        [expr {[lsearch -exact $lines {repeat 10}] >= 0}]
+        [expr {[lsearch -exact $lines {repeat 8}] >= 0}]
 } -result {1 1 1 1 1}
 
 test benches-8 {the deck carries no absolute path} -body {
@@ -156,9 +156,10 @@ test benches-19 {on the model tap 8 never crosses at the low end and fmin is the
     format %.2f [dict get $model_figures fmin_mhz]
 } -result [format %.2f [expr {1e-6 / (5.25 * 2e-9)}]]
 
+# Eight steps over 0.35 to 1.45 V leave the search within 4.3 mV of the top
 test benches-20 {a line that never reaches tap 8 drives the search to the top of the range} -body {
     set slow [figures [run_model $deck stalled 1n]]
-    list [expr {abs([dict get $slow vcn_v] - 1.45) < 0.001}] [dict exists $slow fmin_mhz]
+    list [expr {abs([dict get $slow vcn_v] - 1.45) < 1.1 / 2**8}] [dict exists $slow fmin_mhz]
 } -result {1 1}
 
 file delete -force {*}$scratch

@@ -1,5 +1,5 @@
 namespace eval tulkin::benches {
-    variable search_steps 10
+    variable search_steps 8
     # A 4 ps step hangs ngspice 45 on the 17th edge of the input pulses, at
     # 32.1 ns, so the step is 5 ps.
     variable step 5e-12
@@ -11,16 +11,17 @@ namespace eval tulkin::benches {
     variable window 1.75
     variable slow_window 5.25
     # Periods of settling before the edge that the line's figures are taken on
-    variable settled 24
+    variable settled 20
 
     # Figures that tb_line prints, in order
     variable line_figures {
         delay_ps tap4_deg delay_error_pct vcn_v fmax_mhz fmin_mhz rise_tap0_ps rise_tap8_ps
     }
 
-    # Measures of tb_line that fail by design: a search step, the slow end of
-    # the range or the predicted VCN can leave tap 8 without a crossing.
-    variable line_may_fail {step_t0 step_t8 fast_t0 fast_t8 slow_t0 slow_t8 predicted_t0 predicted_t8}
+    # Measures of tb_line that fail by design: a search step, a trim run,
+    # either end of the range or the predicted VCN can leave tap 8 without a
+    # crossing.
+    variable line_may_fail {step_t0 step_t8 trim_t0 trim_t8 fast_t0 fast_t8 slow_t0 slow_t8 predicted_t0 predicted_t8}
 }
 
 proc tulkin::benches::run {target kit} {
@@ -204,11 +205,62 @@ repeat @STEPS@
   destroy all
 end
 
-* LINE AT THE VCN FOUND
+* LINE TRIMMED AFTER SETTLING
 * The heads' channel charge kicks vcp when the line starts from its operating
-* point, and the replica restores it over tens of periods. The search above
-* runs short, so the figures of the line are taken after it has settled.
-let vcn_v = ($vcn_low + $vcn_high) / 2
+* point, and the replica restores it over tens of periods, so the delay that
+* the short search above sees is not the settled one. Two settled runs, at
+* the VCN found and 8 mV above it, give a secant step to the VCN of the last
+* run, and the line's figures are taken on its edge.
+let vcn_a = ($vcn_low + $vcn_high) / 2
+set vcn_a = "$&vcn_a"
+alter vvcn dc = $vcn_a
+tran @STEP@ @SETTLED_STOP@
+let diff0 = v(tp0) - v(tn0)
+let diff8 = v(@LAST@) - v(@LASTN@)
+let trim_t0 = -1
+let trim_t8 = -1
+meas tran trim_t0 when diff0=0 rise=@SETTLED_EDGE@
+meas tran trim_t8 when diff8=0 rise=@SETTLED_EDGE@
+let delay_a = -1
+if trim_t0 > 0
+  if trim_t8 > trim_t0
+    let delay_a = trim_t8 - trim_t0
+  end
+end
+set delay_a = "$&delay_a"
+destroy all
+let vcn_b = $vcn_a + 0.008
+set vcn_b = "$&vcn_b"
+alter vvcn dc = $vcn_b
+tran @STEP@ @SETTLED_STOP@
+let diff0 = v(tp0) - v(tn0)
+let diff8 = v(@LAST@) - v(@LASTN@)
+let trim_t0 = -1
+let trim_t8 = -1
+meas tran trim_t0 when diff0=0 rise=@SETTLED_EDGE@
+meas tran trim_t8 when diff8=0 rise=@SETTLED_EDGE@
+let delay_b = -1
+if trim_t0 > 0
+  if trim_t8 > trim_t0
+    let delay_b = trim_t8 - trim_t0
+  end
+end
+set delay_b = "$&delay_b"
+destroy all
+let vcn_v = $vcn_a
+if $delay_a > 0
+  if $delay_b > 0
+    if $delay_a > $delay_b
+      let vcn_v = $vcn_a + ($delay_a - period) * ($vcn_b - $vcn_a) / ($delay_a - $delay_b)
+    end
+  end
+end
+if vcn_v > $vcn_top
+  let vcn_v = $vcn_top
+end
+if vcn_v < @MARGIN@
+  let vcn_v = @MARGIN@
+end
 alter vvcn dc = $&vcn_v
 tran @STEP@ @SETTLED_STOP@
 let supply = v(vdd)[0]

@@ -33,13 +33,13 @@ hs and ts carry coupling capacitors.
 Bench lengths
 -------------
 
-One run of the line bench simulates about 155 ns: ten search steps of 5.6 ns,
-53.6 ns at the VCN found (24 periods of settling and the measured period), the
-predicted run of 5.6 ns, four runs at the line's own frequency at the fast end
-(about 27 ns together) and 12.6 ns at the slow end. At 0.98 CPU seconds per
-nanosecond this is about 150 CPU seconds per run.
+One run of the line bench simulates about 220 ns: eight search steps of
+5.6 ns, three settled runs of 45.6 ns (20 periods of settling and the measured
+period), the predicted run of 5.6 ns, four runs at the line's own frequency at
+the fast end (about 27 ns together) and 12.6 ns at the slow end. At 0.98 CPU
+seconds per nanosecond this is about 215 CPU seconds per run.
 
 The dll500_sky130 configuration runs the bench at three corners, 40 mismatch
 samples at tt and three corners again for the fault, about 46 runs or
-7000 CPU seconds. signoff runs them side by side. The wall time that .ci/run
+10000 CPU seconds. signoff runs them side by side. The wall time that .ci/run
 prints at its end is the figure to watch as benches are added.

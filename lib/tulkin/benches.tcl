@@ -1,8 +1,8 @@
 namespace eval tulkin::benches {
     variable search_steps 8
     # A 4 ps step hangs ngspice 45 on the 17th edge of the input pulses, at
-    # 32.1 ns, so the step is 5 ps.
-    variable step 5e-12
+    # 32.1 ns. A 10 ps step passes it and runs 1.5 times faster than 5 ps.
+    variable step 10e-12
     variable edge 50e-12
     variable start 100e-12
     # Runs end this many periods after the measured edge. A stop time on an
@@ -10,8 +10,11 @@ namespace eval tulkin::benches {
     # so each window ends a quarter period away from the edges.
     variable window 1.75
     variable slow_window 5.25
-    # Periods of settling before the edge that the line's figures are taken on
+    # Periods of settling before the edge that the line's figures are taken
+    # on, and before the edge of each settled trim step
     variable settled 20
+    variable trim_settled 10
+    variable trim_steps 6
 
     # Figures that tb_line prints, in order
     variable line_figures {
@@ -131,6 +134,8 @@ proc tulkin::benches::control {sizing target} {
     variable window
     variable slow_window
     variable settled
+    variable trim_settled
+    variable trim_steps
     set taps [dict get $sizing taps]
     set half [expr {$taps / 2}]
     set period [expr {1.0 / [dict get $target fref]}]
@@ -138,6 +143,7 @@ proc tulkin::benches::control {sizing target} {
     set stop [expr {$edge_time + $window * $period}]
     set slow_stop [expr {$edge_time + $slow_window * $period}]
     set settled_stop [expr {$edge_time + ($settled + $window) * $period}]
+    set trim_stop [expr {$edge_time + ($trim_settled + $window) * $period}]
     set margin [search_range $sizing]
     set values [dict create \
         @STEPS@ $search_steps \
@@ -148,6 +154,9 @@ proc tulkin::benches::control {sizing target} {
         @SLOW_STOP@ [format %g $slow_stop] \
         @SETTLED_STOP@ [format %g $settled_stop] \
         @SETTLED_EDGE@ [expr {$settled + 2}] \
+        @TRIM_STOP@ [format %g $trim_stop] \
+        @TRIM_EDGE@ [expr {$trim_settled + 2}] \
+        @TRIM_STEPS@ $trim_steps \
         @PERIOD@ [format %g $period] \
         @EDGE_TIME@ [format %g $edge_time] \
         @TAPS@ $taps \
@@ -208,58 +217,43 @@ end
 * LINE TRIMMED AFTER SETTLING
 * The heads' channel charge kicks vcp when the line starts from its operating
 * point, and the replica restores it over tens of periods, so the delay that
-* the short search above sees is not the settled one. Two settled runs, at
-* the VCN found and 8 mV above it, give a secant step to the VCN of the last
-* run, and the line's figures are taken on its edge.
-let vcn_a = ($vcn_low + $vcn_high) / 2
-set vcn_a = "$&vcn_a"
-alter vvcn dc = $vcn_a
-tran @STEP@ @SETTLED_STOP@
-let diff0 = v(tp0) - v(tn0)
-let diff8 = v(@LAST@) - v(@LASTN@)
-let trim_t0 = -1
-let trim_t8 = -1
-meas tran trim_t0 when diff0=0 rise=@SETTLED_EDGE@
-meas tran trim_t8 when diff8=0 rise=@SETTLED_EDGE@
-let delay_a = -1
-if trim_t0 > 0
-  if trim_t8 > trim_t0
-    let delay_a = trim_t8 - trim_t0
-  end
-end
-set delay_a = "$&delay_a"
-destroy all
-let vcn_b = $vcn_a + 0.008
-set vcn_b = "$&vcn_b"
-alter vvcn dc = $vcn_b
-tran @STEP@ @SETTLED_STOP@
-let diff0 = v(tp0) - v(tn0)
-let diff8 = v(@LAST@) - v(@LASTN@)
-let trim_t0 = -1
-let trim_t8 = -1
-meas tran trim_t0 when diff0=0 rise=@SETTLED_EDGE@
-meas tran trim_t8 when diff8=0 rise=@SETTLED_EDGE@
-let delay_b = -1
-if trim_t0 > 0
-  if trim_t8 > trim_t0
-    let delay_b = trim_t8 - trim_t0
-  end
-end
-set delay_b = "$&delay_b"
-destroy all
-let vcn_v = $vcn_a
-if $delay_a > 0
-  if $delay_b > 0
-    if $delay_a > $delay_b
-      let vcn_v = $vcn_a + ($delay_a - period) * ($vcn_b - $vcn_a) / ($delay_a - $delay_b)
+* the short search above sees is not the settled one. The settled delay falls
+* steeply just below lock, so a second bisection of settled runs takes VCN
+* from 5 mV under to 30 mV over the VCN found, and the line's figures are
+* taken on the edge after 20 periods at its result.
+let vcn_found = ($vcn_low + $vcn_high) / 2
+let trim_low = vcn_found - 0.005
+let trim_high = vcn_found + 0.03
+set vcn_low = "$&trim_low"
+set vcn_high = "$&trim_high"
+repeat @TRIM_STEPS@
+  let vcn_try = ($vcn_low + $vcn_high) / 2
+  alter vvcn dc = $&vcn_try
+  tran @STEP@ @TRIM_STOP@
+  let diff0 = v(tp0) - v(tn0)
+  let diff8 = v(@LAST@) - v(@LASTN@)
+  let trim_t0 = -1
+  let trim_t8 = -1
+  meas tran trim_t0 when diff0=0 rise=@TRIM_EDGE@
+  meas tran trim_t8 when diff8=0 rise=@TRIM_EDGE@
+  let too_slow = 1
+  if trim_t0 > 0
+    if trim_t8 > trim_t0
+      if trim_t8 - trim_t0 < period
+        let too_slow = 0
+      end
     end
   end
+  if too_slow > 0
+    set vcn_low = $&vcn_try
+  else
+    set vcn_high = $&vcn_try
+  end
+  destroy all
 end
+let vcn_v = ($vcn_low + $vcn_high) / 2
 if vcn_v > $vcn_top
   let vcn_v = $vcn_top
-end
-if vcn_v < @MARGIN@
-  let vcn_v = @MARGIN@
 end
 alter vvcn dc = $&vcn_v
 tran @STEP@ @SETTLED_STOP@

@@ -13,8 +13,8 @@ namespace eval tulkin::benches {
     # Periods of settling before the edge that the line's figures are taken
     # on, and before the edge of each settled trim step
     variable settled 20
-    variable trim_settled 10
-    variable trim_steps 6
+    variable trim_settled 20
+    variable trim_steps 4
 
     # Figures that tb_line prints, in order
     variable line_figures {
@@ -219,8 +219,9 @@ end
 * point, and the replica restores it over tens of periods, so the delay that
 * the short search above sees is not the settled one. The settled delay falls
 * steeply just below lock, so a second bisection of settled runs takes VCN
-* from 5 mV under to 30 mV over the VCN found, and the line's figures are
-* taken on the edge after 20 periods at its result.
+* from 5 mV under to 30 mV over the VCN found. The line's figures are taken
+* after 20 periods at the fast end of its last bracket, because a line
+* longer than one period runs with uneven stage delays.
 let vcn_found = ($vcn_low + $vcn_high) / 2
 let trim_low = vcn_found - 0.005
 let trim_high = vcn_found + 0.03
@@ -251,7 +252,7 @@ repeat @TRIM_STEPS@
   end
   destroy all
 end
-let vcn_v = ($vcn_low + $vcn_high) / 2
+let vcn_v = $vcn_high
 if vcn_v > $vcn_top
   let vcn_v = $vcn_top
 end

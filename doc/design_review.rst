@@ -212,7 +212,7 @@ Figures name the run that gave them.
        directly after 60 periods: 251.9 ps against 248.9 ps stored. A 100 ns
        run of the schematic line at tt and VCN 0.677 V gave 138 ps per stage
        in the second period and 150 ps after 45 periods, so the line bench
-       trims and measures the line after 20 periods (B8). Still open: from the tables,
+       trims and measures the line on settled runs (B8). Still open: from the tables,
        eleven heads on one replica give vcp a time constant of about 11 ns
        at tt and 14 ns at ss, five to seven reference periods, which the
        loop must allow for or the replica must shorten.
@@ -263,12 +263,15 @@ Figures name the run that gave them.
        read +7.5 deg at ss and -15.6 deg at ff, and tap 8 rose in 360 ps
        against 174 ps at tap 0 at tt (third sign-off run), because tap 8 is
        taken a period later than tap 0 in a line that is still changing.
-     - A short search of eight steps brackets VCN. Two runs of 20 periods at
-       the VCN found and 8 mV above it give the settled delays, and a secant
-       step sets the VCN of a third settled run, on whose 22nd edge the
-       line's figures are taken. Taken on one settled run at the searched
-       VCN, the line ran at 283 ps per stage at tt and its stage delays
-       ranged from 67 to 451 ps. Tap 4 is taken against the measured delay
+     - A short search of eight steps finds the VCN that gives one period in
+       the second period. A bisection of four settled runs of 20 periods
+       then takes VCN from 5 mV under to 30 mV over it, and the line's
+       figures are taken after 20 periods at the fast end of the last
+       bracket. The settled delay falls steeply just below lock (at tt 280 ps
+       per stage at 0.674 V, 266 ps at 0.682 V, 216 ps at 0.686 V and 186 ps
+       at 0.692 V), so a secant step overshot. A line longer than one period
+       runs with uneven stage delays (67 to 451 ps at tt, 0.675 V), so the
+       trim ends on the fast side. Tap 4 is taken against the measured delay
        of taps 0 to 8, so the trim's residue does not enter it.
      - Rows line_tap4 and line_tap4_mismatch.
    * - B9

@@ -282,3 +282,17 @@ Figures name the run that gave them.
      - The bench steps by 5 ps. A 65.6 ns run of the extracted line at tt
        passed the same edge with 5 ps and with 3 ps.
      - Every run of the line bench in the sign-off run.
+   * - B10
+     - With the replica at half a stage the settled, trimmed line ran with
+       uneven stage delays near lock. At tt and VCN 0.6847 V they ranged from
+       199 to 368 ps, the last stage slowest, and tap 4 read -16.9 deg. A
+       10 pF capacitor from vcp to vdd changed little (tap 4 at -15.5 deg),
+       while an ideal source on vcp gave 255 to 279 ps and +2.5 deg. The
+       stages push charge into vcp at every edge, and the replica's
+       conductance sets how far that moves it.
+     - The replica carries twice the fingers of the tail and of the head
+       (kit key replica_scale), four times its former strength. On the same
+       extracted line that gave 212 to 235 ps and -0.7 deg, and a replica of
+       one stage gave 208 to 254 ps and -2.6 deg. The replica then draws
+       0.15 mW at tt, inside the loop's 0.25 mW budget.
+     - Rows line_tap4 and line_tap4_mismatch.

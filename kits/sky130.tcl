@@ -86,6 +86,7 @@ dict set kit sizing {
     max_load_ff 20.0
     finger_max_um 8.0
     p_to_n 1.5
+    replica_scale 2
     keeper {w 0.42 l 0.15}
 }
 dict set kit kd_stage {
@@ -95,6 +96,6 @@ dict set kit kd_stage {
     switch_p  {type pmos w 2.325 l 0.15 nf 1}
     keeper_n  {type nmos w 0.42 l 0.15 nf 1}
     keeper_p  {type pmos w 0.42 l 0.15 nf 1}
-    replica_n {type nmos w 6.930 l 1.0 nf 2}
-    replica_p {type pmos w 7.020 l 1.0 nf 4}
+    replica_n {type nmos w 6.930 l 1.0 nf 8}
+    replica_p {type pmos w 7.020 l 1.0 nf 16}
 }

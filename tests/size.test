@@ -20,15 +20,16 @@ test size-4 {a narrow device keeps one finger} -body {
     tulkin::size::fingers $kit pmos 1.5 0.15
 } -result {type pmos w 1.500 l 0.15 nf 1}
 
-test size-5 {the replica takes half of both the tail and the head} -body {
-    set devices [tulkin::size::replicas {tail {type nmos w 1 l 2 nf 4} head {type pmos w 2 l 2 nf 8}}]
-    list [dict get $devices replica_n nf] [dict get $devices replica_p nf]
-} -result {2 4}
+test size-5 {the replica takes twice the fingers of the tail and the head} -body {
+    set devices [tulkin::size::replicas $kit {tail {type nmos w 1 l 2 nf 4} head {type pmos w 2 l 2 nf 8}}]
+    list [dict get $devices replica_n nf] [dict get $devices replica_p nf] [dict get $devices replica_p w]
+} -result {8 16 2}
 
-test size-6 {the replica keeps every finger when either count is odd} -body {
-    set devices [tulkin::size::replicas {tail {type nmos w 1 l 2 nf 1} head {type pmos w 2 l 2 nf 8}}]
-    list [dict get $devices replica_n nf] [dict get $devices replica_p nf]
-} -result {1 8}
+test size-6 {a kit without a replica scale fails} -body {
+    set broken $kit
+    dict unset broken sizing replica_scale
+    tulkin::size::replicas $broken {tail {type nmos w 1 l 2 nf 1} head {type pmos w 2 l 2 nf 8}}
+} -returnCodes error -match glob -result {key "replica_scale" not known in dictionary}
 
 # TAP-4 BUDGET
 # One stage at 1 % of 250 ps gives sqrt(2) * 2.5 = 3.536 ps at tap 4. With

@@ -301,18 +301,24 @@ proc tulkin::size::head {kit devices locks} {
     return $best
 }
 
-# The replica branch takes half the fingers of the tail and of the head, so
-# that the head mirrors the tail's current one to one.
-proc tulkin::size::replicas {devices} {
-    set halve [expr {[dict get $devices tail nf] % 2 == 0 && [dict get $devices head nf] % 2 == 0}]
+# The replica branch takes the tail's and the head's fingers times the kit's
+# replica_scale, so that the head mirrors the tail's current one to one. The
+# stages push charge into vcp at every edge, and a replica of half a stage
+# let that charge shift vcp enough to slow the last stages of a locked line
+# by up to 60 %.
+proc tulkin::size::replicas {kit devices} {
+    set scale [dict get $kit sizing replica_scale]
     foreach {replica role} {replica_n tail replica_p head} {
         set size [dict get $devices $role]
-        if {$halve} {
-            dict set size nf [expr {[dict get $size nf] / 2}]
-        }
+        dict set size nf [expr {[dict get $size nf] * $scale}]
         dict set devices $replica $size
     }
     return $devices
+}
+
+# The replica's own current from the supply
+proc tulkin::size::replica_power {kit corner current} {
+    return [expr {[dict get $kit sizing replica_scale] * $current * [corner_vdd $kit $corner]}]
 }
 
 # MISMATCH BUDGET
@@ -423,7 +429,7 @@ proc tulkin::size::design {target kit} {
         set start [expr {[width [dict get $devices switch_n]] * 1.02}]
     }
     limits $kit [dict get $locks tt-1.0 load] [dict get $terms stage]
-    set devices [replicas $devices]
+    set devices [replicas $kit $devices]
 
     set nominal [dict get $locks tt-1.0]
     set power {}
@@ -548,6 +554,7 @@ proc tulkin::size::report {target kit design} {
         [format "| Interpolator, multiplexers, decoder | %.2f mW | %.2f mW |" [expr {[dict get $power_budget interpolator] * 1e3}] [expr {[dict get $power_budget interpolator] * 1e3}]] \
         [format "| Output buffers | %.2f mW | %.2f mW |" [expr {[dict get $power_budget buffers] * 1e3}] [expr {[dict get $power_budget buffers] * 1e3}]] \
         [format "| Splitter, PFD, charge pump, replicas, guard | %.2f mW | %.2f mW |" [expr {[dict get $power_budget loop] * 1e3}] [expr {[dict get $power_budget loop] * 1e3}]] \
+        [format "| of which the line's replica at tt | %.3f mW | |" [expr {[replica_power $kit tt [dict get $nominal current]] * 1e3}]] \
         [format "| Total at tt | %.3f mW | %.2f mW |" [expr {$total * 1e3}] [expr {$power_prediction_limit * 1e3}]]
     return "[join $lines \n]\n"
 }

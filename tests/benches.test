@@ -30,7 +30,7 @@ test benches-2 {the deck holds no models, temperature, includes or cells} -body 
 
 test benches-3 {the deck prints every figure} -body {
     lmap figure $tulkin::benches::line_figures {
-        expr {[lsearch -exact $lines "print $figure"] >= 0}
+        expr {[lsearch -exact [lmap line $lines {string trim $line}] "print $figure"] >= 0}
     }
 } -result {1 1 1 1 1 1 1 1}
 

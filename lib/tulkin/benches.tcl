@@ -23,8 +23,8 @@ namespace eval tulkin::benches {
 
     # Measures of tb_line that fail by design: a search step, a trim run,
     # either end of the range or the predicted VCN can leave tap 8 without a
-    # crossing.
-    variable line_may_fail {step_t0 step_t8 trim_t0 trim_t8 fast_t0 fast_t8 slow_t0 slow_t8 predicted_t0 predicted_t8}
+    # crossing, and a tap that does not swing fully has no edge time.
+    variable line_may_fail {step_t0 step_t8 trim_t0 trim_t8 rise0 rise8 fast_t0 fast_t8 slow_t0 slow_t8 predicted_t0 predicted_t8}
 }
 
 proc tulkin::benches::run {target kit} {
@@ -267,17 +267,28 @@ let diff8 = v(@LAST@) - v(@LASTN@)
 meas tran line_t0 when diff0=0 rise=@SETTLED_EDGE@
 meas tran line_t4 when diff4=0 rise=@SETTLED_EDGE@
 meas tran line_t8 when diff8=0 rise=@SETTLED_EDGE@
+let rise0 = -1
+let rise8 = -1
 meas tran rise0 trig v(tp0) val=$&level_low rise=@SETTLED_EDGE@ targ v(tp0) val=$&level_high rise=@SETTLED_EDGE@
 meas tran rise8 trig v(@LAST@) val=$&level_low rise=@SETTLED_EDGE@ targ v(@LAST@) val=$&level_high rise=@SETTLED_EDGE@
 let delay_ps = 1e12 * (line_t8 - line_t0) / @TAPS@
 let tap4_deg = 360 * (line_t4 - line_t0) / (line_t8 - line_t0) - 180
-let rise_tap0_ps = 1e12 * rise0
-let rise_tap8_ps = 1e12 * rise8
 print delay_ps
 print tap4_deg
 print vcn_v
-print rise_tap0_ps
-print rise_tap8_ps
+* A tap that does not swing from 20 to 80 % of the supply has no edge time
+if rise0 > 0
+  let rise_tap0_ps = 1e12 * rise0
+  print rise_tap0_ps
+else
+  echo note: tap 0 does not swing from 20 to 80 % of the supply
+end
+if rise8 > 0
+  let rise_tap8_ps = 1e12 * rise8
+  print rise_tap8_ps
+else
+  echo note: tap @TAPS@ does not swing from 20 to 80 % of the supply
+end
 destroy all
 
 * PREDICTION

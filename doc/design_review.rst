@@ -178,7 +178,10 @@ Findings from the first build
 -----------------------------
 
 These came up while the stage, the line and their benches were built and run.
-Figures name the run that gave them.
+Figures name the run that gave them. Sign-off runs of dll500_sky130 are
+numbered in the order in which they were made during this build. Runs five to
+eight were stopped early, when their first corners had shown a fault in the
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +299,12 @@ Figures name the run that gave them.
        one stage gave 208 to 254 ps and -2.6 deg. The replica then draws
        0.15 mW at tt, inside the loop's 0.25 mW budget.
      - Rows line_tap4 and line_tap4_mismatch.
+   * - B11
+     - In the trimmed, settled line at tt and ff tap 8 never fell below 20 %
+       of the supply between its edges, so its 20 to 80 % rise time could
+       not be taken, and the failed measure voided every run of the ninth
+       sign-off run. Tap 0 rose in 293 ps at tt.
+     - The bench prints an edge time only for a tap that swings from 20 to
+       80 % of the supply, and notes the tap that does not.
+     - Still open for DR2: stage 8 drives the end dummy, whose outputs carry
+       no tap load, and why its low level stays above 20 % is not known yet.

@@ -33,16 +33,16 @@ hs and ts carry coupling capacitors.
 Bench lengths
 -------------
 
-One run of the line bench simulates about 320 ns: eight search steps of
-5.6 ns, four settled trim runs and the settled run at the VCN found, each
+One run of the line bench simulates about 410 ns: eight search steps of
+5.6 ns, six settled trim runs and the settled run at the VCN found, each
 45.6 ns (20 periods of settling and the measured period), the predicted run
 of 5.6 ns, four runs at the line's own frequency at the fast end (about 27 ns
 together) and 12.6 ns at the slow end. The bench steps by 10 ps. In a 45.6 ns
 run of the extracted line at tt a 10 ps step took 25.3 CPU seconds against
 38.5 s with 5 ps, and moved the crossings of taps 0, 4 and 8 by at most 2 ps.
-A run of the bench therefore costs about 210 CPU seconds.
+A run of the bench therefore costs about 270 CPU seconds.
 
 The dll500_sky130 configuration runs the bench at three corners, 40 mismatch
 samples at tt and three corners again for the fault, about 46 runs or
-9700 CPU seconds. signoff runs them side by side. The wall time that .ci/run
+12400 CPU seconds. signoff runs them side by side. The wall time that .ci/run
 prints at its end is the figure to watch as benches are added.

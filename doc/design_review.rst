@@ -267,7 +267,7 @@ bench.
        against 174 ps at tap 0 at tt (third sign-off run), because tap 8 is
        taken a period later than tap 0 in a line that is still changing.
      - A short search of eight steps finds the VCN that gives one period in
-       the second period. A bisection of four settled runs of 20 periods
+       the second period. A bisection of six settled runs of 20 periods
        then takes VCN from 5 mV under to 30 mV over it, and the line's
        figures are taken after 20 periods at the fast end of the last
        bracket. The settled delay falls steeply just below lock (at tt 280 ps
@@ -308,3 +308,11 @@ bench.
        80 % of the supply, and notes the tap that does not.
      - Still open for DR2: stage 8 drives the end dummy, whose outputs carry
        no tap load, and why its low level stays above 20 % is not known yet.
+   * - B12
+     - With four settled trim steps, 2.2 mV apart, the 40 samples of the
+       tenth sign-off run gave a tap-4 sigma of 3.5 deg (35 samples read,
+       -9.4 to +6.6 deg), while the three corners read within 0.7 deg. Near
+       lock the settled delay falls by some 14 ps per stage and mV, so each
+       sample's line sat at a different distance from one period.
+     - Six settled trim steps, 0.55 mV apart.
+     - Row line_tap4_mismatch.

@@ -14,7 +14,7 @@ namespace eval tulkin::benches {
     # on, and before the edge of each settled trim step
     variable settled 20
     variable trim_settled 20
-    variable trim_steps 4
+    variable trim_steps 6
 
     # Figures that tb_line prints, in order
     variable line_figures {

@@ -309,10 +309,23 @@ bench.
      - Still open for DR2: stage 8 drives the end dummy, whose outputs carry
        no tap load, and why its low level stays above 20 % is not known yet.
    * - B12
-     - With four settled trim steps, 2.2 mV apart, the 40 samples of the
-       tenth sign-off run gave a tap-4 sigma of 3.5 deg (35 samples read,
+     - With four settled trim steps, 2.2 mV apart, the mismatch samples of
+       the tenth sign-off run gave a tap-4 sigma of 3.5 deg (35 samples read,
        -9.4 to +6.6 deg), while the three corners read within 0.7 deg. Near
        lock the settled delay falls by some 14 ps per stage and mV, so each
-       sample's line sat at a different distance from one period.
-     - Six settled trim steps, 0.55 mV apart.
+       sample's line could sit at a different distance from one period.
+     - Six settled trim steps, 0.55 mV apart. The eleventh sign-off run still
+       gave a sigma of 3.0 deg (21 samples read, -7.6 to +6.6 deg), so the
+       trim was not the cause (B13).
+     - Row line_tap4_mismatch, not met.
+   * - B13
+     - Open. k_d at lock is 0.26 to 0.28, so a stage's current over half a
+       period, 4 k_d C_L VDD, only just replaces the charge of one full swing.
+       The head and tail nodes then recover barely in time, the settled
+       delay falls steeply with current near lock, and a stage's mismatch
+       moves its delay far more than the sizer's model expects. A stage
+       whose edge is limited by its current rather than by the charge stored
+       on hs and ts (k_d near 0.5) would keep twice that margin.
+     - None yet. The next step is a stage with less capacitance on hs and
+       ts relative to C_L, with the range at ss checked again.
      - Row line_tap4_mismatch.

@@ -107,7 +107,8 @@ First review
      - serious
      - Each bench's cost per simulated nanosecond on the extracted netlist is
        measured and recorded, and bench lengths follow from it.
-     - doc/ci_time.rst, and the wall time that .ci/run prints.
+     - Simulation cost in CI (section Measurement), and the wall time that
+       .ci/run prints.
    * - DR10
      - The common-centroid order was written as a unit order, which places
        weight 1 two and a half pitches off centre.

@@ -315,9 +315,9 @@ bench.
        -9.4 to +6.6 deg), while the three corners read within 0.7 deg. Near
        lock the settled delay falls by some 14 ps per stage and mV, so each
        sample's line could sit at a different distance from one period.
-     - Six settled trim steps, 0.55 mV apart. The eleventh sign-off run still
-       gave a sigma of 3.0 deg (21 samples read, -7.6 to +6.6 deg), so the
-       trim was not the cause (B13).
+     - Six settled trim steps, 0.55 mV apart. The 40 samples of the eleventh
+       sign-off run still spanned -14.0 to +12.3 deg at three sigma about
+       the mean, so the trim was not the cause (B13).
      - Row line_tap4_mismatch, not met.
    * - B13
      - Open. k_d at lock is 0.26 to 0.28, so a stage's current over half a

@@ -125,6 +125,38 @@ proc tulkin::benches::search_range {sizing} {
     return [tulkin::schematic::decimal $margin]
 }
 
+# One bisection of VCN between the string variables vcn_low and vcn_high. A
+# run whose last tap does not cross on the given edge, or crosses a period or
+# more after tap 0, counts as too slow.
+proc tulkin::benches::bisection {name steps step stop edge last lastn} {
+    return [string map [list @NAME@ $name @STEPS@ $steps @STEP@ $step @STOP@ $stop @EDGE@ $edge @LAST@ $last @LASTN@ $lastn] {repeat @STEPS@
+  let vcn_try = ($vcn_low + $vcn_high) / 2
+  alter vvcn dc = $&vcn_try
+  tran @STEP@ @STOP@
+  let diff0 = v(tp0) - v(tn0)
+  let diff8 = v(@LAST@) - v(@LASTN@)
+  let @NAME@_t0 = -1
+  let @NAME@_t8 = -1
+  meas tran @NAME@_t0 when diff0=0 rise=@EDGE@
+  meas tran @NAME@_t8 when diff8=0 rise=@EDGE@
+  let too_slow = 1
+  if @NAME@_t0 > 0
+    if @NAME@_t8 > @NAME@_t0
+      if @NAME@_t8 - @NAME@_t0 < period
+        let too_slow = 0
+      end
+    end
+  end
+  if too_slow > 0
+    set vcn_low = $&vcn_try
+  else
+    set vcn_high = $&vcn_try
+  end
+  destroy all
+end
+}]
+}
+
 # CONTROL SCRIPT
 proc tulkin::benches::control {sizing target} {
     variable search_steps
@@ -146,7 +178,6 @@ proc tulkin::benches::control {sizing target} {
     set trim_stop [expr {$edge_time + ($trim_settled + $window) * $period}]
     set margin [search_range $sizing]
     set values [dict create \
-        @STEPS@ $search_steps \
         @STEP@ [format %g $step] \
         @START@ [format %g $start] \
         @EDGE@ [format %g $edge] \
@@ -154,9 +185,6 @@ proc tulkin::benches::control {sizing target} {
         @SLOW_STOP@ [format %g $slow_stop] \
         @SETTLED_STOP@ [format %g $settled_stop] \
         @SETTLED_EDGE@ [expr {$settled + 2}] \
-        @TRIM_STOP@ [format %g $trim_stop] \
-        @TRIM_EDGE@ [expr {$trim_settled + 2}] \
-        @TRIM_STEPS@ $trim_steps \
         @PERIOD@ [format %g $period] \
         @EDGE_TIME@ [format %g $edge_time] \
         @TAPS@ $taps \
@@ -166,7 +194,9 @@ proc tulkin::benches::control {sizing target} {
         @HALFN@ tn$half \
         @TD_PS@ [dict get $sizing bench td_ps] \
         @MARGIN@ $margin \
-        @VCN_PREDICTED@ [tulkin::schematic::decimal [dict get $sizing bench vcn_predicted]]]
+        @VCN_PREDICTED@ [tulkin::schematic::decimal [dict get $sizing bench vcn_predicted]] \
+        @SEARCH@ [bisection step $search_steps [format %g $step] [format %g $stop] 2 tp$taps tn$taps] \
+        @TRIM@ [bisection trim $trim_steps [format %g $step] [format %g $trim_stop] [expr {$trim_settled + 2}] tp$taps tn$taps]]
     return [string map $values {
 .control
 * The search takes its crossings on the rising edge of inp that starts the
@@ -188,32 +218,7 @@ set supply_v = "$&supply"
 destroy all
 set vcn_low = @MARGIN@
 set vcn_high = $vcn_top
-repeat @STEPS@
-  let vcn_try = ($vcn_low + $vcn_high) / 2
-  alter vvcn dc = $&vcn_try
-  tran @STEP@ @STOP@
-  let diff0 = v(tp0) - v(tn0)
-  let diff8 = v(@LAST@) - v(@LASTN@)
-  let step_t0 = -1
-  let step_t8 = -1
-  meas tran step_t0 when diff0=0 rise=2
-  meas tran step_t8 when diff8=0 rise=2
-  let too_slow = 1
-  if step_t0 > 0
-    if step_t8 > step_t0
-      if step_t8 - step_t0 < period
-        let too_slow = 0
-      end
-    end
-  end
-  if too_slow > 0
-    set vcn_low = $&vcn_try
-  else
-    set vcn_high = $&vcn_try
-  end
-  destroy all
-end
-
+@SEARCH@
 * LINE TRIMMED AFTER SETTLING
 * The heads' channel charge kicks vcp when the line starts from its operating
 * point, and the replica restores it over tens of periods, so the delay that
@@ -227,32 +232,7 @@ let trim_low = vcn_found - 0.005
 let trim_high = vcn_found + 0.03
 set vcn_low = "$&trim_low"
 set vcn_high = "$&trim_high"
-repeat @TRIM_STEPS@
-  let vcn_try = ($vcn_low + $vcn_high) / 2
-  alter vvcn dc = $&vcn_try
-  tran @STEP@ @TRIM_STOP@
-  let diff0 = v(tp0) - v(tn0)
-  let diff8 = v(@LAST@) - v(@LASTN@)
-  let trim_t0 = -1
-  let trim_t8 = -1
-  meas tran trim_t0 when diff0=0 rise=@TRIM_EDGE@
-  meas tran trim_t8 when diff8=0 rise=@TRIM_EDGE@
-  let too_slow = 1
-  if trim_t0 > 0
-    if trim_t8 > trim_t0
-      if trim_t8 - trim_t0 < period
-        let too_slow = 0
-      end
-    end
-  end
-  if too_slow > 0
-    set vcn_low = $&vcn_try
-  else
-    set vcn_high = $&vcn_try
-  end
-  destroy all
-end
-let vcn_v = $vcn_high
+@TRIM@let vcn_v = $vcn_high
 if vcn_v > $vcn_top
   let vcn_v = $vcn_top
 end

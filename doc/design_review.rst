@@ -320,13 +320,42 @@ bench.
        the mean, so the trim was not the cause (B13).
      - Row line_tap4_mismatch, not met.
    * - B13
-     - Open. k_d at lock is 0.26 to 0.28, so a stage's current over half a
-       period, 4 k_d C_L VDD, only just replaces the charge of one full swing.
-       The head and tail nodes then recover barely in time, the settled
-       delay falls steeply with current near lock, and a stage's mismatch
-       moves its delay far more than the sizer's model expects. A stage
-       whose edge is limited by its current rather than by the charge stored
-       on hs and ts (k_d near 0.5) would keep twice that margin.
-     - None yet. The next step is a stage with less capacitance on hs and
-       ts relative to C_L, with the range at ss checked again.
-     - Row line_tap4_mismatch.
+     - k_d at lock was 0.26 to 0.28, so a stage's current over half a
+       period, 4 k_d C_L VDD, only just replaced the charge of one full
+       swing. The tail (27.7 um, L 1) and the head (56.2 um, L 1) put about
+       38 fF on ts and 46 fF on hs, twice C_L, by the sizer's capacitance
+       tables. The charge stored there between edges set the edge, the
+       nodes recovered barely in time, and the settled delay fell steeply
+       with current near lock. In a study of the schematic line at tt
+       (line offset study, 2026-12-20), the line delay fell from 2337 to
+       1701 ps between VCN 0.678 and 0.690 V, and 2 mV on the head or the tail
+       gate of stage 3 moved tap 4 by up to 1.5 deg.
+     - The stage is resized into the current-starved regime: tail 8 um at
+       L 1 and head 24 um at L 0.5, so ts carries 13 fF and hs 18 fF by the
+       same tables. Current sources take lengths of 0.5 um and up (kit key
+       source_lmin). The sizer refuses a lock point with k_d under 0.40
+       and a stage whose hs or ts differs by more than 10 % from the k_d
+       reference stage. The head's mismatch share rises to 0.8 % and the
+       switches' falls to 0.8 %, with the stage total at 1.3 %. In the same
+       study the new stage gave k_d 0.51 at lock, the line delay fell from
+       2795 to 1560 ps between 0.80 and 0.90 V, and 2 mV on the head gate
+       of stage 3 moved tap 4 by 0.3 deg, on the tail gate by 0.05 deg, and
+       5 mV on a switch gate by at most 0.1 deg.
+     - Row line_tap4_mismatch; unit tests size-12 to size-18.
+   * - B14
+     - Without the charge on hs, the top of the range at ss is held back by
+       the head and the switches in series at 1.62 V. A stage with a 4 um
+       tail and a 12 um head ran at 209 ps per stage at VCN 1.27 V (597 MHz)
+       where the line must reach 720 MHz. A first sizing from the 8 um
+       reference picked a 6.29 um tail, and the k_d table measured on that
+       stage then refused every tail in the stored lengths, because k_d
+       rises steeply with current once the stack limits the edge.
+     - The tail and the head are never narrower than the reference's, and
+       the sized stage must match it (reference_match), so the reference
+       is the design point that the sizer checks. The replica goes back to
+       one stage's fingers (replica_scale 1): the heads now kick vcp through
+       a gate-drain capacitance less than half the former, and in the study
+       a replica of one and of two stages gave the same line delay within
+       1 ps and the same tap 4 within 0.03 deg at tt. The replica draws half
+       the former current from the loop's power budget.
+     - Rows line_fmax and line_tap4; unit tests size-12 to size-16.

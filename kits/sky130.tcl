@@ -86,16 +86,17 @@ dict set kit sizing {
     max_load_ff 20.0
     finger_max_um 8.0
     p_to_n 1.5
-    replica_scale 2
+    replica_scale 1
+    source_lmin 0.5
     keeper {w 0.42 l 0.15}
 }
 dict set kit kd_stage {
-    tail      {type nmos w 6.930 l 1.0 nf 4}
-    head      {type pmos w 7.020 l 1.0 nf 8}
+    tail      {type nmos w 8.000 l 1.0 nf 1}
+    head      {type pmos w 6.000 l 0.5 nf 4}
     switch_n  {type nmos w 1.550 l 0.15 nf 1}
     switch_p  {type pmos w 2.325 l 0.15 nf 1}
     keeper_n  {type nmos w 0.42 l 0.15 nf 1}
     keeper_p  {type pmos w 0.42 l 0.15 nf 1}
-    replica_n {type nmos w 6.930 l 1.0 nf 8}
-    replica_p {type pmos w 7.020 l 1.0 nf 16}
+    replica_n {type nmos w 8.000 l 1.0 nf 1}
+    replica_p {type pmos w 6.000 l 0.5 nf 4}
 }

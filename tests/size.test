@@ -20,8 +20,10 @@ test size-4 {a narrow device keeps one finger} -body {
     tulkin::size::fingers $kit pmos 1.5 0.15
 } -result {type pmos w 1.500 l 0.15 nf 1}
 
-test size-5 {the replica takes twice the fingers of the tail and the head} -body {
-    set devices [tulkin::size::replicas $kit {tail {type nmos w 1 l 2 nf 4} head {type pmos w 2 l 2 nf 8}}]
+test size-5 {a replica scale of 2 takes twice the fingers of the tail and the head} -body {
+    set scaled $kit
+    dict set scaled sizing replica_scale 2
+    set devices [tulkin::size::replicas $scaled {tail {type nmos w 1 l 2 nf 4} head {type pmos w 2 l 2 nf 8}}]
     list [dict get $devices replica_n nf] [dict get $devices replica_p nf] [dict get $devices replica_p w]
 } -result {8 16 2}
 
@@ -59,5 +61,69 @@ test size-11 {a kit without a load limit fails} -body {
     dict unset broken sizing max_load_ff
     tulkin::size::limits $broken 15e-15 0.01
 } -returnCodes error -match glob -result {key "max_load_ff" not known in dictionary}
+
+# HEAD AND TAIL NODES
+# The tail's width scaled so that ts moves by FRACTION of its capacitance
+proc scaled {kit role node fraction} {
+    set reference [dict get $kit kd_stage]
+    set caps [tulkin::size::node_caps $kit tt $reference]
+    set own [tulkin::size::drain_cap $kit tt [dict get $reference $role]]
+    set factor [expr {1 + $fraction * [dict get $caps $node] / $own}]
+    dict set reference $role w [expr {[dict get $reference $role w] * $factor}]
+    return $reference
+}
+
+test size-12 {a tail that puts 10.5 % more on ts than the reference fails} -body {
+    tulkin::size::reference_match $kit [scaled $kit tail ts 0.105]
+} -returnCodes error -match glob -result {ts of the sized stage carries * (+10.5 %, at most 10 %)*}
+
+test size-13 {a tail that puts 10.5 % less on ts than the reference fails} -body {
+    tulkin::size::reference_match $kit [scaled $kit tail ts -0.105]
+} -returnCodes error -match glob -result {ts of the sized stage carries * (-10.5 %, at most 10 %)*}
+
+test size-14 {a head that puts 10.5 % more on hs fails on hs, with the tail as the reference's} -body {
+    tulkin::size::reference_match $kit [scaled $kit head hs 0.105]
+} -returnCodes error -match glob -result {hs of the sized stage carries * (+10.5 %, at most 10 %)*}
+
+test size-15 {a head and a tail within 9.5 % of the reference pass} -body {
+    set devices [scaled $kit head hs -0.095]
+    dict set devices tail [dict get [scaled $kit tail ts 0.095] tail]
+    tulkin::size::reference_match $kit $devices
+} -result {}
+
+# The node capacitance adds the source's drain to twice the switch's and the
+# keeper's, the same sum done by hand.
+test size-16 {ts against a sum by hand} -body {
+    set reference [dict get $kit kd_stage]
+    set sum 0
+    foreach {role count} {tail 1 switch_n 2 keeper_n 2} {
+        set sum [expr {$sum + $count * [tulkin::size::drain_cap $kit tt [dict get $reference $role]]}]
+    }
+    expr {abs([dict get [tulkin::size::node_caps $kit tt $reference] ts] - $sum) < 1e-20}
+} -result 1
+
+test size-17 {k_d at lock just under its least fails} -body {
+    tulkin::size::kd_lock 0.399
+} -returnCodes error -result {k_d at lock is 0.399, under its least 0.40: the stage current over half a period carries only 1.60 swings}
+
+test size-18 {k_d at lock at its least passes} -body {
+    tulkin::size::kd_lock 0.40
+} -result {}
+
+test size-19 {current sources take only the lengths from source_lmin up} -body {
+    tulkin::size::source_lengths $kit
+} -result {0.5 1.0 2.0 3.0 4.0}
+
+test size-20 {a source_lmin past every stored length fails} -body {
+    set broken $kit
+    dict set broken sizing source_lmin 5.0
+    tulkin::size::source_lengths $broken
+} -returnCodes error -result {no stored length reaches the kit's source_lmin of 5.0 um}
+
+test size-21 {a kit without source_lmin fails} -body {
+    set broken $kit
+    dict unset broken sizing source_lmin
+    tulkin::size::source_lengths $broken
+} -returnCodes error -match glob -result {key "source_lmin" not known in dictionary}
 
 cleanupTests

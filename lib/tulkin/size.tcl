@@ -1,7 +1,16 @@
 namespace eval tulkin::size {
     # Shares of the stage's delay sigma, relative, and their root-sum-square limit
-    variable shares {tail 0.005 head 0.005 switch 0.010 load 0.003}
+    # The head's PMOS has the larger A_VT, and a head of the area that a 0.5 %
+    # share asks for puts more charge on hs than the stage's edge may carry
+    # (finding B13), so the head takes the larger share.
+    variable shares {tail 0.005 head 0.008 switch 0.008 load 0.003}
     variable stage_sigma_limit 0.013
+    # k_d at the lock point at least this, so that the stage's current over
+    # half a period carries 4 k_d swings of its load (finding B13)
+    variable kd_lock_least 0.40
+    # Most relative difference between the hs or ts capacitance of the sized
+    # stage and of the kit's k_d reference stage
+    variable node_match 0.10
     variable compliance 0.35
     variable switch_resistance_share 0.12
     # Range to cover with VCN at its compliance limits, 20 % beyond 600 and 400 MHz
@@ -186,17 +195,30 @@ proc tulkin::size::switches {kit devices kdRows delay external {start 0}} {
     error "no switch width up to 4 um keeps its on-resistance within [expr {100 * $switch_resistance_share}] % of the stage delay"
 }
 
+# The stored lengths that a current source may take: the kit's source_lmin
+# or longer.
+proc tulkin::size::source_lengths {kit} {
+    set least [dict get $kit sizing source_lmin]
+    set lengths [lmap l [dict get $kit tables lengths] {expr {$l >= $least ? $l : [continue]}}]
+    if {![llength $lengths]} {
+        error "no stored length reaches the kit's source_lmin of $least um"
+    }
+    return $lengths
+}
+
 # Least gate area of the tail that locks inside the compliance range at
 # every corner, meets its mismatch share and covers the range. The tail and
-# the head are never narrower than those of the k_d reference stage: the
-# charge on their shared nodes sets the edge, so k_d measured on the
-# reference holds only for a stage with at least its node capacitance.
+# the head are never narrower than those of the k_d reference stage. At the
+# top of the range at ss the stage is held back by its head and switches,
+# which the reference's k_d carries, so a narrower stage would be judged by
+# k_d that it does not reach (finding B14). The sized stage must then match
+# the reference, which reference_match checks.
 proc tulkin::size::tail {kit devices kdTables fref taps external} {
     set best {}
     set bestArea Inf
     set reasons {}
     set least [width [dict get $kit kd_stage tail]]
-    foreach l [dict get $kit tables lengths] {
+    foreach l [source_lengths $kit] {
         for {set total $least} {$total <= 80.0} {set total [expr {$total * 1.04}]} {
             set tail [fingers $kit nmos $total $l]
             dict set devices tail $tail
@@ -265,7 +287,7 @@ proc tulkin::size::head {kit devices locks} {
     set best {}
     set bestArea Inf
     set least [width [dict get $kit kd_stage head]]
-    foreach l [dict get $kit tables lengths] {
+    foreach l [source_lengths $kit] {
         for {set total $least} {$total <= 120.0} {set total [expr {$total * 1.04}]} {
             set head [fingers $kit pmos $total $l]
             set area [expr {[width $head] * $l}]
@@ -303,9 +325,9 @@ proc tulkin::size::head {kit devices locks} {
 
 # The replica branch takes the tail's and the head's fingers times the kit's
 # replica_scale, so that the head mirrors the tail's current one to one. The
-# stages push charge into vcp at every edge, and a replica of half a stage
-# let that charge shift vcp enough to slow the last stages of a locked line
-# by up to 60 %.
+# stages push charge into vcp at every edge through the heads' gate-drain
+# capacitance, and the replica's conductance sets how far that moves vcp
+# (findings B10 and B14).
 proc tulkin::size::replicas {kit devices} {
     set scale [dict get $kit sizing replica_scale]
     foreach {replica role} {replica_n tail replica_p head} {
@@ -385,6 +407,53 @@ proc tulkin::size::limits {kit load sigma} {
     }
 }
 
+# HEAD AND TAIL NODES
+# The capacitance on ts (the tail's drain and the sources of the NMOS switches
+# and keepers) and on hs (the same for the head and the PMOS devices). Charge
+# that these nodes store between edges reaches the output before the tail or
+# head current does.
+proc tulkin::size::node_caps {kit corner devices} {
+    set result {}
+    foreach {node source switch keeper} {ts tail switch_n keeper_n hs head switch_p keeper_p} {
+        set sum [drain_cap $kit $corner [dict get $devices $source]]
+        foreach role [list $switch $keeper] {
+            set sum [expr {$sum + 2 * [drain_cap $kit $corner [dict get $devices $role]]}]
+        }
+        dict set result $node $sum
+    }
+    return $result
+}
+
+# k_d holds for the sized stage only if its hs and ts carry the capacitance
+# of the kit's reference stage, on which k_d was measured.
+proc tulkin::size::reference_match {kit devices} {
+    variable node_match
+    set sized [node_caps $kit tt $devices]
+    set reference [node_caps $kit tt [dict get $kit kd_stage]]
+    foreach node {ts hs} {
+        set difference [expr {[dict get $sized $node] / [dict get $reference $node] - 1}]
+        if {abs($difference) > $node_match} {
+            set roles [dict create]
+            foreach role {tail head} {
+                dict set roles $role [dict get $devices $role]
+            }
+            error [format "%s of the sized stage carries %.2f fF against %.2f fF on the kit's k_d reference stage (%+.1f %%, at most %.0f %%); set kd_stage to %s and rebuild the tables" \
+                $node [expr {[dict get $sized $node] * 1e15}] [expr {[dict get $reference $node] * 1e15}] \
+                [expr {100 * $difference}] [expr {100 * $node_match}] $roles]
+        }
+    }
+}
+
+# The stage's current over half a period must carry several swings of its
+# load, or the nodes do not recover between edges (finding B13).
+proc tulkin::size::kd_lock {kd} {
+    variable kd_lock_least
+    if {$kd < $kd_lock_least} {
+        error [format "k_d at lock is %.3f, under its least %.2f: the stage current over half a period carries only %.2f swings" \
+            $kd $kd_lock_least [expr {4 * $kd}]]
+    }
+}
+
 # SIZING
 proc tulkin::size::design {target kit} {
     variable shares
@@ -429,6 +498,8 @@ proc tulkin::size::design {target kit} {
         set start [expr {[width [dict get $devices switch_n]] * 1.02}]
     }
     limits $kit [dict get $locks tt-1.0 load] [dict get $terms stage]
+    kd_lock [dict get $locks tt-1.0 kd]
+    reference_match $kit $devices
     set devices [replicas $kit $devices]
 
     set nominal [dict get $locks tt-1.0]

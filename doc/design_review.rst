@@ -258,9 +258,17 @@ bench.
        1.26 deg at tap 4 (second sign-off run), against 0.76 deg predicted
        for the open line. The minimum-size keepers and the slower edges of
        the extracted line are not in the model.
-     - None yet.
-     - Row line_tap4_mismatch measures the line. No test compares the
-       sizer's stage sigma with a simulation.
+     - For the stage of B13 the head term was checked against the
+       schematic line. An offset on the head gate of stage 3 moved the
+       whole line by 0.53 % of a stage delay per mV, against 0.44 %
+       predicted (gm/ID / 2 of the head at lock), because the slower edge
+       also slows the next stage. The
+       tail term is pessimistic there, since 2 mV on the tail gate moved
+       tap 4 by a sixth of what 2 mV on the head did. The keepers are still
+       not in the model.
+     - Row line_tap4_mismatch measures the line. Test stage-sigma-1 runs
+       the head offset and compares it with the sizer's gm/ID / 2 within
+       30 %.
    * - B8
      - With the stacked-row layout the line bench still took its edges in the
        second period, while vcp and the head and tail nodes settled. Tap 4

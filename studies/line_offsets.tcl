@@ -60,9 +60,10 @@ proc deck {kit corner devices points settle period tapLoad wireLoad} {
     return [join $lines \n]
 }
 
-# Crossings after the start are unwrapped so that each tap follows the one before
-proc report {output period points} {
-    set rows {}
+# Crossings of taps 0 to 8 for each point, unwrapped so that each tap
+# follows the one before
+proc crossings {output period} {
+    set result {}
     foreach line [split $output \n] {
         if {![string match "point *" $line]} continue
         set times [lrange $line 2 end]
@@ -76,6 +77,14 @@ proc report {output period points} {
             }
             lappend unwrapped $time
         }
+        lappend result $unwrapped
+    }
+    return $result
+}
+
+proc report {output period points} {
+    set rows {}
+    foreach unwrapped [crossings $output $period] {
         set line [expr {[lindex $unwrapped 8] - [lindex $unwrapped 0]}]
         set stages {}
         foreach early [lrange $unwrapped 0 end-1] late [lrange $unwrapped 1 end] {
@@ -91,6 +100,8 @@ proc report {output period points} {
         puts "VCN $vcn, offsets {$offsets}: $row"
     }
 }
+
+if {[info script] ne $::argv0} return
 
 lassign $argv kitName corner devicesFile points settle period folder
 set kit [tulkin::kit::load $kitName]

@@ -1,0 +1,49 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $project studies line_offsets.tcl]
+
+set kit [tulkin::kit::load sky130]
+set path [file join $project build sky130 dll500 sizing.tcl]
+if {![file exists $path]} {
+    error "no sizing $path: run make first"
+}
+set sizing [tulkin::line::load_sizing $path]
+
+# The sizer counts half of the head's current sigma against the stage delay,
+# so a head offset dV moves the stage delay by gm/ID * dV / 2. Stage 3 of the
+# schematic line runs at the predicted VCN with its head gate 2 mV off either
+# way. Its slower edge also slows stage 4, which the sizer folds into the
+# one stage, so the change is taken on the whole line, taps 0 to 8, against
+# an eighth of it.
+proc head_sensitivity {kit sizing} {
+    set devices [dict get $sizing devices]
+    set vcn [dict get $sizing predict vcn_v]
+    set period [expr {1.0 / [dict get $sizing fref]}]
+    set external [expr {[tulkin::kd::node_load $kit] * 1e-15}]
+    set wire [expr {[dict get $kit sizing stage_wire_ff] * 1e-15}]
+    set points [list $vcn {mh 0.002} $vcn {mh -0.002}]
+    close [file tempfile probe]
+    file delete $probe
+    set folder [file join [file dirname $probe] tulkin-sigma-[pid]]
+    set output [tulkin::util::ngspice $folder [deck $kit tt $devices $points 20 $period $external $wire]]
+    file delete -force $folder
+    lassign [crossings $output $period] slow fast
+    set slowLine [expr {[lindex $slow 8] - [lindex $slow 0]}]
+    set fastLine [expr {[lindex $fast 8] - [lindex $fast 0]}]
+    set simulated [expr {($slowLine - $fastLine) / (($slowLine + $fastLine) / 16) / 0.004}]
+
+    set head [dict get $devices head]
+    set table [tulkin::size::table $kit tt pmos]
+    set vdd [dict get $sizing vdd]
+    set density [expr {[dict get $sizing predict it_ua] * 1e-6 / [tulkin::size::width $head]}]
+    set vsg [tulkin::lookup::vgs_for $table id_w $density l [dict get $head l] vds [expr {$vdd / 2}]]
+    set gmid [tulkin::lookup::value $table gm_id l [dict get $head l] vgs $vsg vds [expr {$vdd / 2}]]
+    return [list $simulated [expr {$gmid / 2}]]
+}
+
+test stage-sigma-1 {a head offset moves the stage delay as the sizer's mismatch model says, within 30 %} -body {
+    lassign [head_sensitivity $kit $sizing] simulated predicted
+    set ratio [expr {$simulated / $predicted}]
+    expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "simulated %.2f /V against %.2f /V predicted" $simulated $predicted]}
+} -result ok
+
+cleanupTests

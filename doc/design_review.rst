@@ -262,10 +262,9 @@ bench.
        schematic line. An offset on the head gate of stage 3 moved the
        whole line by 0.53 % of a stage delay per mV, against 0.44 %
        predicted (gm/ID / 2 of the head at lock), because the slower edge
-       also slows the next stage. The
-       tail term is pessimistic there, since 2 mV on the tail gate moved
-       tap 4 by a sixth of what 2 mV on the head did. The keepers are still
-       not in the model.
+       also slows the next stage. The tail term is pessimistic there,
+       since 2 mV on the tail gate moved tap 4 by a sixth of what 2 mV on
+       the head did. The keepers are still not in the model.
      - Row line_tap4_mismatch measures the line. Test stage-sigma-1 runs
        the head offset and compares it with the sizer's gm/ID / 2 within
        30 %.

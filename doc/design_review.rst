@@ -366,3 +366,20 @@ bench.
        1 ps and the same tap 4 within 0.03 deg at tt. The replica draws half
        the former current from the loop's power budget.
      - Rows line_fmax and line_tap4; unit tests size-12 to size-16.
+   * - B15
+     - Open. The stage of B13 meets row line_tap4_mismatch with little
+       margin. The 40 samples of the twelfth sign-off run spanned -4.73 to
+       +4.61 deg at three sigma about the mean, a sigma of about 1.56 deg,
+       while the sizer predicts 2.23 deg at three sigma for the open line.
+       The block's tap-4 row adds the output buffers and the charge pump, so
+       the line alone should stay near the sizer's figure. In the offset
+       study at tt (schematic line, VCN 0.832 V) the head term dominates.
+       Per mV on one stage, tap 4 moved 0.19 deg for the head, 0.016 deg
+       for an NMOS switch, under 0.01 deg for a keeper and about 0.005 deg
+       for the tail. With the kit's A_VT that is about 0.32 deg per stage from
+       the head against 0.1 deg from each NMOS switch and keeper.
+     - None yet. A larger head brings back the charge on hs of B13, and a
+       longer head loses the current that the top of the range needs at ss
+       (B14). A lower gm/ID at lock with the same range is the next thing
+       to try.
+     - Row line_tap4_mismatch (met, 0.27 deg inside the limit).

@@ -258,16 +258,17 @@ bench.
        1.26 deg at tap 4 (second sign-off run), against 0.76 deg predicted
        for the open line. The minimum-size keepers and the slower edges of
        the extracted line are not in the model.
-     - For the stage of B13 the head term was checked against the
-       schematic line. An offset on the head gate of stage 3 moved the
-       whole line by 0.53 % of a stage delay per mV, against 0.44 %
-       predicted (gm/ID / 2 of the head at lock), because the slower edge
-       also slows the next stage. The tail term is pessimistic there,
-       since 2 mV on the tail gate moved tap 4 by a sixth of what 2 mV on
-       the head did. The keepers are still not in the model.
+     - For the stage of B15 the head term was checked against the
+       schematic line at the predicted VCN. An offset on the head gate of
+       stage 3 moved tap 4 as much as a stage slower by 0.39 % per mV,
+       against 0.36 % predicted (gm/ID / 2 of the head at lock). Its slower
+       edge also slows stage 4 and speeds later stages, so the whole line
+       moves less than tap 4 does. The tail term is pessimistic, since 2 mV
+       on the tail gate moved tap 4 by well under half of what 2 mV on the
+       head did. The keepers are still not in the model.
      - Row line_tap4_mismatch measures the line. Test stage-sigma-1 runs
-       the head offset and compares it with the sizer's gm/ID / 2 within
-       30 %.
+       the head offset and compares its effect on tap 4 with the sizer's
+       gm/ID / 2 within 30 %.
    * - B8
      - With the stacked-row layout the line bench still took its edges in the
        second period, while vcp and the head and tail nodes settled. Tap 4
@@ -337,26 +338,26 @@ bench.
        (line offset study, 2026-12-20), the line delay fell from 2337 to
        1701 ps between VCN 0.678 and 0.690 V, and 2 mV on the head or the tail
        gate of stage 3 moved tap 4 by up to 1.5 deg.
-     - The stage is resized into the current-starved regime: tail 8 um at
-       L 1 and head 24 um at L 0.5, so ts carries 13 fF and hs 18 fF by the
-       same tables. Current sources take lengths of 0.5 um and up (kit key
-       source_lmin). The sizer refuses a lock point with k_d under 0.40
-       and a stage whose hs or ts differs by more than 10 % from the k_d
-       reference stage. The head's mismatch share rises to 0.8 % and the
-       switches' falls to 0.8 %, with the stage total at 1.3 %. In the same
-       study the new stage gave k_d 0.51 at lock, the line delay fell from
-       2795 to 1560 ps between 0.80 and 0.90 V, and 2 mV on the head gate
-       of stage 3 moved tap 4 by 0.3 deg, on the tail gate by 0.05 deg, and
-       5 mV on a switch gate by at most 0.1 deg.
+     - The stage is resized into the current-starved regime, with the tail
+       at 8 um and the head at 24 um, so that ts and hs carry about 13 and
+       21 fF by the same tables. Current sources take lengths of 0.5 um and
+       up (kit key source_lmin). The sizer refuses a lock point with k_d
+       under 0.40 and a stage whose hs or ts differs by more than 10 % from
+       the k_d reference stage. The switches' mismatch share falls to
+       0.8 %. In the same study a stage with the head at L 0.5 gave k_d
+       0.51 at lock, the line delay fell from 2795 to 1560 ps between 0.80
+       and 0.90 V, and 2 mV on the head gate of stage 3 moved tap 4 by
+       0.3 deg, on the tail gate by 0.05 deg, and 5 mV on a switch gate by
+       at most 0.1 deg. See B15 for the head's length.
      - Row line_tap4_mismatch; unit tests size-12 to size-18.
    * - B14
      - Without the charge on hs, the top of the range at ss is held back by
        the head and the switches in series at 1.62 V. A stage with a 4 um
-       tail and a 12 um head ran at 209 ps per stage at VCN 1.27 V (597 MHz)
-       where the line must reach 720 MHz. A first sizing from the 8 um
-       reference picked a 6.29 um tail, and the k_d table measured on that
-       stage then refused every tail in the stored lengths, because k_d
-       rises steeply with current once the stack limits the edge.
+       tail and a 12 um head at L 0.5 ran at 209 ps per stage at VCN 1.27 V
+       (597 MHz) where the line must reach 720 MHz. A first sizing from an
+       8 um reference picked a 6.29 um tail, and the k_d table measured on
+       that stage then refused every tail in the stored lengths, because
+       k_d rises steeply with current once the stack limits the edge.
      - The tail and the head are never narrower than the reference's, and
        the sized stage must match it (reference_match), so the reference
        is the design point that the sizer checks. The replica goes back to
@@ -366,6 +367,17 @@ bench.
        1 ps and the same tap 4 within 0.03 deg at tt. The replica draws half
        the former current from the loop's power budget.
      - Rows line_fmax and line_tap4; unit tests size-12 to size-16.
+   * - B16
+     - The range check held the stage current to what the head carries with
+       VCP 0.35 V above ground. Nothing holds VCP there, because the charge
+       pump works on VCN, and at the top of the range the replica takes VCP
+       lower. The check then refused a head of 24 um at L 1 (118 uA at ss
+       by the tables), while the schematic line with that head ran at
+       838 MHz at ss and VCN 1.27 V in the offset study.
+     - The range check takes the tail's current and the k_d of the
+       reference stage, which holds the head's limit as measured. The
+       sized stage must match the reference (B14).
+     - Row line_fmax.
    * - B15
      - Open. The stage of B13 meets row line_tap4_mismatch with little
        margin. The 40 samples of the twelfth sign-off run spanned -4.73 to

@@ -92,11 +92,11 @@ dict set kit sizing {
 }
 dict set kit kd_stage {
     tail      {type nmos w 8.000 l 1.0 nf 1}
-    head      {type pmos w 6.000 l 0.5 nf 4}
+    head      {type pmos w 6.000 l 1.0 nf 4}
     switch_n  {type nmos w 1.550 l 0.15 nf 1}
     switch_p  {type pmos w 2.325 l 0.15 nf 1}
     keeper_n  {type nmos w 0.42 l 0.15 nf 1}
     keeper_p  {type pmos w 0.42 l 0.15 nf 1}
     replica_n {type nmos w 8.000 l 1.0 nf 1}
-    replica_p {type pmos w 6.000 l 0.5 nf 4}
+    replica_p {type pmos w 6.000 l 1.0 nf 4}
 }

@@ -11,9 +11,9 @@ set sizing [tulkin::line::load_sizing $path]
 # The sizer counts half of the head's current sigma against the stage delay,
 # so a head offset dV moves the stage delay by gm/ID * dV / 2. Stage 3 of the
 # schematic line runs at the predicted VCN with its head gate 2 mV off either
-# way. Its slower edge also slows stage 4, which the sizer folds into the
-# one stage, so the change is taken on the whole line, taps 0 to 8, against
-# an eighth of it.
+# way. Its slower edge also slows stage 4 and speeds later stages, so the
+# change is taken where the budget uses it, at tap 4. A stage that is slower
+# by a fraction e of its delay moves tap 4 by 360 e / 16 deg.
 proc head_sensitivity {kit sizing} {
     set devices [dict get $sizing devices]
     set vcn [dict get $sizing predict vcn_v]
@@ -26,10 +26,12 @@ proc head_sensitivity {kit sizing} {
     set folder [file join [file dirname $probe] tulkin-sigma-[pid]]
     set output [tulkin::util::ngspice $folder [deck $kit tt $devices $points 20 $period $external $wire]]
     file delete -force $folder
-    lassign [crossings $output $period] slow fast
-    set slowLine [expr {[lindex $slow 8] - [lindex $slow 0]}]
-    set fastLine [expr {[lindex $fast 8] - [lindex $fast 0]}]
-    set simulated [expr {($slowLine - $fastLine) / (($slowLine + $fastLine) / 16) / 0.004}]
+    set taps {}
+    foreach times [crossings $output $period] {
+        lappend taps [expr {360.0 * ([lindex $times 4] - [lindex $times 0]) / ([lindex $times 8] - [lindex $times 0])}]
+    }
+    lassign $taps slow fast
+    set simulated [expr {($slow - $fast) * 16 / 360.0 / 0.004}]
 
     set head [dict get $devices head]
     set table [tulkin::size::table $kit tt pmos]

@@ -1,9 +1,6 @@
 namespace eval tulkin::size {
     # Shares of the stage's delay sigma, relative, and their root-sum-square limit
-    # The head's PMOS has the larger A_VT, and a head of the area that a 0.5 %
-    # share asks for puts more charge on hs than the stage's edge may carry
-    # (finding B13), so the head takes the larger share.
-    variable shares {tail 0.005 head 0.008 switch 0.008 load 0.003}
+    variable shares {tail 0.005 head 0.005 switch 0.008 load 0.003}
     variable stage_sigma_limit 0.013
     # k_d at the lock point at least this, so that the stage's current over
     # half a period carries 4 k_d swings of its load (finding B13)
@@ -147,22 +144,13 @@ proc tulkin::size::lock_vcn {kit corner devices kdRows frequency taps external} 
     return [dict create vcn $vcn current $current load $load kd $kd delay $delay]
 }
 
-# The head's current at the most source-gate voltage that compliance leaves
-# it, VCP 0.35 V above ground.
-proc tulkin::size::head_capacity {kit corner head} {
-    variable compliance
-    set vdd [corner_vdd $kit $corner]
-    set table [table $kit $corner pmos]
-    set density [tulkin::lookup::value $table id_w l [dict get $head l] vgs [expr {$vdd - $compliance}] vds [expr {$vdd / 2}]]
-    return [expr {$density * [width $head]}]
-}
-
-# The stage current is the tail's at VCN, or less where the head cannot
-# follow. With no k_d given, it is looked up at that current.
+# The stage current is the tail's at VCN. How far the head follows it
+# through the replica is part of k_d, measured on the reference stage, which
+# the sized stage must match. With no k_d given, it is looked up at that
+# current.
 proc tulkin::size::line_frequency {kit corner devices kdRows vcn taps external {kd {}}} {
     set vdd [corner_vdd $kit $corner]
     set current [tail_current $kit $corner [dict get $devices tail] $vcn]
-    set current [expr {min($current, [head_capacity $kit $corner [dict get $devices head]])}]
     if {$kd eq ""} {
         set kd [tulkin::kd::at $kdRows $current]
     }
@@ -457,9 +445,6 @@ proc tulkin::size::kd_lock {kd} {
 # SIZING
 proc tulkin::size::design {target kit} {
     variable shares
-    variable stage_sigma_limit
-    variable range
-    variable range_design_margin
     set fref [dict get $target fref]
     set taps [dict get $target taps]
     set delay [expr {1.0 / ($fref * $taps)}]
@@ -483,15 +468,7 @@ proc tulkin::size::design {target kit} {
         set locks [dict get $tail locks]
         set head [head $kit $devices $locks]
         dict set devices head [dict get $head head]
-
-        # A head too weak for the top of the range grows until it is not
-        for {set growth 0} {$growth < 30} {incr growth} {
-            set edges [range_edges $kit $devices $kdTables $taps $external]
-            if {[dict get $edges fmax] >= $range_design_margin * [dict get $range ss] * $fref} break
-            set size [dict get $devices head]
-            dict set devices head [fingers $kit pmos [expr {1.1 * [width $size]}] [dict get $size l]]
-        }
-        dict set tail edges $edges
+        dict set tail edges [range_edges $kit $devices $kdTables $taps $external]
         set terms [stage_sigma $kit $devices [dict get $locks tt-1.0] [dict get $tail tail_sigma] [dict get $head sigma] [dict get $kdTables tt]]
 
         if {[dict get $terms switch] <= [dict get $shares switch]} break

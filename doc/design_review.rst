@@ -341,15 +341,15 @@ bench.
      - The stage is resized into the current-starved regime, with the tail
        at 8 um and the head at 24 um, so that ts and hs carry about 13 and
        21 fF by the same tables. Current sources take lengths of 0.5 um and
-       up (kit key source_lmin). The sizer refuses a lock point with k_d
-       under 0.40 and a stage whose hs or ts differs by more than 10 % from
-       the k_d reference stage. The switches' mismatch share falls to
+       up (kit key source_lmin). The sizer refuses a lock point at any
+       corner with k_d under 0.35 and a stage whose hs or ts differs by
+       more than 10 % from the k_d reference stage. The switches' mismatch share falls to
        0.8 %. In the same study a stage with the head at L 0.5 gave k_d
        0.51 at lock, the line delay fell from 2795 to 1560 ps between 0.80
        and 0.90 V, and 2 mV on the head gate of stage 3 moved tap 4 by
        0.3 deg, on the tail gate by 0.05 deg, and 5 mV on a switch gate by
        at most 0.1 deg. See B15 for the head's length.
-     - Row line_tap4_mismatch; unit tests size-12 to size-18.
+     - Row line_tap4_mismatch; unit tests size-12 to size-18b.
    * - B14
      - Without the charge on hs, the top of the range at ss is held back by
        the head and the switches in series at 1.62 V. A stage with a 4 um

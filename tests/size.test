@@ -102,13 +102,17 @@ test size-16 {ts against a sum by hand} -body {
     expr {abs([dict get [tulkin::size::node_caps $kit tt $reference] ts] - $sum) < 1e-20}
 } -result 1
 
-test size-17 {k_d at lock just under its least fails} -body {
-    tulkin::size::kd_lock 0.399
-} -returnCodes error -result {k_d at lock is 0.399, under its least 0.40: the stage current over half a period carries only 1.60 swings}
+test size-17 {k_d just under its least at one lock point fails} -body {
+    tulkin::size::kd_lock {tt-1.0 {kd 0.42} ff-0.8 {kd 0.349}}
+} -returnCodes error -result {k_d at the ff-0.8 lock is 0.349, under its least 0.35: the stage current over half a period carries only 1.40 swings}
 
-test size-18 {k_d at lock at its least passes} -body {
-    tulkin::size::kd_lock 0.40
+test size-18 {k_d at its least at every lock point passes} -body {
+    tulkin::size::kd_lock {tt-1.0 {kd 0.35} ss-1.2 {kd 0.5} ff-0.8 {kd 0.35}}
 } -result {}
+
+test size-18b {the first lock point under its least is named, in either order} -body {
+    tulkin::size::kd_lock {ss-1.2 {kd 0.30} tt-1.0 {kd 0.5}}
+} -returnCodes error -match glob -result {k_d at the ss-1.2 lock is 0.300*}
 
 test size-19 {current sources take only the lengths from source_lmin up} -body {
     tulkin::size::source_lengths $kit

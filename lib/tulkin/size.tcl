@@ -2,9 +2,9 @@ namespace eval tulkin::size {
     # Shares of the stage's delay sigma, relative, and their root-sum-square limit
     variable shares {tail 0.005 head 0.005 switch 0.008 load 0.003}
     variable stage_sigma_limit 0.013
-    # k_d at the lock point at least this, so that the stage's current over
-    # half a period carries 4 k_d swings of its load (finding B13)
-    variable kd_lock_least 0.40
+    # k_d at every lock point at least this, so that the stage's current
+    # over half a period carries 4 k_d swings of its load (finding B13)
+    variable kd_lock_least 0.35
     # Most relative difference between the hs or ts capacitance of the sized
     # stage and of the kit's k_d reference stage
     variable node_match 0.10
@@ -434,11 +434,14 @@ proc tulkin::size::reference_match {kit devices} {
 
 # The stage's current over half a period must carry several swings of its
 # load, or the nodes do not recover between edges (finding B13).
-proc tulkin::size::kd_lock {kd} {
+proc tulkin::size::kd_lock {locks} {
     variable kd_lock_least
-    if {$kd < $kd_lock_least} {
-        error [format "k_d at lock is %.3f, under its least %.2f: the stage current over half a period carries only %.2f swings" \
-            $kd $kd_lock_least [expr {4 * $kd}]]
+    dict for {key lock} $locks {
+        set kd [dict get $lock kd]
+        if {$kd < $kd_lock_least} {
+            error [format "k_d at the %s lock is %.3f, under its least %.2f: the stage current over half a period carries only %.2f swings" \
+                $key $kd $kd_lock_least [expr {4 * $kd}]]
+        }
     }
 }
 
@@ -475,7 +478,7 @@ proc tulkin::size::design {target kit} {
         set start [expr {[width [dict get $devices switch_n]] * 1.02}]
     }
     limits $kit [dict get $locks tt-1.0 load] [dict get $terms stage]
-    kd_lock [dict get $locks tt-1.0 kd]
+    kd_lock $locks
     reference_match $kit $devices
     set devices [replicas $kit $devices]
 

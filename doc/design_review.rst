@@ -379,19 +379,22 @@ bench.
        sized stage must match the reference (B14).
      - Row line_fmax.
    * - B15
-     - Open. The stage of B13 meets row line_tap4_mismatch with little
-       margin. The 40 samples of the twelfth sign-off run spanned -4.73 to
-       +4.61 deg at three sigma about the mean, a sigma of about 1.56 deg,
-       while the sizer predicts 2.23 deg at three sigma for the open line.
-       The block's tap-4 row adds the output buffers and the charge pump, so
-       the line alone should stay near the sizer's figure. In the offset
-       study at tt (schematic line, VCN 0.832 V) the head term dominates.
+     - With the head at L 0.5 the stage of B13 met row line_tap4_mismatch
+       with little margin. The 40 samples of the twelfth sign-off run
+       spanned -4.73 to +4.61 deg at three sigma about the mean, where the
+       sizer predicted 2.23 deg for the open line, and the block's tap-4
+       row will add the output buffers and the charge pump. In the offset
+       study at tt (schematic line, VCN 0.832 V) the head term dominated.
        Per mV on one stage, tap 4 moved 0.19 deg for the head, 0.016 deg
        for an NMOS switch, under 0.01 deg for a keeper and about 0.005 deg
-       for the tail. With the kit's A_VT that is about 0.32 deg per stage from
-       the head against 0.1 deg from each NMOS switch and keeper.
-     - None yet. A larger head brings back the charge on hs of B13, and a
-       longer head loses the current that the top of the range needs at ss
-       (B14). A lower gm/ID at lock with the same range is the next thing
-       to try.
-     - Row line_tap4_mismatch (met, 0.27 deg inside the limit).
+       for the tail. With the kit's A_VT that is about 0.32 deg per stage
+       from the head against 0.1 deg from each NMOS switch and keeper.
+     - The head keeps its 24 um at L 1, twice the area at a lower gm/ID,
+       and its mismatch share goes back to 0.5 %. In the study a 2 mV
+       offset on that head moved tap 4 by 0.11 deg per mV, and the line
+       still ran at 838 MHz at ss and VCN 1.27 V (B16). The thirteenth
+       sign-off run spanned -3.91 to +3.98 deg over the 40 samples. This is
+       still about twice the sizer's 2.01 deg for the open line, and the
+       keepers and the extracted edges are not in its model (B7), so the
+       finding stays open for the block's tap-4 row.
+     - Row line_tap4_mismatch.

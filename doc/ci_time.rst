@@ -45,4 +45,6 @@ A run of the bench therefore costs about 270 CPU seconds.
 The dll500_sky130 configuration runs the bench at three corners, 40 mismatch
 samples at tt and three corners again for the fault, about 46 runs or
 12400 CPU seconds. signoff runs them side by side. The wall time that .ci/run
-prints at its end is the figure to watch as benches are added.
+prints at its end is the figure to watch as benches are added. In the
+thirteenth sign-off run of dll500_sky130, with the stage of finding B15, the
+spec check took 504 s of wall time and the fault check 80 s.

@@ -315,8 +315,11 @@ bench.
        sign-off run. Tap 0 rose in 293 ps at tt.
      - The bench prints an edge time only for a tap that swings from 20 to
        80 % of the supply, and notes the tap that does not.
-     - Still open for DR2: stage 8 drives the end dummy, whose outputs carry
-       no tap load, and why its low level stays above 20 % is not known yet.
+     - With the stage of B13 every tap swings fully. In the thirteenth
+       sign-off run tap 0 rose in 303, 281 and 335 ps and tap 8 in 342, 315
+       and 398 ps at tt, ss and ff. Still open for DR2: tap 0 is 11 to 16 %
+       faster, likely because the front stage's outputs carry no tap load,
+       so stage 0 gets a faster input edge than stage 8.
    * - B12
      - With four settled trim steps, 2.2 mV apart, the mismatch samples of
        the tenth sign-off run gave a tap-4 sigma of 3.5 deg (35 samples read,

@@ -47,4 +47,6 @@ samples at tt and three corners again for the fault, about 46 runs or
 12400 CPU seconds. signoff runs them side by side. The wall time that .ci/run
 prints at its end is the figure to watch as benches are added. In the
 thirteenth sign-off run of dll500_sky130, with the stage of finding B15, the
-spec check took 504 s of wall time and the fault check 80 s.
+spec check took 504 s of wall time and the fault check 80 s. The
+clean-clone CI run of the same code took 928 s from start to end, with 446 s
+in the spec check.

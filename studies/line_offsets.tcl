@@ -14,29 +14,39 @@ proc offset_stage {kit devices} {
     return [join $lines \n]
 }
 
-# Each point is VCN and a list of device=offset pairs
-proc deck {kit corner devices points settle period tapLoad wireLoad} {
+# The row of the line from the sizer, with the kit's tap load on every tap
+# and its stage wiring on the front and end nets. Each point is VCN and a
+# list of device and offset pairs for stage 3.
+proc deck {kit corner devices points settle period {taps 8}} {
     set values [tulkin::kit::corner $kit $corner]
     set vdd [dict get $values vdd]
     set high [expr {$period / 2 - 50e-12}]
+    set tapLoad [expr {[tulkin::kd::node_load $kit] * 1e-15}]
+    set wireLoad [expr {[dict get $kit sizing stage_wire_ff] * 1e-15}]
     set lines [list "* line offset study at $corner" \
         [tulkin::netlist::model_library $kit $corner] ".temp [dict get $values temp]" \
         [tulkin::netlist::stage $kit stage $devices] [offset_stage $kit $devices] \
         "vsupply vdd 0 $vdd" "vground vss 0 0" "vcontrol vcn 0 0" \
         [tulkin::netlist::replica $kit $devices] \
         "vinp inp 0 pulse(0 $vdd 0.1n 50p 50p $high $period)" \
-        "vinn inn 0 pulse($vdd 0 0.1n 50p 50p $high $period)" \
-        "xdf inp inn fdp fdn vcn vcp vdd vss stage" "cfdp fdp 0 $wireLoad" "cfdn fdn 0 $wireLoad"]
+        "vinn inn 0 pulse($vdd 0 0.1n 50p 50p $high $period)"]
 
     # LINE
-    set previous {fdp fdn}
-    for {set k 0} {$k <= 8} {incr k} {
-        set cell [expr {$k == 3 ? "stage_offset" : "stage"}]
-        lappend lines "xs$k [join $previous] tp$k tn$k vcn vcp vdd vss $cell" \
-            "ctp$k tp$k 0 $tapLoad" "ctn$k tn$k 0 $tapLoad"
-        set previous [list tp$k tn$k]
+    set tapNets {}
+    for {set k 0} {$k <= $taps} {incr k} {
+        lappend tapNets tp$k tn$k
     }
-    lappend lines "xde [join $previous] edp edn vcn vcp vdd vss stage" "cedp edp 0 $wireLoad" "cedn edn 0 $wireLoad"
+    foreach instance [tulkin::line::instances [dict create taps $taps target study devices $devices]] {
+        set name [dict get $instance name]
+        set nets [dict get $instance nets]
+        set cell [expr {$name eq "xs3" ? "stage_offset" : "stage"}]
+        lappend lines "$name [lmap port $::tulkin::line::stage_ports {dict get $nets $port}] $cell"
+        foreach port {outp outn} {
+            set net [dict get $nets $port]
+            set load [expr {$net in $tapNets ? $tapLoad : $wireLoad}]
+            lappend lines "c$net $net 0 $load"
+        }
+    }
 
     # RUNS
     set from [expr {0.1e-9 + $settle * $period - 0.3e-9}]
@@ -50,7 +60,7 @@ proc deck {kit corner devices points settle period tapLoad wireLoad} {
         }
         lappend lines "tran 5p $stop"
         set times {}
-        for {set k 0} {$k <= 8} {incr k} {
+        for {set k 0} {$k <= $taps} {incr k} {
             lappend lines "let d$k = v(tp$k) - v(tn$k)" "let t$k = -1" "meas tran t$k when d$k=0 rise=1 td=$from"
             lappend times "\$&t$k"
         }
@@ -60,14 +70,14 @@ proc deck {kit corner devices points settle period tapLoad wireLoad} {
     return [join $lines \n]
 }
 
-# Crossings of taps 0 to 8 for each point, unwrapped so that each tap
+# Crossings of taps 0 to TAPS for each point, unwrapped so that each tap
 # follows the one before
-proc crossings {output period} {
+proc crossings {output period {taps 8}} {
     set result {}
     foreach line [split $output \n] {
         if {![string match "point *" $line]} continue
         set times [lrange $line 2 end]
-        if {[llength $times] != 9 || [lsearch $times -1] >= 0} {
+        if {[llength $times] != $taps + 1 || [lsearch $times -1] >= 0} {
             error "a tap did not cross: $line"
         }
         set unwrapped [list [lindex $times 0]]
@@ -82,16 +92,23 @@ proc crossings {output period} {
     return $result
 }
 
-proc report {output period points} {
+# Deviation of the middle tap from half of the line, in degrees
+proc tap_deviation {times} {
+    set middle [expr {([llength $times] - 1) / 2}]
+    set line [expr {[lindex $times end] - [lindex $times 0]}]
+    return [expr {360.0 * ([lindex $times $middle] - [lindex $times 0]) / $line - 180}]
+}
+
+proc report {output period points {taps 8}} {
     set rows {}
-    foreach unwrapped [crossings $output $period] {
-        set line [expr {[lindex $unwrapped 8] - [lindex $unwrapped 0]}]
+    foreach unwrapped [crossings $output $period $taps] {
+        set line [expr {[lindex $unwrapped end] - [lindex $unwrapped 0]}]
         set stages {}
         foreach early [lrange $unwrapped 0 end-1] late [lrange $unwrapped 1 end] {
             lappend stages [format %.0f [expr {($late - $early) * 1e12}]]
         }
-        lappend rows [format "line %.0f ps, tap 4 %+.2f deg, stages %s" [expr {$line * 1e12}] \
-            [expr {360.0 * ([lindex $unwrapped 4] - [lindex $unwrapped 0]) / $line - 180}] $stages]
+        lappend rows [format "line %.0f ps, tap %d %+.2f deg, stages %s" [expr {$line * 1e12}] \
+            [expr {$taps / 2}] [tap_deviation $unwrapped] $stages]
     }
     if {[llength $rows] != [llength $points] / 2} {
         error "expected [expr {[llength $points] / 2}] points, read [llength $rows]"
@@ -110,7 +127,5 @@ if {$devicesFile eq "reference"} {
 } else {
     source $devicesFile
 }
-set external [expr {[tulkin::kd::node_load $kit] * 1e-15}]
-set wire [expr {[dict get $kit sizing stage_wire_ff] * 1e-15}]
-set output [tulkin::util::ngspice $folder [deck $kit $corner $devices $points $settle $period $external $wire]]
+set output [tulkin::util::ngspice $folder [deck $kit $corner $devices $points $settle $period]]
 report $output $period $points

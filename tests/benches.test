@@ -1,16 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set scratch {}
-proc scratch_folder {name} {
-    close [file tempfile probe]
-    file delete $probe
-    set folder [file join [file dirname $probe] tulkin-$name-[pid]]
-    file delete -force $folder
-    file mkdir $folder
-    lappend ::scratch $folder
-    return $folder
-}
-
 set kit [tulkin::kit::load sky130]
 set target [tulkin::target::load dll500]
 set sizing [tulkin::line::load_sizing [file join $cases sizing_dll500_sky130.tcl]]

@@ -45,11 +45,7 @@ proc second_run {kit row buffered} {
         "meas tran ar when da=0 rise=1 td=$start" "meas tran br when db=0 rise=1 td=$start" \
         "meas tran af when da=0 fall=1 td=$start" "meas tran bf when db=0 fall=1 td=$start" \
         "let delay = (br - ar + bf - af) / 2" "echo delay \$&delay" ".endc" ".end"
-    close [file tempfile probe]
-    file delete $probe
-    set folder [file join [file dirname $probe] tulkin-kd-[pid]]
-    set output [tulkin::util::ngspice $folder [join $deck \n]]
-    file delete -force $folder
+    set output [tulkin::util::ngspice [scratch_folder kd] [join $deck \n]]
     if {![regexp -line {^delay (\S+)$} $output -> delay] || ![string is double -strict $delay]} {
         error "the second run printed no delay"
     }
@@ -71,4 +67,5 @@ test kd-simulation-2 {the stored delay holds within 3 % once vcp has settled wit
     compare $kit $row 0
 } -result ok
 
+file delete -force {*}$scratch
 cleanupTests

@@ -92,8 +92,8 @@ test size-15 {a head and a tail within 9.5 % of the reference pass} -body {
 } -result {}
 
 # The node capacitance adds the source's drain to twice the switch's and the
-# keeper's, the same sum done by hand.
-test size-16 {ts against a sum by hand} -body {
+# keeper's, here summed term by term.
+test size-16 {ts against its terms summed one by one} -body {
     set reference [dict get $kit kd_stage]
     set sum 0
     foreach {role count} {tail 1 switch_n 2 keeper_n 2} {

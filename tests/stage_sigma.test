@@ -18,27 +18,17 @@ proc head_sensitivity {kit sizing} {
     set devices [dict get $sizing devices]
     set vcn [dict get $sizing predict vcn_v]
     set period [expr {1.0 / [dict get $sizing fref]}]
-    set external [expr {[tulkin::kd::node_load $kit] * 1e-15}]
-    set wire [expr {[dict get $kit sizing stage_wire_ff] * 1e-15}]
     set points [list $vcn {mh 0.002} $vcn {mh -0.002}]
-    close [file tempfile probe]
-    file delete $probe
-    set folder [file join [file dirname $probe] tulkin-sigma-[pid]]
-    set output [tulkin::util::ngspice $folder [deck $kit tt $devices $points 20 $period $external $wire]]
-    file delete -force $folder
-    set taps {}
-    foreach times [crossings $output $period] {
-        lappend taps [expr {360.0 * ([lindex $times 4] - [lindex $times 0]) / ([lindex $times 8] - [lindex $times 0])}]
-    }
-    lassign $taps slow fast
+    set output [tulkin::util::ngspice [scratch_folder sigma] [deck $kit tt $devices $points 20 $period [dict get $sizing taps]]]
+    lassign [lmap times [crossings $output $period [dict get $sizing taps]] {tap_deviation $times}] slow fast
     set simulated [expr {($slow - $fast) * 16 / 360.0 / 0.004}]
 
+    # gm/ID of the head at lock, as the sizer's own current sigma holds it
     set head [dict get $devices head]
-    set table [tulkin::size::table $kit tt pmos]
     set vdd [dict get $sizing vdd]
     set density [expr {[dict get $sizing predict it_ua] * 1e-6 / [tulkin::size::width $head]}]
-    set vsg [tulkin::lookup::vgs_for $table id_w $density l [dict get $head l] vds [expr {$vdd / 2}]]
-    set gmid [tulkin::lookup::value $table gm_id l [dict get $head l] vgs $vsg vds [expr {$vdd / 2}]]
+    set vsg [tulkin::lookup::vgs_for [tulkin::size::table $kit tt pmos] id_w $density l [dict get $head l] vds [expr {$vdd / 2}]]
+    set gmid [expr {[tulkin::size::current_sigma $kit tt $head $vsg] / [tulkin::size::threshold_sigma $kit $head]}]
     return [list $simulated [expr {$gmid / 2}]]
 }
 
@@ -48,4 +38,5 @@ test stage-sigma-1 {a head offset moves the stage delay as the sizer's mismatch 
     expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "simulated %.2f /V against %.2f /V predicted" $simulated $predicted]}
 } -result ok
 
+file delete -force {*}$scratch
 cleanupTests

@@ -1,7 +1,7 @@
 TARGET ?= dll500
 KITS ?= sky130
 TULKIN = tclsh bin/tulkin
-LIBRARY = $(wildcard lib/tulkin/*.tcl lib/tulkin/magic/*.tcl)
+LIBRARY = $(wildcard lib/tulkin/*.tcl lib/tulkin/cells/*.tcl lib/tulkin/magic/*.tcl)
 
 .PHONY: all test cells clean $(KITS) $(addprefix cells-,$(KITS))
 
@@ -10,7 +10,7 @@ all: $(KITS)
 $(KITS): %: build/%/$(TARGET)/sizing.tcl cells-%
 
 # The k_d table at ff is the last that the tables step writes
-build/%/tables/kd_ff.tsv: kits/%.tcl lib/tulkin/tables.tcl lib/tulkin/kd.tcl lib/tulkin/netlist.tcl
+build/%/tables/kd_ff.tsv: kits/%.tcl lib/tulkin/tables.tcl lib/tulkin/kd.tcl lib/tulkin/netlist.tcl lib/tulkin/devices.tcl lib/tulkin/cells/stage.tcl lib/tulkin/cells/line.tcl
 	$(TULKIN) tables $*
 
 build/%/$(TARGET)/sizing.tcl: build/%/tables/kd_ff.tsv targets/$(TARGET).tcl $(LIBRARY)
@@ -29,7 +29,8 @@ cells:
 	    $(TULKIN) layout $(TARGET) $$kit || exit 1; \
 	done
 
-test: $(foreach kit,$(KITS),build/$(kit)/tables/kd_ff.tsv)
+# Some tests read the tables and the sizing of the target
+test: $(foreach kit,$(KITS),build/$(kit)/$(TARGET)/sizing.tcl)
 	tclsh tests/all.tcl
 
 clean:

@@ -5,8 +5,8 @@ package require tulkin
 
 # Stage 3 of the line has a source in series with every gate
 proc offset_stage {kit devices} {
-    set lines [list ".subckt stage_offset $::tulkin::line::stage_ports"]
-    foreach {device role drain gate source bulk} $::tulkin::line::stage_devices {
+    set lines [list ".subckt stage_offset $::tulkin::cells::stage::ports"]
+    foreach {device role drain gate source bulk} $::tulkin::cells::stage::topology {
         lappend lines "vo$device g$device $gate 0"
         lappend lines [tulkin::netlist::device $kit $device [dict get $devices $role] [list $drain g$device $source $bulk]]
     }
@@ -21,13 +21,13 @@ proc deck {kit corner devices points settle period {taps 8}} {
     set values [tulkin::kit::corner $kit $corner]
     set vdd [dict get $values vdd]
     set high [expr {$period / 2 - 50e-12}]
-    set tapLoad [expr {[tulkin::kd::node_load $kit] * 1e-15}]
+    set tapLoad [expr {[tulkin::cells::stage::node_load $kit] * 1e-15}]
     set wireLoad [expr {[dict get $kit sizing stage_wire_ff] * 1e-15}]
     set lines [list "* line offset study at $corner" \
         [tulkin::netlist::model_library $kit $corner] ".temp [dict get $values temp]" \
-        [tulkin::netlist::stage $kit stage $devices] [offset_stage $kit $devices] \
+        [tulkin::cells::stage::spice $kit stage $devices] [offset_stage $kit $devices] \
         "vsupply vdd 0 $vdd" "vground vss 0 0" "vcontrol vcn 0 0" \
-        [tulkin::netlist::replica $kit $devices] \
+        [tulkin::cells::line::replica_spice $kit $devices] \
         "vinp inp 0 pulse(0 $vdd 0.1n 50p 50p $high $period)" \
         "vinn inn 0 pulse($vdd 0 0.1n 50p 50p $high $period)"]
 
@@ -36,11 +36,11 @@ proc deck {kit corner devices points settle period {taps 8}} {
     for {set k 0} {$k <= $taps} {incr k} {
         lappend tapNets tp$k tn$k
     }
-    foreach instance [tulkin::line::instances [dict create taps $taps target study devices $devices]] {
+    foreach instance [tulkin::cells::line::instances [dict create taps $taps target study devices $devices]] {
         set name [dict get $instance name]
         set nets [dict get $instance nets]
         set cell [expr {$name eq "xs3" ? "stage_offset" : "stage"}]
-        lappend lines "$name [lmap port $::tulkin::line::stage_ports {dict get $nets $port}] $cell"
+        lappend lines "$name [lmap port $::tulkin::cells::stage::ports {dict get $nets $port}] $cell"
         foreach port {outp outn} {
             set net [dict get $nets $port]
             set load [expr {$net in $tapNets ? $tapLoad : $wireLoad}]
@@ -54,7 +54,7 @@ proc deck {kit corner devices points settle period {taps 8}} {
     lappend lines ".control" "set num_threads=1"
     foreach {vcn offsets} $points {
         lappend lines "alter vcontrol dc = $vcn"
-        foreach {device role drain gate source bulk} $::tulkin::line::stage_devices {
+        foreach {device role drain gate source bulk} $::tulkin::cells::stage::topology {
             set value [expr {[dict exists $offsets $device] ? [dict get $offsets $device] : 0}]
             lappend lines "alter v.xs3.vo$device dc = $value"
         }

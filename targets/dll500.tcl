@@ -2,3 +2,5 @@
 fref 500e6
 taps 8
 bits 3
+# Cells, each sized after those before it
+cells {stage line}

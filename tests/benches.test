@@ -2,10 +2,10 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set kit [tulkin::kit::load sky130]
 set target [tulkin::target::load dll500]
-set sizing [tulkin::line::load_sizing [file join $cases sizing_dll500_sky130.tcl]]
+set sizing [tulkin::size::load [file join $cases sizing_dll500_sky130.tcl]]
 set folder [scratch_folder benches]
-tulkin::schematic::build $sizing $kit $folder
-set deck [tulkin::benches::line $sizing $target $kit $folder]
+tulkin::schematic::build $sizing $kit $folder {stage line}
+set deck [lindex [tulkin::cells::line::benches $sizing $target $kit $folder] 0]
 set text [tulkin::util::read_file $deck]
 set lines [split $text \n]
 
@@ -18,14 +18,14 @@ test benches-2 {the deck holds no models, temperature, includes or cells} -body 
 } -result {}
 
 test benches-3 {the deck prints every figure} -body {
-    lmap figure $tulkin::benches::line_figures {
+    lmap figure $tulkin::cells::line::figures {
         expr {[lsearch -exact [lmap line $lines {string trim $line}] "print $figure"] >= 0}
     }
 } -result {1 1 1 1 1 1 1 1}
 
 test benches-4 {the deck names the line cell with its ports in order} -body {
     lsearch -inline -glob $lines {xdut *}
-} -result "xdut [tulkin::line::line_ports 8] dll500_line"
+} -result "xdut [tulkin::cells::line::ports 8] dll500_line"
 
 test benches-5 {the supply comes from the parameter vdd} -body {
     lsearch -inline -glob $lines {Vvdd *}
@@ -58,30 +58,30 @@ test benches-9 {a missing sizing file fails and says to run the sizer} -body {
 } -returnCodes error -match glob -result {no sizing file *nosuchtarget*sizing.tcl (run tulkin size first)}
 
 test benches-10 {the bench needs the line's symbol} -body {
-    tulkin::benches::line $sizing $target $kit [scratch_folder nosymbol]
+    tulkin::cells::line::benches $sizing $target $kit [scratch_folder nosymbol]
 } -returnCodes error -match glob -result {no symbol *dll500_line.sym (run tulkin schematic first)}
 
 # VCN RANGE
 test benches-11 {the range keeps the sizing's margin from either rail} -body {
-    tulkin::benches::search_range {bench {vcn_margin 0.35 vcn_predicted 0.9}}
+    tulkin::cells::line::search_range {bench {vcn_margin 0.35 vcn_predicted 0.9}}
 } -result 0.35
 
 test benches-12 {a margin just at zero fails} -body {
-    tulkin::benches::search_range {bench {vcn_margin 0 vcn_predicted 0.9}}
+    tulkin::cells::line::search_range {bench {vcn_margin 0 vcn_predicted 0.9}}
 } -returnCodes error -result {sizing has a bad VCN margin '0'}
 
 test benches-13 {a garbled margin fails} -body {
-    tulkin::benches::search_range {bench {vcn_margin low vcn_predicted 0.9}}
+    tulkin::cells::line::search_range {bench {vcn_margin low vcn_predicted 0.9}}
 } -returnCodes error -result {sizing has a bad VCN margin 'low'}
 
 test benches-14 {a sizing without a margin fails} -body {
-    tulkin::benches::search_range {bench {vcn_predicted 0.9}}
+    tulkin::cells::line::search_range {bench {vcn_predicted 0.9}}
 } -returnCodes error -result {sizing has no bench.vcn_margin}
 
 test benches-15 {a sizing without the tap load fails} -body {
     set broken $sizing
     dict unset broken bench tap_load_ff
-    tulkin::benches::line $broken $target $kit $folder
+    tulkin::cells::line::benches $broken $target $kit $folder
 } -returnCodes error -result {sizing has no bench.tap_load_ff}
 
 # CONTROL SCRIPT ON A BEHAVIOURAL LINE
@@ -107,7 +107,7 @@ proc figures {output} {
 set model_figures [figures [run_model $deck locked 72u]]
 
 test benches-16 {on the model every figure is printed once} -body {
-    lmap figure $tulkin::benches::line_figures {
+    lmap figure $tulkin::cells::line::figures {
         expr {[dict exists $model_figures $figure] ? [llength [dict get $model_figures $figure]] : 0}
     }
 } -result {1 1 1 1 1 1 1 1}

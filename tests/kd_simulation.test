@@ -17,17 +17,17 @@ set row [lindex [lsort -real -command {apply {{a b} {
 proc second_run {kit row buffered} {
     set vdd [dict get [tulkin::kit::corner $kit tt] vdd]
     set stage [dict get $kit kd_stage]
-    set load [expr {[tulkin::kd::node_load $kit] * 1e-15}]
+    set load [expr {[tulkin::cells::stage::node_load $kit] * 1e-15}]
     set cycle [expr {8 * [dict get $row td_ps] * 1e-12}]
     set deck [list "* stored k_d point run again at a fixed VCN" \
         [tulkin::netlist::model_library $kit tt] ".temp 27" \
-        [tulkin::netlist::stage $kit kd_stage $stage] \
+        [tulkin::cells::stage::spice $kit kd_stage $stage] \
         "vsupply vdd 0 $vdd" "vground vss 0 0" "vcontrol vcn 0 [dict get $row vcn]"]
     if {$buffered} {
-        lappend deck [tulkin::netlist::replica $kit $stage replica] "ebias vcp 0 replica 0 1"
+        lappend deck [tulkin::cells::line::replica_spice $kit $stage replica] "ebias vcp 0 replica 0 1"
         set periods 10
     } else {
-        lappend deck [tulkin::netlist::replica $kit $stage]
+        lappend deck [tulkin::cells::line::replica_spice $kit $stage]
         set periods 60
     }
     lappend deck \

@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set kit [tulkin::kit::load sky130]
-set sizing [tulkin::line::load_sizing [file join $cases sizing_dll500_sky130.tcl]]
+set sizing [tulkin::size::load [file join $cases sizing_dll500_sky130.tcl]]
 set work [file join $project build tests layout-[pid]]
 file delete -force $work
 
@@ -35,32 +35,32 @@ test layout-1 {a missing sizing file fails and names the step to run} -body {
 } -returnCodes error -match glob -result {no sizing file *nosizing*sizing.tcl (run tulkin size first)}
 
 test layout-2 {the least width of the kit is drawn} -body {
-    dict get [tulkin::layout::devices $::tulkin::line::stage_devices [dict get $sizing devices] $kit] mnka w
+    dict get [tulkin::layout::devices $::tulkin::cells::stage::topology [dict get $sizing devices] $kit] mnka w
 } -result 0.42
 
 test layout-3 {a width just under the kit's least fails} -body {
     set sizes [dict get [resized $sizing keeper_n w 0.415] devices]
-    tulkin::layout::devices $::tulkin::line::stage_devices $sizes $kit
+    tulkin::layout::devices $::tulkin::cells::stage::topology $sizes $kit
 } -returnCodes error -result {keeper_n w 0.415 is under the kit's least 0.42}
 
 test layout-4 {a width off the grid fails} -body {
     set sizes [dict get [resized $sizing tail w 1.0025] devices]
-    tulkin::layout::devices $::tulkin::line::stage_devices $sizes $kit
+    tulkin::layout::devices $::tulkin::cells::stage::topology $sizes $kit
 } -returnCodes error -result {tail w 1.0025 is off the 0.005 um grid}
 
 test layout-5 {a garbled length fails} -body {
     set sizes [dict get [resized $sizing head l 0.5um] devices]
-    tulkin::layout::devices $::tulkin::line::stage_devices $sizes $kit
+    tulkin::layout::devices $::tulkin::cells::stage::topology $sizes $kit
 } -returnCodes error -result {head l '0.5um' is not a number}
 
 test layout-6 {zero fingers fail} -body {
     set sizes [dict get [resized $sizing switch_p nf 0] devices]
-    tulkin::layout::devices $::tulkin::line::stage_devices $sizes $kit
+    tulkin::layout::devices $::tulkin::cells::stage::topology $sizes $kit
 } -returnCodes error -result {switch_p nf '0' is not a whole number of fingers}
 
 test layout-7 {a role missing from the sizing fails} -body {
     set sizes [dict remove [dict get $sizing devices] switch_p]
-    tulkin::layout::devices $::tulkin::line::stage_devices $sizes $kit
+    tulkin::layout::devices $::tulkin::cells::stage::topology $sizes $kit
 } -returnCodes error -result {sizing has no size for switch_p (mpa)}
 
 # SET-UP FAULTS
@@ -71,9 +71,9 @@ test layout-8 {a kit without layout rules fails} -body {
     tulkin::layout::draw $sizing $broken [file join $work norules] stage
 } -returnCodes error -result {kit sky130 has no magic.rules}
 
-test layout-9 {an unknown part fails} -body {
+test layout-9 {an unknown cell fails} -body {
     tulkin::layout::draw $sizing $kit [file join $work nopart] interpolator
-} -returnCodes error -result {unknown layout part 'interpolator' (all or stage)}
+} -returnCodes error -result {unknown cell 'interpolator' (known: line, stage)}
 
 test layout-10 {a generator that Magic does not know fails the drawing} -body {
     set broken $kit

@@ -1,11 +1,11 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set kit [tulkin::kit::load sky130]
-set sizing [tulkin::line::load_sizing [file join $cases sizing_dll500_sky130.tcl]]
+set sizing [tulkin::size::load [file join $cases sizing_dll500_sky130.tcl]]
 set folder [scratch_folder schematic]
-set written [tulkin::schematic::build $sizing $kit $folder]
-set stage_netlist [tulkin::schematic::read_netlist [file join $folder spice dll500_stage.spice]]
-set line_netlist [tulkin::schematic::read_netlist [file join $folder spice dll500_line.spice]]
+set written [tulkin::schematic::build $sizing $kit $folder {stage line}]
+set stage_netlist [tulkin::xschem::read_netlist [file join $folder spice dll500_stage.spice]]
+set line_netlist [tulkin::xschem::read_netlist [file join $folder spice dll500_line.spice]]
 
 # The element that a device of line.tcl must become, from the sizing and the kit.
 proc expected_device {kit sizes name role drain gate source bulk} {
@@ -38,7 +38,7 @@ proc same_devices {expected found} {
 
 test schematic-1 {the stage netlist holds exactly the ten devices with their nets and sizes} -body {
     set expected {}
-    foreach {name role drain gate source bulk} $tulkin::line::stage_devices {
+    foreach {name role drain gate source bulk} $tulkin::cells::stage::topology {
         lappend expected [expected_device $kit [dict get $sizing devices] $name $role $drain $gate $source $bulk]
     }
     set found [lmap element [dict get $stage_netlist dll500_stage elements] {found_device $element}]
@@ -47,7 +47,7 @@ test schematic-1 {the stage netlist holds exactly the ten devices with their net
 
 test schematic-2 {the stage subcircuit has the stage ports in order} -body {
     dict get $stage_netlist dll500_stage ports
-} -result $tulkin::line::stage_ports
+} -result $tulkin::cells::stage::ports
 
 test schematic-3 {the stage file holds the stage alone} -body {
     dict keys $stage_netlist
@@ -55,13 +55,13 @@ test schematic-3 {the stage file holds the stage alone} -body {
 
 test schematic-4 {the line has the line ports in order} -body {
     dict get $line_netlist dll500_line ports
-} -result [tulkin::line::line_ports 8]
+} -result [tulkin::cells::line::ports 8]
 
 test schematic-5 {the line holds eleven stage instances with their nets in port order} -body {
     set expected {}
-    foreach instance [tulkin::line::instances $sizing] {
+    foreach instance [tulkin::cells::line::instances $sizing] {
         set nets [dict get $instance nets]
-        lappend expected [list [dict get $instance name] [lmap port $tulkin::line::stage_ports {dict get $nets $port}] [dict get $instance cell]]
+        lappend expected [list [dict get $instance name] [lmap port $tulkin::cells::stage::ports {dict get $nets $port}] [dict get $instance cell]]
     }
     set found {}
     foreach element [dict get $line_netlist dll500_line elements] {
@@ -85,7 +85,7 @@ test schematic-6 {the front stage takes the line input and drives stage 0} -body
 
 test schematic-7 {the line holds the two replica devices with their nets and sizes} -body {
     set expected {}
-    foreach {name role drain gate source bulk} $tulkin::line::replica_devices {
+    foreach {name role drain gate source bulk} $tulkin::cells::line::replica_topology {
         lappend expected [expected_device $kit [dict get $sizing devices] $name $role $drain $gate $source $bulk]
     }
     set found {}
@@ -112,25 +112,25 @@ test schematic-9 {a missing sizing file fails and says to run the sizer} -body {
 } -returnCodes error -match glob -result {no sizing file *nosuchtarget*sizing.tcl (run tulkin size first)}
 
 test schematic-10 {the width given to the kit symbol is the total of all fingers} -body {
-    tulkin::schematic::device_properties mt {type nmos w 2.0 l 0.5 nf 4}
+    tulkin::xschem::device_properties mt {type nmos w 2.0 l 0.5 nf 4}
 } -result {name=mt W=8 L=0.5 nf=4 mult=1}
 
 test schematic-11 {a finger count that is not a whole number fails} -body {
-    tulkin::schematic::device_properties mt {type nmos w 2.0 l 0.5 nf 2.5}
+    tulkin::xschem::device_properties mt {type nmos w 2.0 l 0.5 nf 2.5}
 } -returnCodes error -result {device mt has a bad finger count '2.5'}
 
 test schematic-12 {a device without a length fails} -body {
-    tulkin::schematic::device_properties mt {type nmos w 2.0 nf 1}
+    tulkin::xschem::device_properties mt {type nmos w 2.0 nf 1}
 } -returnCodes error -result {device mt has no l in the sizing}
 
 test schematic-13 {a sizing without one of the stage's devices fails} -body {
     set broken $sizing
     dict unset broken devices keeper_p
-    tulkin::schematic::build $broken $kit [scratch_folder broken]
+    tulkin::schematic::build $broken $kit [scratch_folder broken] {stage line}
 } -returnCodes error -match glob -result {*keeper_p*}
 
 test schematic-14 {a device type with no symbol in the kit fails} -body {
-    tulkin::schematic::symbol_for [dict create name nokit xschem {}] nmos
+    tulkin::xschem::symbol_for [dict create name nokit xschem {}] nmos
 } -returnCodes error -result {kit nokit has no xschem symbol for 'nmos'}
 
 test schematic-15 {a missing xschem fails} -setup {
@@ -138,14 +138,14 @@ test schematic-15 {a missing xschem fails} -setup {
     set ::env(PATH) ""
     auto_reset
 } -body {
-    tulkin::schematic::run_xschem $kit [scratch_folder noxschem] probe "xschem clear force\n"
+    tulkin::xschem::run $kit [scratch_folder noxschem] probe "xschem clear force\n"
 } -cleanup {
     set ::env(PATH) $path
     auto_reset
 } -returnCodes error -result {xschem is not on the PATH}
 
 test schematic-16 {an error inside xschem fails with its message} -body {
-    tulkin::schematic::run_xschem $kit [scratch_folder xschemerror] probe "error {no such cell}\n"
+    tulkin::xschem::run $kit [scratch_folder xschemerror] probe "error {no such cell}\n"
 } -returnCodes error -match glob -result {xschem failed on *probe.tcl: error: no such cell}
 
 # NETLIST READER
@@ -156,25 +156,25 @@ proc netlist_case {text} {
 }
 
 test schematic-17 {the reader joins continuation lines and reads quoted parameters in lower case} -body {
-    set netlist [tulkin::schematic::read_netlist [netlist_case ".subckt cell a b\nXm1 a b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2\n+ nf=2 ad='int((nf+1)/2) * W/nf * 0.29' m=1\n.ends\n"]]
+    set netlist [tulkin::xschem::read_netlist [netlist_case ".subckt cell a b\nXm1 a b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2\n+ nf=2 ad='int((nf+1)/2) * W/nf * 0.29' m=1\n.ends\n"]]
     lassign [lindex [dict get $netlist cell elements] 0] name nodes model parameters
     list $name $nodes $model [dict get $parameters w] [dict get $parameters nf] [dict get $parameters ad]
 } -result {xm1 {a b 0 0} sky130_fd_pr__nfet_01v8 2 2 {int((nf+1)/2) * w/nf * 0.29}}
 
 test schematic-18 {a subcircuit without .ends fails} -body {
-    tulkin::schematic::read_netlist [netlist_case ".subckt cell a b\nXm1 a b 0 0 model W=1\n"]
+    tulkin::xschem::read_netlist [netlist_case ".subckt cell a b\nXm1 a b 0 0 model W=1\n"]
 } -returnCodes error -match glob -result {*.subckt cell has no .ends}
 
 test schematic-19 {a continuation line at the start fails} -body {
-    tulkin::schematic::read_netlist [netlist_case "+ W=1\n"]
+    tulkin::xschem::read_netlist [netlist_case "+ W=1\n"]
 } -returnCodes error -match glob -result {*:1: continuation line with nothing to continue}
 
 test schematic-20 {an element with no nodes fails} -body {
-    tulkin::schematic::read_netlist [netlist_case ".subckt cell a\nXm1 W=1\n.ends\n"]
+    tulkin::xschem::read_netlist [netlist_case ".subckt cell a\nXm1 W=1\n.ends\n"]
 } -returnCodes error -match glob -result {*:2: element xm1 has no nodes}
 
 test schematic-21 {a missing netlist fails} -body {
-    tulkin::schematic::read_netlist [file join $folder spice nosuchcell.spice]
+    tulkin::xschem::read_netlist [file join $folder spice nosuchcell.spice]
 } -returnCodes error -match glob -result {no netlist *nosuchcell.spice}
 
 file delete -force {*}$scratch

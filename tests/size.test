@@ -4,33 +4,33 @@ set kit [tulkin::kit::load sky130]
 
 # DELAY EQUATION
 test size-1 {the stage delay against a hand calculation} -body {
-    format %.1f [expr {[tulkin::size::stage_delay 0.5 20e-15 1.8 40e-6] * 1e12}]
+    format %.1f [expr {[tulkin::cells::stage::delay 0.5 20e-15 1.8 40e-6] * 1e12}]
 } -result 450.0
 
 test size-2 {twice the tail current halves the delay} -body {
-    expr {[tulkin::size::stage_delay 0.5 20e-15 1.8 40e-6] / [tulkin::size::stage_delay 0.5 20e-15 1.8 80e-6]}
+    expr {[tulkin::cells::stage::delay 0.5 20e-15 1.8 40e-6] / [tulkin::cells::stage::delay 0.5 20e-15 1.8 80e-6]}
 } -result 2.0
 
 # FINGERS AND REPLICA
 test size-3 {a wide device gets an even count of fingers on the grid} -body {
-    tulkin::size::fingers $kit nmos 17 2.0
+    tulkin::devices::fingers $kit nmos 17 2.0
 } -result {type nmos w 4.250 l 2.0 nf 4}
 
 test size-4 {a narrow device keeps one finger} -body {
-    tulkin::size::fingers $kit pmos 1.5 0.15
+    tulkin::devices::fingers $kit pmos 1.5 0.15
 } -result {type pmos w 1.500 l 0.15 nf 1}
 
 test size-5 {a replica scale of 2 takes twice the fingers of the tail and the head} -body {
     set scaled $kit
     dict set scaled sizing replica_scale 2
-    set devices [tulkin::size::replicas $scaled {tail {type nmos w 1 l 2 nf 4} head {type pmos w 2 l 2 nf 8}}]
+    set devices [tulkin::cells::line::replicas $scaled {tail {type nmos w 1 l 2 nf 4} head {type pmos w 2 l 2 nf 8}}]
     list [dict get $devices replica_n nf] [dict get $devices replica_p nf] [dict get $devices replica_p w]
 } -result {8 16 2}
 
 test size-6 {a kit without a replica scale fails} -body {
     set broken $kit
     dict unset broken sizing replica_scale
-    tulkin::size::replicas $broken {tail {type nmos w 1 l 2 nf 1} head {type pmos w 2 l 2 nf 8}}
+    tulkin::cells::line::replicas $broken {tail {type nmos w 1 l 2 nf 1} head {type pmos w 2 l 2 nf 8}}
 } -returnCodes error -match glob -result {key "replica_scale" not known in dictionary}
 
 # TAP-4 BUDGET
@@ -38,57 +38,57 @@ test size-6 {a kit without a replica scale fails} -body {
 # 2.1 and 1.9 ps beside it the sigma is 4.530 ps, and three sigma of a 2 ns
 # period is 3 * 4.530 * 360 / 2000 = 2.446 deg.
 test size-7 {the tap-4 budget against a hand calculation} -body {
-    set budget [tulkin::size::tap4_budget {stage 0.01} 250e-12 2e-9]
+    set budget [tulkin::cells::line::tap4_budget {stage 0.01} 250e-12 2e-9]
     list [format %.3f [dict get $budget line_ps]] [format %.3f [dict get $budget sigma_ps]] \
         [format %.3f [dict get $budget three_sigma_deg]]
 } -result {3.536 4.530 2.446}
 
 # LIMITS
 test size-8 {a load just over the kit's most fails} -body {
-    tulkin::size::limits $kit 20.01e-15 0.01
+    tulkin::cells::stage::limits $kit 20.01e-15 0.01
 } -returnCodes error -result {C_L of 20.01 fF is over the kit's 20.0 fF}
 
 test size-9 {a load just under the kit's most passes} -body {
-    tulkin::size::limits $kit 19.99e-15 0.01
+    tulkin::cells::stage::limits $kit 19.99e-15 0.01
 } -result {}
 
 test size-10 {a stage sigma just over its budget fails} -body {
-    tulkin::size::limits $kit 15e-15 0.01301
+    tulkin::cells::stage::limits $kit 15e-15 0.01301
 } -returnCodes error -result {stage delay sigma 1.301 % is over its 1.30 % budget}
 
 test size-11 {a kit without a load limit fails} -body {
     set broken $kit
     dict unset broken sizing max_load_ff
-    tulkin::size::limits $broken 15e-15 0.01
+    tulkin::cells::stage::limits $broken 15e-15 0.01
 } -returnCodes error -match glob -result {key "max_load_ff" not known in dictionary}
 
 # HEAD AND TAIL NODES
 # The tail's width scaled so that ts moves by FRACTION of its capacitance
 proc scaled {kit role node fraction} {
     set reference [dict get $kit kd_stage]
-    set caps [tulkin::size::node_caps $kit tt $reference]
-    set own [tulkin::size::drain_cap $kit tt [dict get $reference $role]]
+    set caps [tulkin::cells::stage::node_caps $kit tt $reference]
+    set own [tulkin::devices::drain_cap $kit tt [dict get $reference $role]]
     set factor [expr {1 + $fraction * [dict get $caps $node] / $own}]
     dict set reference $role w [expr {[dict get $reference $role w] * $factor}]
     return $reference
 }
 
 test size-12 {a tail that puts 10.5 % more on ts than the reference fails} -body {
-    tulkin::size::reference_match $kit [scaled $kit tail ts 0.105]
+    tulkin::cells::stage::reference_match $kit [scaled $kit tail ts 0.105]
 } -returnCodes error -match glob -result {ts of the sized stage carries * (+10.5 %, at most 10 %)*}
 
 test size-13 {a tail that puts 10.5 % less on ts than the reference fails} -body {
-    tulkin::size::reference_match $kit [scaled $kit tail ts -0.105]
+    tulkin::cells::stage::reference_match $kit [scaled $kit tail ts -0.105]
 } -returnCodes error -match glob -result {ts of the sized stage carries * (-10.5 %, at most 10 %)*}
 
 test size-14 {a head that puts 10.5 % more on hs fails on hs, with the tail as the reference's} -body {
-    tulkin::size::reference_match $kit [scaled $kit head hs 0.105]
+    tulkin::cells::stage::reference_match $kit [scaled $kit head hs 0.105]
 } -returnCodes error -match glob -result {hs of the sized stage carries * (+10.5 %, at most 10 %)*}
 
 test size-15 {a head and a tail within 9.5 % of the reference pass} -body {
     set devices [scaled $kit head hs -0.095]
     dict set devices tail [dict get [scaled $kit tail ts 0.095] tail]
-    tulkin::size::reference_match $kit $devices
+    tulkin::cells::stage::reference_match $kit $devices
 } -result {}
 
 # The node capacitance adds the source's drain to twice the switch's and the
@@ -97,37 +97,37 @@ test size-16 {ts against its terms summed one by one} -body {
     set reference [dict get $kit kd_stage]
     set sum 0
     foreach {role count} {tail 1 switch_n 2 keeper_n 2} {
-        set sum [expr {$sum + $count * [tulkin::size::drain_cap $kit tt [dict get $reference $role]]}]
+        set sum [expr {$sum + $count * [tulkin::devices::drain_cap $kit tt [dict get $reference $role]]}]
     }
-    expr {abs([dict get [tulkin::size::node_caps $kit tt $reference] ts] - $sum) < 1e-20}
+    expr {abs([dict get [tulkin::cells::stage::node_caps $kit tt $reference] ts] - $sum) < 1e-20}
 } -result 1
 
 test size-17 {k_d just under its least at one lock point fails} -body {
-    tulkin::size::kd_lock {tt-1.0 {kd 0.42} ff-0.8 {kd 0.349}}
+    tulkin::cells::stage::kd_lock {tt-1.0 {kd 0.42} ff-0.8 {kd 0.349}}
 } -returnCodes error -result {k_d at the ff-0.8 lock is 0.349, under its least 0.35: the stage current over half a period carries only 1.40 swings}
 
 test size-18 {k_d at its least at every lock point passes} -body {
-    tulkin::size::kd_lock {tt-1.0 {kd 0.35} ss-1.2 {kd 0.5} ff-0.8 {kd 0.35}}
+    tulkin::cells::stage::kd_lock {tt-1.0 {kd 0.35} ss-1.2 {kd 0.5} ff-0.8 {kd 0.35}}
 } -result {}
 
 test size-18b {the first lock point under its least is named, in either order} -body {
-    tulkin::size::kd_lock {ss-1.2 {kd 0.30} tt-1.0 {kd 0.5}}
+    tulkin::cells::stage::kd_lock {ss-1.2 {kd 0.30} tt-1.0 {kd 0.5}}
 } -returnCodes error -match glob -result {k_d at the ss-1.2 lock is 0.300*}
 
 test size-19 {current sources take only the lengths from source_lmin up} -body {
-    tulkin::size::source_lengths $kit
+    tulkin::cells::stage::source_lengths $kit
 } -result {0.5 1.0 2.0 3.0 4.0}
 
 test size-20 {a source_lmin past every stored length fails} -body {
     set broken $kit
     dict set broken sizing source_lmin 5.0
-    tulkin::size::source_lengths $broken
+    tulkin::cells::stage::source_lengths $broken
 } -returnCodes error -result {no stored length reaches the kit's source_lmin of 5.0 um}
 
 test size-21 {a kit without source_lmin fails} -body {
     set broken $kit
     dict unset broken sizing source_lmin
-    tulkin::size::source_lengths $broken
+    tulkin::cells::stage::source_lengths $broken
 } -returnCodes error -match glob -result {key "source_lmin" not known in dictionary}
 
 cleanupTests

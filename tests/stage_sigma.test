@@ -6,7 +6,7 @@ set path [file join $project build sky130 dll500 sizing.tcl]
 if {![file exists $path]} {
     error "no sizing $path: run make first"
 }
-set sizing [tulkin::line::load_sizing $path]
+set sizing [tulkin::size::load $path]
 
 # The sizer counts half of the head's current sigma against the stage delay,
 # so a head offset dV moves the stage delay by gm/ID * dV / 2. Stage 3 of the
@@ -26,9 +26,9 @@ proc head_sensitivity {kit sizing} {
     # gm/ID of the head at lock, as the sizer's own current sigma holds it
     set head [dict get $devices head]
     set vdd [dict get $sizing vdd]
-    set density [expr {[dict get $sizing predict it_ua] * 1e-6 / [tulkin::size::width $head]}]
-    set vsg [tulkin::lookup::vgs_for [tulkin::size::table $kit tt pmos] id_w $density l [dict get $head l] vds [expr {$vdd / 2}]]
-    set gmid [expr {[tulkin::size::current_sigma $kit tt $head $vsg] / [tulkin::size::threshold_sigma $kit $head]}]
+    set density [expr {[dict get $sizing predict it_ua] * 1e-6 / [tulkin::devices::width $head]}]
+    set vsg [tulkin::lookup::vgs_for [tulkin::devices::table $kit tt pmos] id_w $density l [dict get $head l] vds [expr {$vdd / 2}]]
+    set gmid [expr {[tulkin::devices::current_sigma $kit tt $head $vsg] / [tulkin::devices::threshold_sigma $kit $head]}]
     return [list $simulated [expr {$gmid / 2}]]
 }
 

@@ -1,103 +1,5 @@
 namespace eval tulkin::kd {
-    # Stage delays in one period of a locked line
-    variable stages 8
-    # Bisection steps of the VCN search
-    variable steps 13
-    # Periods before the measured edge
-    variable settle 6
     variable columns {vcn td_ps it_ua cl_ff kd slew_mv_ps}
-}
-
-# Stage B is driven by the ramp of stage A and loaded by stage C, each output
-# carrying the load that the sizer assumes besides the devices. The head and
-# tail nodes store charge between edges, so the delay depends on how long they
-# rest. Each point is therefore taken at the period of a locked line, eight
-# stage delays: VCN is searched until stage B delays one eighth of the input
-# period, as the loop would set it.
-#
-# From the operating point, where no current flows, the first edges move the
-# heads from the linear region into saturation, and their channel charge
-# kicks vcp. The replica restores vcp only over some 30 periods, and the
-# settled vcp is its operating point again. So the heads take the replica's
-# voltage through a buffer, which the kick cannot move, and the point is
-# taken after six periods, when the head and tail nodes have settled.
-proc tulkin::kd::deck {kit corner delays} {
-    variable stages
-    variable steps
-    variable settle
-    set values [tulkin::kit::corner $kit $corner]
-    set vdd [dict get $values vdd]
-    set stage [dict get $kit kd_stage]
-    set external [expr {[node_load $kit] * 1e-15}]
-    set first [expr {$stages * [lindex $delays 0] * 1e-12}]
-    set lines [list "* k_d of one stage driving another at $corner" \
-        [tulkin::netlist::model_library $kit $corner] \
-        ".temp [dict get $values temp]" \
-        [tulkin::netlist::stage $kit kd_stage $stage] \
-        "vsupply vdd 0 $vdd" \
-        "vground vss 0 0" \
-        "vcontrol vcn 0 $vdd" \
-        [tulkin::netlist::replica $kit $stage replica] \
-        "ebias vcp 0 replica 0 1" \
-        "vinp inp 0 pulse(0 $vdd 0.5n 50p 50p [expr {$first / 2 - 50e-12}] $first)" \
-        "vinn inn 0 pulse($vdd 0 0.5n 50p 50p [expr {$first / 2 - 50e-12}] $first)"]
-    set previous {inp inn}
-    foreach name {a b c d} {
-        lappend lines "x$name [join $previous] ${name}p ${name}n vcn vcp vdd vss kd_stage"
-        lappend lines "c${name}p ${name}p vss $external" "c${name}n ${name}n vss $external"
-        set previous [list ${name}p ${name}n]
-    }
-    lappend lines ".control" "set num_threads=1"
-    foreach delay $delays {
-        set target [expr {$delay * 1e-12}]
-        set cycle [expr {$stages * $target}]
-        set width [expr {$cycle / 2 - 50e-12}]
-        set risen [expr {0.5e-9 + $settle * $cycle}]
-        set fallen [expr {0.5e-9 + ($settle - 0.5) * $cycle}]
-        set stop [expr {0.5e-9 + ($settle + 1.5) * $cycle}]
-        set step [expr {max(2e-12, $cycle / 1000)}]
-        set run [list "tran $step $stop" \
-            "let da = v(ap) - v(an)" "let db = v(bp) - v(bn)" \
-            "let ar = -1" "let br = -1" "let af = -1" "let bf = -1" \
-            "meas tran ar when da=0 rise=1 td=$risen" "meas tran br when db=0 rise=1 td=$risen" \
-            "meas tran af when da=0 fall=1 td=$fallen" "meas tran bf when db=0 fall=1 td=$fallen"]
-        lappend lines "alter @vinp\[pulse\] = \[ 0 $vdd 0.5n 50p 50p $width $cycle \]" \
-            "alter @vinn\[pulse\] = \[ $vdd 0 0.5n 50p 50p $width $cycle \]" \
-            "set vcn_low = 0" "set vcn_high = $vdd" \
-            "repeat $steps" \
-            "let vcn_try = (\$vcn_low + \$vcn_high) / 2" \
-            "alter vcontrol dc = \$&vcn_try" \
-            {*}$run \
-            "let too_slow = 1" \
-            "if ar > 0" "if br > ar" "if br - ar < $target" "if af > 0" "if bf > af" "if bf - af < $target" \
-            "let too_slow = 0" "end" "end" "end" "end" "end" "end" \
-            "if too_slow > 0" "set vcn_low = \$&vcn_try" "else" "set vcn_high = \$&vcn_try" "end" \
-            "destroy all" \
-            "end" \
-            "let vcn_found = \$vcn_high" \
-            "alter vcontrol dc = \$&vcn_found" \
-            {*}$run \
-            "let edge = -1" \
-            "meas tran edge trig db val=[expr {-0.6 * $vdd}] rise=1 td=$risen targ db val=[expr {0.6 * $vdd}] rise=1 td=$risen" \
-            "let rising = br - ar" "let falling = bf - af" \
-            "echo point \$&vcn_found \$&rising \$&falling \$&edge" \
-            "destroy all"
-    }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]
-}
-
-# Load on a tap outside the line, in fF: the tap buffer, the multiplexer
-# input and the tap wire to them. The testbench adds it as a capacitor.
-proc tulkin::kd::external_load {kit} {
-    set sizing [dict get $kit sizing]
-    return [expr {[dict get $sizing tap_buffer_ff] + [dict get $sizing multiplexer_ff] + [dict get $sizing tap_wire_ff]}]
-}
-
-# Everything on a stage output but its devices, in fF: the external load and
-# the stage's own wiring, which extraction adds to the drawn line.
-proc tulkin::kd::node_load {kit} {
-    return [expr {[external_load $kit] + [dict get $kit sizing stage_wire_ff]}]
 }
 
 proc tulkin::kd::delays {kit} {
@@ -140,18 +42,6 @@ proc tulkin::kd::parse {output where} {
     return $sorted
 }
 
-# k_d = t_d * I_T / (C_L * VDD), with I_T and C_L from the tables in the
-# sizer's own terms, so that its prediction uses k_d exactly as measured.
-proc tulkin::kd::row {kit corner vcn delay edge} {
-    set vdd [dict get [tulkin::kit::corner $kit $corner] vdd]
-    set stage [dict get $kit kd_stage]
-    set current [tulkin::size::tail_current $kit $corner [dict get $stage tail] $vcn]
-    set load [tulkin::size::output_load $kit $corner $stage [node_load $kit]]
-    set kd [expr {$delay * $current / ($load * $vdd)}]
-    set slew [expr {0.6 * $vdd / $edge * 1e-9}]
-    return [list $vcn [expr {$delay * 1e12}] [expr {$current * 1e6}] [expr {$load * 1e15}] $kd $slew]
-}
-
 proc tulkin::kd::table_path {kit corner} {
     return [file join [tulkin::util::build_dir [dict get $kit name] tables] kd_$corner.tsv]
 }
@@ -161,7 +51,7 @@ proc tulkin::kd::build {kit} {
     set runs [tulkin::util::build_dir [dict get $kit name] tables runs]
     set jobs {}
     foreach corner [dict keys [dict get $kit corners]] {
-        lappend jobs [file join $runs kd_$corner] [deck $kit $corner [delays $kit]]
+        lappend jobs [file join $runs kd_$corner] [tulkin::cells::stage::kd_deck $kit $corner [delays $kit]]
     }
     tulkin::util::ngspice_parallel $jobs 3
     foreach corner [dict keys [dict get $kit corners]] {
@@ -170,7 +60,7 @@ proc tulkin::kd::build {kit} {
         set points [parse $output $folder]
         set lines [list "# generated by tulkin tables [dict get $kit name]: k_d of the kit's reference stage at $corner" [join $columns \t]]
         foreach {vcn delay edge} $points {
-            lappend lines [join [lmap value [row $kit $corner $vcn $delay $edge] {format %.6g $value}] \t]
+            lappend lines [join [lmap value [tulkin::cells::stage::kd_row $kit $corner $vcn $delay $edge] {format %.6g $value}] \t]
         }
         tulkin::util::write_file [table_path $kit $corner] "[join $lines \n]\n"
     }

@@ -1,42 +1,19 @@
 namespace eval tulkin::layout {
-    # FLOORPLAN
-    # Outer devices sit in the rows next to the rails, gated from the through
-    # tracks. Slots stack an NMOS and a PMOS finger in the inner rows, left to
-    # right, each with the side of its drain. Each switch faces the keeper on
-    # its output, so that they share one riser.
-    variable stage_plan {
-        outer {mt mh}
-        slots {{mna mpa} right {mnka mpka} left {mnb mpb} right {mnkb mpkb} left}
-        left {inp inn}
-        right {outp outn}
-        nets {ts hs}
-    }
-    variable replica_plan {
-        outer {mrn mrp}
-        slots {}
-        left {}
-        right {}
-        nets {}
-    }
-    variable middle {inp outp - outn inn}  ;# core tracks, bottom up, "-" left empty
-    variable through {vcn vcp}             ;# gate tracks that run the whole row
     variable rails {vss vdd}               ;# bottom, top
-    variable links {outp inp outn inn}     ;# output of one stage, input of the next
-    variable line_labels {vcp}             ;# labelled in the line, not a port
-    variable magic_files {paint devices cells line}
+    variable magic_files {paint devices row}
 }
 
 proc tulkin::layout::run {target kit} {
     set name [dict get $target name]
     set folder [file join $::tulkin::home build [dict get $kit name] $name]
-    set sizing [tulkin::line::load_sizing [file join $folder sizing.tcl]]
+    set sizing [tulkin::size::load [file join $folder sizing.tcl]]
     foreach {key expected} [list target $name kit [dict get $kit name]] {
         if {![dict exists $sizing $key] || [dict get $sizing $key] ne $expected} {
             error "sizing in $folder is not for $key $expected"
         }
     }
     set started [clock milliseconds]
-    set cells [draw $sizing $kit $folder]
+    set cells [draw $sizing $kit $folder [dict get $target cells]]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     foreach {cell size} $cells {
         lassign $size width height
@@ -45,15 +22,14 @@ proc tulkin::layout::run {target kit} {
     puts [format "layout of %s on %s in %.1f s" $name [dict get $kit name] $seconds]
 }
 
-# Draws the stage cells, the replica and the line into FOLDER/mag and
-# FOLDER/gds. WHICH is "all" or "stage" (the stage cells alone).
+# Draws every view of the named cells into FOLDER/mag and FOLDER/gds.
 # Returns the cell names with their width and height in um.
-proc tulkin::layout::draw {sizing kit folder {which all}} {
+proc tulkin::layout::draw {sizing kit folder cells} {
     tulkin::util::require_keys $kit {
         {magic rc} {magic nmos} {magic pmos} {magic grid} {magic generator}
         {magic gates} {magic split_length} {magic layers} {magic rules}
     } "kit [dict get $kit name]"
-    set plan [plan $sizing $kit $folder $which]
+    set plan [plan $sizing $kit $folder $cells]
     foreach sub {mag gds layout} {
         file mkdir [file join $folder $sub]
     }
@@ -84,52 +60,40 @@ proc tulkin::layout::draw {sizing kit folder {which all}} {
     return $result
 }
 
-proc tulkin::layout::plan {sizing kit folder which} {
-    variable stage_plan
-    variable replica_plan
-    variable middle
-    variable through
+# Row cells go to the row engine as slices, which share one frame, and
+# cells that place others (composites) are drawn after them by procedures
+# of their generators. The frame takes its tracks from the slices' cells.
+proc tulkin::layout::plan {sizing kit folder cells} {
     variable rails
-    variable links
-    variable line_labels
-    set target [dict get $sizing target]
-    set sizes [dict get $sizing devices]
-
-    set slices {}
-    dict for {cell devices} [tulkin::line::cells $sizing] {
-        set slice $stage_plan
-        dict set slice devices [devices $::tulkin::line::stage_devices $devices $kit]
-        dict set slice ports $::tulkin::line::stage_ports
-        dict set slices $cell $slice
-    }
-    set write [dict keys $slices]
-    set plan [dict create target $target folder [file normalize $folder] \
-        magic [dict get $kit magic] middle $middle through $through rails $rails links $links]
-
-    if {$which eq "all"} {
-        set replica ${target}_replica
-        set slice $replica_plan
-        dict set slice devices [devices $::tulkin::line::replica_devices $sizes $kit]
-        dict set slice ports {}
-        dict set slices $replica $slice
-        set instances {}
-        foreach instance [tulkin::line::instances $sizing] {
-            lappend instances [dict create name [dict get $instance name] \
-                cell [dict get $instance cell] nets [dict get $instance nets]]
+    set plan [dict create folder [file normalize $folder] magic [dict get $kit magic] rails $rails \
+        slices {} composites {} write {}]
+    foreach view [tulkin::cells::views $sizing $cells] {
+        set part [tulkin::cells::[dict get $view cell]::layout $view $sizing $kit]
+        if {[dict exists $part frame]} {
+            dict for {key value} [dict get $part frame] {
+                if {[dict exists $plan $key] && [dict get $plan $key] ne $value} {
+                    error "[dict get $view name] sets the frame's $key to {$value}, another cell to {[dict get $plan $key]}"
+                }
+                dict set plan $key $value
+            }
         }
-        set line ${target}_line
-        dict set plan line [dict create name $line instances $instances replica $replica \
-            ports [tulkin::line::line_ports [dict get $sizing taps]] nets $line_labels]
-        lappend write $replica $line
-    } elseif {$which ne "stage"} {
-        error "unknown layout part '$which' (all or stage)"
+        if {[dict exists $part slices]} {
+            dict for {cell slice} [dict get $part slices] {
+                dict set plan slices $cell $slice
+                dict lappend plan write $cell
+            }
+        }
+        if {[dict exists $part composites]} {
+            foreach composite [dict get $part composites] {
+                dict lappend plan composites $composite
+                dict lappend plan write [dict get $composite name]
+            }
+        }
     }
-    dict set plan slices $slices
-    dict set plan write $write
     return $plan
 }
 
-# Device list for one cell: netlist entries from line.tcl with sizes by role.
+# Device list for one cell: topology entries with sizes by role
 proc tulkin::layout::devices {entries sizes kit} {
     set grid [dict get $kit magic grid]
     set result {}
@@ -165,12 +129,28 @@ proc tulkin::layout::devices {entries sizes kit} {
     return $result
 }
 
+# The Magic script sources the helpers and defines each composite's
+# drawing procedure among them, from its generator's definition.
 proc tulkin::layout::script {plan} {
     variable magic_files
     set lines {}
     foreach part $magic_files {
         lappend lines [list source [file join $::tulkin::library magic $part.tcl]]
     }
+    set composites {}
+    foreach composite [dict get $plan composites] {
+        set source [dict get $composite draw]
+        set name tulkin::magic::[namespace tail [namespace qualifiers $source]]_[namespace tail $source]
+        foreach argument [info args $source] {
+            if {[info default $source $argument value]} {
+                error "$source takes a default for $argument, which Magic's copy would lose"
+            }
+        }
+        lappend lines [list proc $name [info args $source] [info body $source]]
+        dict set composite draw $name
+        lappend composites $composite
+    }
+    dict set plan composites $composites
     lappend lines [list set plan $plan]
     lappend lines {
 if {[catch {tulkin::magic::build $plan} result]} {

@@ -16,25 +16,15 @@ proc tulkin::netlist::device {kit name size nets} {
         [expr {2 * $drains * ($w + $diffusion)}] [expr {2 * $sources * ($w + $diffusion)}]]
 }
 
-# The stage as a subcircuit, for characterisation decks.
-proc tulkin::netlist::stage {kit name devices} {
-    set lines [list ".subckt $name $::tulkin::line::stage_ports"]
-    foreach {device role drain gate source bulk} $::tulkin::line::stage_devices {
-        lappend lines [device $kit $device [dict get $devices $role] [list $drain $gate $source $bulk]]
-    }
-    lappend lines ".ends $name"
-    return [join $lines \n]
-}
-
-# The replica that turns VCN into the head's bias, on net vcp or on another
-# net that a deck names.
-proc tulkin::netlist::replica {kit devices {bias vcp}} {
+# Device lines of a topology (name role drain gate source bulk) with the
+# sizes of its roles. RENAMES maps a net to the one that the deck uses.
+proc tulkin::netlist::elements {kit topology sizes {renames {}}} {
     set lines {}
-    foreach {device role drain gate source bulk} $::tulkin::line::replica_devices {
-        set nets [lmap net [list $drain $gate $source $bulk] {expr {$net eq "vcp" ? $bias : $net}}]
-        lappend lines [device $kit $device [dict get $devices $role] $nets]
+    foreach {name role drain gate source bulk} $topology {
+        set nets [lmap net [list $drain $gate $source $bulk] {expr {[dict exists $renames $net] ? [dict get $renames $net] : $net}}]
+        lappend lines [device $kit $name [dict get $sizes $role] $nets]
     }
-    return [join $lines \n]
+    return $lines
 }
 
 proc tulkin::netlist::model_library {kit corner} {

@@ -237,8 +237,7 @@ proc tulkin::tables::build {kit} {
     set count [expr {[llength $jobs] / 2}]
     if {[catch {tulkin::util::ngspice_parallel $jobs [expr {min($workers, $count)}]} message]} {
         foreach {role corner folder} $plan {
-            set status [file join $folder run.status]
-            if {[file exists $status] && [string trim [tulkin::util::read_file $status]] ne "0"} {
+            if {![catch {tulkin::util::run_status $folder} code] && $code ne "" && $code != 0} {
                 set lines [split [string trim [tulkin::util::read_file [file join $folder run.out]]] \n]
                 append message \n "$folder/run.out ends with:" \n [join [lrange $lines end-9 end] \n]
             }

@@ -1,9 +1,10 @@
 namespace eval tulkin::target {
-    # field {low high integer}
+    # field {low high integer}, or a list of names
     variable fields {
         fref {100e6 2e9 0}
         taps {4 16 1}
         bits {1 5 1}
+        cells names
     }
 }
 
@@ -17,6 +18,9 @@ proc tulkin::target::load {name} {
         error "unknown target '$name': no file $file"
     }
     set target [parse [tulkin::util::read_file $file] $file]
+    if {[catch {tulkin::cells::check [dict get $target cells]} message]} {
+        error "$file: $message"
+    }
     dict set target name $name
     return $target
 }
@@ -39,6 +43,13 @@ proc tulkin::target::parse {text where} {
         }
         if {[dict exists $target $field]} {
             error "$where:$number: field '$field' given twice"
+        }
+        if {[dict get $fields $field] eq "names"} {
+            if {![llength $value] || ![regexp {^[a-z0-9_ ]+$} $value]} {
+                error "$where:$number: $field '$value' is not a list of names"
+            }
+            dict set target $field $value
+            continue
         }
         lassign [dict get $fields $field] low high integer
         if {![string is double -strict $value] || ($integer && ![string is integer -strict $value])} {

@@ -6,8 +6,11 @@ namespace eval tulkin {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {util kit target line netlist lookup tables kd size schematic benches layout} {
+foreach part {util kit target cells devices netlist xschem lookup tables kd size schematic benches layout} {
     source [file join $tulkin::library $part.tcl]
+}
+foreach cell [tulkin::cells::known] {
+    source [file join $tulkin::library cells $cell.tcl]
 }
 
 proc tulkin::usage {} {

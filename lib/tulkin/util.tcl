@@ -37,6 +37,8 @@ proc tulkin::util::ngspice {folder deck} {
 }
 
 # Start several ngspice runs at once, at most WORKERS together, and wait for all.
+# The shell writes each exit code under a temporary name and renames it, so a
+# status file appears whole.
 proc tulkin::util::ngspice_parallel {jobs workers} {
     set pending $jobs
     set running {}
@@ -45,22 +47,19 @@ proc tulkin::util::ngspice_parallel {jobs workers} {
         while {[llength $running] < $workers && [llength $pending]} {
             set pending [lassign $pending folder deck]
             file mkdir $folder
-            file delete -force [file join $folder run.status] [file join $folder run.out]
+            file delete -force [file join $folder run.status] [file join $folder run.status.part] [file join $folder run.out]
             write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
             write_file [file join $folder run.spice] $deck
-            set pid [exec sh -c {cd "$1" && ngspice -b run.spice >run.out 2>&1; echo $? >run.status} sh $folder &]
+            exec sh -c {cd "$1" && ngspice -b run.spice >run.out 2>&1; echo $? >run.status.part && mv run.status.part run.status} sh $folder &
             lappend running $folder
         }
         after 200
         set still {}
         foreach folder $running {
-            set statusFile [file join $folder run.status]
-            if {![file exists $statusFile]} {
+            set code [run_status $folder]
+            if {$code eq ""} {
                 lappend still $folder
-                continue
-            }
-            set code [string trim [read_file $statusFile]]
-            if {$code ne "0"} {
+            } elseif {$code != 0} {
                 lappend failures $folder
             }
         }
@@ -69,6 +68,19 @@ proc tulkin::util::ngspice_parallel {jobs workers} {
     if {[llength $failures]} {
         error "ngspice failed in [join $failures {, }]"
     }
+}
+
+# The exit code of the run in FOLDER, or nothing while it runs
+proc tulkin::util::run_status {folder} {
+    set path [file join $folder run.status]
+    if {![file exists $path]} {
+        return ""
+    }
+    set code [string trim [read_file $path]]
+    if {![string is integer -strict $code]} {
+        error "$path holds '$code', not an exit code"
+    }
+    return $code
 }
 
 proc tulkin::util::require_keys {dictionary keys where} {

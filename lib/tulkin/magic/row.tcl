@@ -690,3 +690,26 @@ proc tulkin::magic::slice {cell slice frame plan} {
     save $cell
     return [dict create width $width height $height port_x $portX]
 }
+
+# BUILD
+
+proc tulkin::magic::build {plan} {
+    setup [dict get $plan magic]
+    dict for {cell slice} [dict get $plan slices] {
+        dict set plan slices $cell stacks [stacks $cell $slice]
+    }
+    set frame [frame $plan]
+    set cells {}
+    dict for {cell slice} [dict get $plan slices] {
+        dict set cells $cell [slice $cell $slice $frame $plan]
+    }
+    foreach composite [dict get $plan composites] {
+        dict set cells [dict get $composite name] [[dict get $composite draw] $composite $frame $plan $cells]
+    }
+    writeall force
+    foreach cell [dict get $plan write] {
+        load $cell
+        gds write [file join [dict get $plan folder] gds $cell.gds]
+    }
+    return $cells
+}

@@ -1,0 +1,735 @@
+namespace eval tulkin::cells::line {
+    # VCP comes from VCN through a copy of the tail into a diode-connected head.
+    # name role drain gate source bulk
+    variable replica_topology {
+        mrn replica_n vcp vcn vss vss
+        mrp replica_p vcp vcp vdd vdd
+    }
+    variable replica_floorplan {
+        outer {mrn mrp}
+        slots {}
+        left {}
+        right {}
+        nets {}
+    }
+    variable links {outp inp outn inn}     ;# output of one stage, input of the next
+    variable labels {vcp}                  ;# labelled in the line, not a port
+
+    # SIZING
+    # Tap-4 terms outside the line, in ps, and the systematic part in deg
+    variable tap4_other {buffers 2.1 pump 1.9}
+    variable tap4_systematic_deg 1.5
+    variable power_budget {line 0.68e-3 interpolator 0.20e-3 buffers 0.52e-3 loop 0.25e-3}
+    variable power_prediction_limit 1.75e-3
+    variable crowbar 0.10
+
+    # SCHEMATIC
+    variable pitch 400
+
+    # BENCH
+    variable search_steps 8
+    # A 4 ps step hangs ngspice 45 on the 17th edge of the input pulses, at
+    # 32.1 ns. A 10 ps step passes it and runs 1.5 times faster than 5 ps.
+    variable step 10e-12
+    variable edge 50e-12
+    variable start 100e-12
+    # Runs end this many periods after the measured edge. A stop time on an
+    # edge of the input pulses makes ngspice abort with a timestep too small,
+    # so each window ends a quarter period away from the edges.
+    variable window 1.75
+    variable slow_window 5.25
+    # Periods of settling before the edge that the line's figures are taken
+    # on, and before the edge of each settled trim step
+    variable settled 20
+    variable trim_settled 20
+    variable trim_steps 6
+    # Figures that tb_line prints, in order
+    variable figures {
+        delay_ps tap4_deg delay_error_pct vcn_v fmax_mhz fmin_mhz rise_tap0_ps rise_tap8_ps
+    }
+}
+
+proc tulkin::cells::line::ports {taps} {
+    set ports {inp inn vcn vdd vss}
+    for {set k 0} {$k <= $taps} {incr k} {
+        lappend ports tp$k tn$k
+    }
+    return $ports
+}
+
+# The row from left to right: a front stage, stages 0 to TAPS, and the dummy
+# that loads the last stage. The front stage takes the input, so that stage 0
+# is driven by a starved edge like every later stage and tap 0 has the edge
+# rate of tap 8. Each entry is a dict with the instance name, its stage cell,
+# the device sizes that cell is drawn with, and its nets.
+proc tulkin::cells::line::instances {sizing} {
+    set taps [dict get $sizing taps]
+    set target [dict get $sizing target]
+    set row {}
+    lappend row [list xdf {inp inp inn inn outp fdp outn fdn}]
+    set previous {fdp fdn}
+    for {set k 0} {$k <= $taps} {incr k} {
+        lappend row [list xs$k [list inp [lindex $previous 0] inn [lindex $previous 1] outp tp$k outn tn$k]]
+        set previous [list tp$k tn$k]
+    }
+    lappend row [list xde [list inp tp$taps inn tn$taps outp edp outn edn]]
+
+    set cells [dict create ${target}_stage [stage_devices [dict get $sizing devices]]]
+    set result {}
+    foreach entry $row {
+        lassign $entry instance nets
+        set devices [dict get $sizing devices]
+        set cell [cell_name $target $devices cells]
+        dict set nets vcn vcn
+        dict set nets vcp vcp
+        dict set nets vdd vdd
+        dict set nets vss vss
+        lappend result [dict create name $instance cell $cell devices $devices nets $nets]
+    }
+    return $result
+}
+
+proc tulkin::cells::line::stage_devices {devices} {
+    set result {}
+    foreach role [tulkin::cells::stage::roles] {
+        dict set result $role [dict get $devices $role]
+    }
+    return $result
+}
+
+# Stages at the sizing's devices are TARGET_stage. Stages drawn at other
+# sizes get a cell each, TARGET_stage_v1 and on.
+proc tulkin::cells::line::cell_name {target devices cellsVariable} {
+    upvar 1 $cellsVariable cells
+    set stageDevices [stage_devices $devices]
+    dict for {cell known} $cells {
+        if {$known eq $stageDevices} {
+            return $cell
+        }
+    }
+    set cell ${target}_stage_v[dict size $cells]
+    dict set cells $cell $stageDevices
+    return $cell
+}
+
+# The replica that turns VCN into the heads' bias, on net vcp or on another
+# net that a deck names
+proc tulkin::cells::line::replica_spice {kit devices {bias vcp}} {
+    variable replica_topology
+    return [join [tulkin::netlist::elements $kit $replica_topology $devices [list vcp $bias]] \n]
+}
+
+# SIZING
+# The replica branch takes the tail's and the head's fingers times the kit's
+# replica_scale, so that the head mirrors the tail's current one to one. The
+# stages push charge into vcp at every edge through the heads' gate-drain
+# capacitance, and the replica's conductance sets how far that moves vcp
+# (findings B10 and B14).
+proc tulkin::cells::line::replicas {kit devices} {
+    set scale [dict get $kit sizing replica_scale]
+    foreach {replica role} {replica_n tail replica_p head} {
+        set size [dict get $devices $role]
+        dict set size nf [expr {[dict get $size nf] * $scale}]
+        dict set devices $replica $size
+    }
+    return $devices
+}
+
+# The replica's own current from the supply
+proc tulkin::cells::line::replica_power {kit corner current} {
+    return [expr {[dict get $kit sizing replica_scale] * $current * [tulkin::devices::corner_vdd $kit $corner]}]
+}
+
+# The tap-4 error is half the difference of the first and the last four
+# stages, so its sigma is sqrt(2) times one stage's.
+proc tulkin::cells::line::tap4_budget {terms delay period} {
+    variable tap4_other
+    variable tap4_systematic_deg
+    set line [expr {sqrt(2) * [dict get $terms stage] * $delay * 1e12}]
+    set total [expr {hypot($line, hypot([dict get $tap4_other buffers], [dict get $tap4_other pump]))}]
+    set degrees [expr {360.0 / ($period * 1e12)}]
+    return [dict create line_ps $line buffers_ps [dict get $tap4_other buffers] pump_ps [dict get $tap4_other pump] \
+        sigma_ps $total three_sigma_deg [expr {3 * $total * $degrees}] \
+        systematic_deg $tap4_systematic_deg \
+        worst_deg [expr {3 * $total * $degrees + $tap4_systematic_deg}] \
+        line_three_sigma_deg [expr {3 * $line * $degrees}]]
+}
+
+# Every switching output (two per stage) swings rail to rail once per cycle
+# each way, plus crowbar current. The taps carry the external load, the front
+# stage drives stage 0 alone, and the end dummy drives nothing.
+proc tulkin::cells::line::power {kit corner devices external fref taps} {
+    variable crowbar
+    set vdd [tulkin::devices::corner_vdd $kit $corner]
+    set loaded [tulkin::cells::stage::output_load $kit $corner $devices $external]
+    set front [tulkin::cells::stage::output_load $kit $corner $devices 0.0]
+    set own [expr {$front - [tulkin::devices::gate_cap $kit $corner [dict get $devices switch_n]] - [tulkin::devices::gate_cap $kit $corner [dict get $devices switch_p]]}]
+    set capacitance [expr {2 * ($taps + 1) * $loaded + 2 * $front + 2 * $own}]
+    return [expr {(1 + $crowbar) * $capacitance * $vdd * $vdd * $fref}]
+}
+
+# The line adds its replica, its power and its tap-4 budget to the stage's
+# sizing, and the figures that its bench needs.
+proc tulkin::cells::line::size {target kit design} {
+    set fref [dict get $target fref]
+    set taps [dict get $target taps]
+    set devices [replicas $kit [dict get $design devices]]
+    set nominal [dict get $design nominal]
+    set external [dict get $design external]
+    set power {}
+    foreach corner [dict keys [dict get $kit corners]] {
+        dict set power $corner [power $kit $corner $devices $external $fref $taps]
+    }
+    dict set design devices $devices
+    dict set design power $power
+    dict set design tap4 [tap4_budget [dict get $design terms] [dict get $nominal delay] [expr {1.0 / $fref}]]
+    dict set design predict line_power_mw [expr {[dict get $power tt] * 1e3}]
+    dict set design bench tap_load_ff [format %.4g [tulkin::cells::stage::tap_load $kit]]
+    dict set design bench td_ps [format %.4g [expr {[dict get $nominal delay] * 1e12}]]
+    dict set design bench vcn_predicted [format %.4f [dict get $nominal vcn]]
+    dict set design bench vcn_margin [format %.4g [dict get $design compliance]]
+    return $design
+}
+
+proc tulkin::cells::line::report {target kit design} {
+    variable power_budget
+    variable power_prediction_limit
+    set fref [dict get $target fref]
+    set nominal [dict get $design nominal]
+    set tap4 [dict get $design tap4]
+    set lines [list "" "## Tap-4 budget" "" "| Term | Predicted | Share |" "|---|---|---|"]
+    lappend lines {*}[tulkin::cells::stage::budget_rows $design] \
+        [format "| Line at tap 4, sqrt(2) times one stage | %.2f ps | |" [dict get $tap4 line_ps]] \
+        [format "| Output buffers ph\[0\] and ph\[4\] | %.2f ps | |" [dict get $tap4 buffers_ps]] \
+        [format "| Charge pump offset | %.2f ps | |" [dict get $tap4 pump_ps]] \
+        [format "| Random part, three sigma | %.2f deg | 3.0 deg |" [dict get $tap4 three_sigma_deg]] \
+        [format "| With the systematic part | %.2f deg | 4.5 deg |" [dict get $tap4 worst_deg]] \
+        [format "| Open line alone, three sigma | %.2f deg | |" [dict get $tap4 line_three_sigma_deg]]
+    set total [expr {[dict get $design power tt] + [dict get $power_budget interpolator] + [dict get $power_budget buffers] + [dict get $power_budget loop]}]
+    lappend lines "" "## Power at [format %g [expr {$fref * 1e-6}]] MHz" "" \
+        "The line is predicted from C_L. The other blocks are not designed yet and are counted at their budget." "" \
+        "| Part | Predicted | Budget |" "|---|---|---|"
+    dict for {corner value} [dict get $design power] {
+        lappend lines [format "| Delay line at %s | %.3f mW | %.2f mW |" $corner [expr {$value * 1e3}] [expr {[dict get $power_budget line] * 1e3}]]
+    }
+    lappend lines \
+        [format "| Interpolator, multiplexers, decoder | %.2f mW | %.2f mW |" [expr {[dict get $power_budget interpolator] * 1e3}] [expr {[dict get $power_budget interpolator] * 1e3}]] \
+        [format "| Output buffers | %.2f mW | %.2f mW |" [expr {[dict get $power_budget buffers] * 1e3}] [expr {[dict get $power_budget buffers] * 1e3}]] \
+        [format "| Splitter, PFD, charge pump, replicas, guard | %.2f mW | %.2f mW |" [expr {[dict get $power_budget loop] * 1e3}] [expr {[dict get $power_budget loop] * 1e3}]] \
+        [format "| of which the line's replica at tt | %.3f mW | |" [expr {[replica_power $kit tt [dict get $nominal current]] * 1e3}]] \
+        [format "| Total at tt | %.3f mW | %.2f mW |" [expr {$total * 1e3}] [expr {$power_prediction_limit * 1e3}]]
+    return $lines
+}
+
+# VIEWS
+# A cell for each stage that the row draws at other sizes than the sizing's,
+# and the line itself
+proc tulkin::cells::line::views {sizing} {
+    set base [dict get $sizing target]_stage
+    set seen {}
+    set result {}
+    foreach instance [instances $sizing] {
+        set cell [dict get $instance cell]
+        if {$cell eq $base || $cell in $seen} continue
+        lappend seen $cell
+        lappend result [dict create name $cell cell stage devices [stage_devices [dict get $instance devices]]]
+    }
+    lappend result [dict create name [dict get $sizing target]_line cell line]
+    return $result
+}
+
+proc tulkin::cells::line::schematic {view sizing kit drawings netlists} {
+    variable pitch
+    variable replica_topology
+    set ports [ports [dict get $sizing taps]]
+    set text "xschem clear force schematic\n"
+    append text [tulkin::xschem::pins $ports [lsearch -all -inline -regexp $ports {^t[pn][0-9]+$}]]
+
+    set x 0
+    foreach instance [instances $sizing] {
+        set name [dict get $instance name]
+        append text [list xschem instance [dict get $instance cell].sym $x 0 0 0 "name=$name"] \n
+        append text [list label_pins $name $x [dict get $instance nets]] \n
+        incr x $pitch
+    }
+
+    append text [tulkin::xschem::devices $kit $replica_topology [dict get $sizing devices] 0 300]
+    append text [tulkin::xschem::finish [dict get $view name] $drawings $netlists]
+    return $text
+}
+
+# The replica as a slice of the row engine, and the line, which Magic draws
+# with the procedure draw below
+proc tulkin::cells::line::layout {view sizing kit} {
+    variable replica_floorplan
+    variable replica_topology
+    variable links
+    variable labels
+    set replica [dict get $sizing target]_replica
+    set slice $replica_floorplan
+    dict set slice devices [tulkin::layout::devices $replica_topology [dict get $sizing devices] $kit]
+    dict set slice ports {}
+    set instances {}
+    foreach instance [instances $sizing] {
+        lappend instances [dict create name [dict get $instance name] \
+            cell [dict get $instance cell] nets [dict get $instance nets]]
+    }
+    set line [dict create name [dict get $view name] draw [namespace current]::draw instances $instances \
+        replica $replica ports [ports [dict get $sizing taps]] nets $labels links $links]
+    return [dict create slices [dict create $replica $slice] composites [list $line]]
+}
+
+# LAYOUT INSIDE MAGIC
+# The layout step defines this procedure inside Magic, beside the helpers of
+# lib/tulkin/magic, and it is never called in tclsh. One row of stage cells
+# with the replica at its end. Neighbours are joined across the cell edge:
+# the output track of the left cell steps through a metal1 jog onto the input
+# track of the right cell, one core track away. Taps are labelled on the
+# output track where the jog starts, because any wire added for a label loads
+# the tap.
+proc tulkin::cells::line::draw {line frame plan cells} {
+    lassign [dict get $plan rails] bottom top
+    set middle [dict merge [dict get $frame middle] [dict get $frame gates]]
+    set height [dict get $frame height]
+    set rail [rule rail]
+    set strip [rule strip]
+    set wire1 [rule wire1]
+    set wire2 [rule wire2]
+    set ports [dict get $line ports]
+
+    set name [dict get $line name]
+    cellname create $name
+    load $name
+
+    # Placement
+    set x 0
+    set row {}
+    foreach instance [dict get $line instances] {
+        set cell [dict get $instance cell]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent $x 0
+        identify [dict get $instance name]
+        lappend row [dict merge $instance [list x $x]]
+        incr x [dict get $cells $cell width]
+    }
+    set replica [dict get $line replica]
+    box values 0 0 0 0
+    getcell $replica child 0 0 parent $x 0
+    identify xr
+    incr x [dict get $cells $replica width]
+    set width $x
+
+    # Links and taps
+    set count [llength $row]
+    for {set k 0} {$k < $count} {incr k} {
+        set here [lindex $row $k]
+        set portX [dict get $cells [dict get $here cell] port_x]
+        foreach {output input} [dict get $line links] {
+            set xo [expr {[dict get $here x] + [dict get $portX $output]}]
+            set yo [dict get $middle $output]
+            set yi [dict get $middle $input]
+            set netOut [dict get $here nets $output]
+            if {$k + 1 < $count} {
+                set next [lindex $row $k+1]
+                set netIn [dict get $next nets $input]
+                set xi [expr {[dict get $next x] + [dict get $cells [dict get $next cell] port_x $input]}]
+                if {$netOut eq $netIn} {
+                    via1 $xo $yo
+                    wire metal1 $wire1 $xo $yo $xo $yi
+                    via1 $xo $yi
+                    wire metal2 $wire2 $xo $yi $xi $yi
+                } elseif {$netIn in $ports} {
+                    centred metal2 $xi $yi [rule label] [rule label]
+                    tag $netIn metal2 $xi $yi [expr {[lsearch $ports $netIn] + 1}]
+                }
+            }
+            if {$netOut in $ports} {
+                tag $netOut metal2 $xo $yo [expr {[lsearch $ports $netOut] + 1}]
+            }
+        }
+    }
+
+    # Inputs of the first cell
+    set here [lindex $row 0]
+    set portX [dict get $cells [dict get $here cell] port_x]
+    foreach {output input} [dict get $line links] {
+        set net [dict get $here nets $input]
+        if {$net ni $ports} {
+            error "input $input of [dict get $here name] is on $net, which is no port of the line"
+        }
+        set xt [expr {[dict get $here x] + [dict get $portX $input]}]
+        set yi [dict get $middle $input]
+        centred metal2 $xt $yi [rule label] [rule label]
+        tag $net metal2 $xt $yi [expr {[lsearch $ports $net] + 1}]
+    }
+
+    # Labels on the rails and the control lines
+    set xl [expr {$strip + [rule port_margin]}]
+    foreach net [concat $ports [dict get $line nets]] {
+        set number [expr {[lsearch $ports $net] + 1}]
+        if {$net eq $bottom} {
+            centred metal1 $xl [expr {$rail / 2}] [rule label] [rule label]
+            tag $net metal1 $xl [expr {$rail / 2}] $number
+        } elseif {$net eq $top} {
+            centred metal1 $xl [expr {$height - $rail / 2}] [rule label] [rule label]
+            tag $net metal1 $xl [expr {$height - $rail / 2}] $number
+        } elseif {$net in [dict get $plan through]} {
+            centred metal2 $xl [dict get $middle $net] [rule label] [rule label]
+            tag $net metal2 $xl [dict get $middle $net] $number
+        }
+    }
+
+    save $name
+    return [dict create width $width height $height]
+}
+
+# BENCH
+# Writes FOLDER/xschem/tb_line.sch and its netlist FOLDER/benches/line.spice.
+proc tulkin::cells::line::benches {sizing target kit folder} {
+    tulkin::util::require_keys $sizing {target taps {bench tap_load_ff} {bench td_ps}} "sizing"
+    search_range $sizing
+    tulkin::util::require_keys $target {fref} "target"
+    set cell [dict get $sizing target]_line
+    set drawings [file join $folder xschem]
+    set decks [file join $folder benches]
+    if {![file exists [file join $drawings $cell.sym]]} {
+        error "no symbol [file join $drawings $cell.sym] (run tulkin schematic first)"
+    }
+    file mkdir $decks
+
+    set body [bench_script $sizing $target $cell $drawings $decks]
+    tulkin::xschem::run $kit $drawings tb_line $body
+    set deck [file join $decks line.spice]
+    if {![file exists $deck]} {
+        error "xschem wrote no deck $deck (see [file join $drawings tb_line.log])"
+    }
+    tulkin::xschem::title_deck $deck "* tb_line: [dict get $sizing target] line on [dict get $kit name], VCN searched for one period over eight stages"
+    return [list $deck]
+}
+
+proc tulkin::cells::line::bench_script {sizing target cell drawings decks} {
+    variable edge
+    variable start
+    set taps [dict get $sizing taps]
+    set period [expr {1.0 / [dict get $target fref]}]
+    set load [dict get $sizing bench tap_load_ff]
+    set ports [ports $taps]
+
+    set text "xschem clear force schematic\n"
+    # The line is a cell of its own that the sign-off tool supplies, so the
+    # deck names it and holds no copy of it.
+    append text [list xschem instance $cell.sym 0 0 0 0 "name=xdut"] \n
+    append text [list xschem setprop symbol $cell.sym spice_primitive true] \n
+    set nets {}
+    foreach port $ports {
+        lappend nets $port $port
+    }
+    append text [list label_pins xdut 0 $nets] \n
+
+    # SUPPLY, CONTROL AND INPUT
+    set high [expr {$period / 2 - $edge}]
+    set pulse [format "pulse(%s %s %g %g %g %g %g)" 0 {{vdd}} $start $edge $edge $high $period]
+    set inverse [format "pulse(%s %s %g %g %g %g %g)" {{vdd}} 0 $start $edge $edge $high $period]
+    set sources [list \
+        Vvdd vdd 0 "{vdd}" \
+        Vvss vss 0 0 \
+        Vvcn vcn vss [tulkin::xschem::decimal [dict get $sizing bench vcn_predicted]] \
+        Vinp inp vss $pulse \
+        Vinn inn vss $inverse]
+    set x -600
+    foreach {name plus minus value} $sources {
+        append text [list xschem instance vsource.sym $x 400 0 0 "name=$name value=\"$value\""] \n
+        append text [list label_pins $name $x [list p $plus m $minus]] \n
+        incr x 200
+    }
+
+    # TAP LOADS
+    set x 0
+    for {set k 0} {$k <= $taps} {incr k} {
+        foreach net [list tp$k tn$k] {
+            append text [list xschem instance capa.sym $x 700 0 0 "name=C$net value=${load}f m=1"] \n
+            append text [list label_pins C$net $x [list p $net m vss]] \n
+            incr x 100
+        }
+    }
+
+    set code [string map {\\ \\\\ \" \\\"} [control $sizing $target]]
+    append text [list xschem instance code.sym -600 900 0 0 "name=control only_toplevel=false value=\"$code\""] \n
+    append text [list xschem saveas [file join $drawings tb_line.sch] schematic] \n
+    append text [list set netlist_dir $decks] \n
+    append text "set top_is_subckt 0\n"
+    append text [list xschem set netlist_name line.spice] \n
+    append text "xschem netlist\n"
+    return $text
+}
+
+# The VCN range searched runs from the compliance margin bench.vcn_margin
+# to the supply less that margin. The deck takes the supply from the corner.
+proc tulkin::cells::line::search_range {sizing} {
+    tulkin::util::require_keys $sizing {{bench vcn_margin} {bench vcn_predicted}} "sizing"
+    set margin [dict get $sizing bench vcn_margin]
+    if {![string is double -strict $margin] || $margin <= 0} {
+        error "sizing has a bad VCN margin '$margin'"
+    }
+    return [tulkin::xschem::decimal $margin]
+}
+
+# One bisection of VCN between the string variables vcn_low and vcn_high. A
+# run whose last tap does not cross on the given edge, or crosses a period or
+# more after tap 0, counts as too slow.
+proc tulkin::cells::line::bisection {name steps step stop edge last lastn} {
+    return [string map [list @NAME@ $name @STEPS@ $steps @STEP@ $step @STOP@ $stop @EDGE@ $edge @LAST@ $last @LASTN@ $lastn] {repeat @STEPS@
+  let vcn_try = ($vcn_low + $vcn_high) / 2
+  alter vvcn dc = $&vcn_try
+  tran @STEP@ @STOP@
+  let diff0 = v(tp0) - v(tn0)
+  let diff8 = v(@LAST@) - v(@LASTN@)
+  let @NAME@_t0 = -1
+  let @NAME@_t8 = -1
+  meas tran @NAME@_t0 when diff0=0 rise=@EDGE@
+  meas tran @NAME@_t8 when diff8=0 rise=@EDGE@
+  let too_slow = 1
+  if @NAME@_t0 > 0
+    if @NAME@_t8 > @NAME@_t0
+      if @NAME@_t8 - @NAME@_t0 < period
+        let too_slow = 0
+      end
+    end
+  end
+  if too_slow > 0
+    set vcn_low = $&vcn_try
+  else
+    set vcn_high = $&vcn_try
+  end
+  destroy all
+end}]
+}
+
+# CONTROL SCRIPT
+proc tulkin::cells::line::control {sizing target} {
+    variable search_steps
+    variable step
+    variable start
+    variable edge
+    variable window
+    variable slow_window
+    variable settled
+    variable trim_settled
+    variable trim_steps
+    set taps [dict get $sizing taps]
+    set half [expr {$taps / 2}]
+    set period [expr {1.0 / [dict get $target fref]}]
+    set edge_time [expr {$start + $period}]
+    set stop [expr {$edge_time + $window * $period}]
+    set slow_stop [expr {$edge_time + $slow_window * $period}]
+    set settled_stop [expr {$edge_time + ($settled + $window) * $period}]
+    set trim_stop [expr {$edge_time + ($trim_settled + $window) * $period}]
+    set margin [search_range $sizing]
+    set values [dict create \
+        @STEP@ [format %g $step] \
+        @START@ [format %g $start] \
+        @EDGE@ [format %g $edge] \
+        @STOP@ [format %g $stop] \
+        @SLOW_STOP@ [format %g $slow_stop] \
+        @SETTLED_STOP@ [format %g $settled_stop] \
+        @SETTLED_EDGE@ [expr {$settled + 2}] \
+        @PERIOD@ [format %g $period] \
+        @EDGE_TIME@ [format %g $edge_time] \
+        @TAPS@ $taps \
+        @LAST@ tp$taps \
+        @LASTN@ tn$taps \
+        @HALF@ tp$half \
+        @HALFN@ tn$half \
+        @TD_PS@ [dict get $sizing bench td_ps] \
+        @MARGIN@ $margin \
+        @VCN_PREDICTED@ [tulkin::xschem::decimal [dict get $sizing bench vcn_predicted]] \
+        @SEARCH@ [bisection step $search_steps [format %g $step] [format %g $stop] 2 tp$taps tn$taps] \
+        @TRIM@ [bisection trim $trim_steps [format %g $step] [format %g $trim_stop] [expr {$trim_settled + 2}] tp$taps tn$taps]]
+    return [string map $values "[search_part][settled_part][prediction_part][fast_end_part][slow_end_part]"]
+}
+
+proc tulkin::cells::line::search_part {} {
+    return {
+.control
+* The search takes its crossings on the rising edge of inp that starts the
+* second period. The inputs are complementary pulses with 50 ps edges.
+let period = @PERIOD@
+let edge_time = @EDGE_TIME@
+let slow_stop = @SLOW_STOP@
+let td_predicted_ps = @TD_PS@
+save v(vdd) v(tp0) v(tn0) v(@HALF@) v(@HALFN@) v(@LAST@) v(@LASTN@)
+
+* VCN SEARCH
+* A step without a tap-8 crossing inside the run counts as too slow. The run
+* ends well after tap 8 is due, so a later crossing is too slow anyway.
+op
+let supply = v(vdd)
+let vcn_top = supply - @MARGIN@
+set vcn_top = "$&vcn_top"
+set supply_v = "$&supply"
+destroy all
+set vcn_low = @MARGIN@
+set vcn_high = $vcn_top
+@SEARCH@
+}
+}
+
+proc tulkin::cells::line::settled_part {} {
+    return {
+* LINE TRIMMED AFTER SETTLING
+* The heads' channel charge kicks vcp when the line starts from its operating
+* point, and the replica restores it over tens of periods, so the delay that
+* the short search above sees is not the settled one. The settled delay falls
+* steeply just below lock, so a second bisection of settled runs takes VCN
+* from 5 mV under to 30 mV over the VCN found. The line's figures are taken
+* after 20 periods at the fast end of its last bracket, because a line
+* longer than one period runs with uneven stage delays.
+let vcn_found = ($vcn_low + $vcn_high) / 2
+let trim_low = vcn_found - 0.005
+let trim_high = vcn_found + 0.03
+set vcn_low = "$&trim_low"
+set vcn_high = "$&trim_high"
+@TRIM@
+let vcn_v = $vcn_high
+if vcn_v > $vcn_top
+  let vcn_v = $vcn_top
+end
+alter vvcn dc = $&vcn_v
+tran @STEP@ @SETTLED_STOP@
+let supply = v(vdd)[0]
+let level_low = 0.2 * supply
+let level_high = 0.8 * supply
+let diff0 = v(tp0) - v(tn0)
+let diff4 = v(@HALF@) - v(@HALFN@)
+let diff8 = v(@LAST@) - v(@LASTN@)
+meas tran line_t0 when diff0=0 rise=@SETTLED_EDGE@
+meas tran line_t4 when diff4=0 rise=@SETTLED_EDGE@
+meas tran line_t8 when diff8=0 rise=@SETTLED_EDGE@
+let rise0 = -1
+let rise8 = -1
+meas tran rise0 trig v(tp0) val=$&level_low rise=@SETTLED_EDGE@ targ v(tp0) val=$&level_high rise=@SETTLED_EDGE@
+meas tran rise8 trig v(@LAST@) val=$&level_low rise=@SETTLED_EDGE@ targ v(@LAST@) val=$&level_high rise=@SETTLED_EDGE@
+let delay_ps = 1e12 * (line_t8 - line_t0) / @TAPS@
+let tap4_deg = 360 * (line_t4 - line_t0) / (line_t8 - line_t0) - 180
+print delay_ps
+print tap4_deg
+print vcn_v
+* A tap that does not swing from 20 to 80 % of the supply has no edge time
+if rise0 > 0
+  let rise_tap0_ps = 1e12 * rise0
+  print rise_tap0_ps
+else
+  echo note: tap 0 does not swing from 20 to 80 % of the supply
+end
+if rise8 > 0
+  let rise_tap8_ps = 1e12 * rise8
+  print rise_tap8_ps
+else
+  echo note: tap @TAPS@ does not swing from 20 to 80 % of the supply
+end
+destroy all
+}
+}
+
+proc tulkin::cells::line::prediction_part {} {
+    return {
+* PREDICTION
+* The sizer predicts that the stage delays td_predicted_ps at its VCN. The
+* error is taken on the delay simulated there, and is 100 % when tap 8 does
+* not cross inside the run.
+alter vvcn dc = @VCN_PREDICTED@
+tran @STEP@ @STOP@
+let diff0 = v(tp0) - v(tn0)
+let diff8 = v(@LAST@) - v(@LASTN@)
+let predicted_t0 = -1
+let predicted_t8 = -1
+meas tran predicted_t0 when diff0=0 rise=2
+meas tran predicted_t8 when diff8=0 rise=2
+let delay_error_pct = 100
+if predicted_t0 > 0
+  if predicted_t8 > predicted_t0
+    let simulated_ps = 1e12 * (predicted_t8 - predicted_t0) / @TAPS@
+    let delay_error_pct = 100 * abs(td_predicted_ps - simulated_ps) / simulated_ps
+  end
+end
+print delay_error_pct
+destroy all
+}
+}
+
+proc tulkin::cells::line::fast_end_part {} {
+    return {
+* RANGE AT THE ENDS OF VCN
+* The fast end runs at the line's own frequency, since the delay depends on
+* how long the head and tail nodes rest between edges: the input period is
+* set to the last measured line delay, four times over, and each run takes
+* the fourth edge.
+alter vvcn dc = $vcn_top
+set cycle = "$&period"
+set fast_ok = 1
+repeat 4
+  if $fast_ok > 0
+    let half = $cycle / 2 - @EDGE@
+    let fast_stop = @START@ + 5.25 * $cycle
+    alter @vinp[pulse] = [ 0 $supply_v @START@ @EDGE@ @EDGE@ $&half $cycle ]
+    alter @vinn[pulse] = [ $supply_v 0 @START@ @EDGE@ @EDGE@ $&half $cycle ]
+    tran @STEP@ $&fast_stop
+    let diff0 = v(tp0) - v(tn0)
+    let diff8 = v(@LAST@) - v(@LASTN@)
+    let fast_t0 = -1
+    let fast_t8 = -1
+    meas tran fast_t0 when diff0=0 rise=4
+    meas tran fast_t8 when diff8=0 rise=4
+    set fast_ok = 0
+    if fast_t0 > 0
+      if fast_t8 > fast_t0
+        let line_cycle = fast_t8 - fast_t0
+        set cycle = "$&line_cycle"
+        set fast_ok = 1
+      end
+    end
+    destroy all
+  end
+end
+* A line that does not pass the edge at the fast end prints 0 MHz
+let fmax_mhz = 0
+if $fast_ok > 0
+  let fmax_mhz = 1e-6 / $cycle
+end
+print fmax_mhz
+let half = period / 2 - @EDGE@
+alter @vinp[pulse] = [ 0 $supply_v @START@ @EDGE@ @EDGE@ $&half $&period ]
+alter @vinn[pulse] = [ $supply_v 0 @START@ @EDGE@ @EDGE@ $&half $&period ]
+}
+}
+
+proc tulkin::cells::line::slow_end_part {} {
+    return {
+* The slow end runs longer. If tap 8 does not cross within it, fmin_mhz is
+* printed as the inverse of the window after tap 0 (after the input edge if
+* tap 0 does not cross either), which is an upper bound.
+alter vvcn dc = @MARGIN@
+tran @STEP@ @SLOW_STOP@
+let diff0 = v(tp0) - v(tn0)
+let diff8 = v(@LAST@) - v(@LASTN@)
+let slow_t0 = -1
+let slow_t8 = -1
+meas tran slow_t0 when diff0=0 rise=2
+meas tran slow_t8 when diff8=0 rise=2
+let window = slow_stop - edge_time
+if slow_t0 > 0
+  let window = slow_stop - slow_t0
+end
+let fmin_mhz = 1e-6 / window
+if slow_t8 > slow_t0
+  if slow_t0 > 0
+    let fmin_mhz = 1e-6 / (slow_t8 - slow_t0)
+  end
+end
+if slow_t8 < 0
+  echo note: tap 8 does not cross at the low end of VCN, fmin_mhz is an upper bound
+end
+print fmin_mhz
+.endc
+}
+}

@@ -1,0 +1,629 @@
+namespace eval tulkin::cells::stage {
+    namespace path ::tulkin::devices
+
+    variable ports {inp inn outp outn vcn vcp vdd vss}
+
+    # name role drain gate source bulk
+    variable topology {
+        mt   tail     ts   vcn  vss vss
+        mh   head     hs   vcp  vdd vdd
+        mna  switch_n outn inp  ts  vss
+        mpa  switch_p outn inp  hs  vdd
+        mnb  switch_n outp inn  ts  vss
+        mpb  switch_p outp inn  hs  vdd
+        mnka keeper_n outn outp ts  vss
+        mpka keeper_p outn outp hs  vdd
+        mnkb keeper_n outp outn ts  vss
+        mpkb keeper_p outp outn hs  vdd
+    }
+
+    # SIZING
+    # Shares of the stage's delay sigma, relative, and their root-sum-square limit
+    variable shares {tail 0.005 head 0.005 switch 0.008 load 0.003}
+    variable sigma_limit 0.013
+    # k_d at every lock point at least this, so that the stage's current
+    # over half a period carries 4 k_d swings of its load (finding B13)
+    variable kd_lock_least 0.35
+    # Most relative difference between the hs or ts capacitance of the sized
+    # stage and of the kit's k_d reference stage
+    variable node_match 0.10
+    variable compliance 0.35
+    variable switch_resistance_share 0.12
+    # Range to cover with VCN at its compliance limits, 20 % beyond 600 and 400 MHz
+    variable range {ss 1.44 ff 0.66}
+    # Predicted range beyond the range limits, for the error of the delay model
+    variable range_design_margin 1.10
+    # Corner and reference frequency of each lock point, as a multiple of fref
+    variable tuning {tt 1.0 ss 1.2 ff 0.8}
+
+    # FLOORPLAN
+    # Outer devices sit in the rows next to the rails, gated from the through
+    # tracks. Slots stack an NMOS and a PMOS finger in the inner rows, left to
+    # right, each with the side of its drain. Each switch faces the keeper on
+    # its output, so that they share one riser.
+    variable floorplan {
+        outer {mt mh}
+        slots {{mna mpa} right {mnka mpka} left {mnb mpb} right {mnkb mpkb} left}
+        left {inp inn}
+        right {outp outn}
+        nets {ts hs}
+    }
+    variable middle {inp outp - outn inn}  ;# core tracks, bottom up, "-" left empty
+    variable through {vcn vcp}             ;# gate tracks that run the whole row
+
+    # CHARACTERISATION
+    # Stage delays in one period of a locked line
+    variable kd_stages 8
+    # Bisection steps of the VCN search
+    variable kd_steps 13
+    # Periods before the measured edge
+    variable kd_settle 6
+}
+
+# The roles of the stage's devices, in the order of the topology
+proc tulkin::cells::stage::roles {} {
+    variable topology
+    set roles {}
+    foreach {name role drain gate source bulk} $topology {
+        if {$role ni $roles} {
+            lappend roles $role
+        }
+    }
+    return $roles
+}
+
+# Load on a tap outside the line, in fF: the tap buffer, the multiplexer
+# input and the tap wire to them. The testbench adds it as a capacitor.
+proc tulkin::cells::stage::tap_load {kit} {
+    set sizing [dict get $kit sizing]
+    return [expr {[dict get $sizing tap_buffer_ff] + [dict get $sizing multiplexer_ff] + [dict get $sizing tap_wire_ff]}]
+}
+
+# Everything on a stage output but its devices, in fF: the tap load and the
+# stage's own wiring, which extraction adds to the drawn line.
+proc tulkin::cells::stage::node_load {kit} {
+    return [expr {[tap_load $kit] + [dict get $kit sizing stage_wire_ff]}]
+}
+
+# The stage as a subcircuit, for characterisation decks
+proc tulkin::cells::stage::spice {kit name sizes} {
+    variable ports
+    variable topology
+    return [join [list ".subckt $name $ports" {*}[tulkin::netlist::elements $kit $topology $sizes] ".ends $name"] \n]
+}
+
+# DELAY MODEL
+# The whole load on one stage output: the next stage's switches, the opposite
+# keeper's gates, the drains on the node and the external load in fF.
+proc tulkin::cells::stage::output_load {kit corner devices external} {
+    set load [expr {$external * 1e-15}]
+    foreach role {switch_n switch_p keeper_n keeper_p} {
+        set load [expr {$load + [gate_cap $kit $corner [dict get $devices $role]] + [drain_cap $kit $corner [dict get $devices $role]]}]
+    }
+    return $load
+}
+
+proc tulkin::cells::stage::delay {kd load vdd current} {
+    return [expr {$kd * $load * $vdd / $current}]
+}
+
+# LOCK POINT
+# VCN at which the line delays one period, found as a fixed point of k_d(VCN).
+proc tulkin::cells::stage::lock_vcn {kit corner devices kdRows frequency taps external} {
+    set vdd [corner_vdd $kit $corner]
+    set tail [dict get $devices tail]
+    set table [table $kit $corner nmos]
+    set load [output_load $kit $corner $devices $external]
+    set delay [expr {1.0 / ($frequency * $taps)}]
+    set kd [dict get [lindex $kdRows [expr {[llength $kdRows] / 2}]] kd]
+    set vcn {}
+    for {set step 0} {$step < 8} {incr step} {
+        set current [expr {$kd * $load * $vdd / $delay}]
+        set density [expr {$current / [width $tail]}]
+        set vcn [tulkin::lookup::vgs_for $table id_w $density l [dict get $tail l] vds [expr {$vdd / 2}]]
+        set kd [tulkin::kd::at $kdRows $current]
+    }
+    return [dict create vcn $vcn current $current load $load kd $kd delay $delay]
+}
+
+# The stage current is the tail's at VCN. How far the head follows it
+# through the replica is part of k_d, measured on the reference stage, which
+# the sized stage must match. With no k_d given, it is looked up at that
+# current.
+proc tulkin::cells::stage::line_frequency {kit corner devices kdRows vcn taps external {kd {}}} {
+    set vdd [corner_vdd $kit $corner]
+    set current [saturated_current $kit $corner [dict get $devices tail] $vcn]
+    if {$kd eq ""} {
+        set kd [tulkin::kd::at $kdRows $current]
+    }
+    set load [output_load $kit $corner $devices $external]
+    set delay [delay $kd $load $vdd $current]
+    return [expr {1.0 / ($taps * $delay)}]
+}
+
+# SEARCHES
+proc tulkin::cells::stage::switches {kit devices kdRows delay external {start 0}} {
+    variable switch_resistance_share
+    set vdd [corner_vdd $kit tt]
+    set wmin [dict get [tulkin::kit::device $kit nmos] wmin]
+    set ratio [dict get $kit sizing p_to_n]
+    set l [dict get [tulkin::kit::device $kit nmos] lmin]
+    set kd [dict get [lindex $kdRows [expr {[llength $kdRows] / 2}]] kd]
+    set reference [width [dict get $kit kd_stage switch_n]]
+    for {set wn [expr {max($wmin, $reference, $start)}]} {$wn <= 4.0} {set wn [expr {$wn + 0.02}]} {
+        dict set devices switch_n [fingers $kit nmos $wn $l]
+        dict set devices switch_p [fingers $kit pmos [expr {$ratio * $wn}] $l]
+        set load [output_load $kit tt $devices $external]
+        set worst 0.0
+        foreach role {switch_n switch_p} {
+            set worst [expr {max($worst, [on_resistance $kit tt [dict get $devices $role]] * $load)}]
+        }
+        if {$worst <= $switch_resistance_share * $delay} {
+            return $devices
+        }
+    }
+    error "no switch width up to 4 um keeps its on-resistance within [expr {100 * $switch_resistance_share}] % of the stage delay"
+}
+
+# The stored lengths that a current source may take: the kit's source_lmin
+# or longer.
+proc tulkin::cells::stage::source_lengths {kit} {
+    set least [dict get $kit sizing source_lmin]
+    set lengths [lmap l [dict get $kit tables lengths] {expr {$l >= $least ? $l : [continue]}}]
+    if {![llength $lengths]} {
+        error "no stored length reaches the kit's source_lmin of $least um"
+    }
+    return $lengths
+}
+
+# Least gate area of the tail that locks inside the compliance range at
+# every corner, meets its mismatch share and covers the range. The tail and
+# the head are never narrower than those of the k_d reference stage. At the
+# top of the range at ss the stage is held back by its head and switches,
+# which the reference's k_d carries, so a narrower stage would be judged by
+# k_d that it does not reach (finding B14). The sized stage must then match
+# the reference, which reference_match checks.
+proc tulkin::cells::stage::tail {kit devices kdTables fref taps external} {
+    set best {}
+    set bestArea Inf
+    set reasons {}
+    set least [width [dict get $kit kd_stage tail]]
+    foreach l [source_lengths $kit] {
+        for {set total $least} {$total <= 80.0} {set total [expr {$total * 1.04}]} {
+            set tail [fingers $kit nmos $total $l]
+            dict set devices tail $tail
+            set area [expr {[width $tail] * $l}]
+            if {$area >= $bestArea} break
+            if {[catch {tail_check $kit $devices $kdTables $fref $taps $external} result]} {
+                dict incr reasons [lindex [split $result] 0]
+                continue
+            }
+            set best $result
+            set bestArea $area
+            break
+        }
+    }
+    if {$best eq ""} {
+        error "no tail device in the stored lengths meets compliance, mismatch and range together (candidates refused by each first word of the reason: $reasons)"
+    }
+    return $best
+}
+
+proc tulkin::cells::stage::tail_check {kit devices kdTables fref taps external} {
+    variable range_design_margin
+    variable shares
+    variable compliance
+    variable range
+    variable tuning
+    set locks {}
+    foreach {corner factor} $tuning {
+        set vdd [corner_vdd $kit $corner]
+        set lock [lock_vcn $kit $corner $devices [dict get $kdTables $corner] [expr {$factor * $fref}] $taps $external]
+        set vcn [dict get $lock vcn]
+        if {$vcn < $compliance || $vcn > $vdd - $compliance} {
+            error "compliance: lock at $corner"
+        }
+        dict set locks $corner-$factor $lock
+    }
+    set nominal [dict get $locks tt-1.0]
+    set sigma [current_sigma $kit tt [dict get $devices tail] [dict get $nominal vcn]]
+    if {$sigma / 2 > [dict get $shares tail]} {
+        error "mismatch of the tail"
+    }
+    set edges [range_edges $kit $devices $kdTables $taps $external]
+    if {[dict get $edges fmax] < $range_design_margin * [dict get $range ss] * $fref || [dict get $edges fmin] * $range_design_margin > [dict get $range ff] * $fref} {
+        error "range"
+    }
+    return [dict create devices $devices locks $locks tail_sigma $sigma edges $edges]
+}
+
+# Line frequency at the compliance limits: the upper at ss, the lower at ff,
+# where the least stored k_d gives the shortest possible delay.
+proc tulkin::cells::stage::range_edges {kit devices kdTables taps external} {
+    variable compliance
+    set vdd [corner_vdd $kit ss]
+    set high [expr {$vdd - $compliance}]
+    set fmax [line_frequency $kit ss $devices [dict get $kdTables ss] $high $taps $external]
+    set least [tulkin::kd::least [dict get $kdTables ff]]
+    set fmin [line_frequency $kit ff $devices {} $compliance $taps $external $least]
+    return [dict create fmax $fmax fmin $fmin vcn_high $high vcn_low $compliance]
+}
+
+# The head carries the tail's current through the replica mirror. Its gate
+# voltage at the highest current must leave VCP inside compliance.
+proc tulkin::cells::stage::head {kit devices locks} {
+    variable shares
+    variable compliance
+    set best {}
+    set bestArea Inf
+    set least [width [dict get $kit kd_stage head]]
+    foreach l [source_lengths $kit] {
+        for {set total $least} {$total <= 120.0} {set total [expr {$total * 1.04}]} {
+            set head [fingers $kit pmos $total $l]
+            set area [expr {[width $head] * $l}]
+            if {$area >= $bestArea} break
+            set fits 1
+            set sigma 0
+            dict for {key lock} $locks {
+                set corner [lindex [split $key -] 0]
+                set vdd [corner_vdd $kit $corner]
+                set table [table $kit $corner pmos]
+                if {[catch {tulkin::lookup::vgs_for $table id_w [expr {[dict get $lock current] / [width $head]}] l $l vds [expr {$vdd / 2}]} vsg]} {
+                    set fits 0
+                    break
+                }
+                if {$vsg > $vdd - $compliance || $vsg < $compliance} {
+                    set fits 0
+                    break
+                }
+                if {$key eq "tt-1.0"} {
+                    set sigma [current_sigma $kit tt $head $vsg]
+                    dict set result vsg $vsg
+                }
+            }
+            if {!$fits || $sigma / 2 > [dict get $shares head]} continue
+            set best [dict create head $head sigma $sigma vsg [dict get $result vsg]]
+            set bestArea $area
+            break
+        }
+    }
+    if {$best eq ""} {
+        error "no head device in the stored lengths meets compliance and mismatch together"
+    }
+    return $best
+}
+
+# MISMATCH BUDGET
+# Relative sigma of one stage's delay. The tail sets the falling output and
+# the head the rising one, and the differential crossing averages the two, so
+# each current's sigma counts half. A switch threshold offset moves its edge
+# by the offset over the input slew, measured beside k_d, and counts half too.
+proc tulkin::cells::stage::sigma {kit devices lock tailSigma headSigma kdRows} {
+    variable shares
+    set slew [expr {[tulkin::kd::at $kdRows [dict get $lock current] slew_mv_ps] * 1e9}]
+    set thresholds [expr {hypot([threshold_sigma $kit [dict get $devices switch_n]], [threshold_sigma $kit [dict get $devices switch_p]]) / 2}]
+    set switch [expr {$thresholds / $slew / [dict get $lock delay]}]
+    set terms [dict create tail [expr {$tailSigma / 2}] head [expr {$headSigma / 2}] switch $switch load [dict get $shares load]]
+    set sum 0.0
+    dict for {name value} $terms {
+        set sum [expr {$sum + $value * $value}]
+    }
+    dict set terms stage [expr {sqrt($sum)}]
+    dict set terms switch_threshold_mv [expr {$thresholds * 1e3}]
+    dict set terms slew_mv_ps [expr {$slew * 1e-9}]
+    return $terms
+}
+
+# The whole load of a stage output against the kit's most, and the stage
+# delay sigma against its budget.
+proc tulkin::cells::stage::limits {kit load sigma} {
+    variable sigma_limit
+    set most [dict get $kit sizing max_load_ff]
+    set femtofarads [expr {$load * 1e15}]
+    if {$femtofarads > $most} {
+        error [format "C_L of %.2f fF is over the kit's %.1f fF" $femtofarads $most]
+    }
+    if {$sigma > $sigma_limit} {
+        error [format "stage delay sigma %.3f %% is over its %.2f %% budget" [expr {100 * $sigma}] [expr {100 * $sigma_limit}]]
+    }
+}
+
+# HEAD AND TAIL NODES
+# The capacitance on ts (the tail's drain and the sources of the NMOS switches
+# and keepers) and on hs (the same for the head and the PMOS devices). Charge
+# that these nodes store between edges reaches the output before the tail or
+# head current does.
+proc tulkin::cells::stage::node_caps {kit corner devices} {
+    set result {}
+    foreach {node source switch keeper} {ts tail switch_n keeper_n hs head switch_p keeper_p} {
+        set sum [drain_cap $kit $corner [dict get $devices $source]]
+        foreach role [list $switch $keeper] {
+            set sum [expr {$sum + 2 * [drain_cap $kit $corner [dict get $devices $role]]}]
+        }
+        dict set result $node $sum
+    }
+    return $result
+}
+
+# k_d holds for the sized stage only if its hs and ts carry the capacitance
+# of the kit's reference stage, on which k_d was measured.
+proc tulkin::cells::stage::reference_match {kit devices} {
+    variable node_match
+    set sized [node_caps $kit tt $devices]
+    set reference [node_caps $kit tt [dict get $kit kd_stage]]
+    foreach node {ts hs} {
+        set difference [expr {[dict get $sized $node] / [dict get $reference $node] - 1}]
+        if {abs($difference) > $node_match} {
+            set roles [dict create]
+            foreach role {tail head} {
+                dict set roles $role [dict get $devices $role]
+            }
+            error [format "%s of the sized stage carries %.2f fF against %.2f fF on the kit's k_d reference stage (%+.1f %%, at most %.0f %%); set kd_stage to %s and rebuild the tables" \
+                $node [expr {[dict get $sized $node] * 1e15}] [expr {[dict get $reference $node] * 1e15}] \
+                [expr {100 * $difference}] [expr {100 * $node_match}] $roles]
+        }
+    }
+}
+
+# The stage's current over half a period must carry several swings of its
+# load, or the nodes do not recover between edges (finding B13).
+proc tulkin::cells::stage::kd_lock {locks} {
+    variable kd_lock_least
+    dict for {key lock} $locks {
+        set kd [dict get $lock kd]
+        if {$kd < $kd_lock_least} {
+            error [format "k_d at the %s lock is %.3f, under its least %.2f: the stage current over half a period carries only %.2f swings" \
+                $key $kd $kd_lock_least [expr {4 * $kd}]]
+        }
+    }
+}
+
+# SIZING
+proc tulkin::cells::stage::size {target kit design} {
+    variable shares
+    variable compliance
+    set fref [dict get $target fref]
+    set taps [dict get $target taps]
+    set delay [expr {1.0 / ($fref * $taps)}]
+    set external [node_load $kit]
+    set kdTables {}
+    foreach corner [dict keys [dict get $kit corners]] {
+        dict set kdTables $corner [tulkin::kd::read [tulkin::kd::table_path $kit $corner]]
+    }
+
+    set devices {}
+    foreach role [roles] {
+        dict set devices $role [dict get $kit kd_stage $role]
+    }
+    set keeper [dict get $kit sizing keeper]
+    dict set devices keeper_n [dict create type nmos w [dict get $keeper w] l [dict get $keeper l] nf 1]
+    dict set devices keeper_p [dict create type pmos w [dict get $keeper w] l [dict get $keeper l] nf 1]
+
+    # Switches grow until their threshold share fits as well
+    set start 0
+    for {set round 0} {$round < 30} {incr round} {
+        set devices [switches $kit $devices [dict get $kdTables tt] $delay $external $start]
+        set tail [tail $kit $devices $kdTables $fref $taps $external]
+        set devices [dict get $tail devices]
+        set locks [dict get $tail locks]
+        set head [head $kit $devices $locks]
+        dict set devices head [dict get $head head]
+        dict set tail edges [range_edges $kit $devices $kdTables $taps $external]
+        set terms [sigma $kit $devices [dict get $locks tt-1.0] [dict get $tail tail_sigma] [dict get $head sigma] [dict get $kdTables tt]]
+
+        if {[dict get $terms switch] <= [dict get $shares switch]} break
+        set start [expr {[width [dict get $devices switch_n]] * 1.02}]
+    }
+    limits $kit [dict get $locks tt-1.0 load] [dict get $terms stage]
+    kd_lock $locks
+    reference_match $kit $devices
+
+    set nominal [dict get $locks tt-1.0]
+    set edges [dict get $tail edges]
+    foreach role [dict keys $devices] {
+        dict set design devices $role [dict get $devices $role]
+    }
+    dict set design locks $locks
+    dict set design nominal $nominal
+    dict set design edges $edges
+    dict set design terms $terms
+    dict set design head_vsg [dict get $head vsg]
+    dict set design external $external
+    dict set design compliance $compliance
+    dict set design switch_resistance [dict create n [on_resistance $kit tt [dict get $devices switch_n]] p [on_resistance $kit tt [dict get $devices switch_p]]]
+    dict set design kd [dict map {corner rows} $kdTables {set rows}]
+    foreach {key value} [list \
+            cl_ff [expr {[dict get $nominal load] * 1e15}] \
+            it_ua [expr {[dict get $nominal current] * 1e6}] \
+            td_ps [expr {[dict get $nominal delay] * 1e12}] \
+            kd [dict get $nominal kd] \
+            vcn_v [dict get $nominal vcn] \
+            fmax_mhz [expr {[dict get $edges fmax] * 1e-6}] \
+            fmin_mhz [expr {[dict get $edges fmin] * 1e-6}]] {
+        dict set design predict $key $value
+    }
+    return $design
+}
+
+# REPORT
+proc tulkin::cells::stage::report {target kit design} {
+    variable switch_resistance_share
+    set fref [dict get $target fref]
+    set nominal [dict get $design nominal]
+    set lines [list "" "## Stage at the typical corner" "" "| Quantity | Value |" "|---|---|" \
+        [format "| C_L, whole load on one output | %.2f fF |" [expr {[dict get $nominal load] * 1e15}]] \
+        [format "| of which tap buffer, multiplexer, tap wire and the stage's own wiring | %.2f fF |" [dict get $design external]] \
+        [format "| k_d at the lock point | %.3f |" [dict get $nominal kd]] \
+        [format "| I_T | %.1f uA |" [expr {[dict get $nominal current] * 1e6}]] \
+        [format "| VCN at lock | %.3f V |" [dict get $nominal vcn]] \
+        [format "| Head source-gate voltage at lock | %.3f V |" [dict get $design head_vsg]] \
+        [format "| t_d = k_d C_L VDD / I_T | %.1f ps |" [expr {[dict get $nominal delay] * 1e12}]] \
+        [format "| Switch on-resistance times C_L, NMOS and PMOS, against %.0f %% of t_d | %.1f and %.1f ps |" \
+            [expr {100 * $switch_resistance_share}] \
+            [expr {[dict get $design switch_resistance n] * [dict get $nominal load] * 1e12}] \
+            [expr {[dict get $design switch_resistance p] * [dict get $nominal load] * 1e12}]]]
+    lappend lines "" "## Lock points and range" "" "| Corner | Reference | VCN (V) | k_d | I_T (uA) | C_L (fF) |" "|---|---|---|---|---|---|"
+    dict for {key lock} [dict get $design locks] {
+        lassign [split $key -] corner factor
+        lappend lines [format "| %s | %.0f MHz | %.3f | %.3f | %.1f | %.2f |" $corner [expr {$factor * $fref * 1e-6}] \
+            [dict get $lock vcn] [dict get $lock kd] [expr {[dict get $lock current] * 1e6}] [expr {[dict get $lock load] * 1e15}]]
+    }
+    set edges [dict get $design edges]
+    lappend lines "" "VCN must stay 0.35 V from either rail at lock. The range check puts VCN at these limits." "" \
+        "| Check | Predicted | Limit |" "|---|---|---|" \
+        [format "| Line frequency at ss, VCN %.2f V | %.0f MHz | at least %.0f MHz |" [dict get $edges vcn_high] [expr {[dict get $edges fmax] * 1e-6}] [expr {1.44 * $fref * 1e-6}]] \
+        [format "| Line frequency at ff, VCN %.2f V, least stored k_d | %.0f MHz | at most %.0f MHz |" [dict get $edges vcn_low] [expr {[dict get $edges fmin] * 1e-6}] [expr {0.66 * $fref * 1e-6}]]
+    lappend lines "" "## Measured k_d" "" "| Corner | VCN range (V) | k_d range |" "|---|---|---|"
+    dict for {corner rows} [dict get $design kd] {
+        set values [lmap row $rows {dict get $row kd}]
+        lappend lines [format "| %s | %.2f to %.2f | %.3f to %.3f |" $corner [dict get [lindex $rows 0] vcn] [dict get [lindex $rows end] vcn] \
+            [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+    return $lines
+}
+
+# The stage's rows of the tap-4 budget
+proc tulkin::cells::stage::budget_rows {design} {
+    variable shares
+    variable sigma_limit
+    set terms [dict get $design terms]
+    set lines {}
+    foreach name {tail head switch load} {
+        lappend lines [format "| Stage delay sigma from the %s | %.2f %% | %.2f %% |" $name [expr {100 * [dict get $terms $name]}] [expr {100 * [dict get $shares $name]}]]
+    }
+    lappend lines \
+        [format "| Stage delay sigma, root sum of squares | %.2f %% | %.2f %% |" [expr {100 * [dict get $terms stage]}] [expr {100 * $sigma_limit}]] \
+        [format "| Switch threshold sigma at a slew of %.2f mV/ps | %.1f mV | |" [dict get $terms slew_mv_ps] [dict get $terms switch_threshold_mv]]
+    return $lines
+}
+
+# VIEWS
+# The stage at the sizing's devices. The line adds a cell of its own for any
+# stage that it draws at other sizes.
+proc tulkin::cells::stage::views {sizing} {
+    set devices {}
+    foreach role [roles] {
+        dict set devices $role [dict get $sizing devices $role]
+    }
+    return [list [dict create name [dict get $sizing target]_stage cell stage devices $devices]]
+}
+
+proc tulkin::cells::stage::schematic {view sizing kit drawings netlists} {
+    variable ports
+    variable topology
+    set text "xschem clear force schematic\n"
+    append text [tulkin::xschem::pins $ports {outp outn}]
+    append text [tulkin::xschem::devices $kit $topology [dict get $view devices] 0 0]
+    append text [tulkin::xschem::finish [dict get $view name] $drawings $netlists]
+    return $text
+}
+
+# One slice of the row engine, and the tracks that the row's frame takes from it
+proc tulkin::cells::stage::layout {view sizing kit} {
+    variable floorplan
+    variable topology
+    variable ports
+    variable middle
+    variable through
+    set slice $floorplan
+    dict set slice devices [tulkin::layout::devices $topology [dict get $view devices] $kit]
+    dict set slice ports $ports
+    return [dict create slices [dict create [dict get $view name] $slice] frame [dict create middle $middle through $through]]
+}
+
+# The stage's own bench is the k_d characterisation below, run by the tables step
+proc tulkin::cells::stage::benches {sizing target kit folder} {
+    return {}
+}
+
+# CHARACTERISATION
+# Stage B is driven by the ramp of stage A and loaded by stage C, each output
+# carrying the load that the sizer assumes besides the devices. The head and
+# tail nodes store charge between edges, so the delay depends on how long they
+# rest. Each point is therefore taken at the period of a locked line, eight
+# stage delays: VCN is searched until stage B delays one eighth of the input
+# period, as the loop would set it.
+#
+# From the operating point, where no current flows, the first edges move the
+# heads from the linear region into saturation, and their channel charge
+# kicks vcp. The replica restores vcp only over some 30 periods, and the
+# settled vcp is its operating point again. So the heads take the replica's
+# voltage through a buffer, which the kick cannot move, and the point is
+# taken after six periods, when the head and tail nodes have settled.
+proc tulkin::cells::stage::kd_deck {kit corner delays} {
+    variable kd_stages
+    variable kd_steps
+    variable kd_settle
+    set values [tulkin::kit::corner $kit $corner]
+    set vdd [dict get $values vdd]
+    set stage [dict get $kit kd_stage]
+    set external [expr {[node_load $kit] * 1e-15}]
+    set first [expr {$kd_stages * [lindex $delays 0] * 1e-12}]
+    set lines [list "* k_d of one stage driving another at $corner" \
+        [tulkin::netlist::model_library $kit $corner] \
+        ".temp [dict get $values temp]" \
+        [spice $kit kd_stage $stage] \
+        "vsupply vdd 0 $vdd" \
+        "vground vss 0 0" \
+        "vcontrol vcn 0 $vdd" \
+        [tulkin::cells::line::replica_spice $kit $stage replica] \
+        "ebias vcp 0 replica 0 1" \
+        "vinp inp 0 pulse(0 $vdd 0.5n 50p 50p [expr {$first / 2 - 50e-12}] $first)" \
+        "vinn inn 0 pulse($vdd 0 0.5n 50p 50p [expr {$first / 2 - 50e-12}] $first)"]
+    set previous {inp inn}
+    foreach name {a b c d} {
+        lappend lines "x$name [join $previous] ${name}p ${name}n vcn vcp vdd vss kd_stage"
+        lappend lines "c${name}p ${name}p vss $external" "c${name}n ${name}n vss $external"
+        set previous [list ${name}p ${name}n]
+    }
+    lappend lines ".control" "set num_threads=1"
+    foreach delay $delays {
+        set target [expr {$delay * 1e-12}]
+        set cycle [expr {$kd_stages * $target}]
+        set width [expr {$cycle / 2 - 50e-12}]
+        set risen [expr {0.5e-9 + $kd_settle * $cycle}]
+        set fallen [expr {0.5e-9 + ($kd_settle - 0.5) * $cycle}]
+        set stop [expr {0.5e-9 + ($kd_settle + 1.5) * $cycle}]
+        set step [expr {max(2e-12, $cycle / 1000)}]
+        set run [list "tran $step $stop" \
+            "let da = v(ap) - v(an)" "let db = v(bp) - v(bn)" \
+            "let ar = -1" "let br = -1" "let af = -1" "let bf = -1" \
+            "meas tran ar when da=0 rise=1 td=$risen" "meas tran br when db=0 rise=1 td=$risen" \
+            "meas tran af when da=0 fall=1 td=$fallen" "meas tran bf when db=0 fall=1 td=$fallen"]
+        lappend lines "alter @vinp\[pulse\] = \[ 0 $vdd 0.5n 50p 50p $width $cycle \]" \
+            "alter @vinn\[pulse\] = \[ $vdd 0 0.5n 50p 50p $width $cycle \]" \
+            "set vcn_low = 0" "set vcn_high = $vdd" \
+            "repeat $kd_steps" \
+            "let vcn_try = (\$vcn_low + \$vcn_high) / 2" \
+            "alter vcontrol dc = \$&vcn_try" \
+            {*}$run \
+            "let too_slow = 1" \
+            "if ar > 0" "if br > ar" "if br - ar < $target" "if af > 0" "if bf > af" "if bf - af < $target" \
+            "let too_slow = 0" "end" "end" "end" "end" "end" "end" \
+            "if too_slow > 0" "set vcn_low = \$&vcn_try" "else" "set vcn_high = \$&vcn_try" "end" \
+            "destroy all" \
+            "end" \
+            "let vcn_found = \$vcn_high" \
+            "alter vcontrol dc = \$&vcn_found" \
+            {*}$run \
+            "let edge = -1" \
+            "meas tran edge trig db val=[expr {-0.6 * $vdd}] rise=1 td=$risen targ db val=[expr {0.6 * $vdd}] rise=1 td=$risen" \
+            "let rising = br - ar" "let falling = bf - af" \
+            "echo point \$&vcn_found \$&rising \$&falling \$&edge" \
+            "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# k_d = t_d * I_T / (C_L * VDD), with I_T and C_L from the tables in the
+# sizer's own terms, so that its prediction uses k_d exactly as measured.
+proc tulkin::cells::stage::kd_row {kit corner vcn delay edge} {
+    set vdd [dict get [tulkin::kit::corner $kit $corner] vdd]
+    set stage [dict get $kit kd_stage]
+    set current [saturated_current $kit $corner [dict get $stage tail] $vcn]
+    set load [output_load $kit $corner $stage [node_load $kit]]
+    set kd [expr {$delay * $current / ($load * $vdd)}]
+    set slew [expr {0.6 * $vdd / $edge * 1e-9}]
+    return [list $vcn [expr {$delay * 1e12}] [expr {$current * 1e6}] [expr {$load * 1e15}] $kd $slew]
+}

@@ -1,0 +1,89 @@
+namespace eval tulkin::devices {}
+
+# Device models from the kit's gm/ID tables, shared by every cell's sizing
+
+proc tulkin::devices::table {kit corner role} {
+    return [tulkin::lookup::load $kit $corner $role]
+}
+
+proc tulkin::devices::corner_vdd {kit corner} {
+    return [dict get [tulkin::kit::corner $kit $corner] vdd]
+}
+
+proc tulkin::devices::width {size} {
+    return [expr {[dict get $size w] * [dict get $size nf]}]
+}
+
+# Saturated current at a gate voltage, with half the supply across the device
+proc tulkin::devices::saturated_current {kit corner size vgs} {
+    set vdd [corner_vdd $kit $corner]
+    set table [table $kit $corner [dict get $size type]]
+    set density [tulkin::lookup::value $table id_w l [dict get $size l] vgs $vgs vds [expr {$vdd / 2}]]
+    return [expr {$density * [width $size]}]
+}
+
+proc tulkin::devices::gate_cap {kit corner size} {
+    set vdd [corner_vdd $kit $corner]
+    set table [table $kit $corner [dict get $size type]]
+    set sum 0.0
+    set count 0
+    foreach fraction {0 0.25 0.5 0.75 1.0} {
+        set sum [expr {$sum + [tulkin::lookup::value $table cgg_w l [dict get $size l] vgs [expr {$fraction * $vdd}] vds [expr {$vdd / 2}]]}]
+        incr count
+    }
+    return [expr {$sum / $count * [width $size]}]
+}
+
+proc tulkin::devices::drain_cap {kit corner size} {
+    set vdd [corner_vdd $kit $corner]
+    set table [table $kit $corner [dict get $size type]]
+    set sum 0.0
+    set count 0
+    foreach vgs [list 0 $vdd] {
+        foreach fraction {0.25 0.5 0.75} {
+            set sum [expr {$sum + [tulkin::lookup::value $table cdd_w l [dict get $size l] vgs $vgs vds [expr {$fraction * $vdd}]]}]
+            incr count
+        }
+    }
+    return [expr {$sum / $count * [width $size]}]
+}
+
+# Resistance in the linear region, fully on
+proc tulkin::devices::on_resistance {kit corner size} {
+    set vdd [corner_vdd $kit $corner]
+    set table [table $kit $corner [dict get $size type]]
+    set vds [lindex [dict get $kit tables vds] 0]
+    set l [dict get $size l]
+    set current [expr {[tulkin::lookup::value $table id_w l $l vgs $vdd vds $vds] * [width $size]}]
+    set conductance [expr {[tulkin::lookup::value $table gds_id l $l vgs $vdd vds $vds] * $current}]
+    return [expr {1.0 / $conductance}]
+}
+
+proc tulkin::devices::current_sigma {kit corner size vgs} {
+    set vdd [corner_vdd $kit $corner]
+    set role [dict get $size type]
+    set table [table $kit $corner $role]
+    set l [dict get $size l]
+    set gmid [tulkin::lookup::value $table gm_id l $l vgs $vgs vds [expr {$vdd / 2}]]
+    set avt [expr {[dict get [tulkin::kit::device $kit $role] avt_mv_um] * 1e-3}]
+    return [expr {$gmid * $avt / sqrt([width $size] * $l)}]
+}
+
+proc tulkin::devices::threshold_sigma {kit size} {
+    set avt [expr {[dict get [tulkin::kit::device $kit [dict get $size type]] avt_mv_um] * 1e-3}]
+    return [expr {$avt / sqrt([width $size] * [dict get $size l])}]
+}
+
+# Fingers of at most the kit's finger width, on the kit's grid. A device of
+# more than one finger gets an even count, so that its replica can take half.
+proc tulkin::devices::fingers {kit type total l} {
+    set device [tulkin::kit::device $kit $type]
+    set grid [dict get $device grid]
+    set most [dict get $kit sizing finger_max_um]
+    set nf [expr {max(1, int(ceil($total / $most - 1e-9)))}]
+    if {$nf > 1 && $nf % 2} {
+        incr nf
+    }
+    set w [expr {max([dict get $device wmin], round(double($total) / $nf / $grid) * $grid)}]
+    return [dict create type $type w [format %.3f $w] l $l nf $nf]
+}

@@ -23,6 +23,18 @@ Each step can be run alone, and writes under build/KIT/:
 | Testbenches | `tclsh bin/tulkin benches dll500 sky130` | dll500/xschem/tb_*.sch, dll500/benches/ |
 | Layout | `tclsh bin/tulkin layout dll500 sky130` | dll500/mag/, dll500/gds/ |
 
+The steps walk the cells that the target lists (targets/dll500.tcl has `cells {stage line}`), in that order. Each cell has one generator file under lib/tulkin/cells/ with its sizing, schematic, layout and bench, so a new cell is one new file and one name in the target's list.
+
+| File | Holds |
+|---|---|
+| lib/tulkin/cells/stage.tcl | the delay stage: topology, sizing and its report, schematic, floorplan for the row, and the k_d characterisation deck |
+| lib/tulkin/cells/line.tcl | the line: its row of stages and the replica, its sizing (replica, power, tap-4 budget), schematic, layout and the line bench |
+| lib/tulkin/size.tcl, schematic.tcl, benches.tcl, layout.tcl | the steps, which walk the cells and write the views |
+| lib/tulkin/devices.tcl, lookup.tcl, tables.tcl, kd.tcl | device models from the gm/ID tables, the table look-up and the characterisation runs |
+| lib/tulkin/xschem.tcl, netlist.tcl | xschem in batch, the netlist reader and SPICE device lines |
+| lib/tulkin/magic/ | the procedures that run inside Magic: painting, the kit's device generators and the row of stacked-row cells |
+| kits/sky130.tcl | everything that names the kit |
+
 ## Tools
 
 Tcl 8.6 with tcltest, GNU make, ngspice, xschem, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT/sky130A`. Sign-off needs the `signoff` command:

@@ -16,13 +16,7 @@ proc tulkin::kit::load {name} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set interpreter [interp create]
-    try {
-        $interpreter eval [list source $file]
-        set kit [$interpreter eval {set kit}]
-    } finally {
-        interp delete $interpreter
-    }
+    set kit [tulkin::util::source_value $file kit]
     tulkin::util::require_keys $kit {name vdd models corners devices tables xschem magic} "kit file $file"
     return $kit
 }

@@ -8,14 +8,7 @@ proc tulkin::size::load {path} {
     if {![file exists $path]} {
         error "no sizing file $path (run tulkin size first)"
     }
-    set interpreter [interp create]
-    try {
-        $interpreter eval [list source $path]
-        set sizing [$interpreter eval {set sizing}]
-    } finally {
-        interp delete $interpreter
-    }
-    return $sizing
+    return [tulkin::util::source_value $path sizing]
 }
 
 # Each cell of the target adds its devices, predictions and bench figures to

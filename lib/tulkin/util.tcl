@@ -83,6 +83,18 @@ proc tulkin::util::run_status {folder} {
     return $code
 }
 
+# The value that a Tcl file sets in VARIABLE, sourced in an interpreter of
+# its own so that it cannot touch the tool's state
+proc tulkin::util::source_value {path variable} {
+    set interpreter [interp create]
+    try {
+        $interpreter eval [list source $path]
+        return [$interpreter eval [list set $variable]]
+    } finally {
+        interp delete $interpreter
+    }
+}
+
 proc tulkin::util::require_keys {dictionary keys where} {
     foreach key $keys {
         if {![dict exists $dictionary {*}$key]} {

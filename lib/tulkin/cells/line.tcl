@@ -545,9 +545,11 @@ proc tulkin::cells::line::control {sizing target} {
         @VCN_PREDICTED@ [tulkin::xschem::decimal [dict get $sizing bench vcn_predicted]] \
         @SEARCH@ [bisection step $search_steps [format %g $step] [format %g $stop] 2 tp$taps tn$taps] \
         @TRIM@ [bisection trim $trim_steps [format %g $step] [format %g $trim_stop] [expr {$trim_settled + 2}] tp$taps tn$taps]]
+    # The parts in the order that ngspice runs them
     return [string map $values "[search_part][settled_part][prediction_part][fast_end_part][slow_end_part]"]
 }
 
+# Opening of the deck and the short search
 proc tulkin::cells::line::search_part {} {
     return {
 .control
@@ -574,6 +576,7 @@ set vcn_high = $vcn_top
 }
 }
 
+# Trim on settled runs, and the figures at its end
 proc tulkin::cells::line::settled_part {} {
     return {
 * LINE TRIMMED AFTER SETTLING
@@ -631,6 +634,7 @@ destroy all
 }
 }
 
+# Delay at the predicted VCN
 proc tulkin::cells::line::prediction_part {} {
     return {
 * PREDICTION
@@ -657,6 +661,7 @@ destroy all
 }
 }
 
+# Fast end of the range
 proc tulkin::cells::line::fast_end_part {} {
     return {
 * RANGE AT THE ENDS OF VCN
@@ -703,6 +708,7 @@ alter @vinn[pulse] = [ $supply_v 0 @START@ @EDGE@ @EDGE@ $&half $&period ]
 }
 }
 
+# Slow end of the range
 proc tulkin::cells::line::slow_end_part {} {
     return {
 * The slow end runs longer. If tap 8 does not cross within it, fmin_mhz is

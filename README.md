@@ -23,7 +23,7 @@ Each step can be run alone, and writes under build/KIT/:
 | Testbenches | `tclsh bin/tulkin benches dll500 sky130` | dll500/xschem/tb_*.sch, dll500/benches/ |
 | Layout | `tclsh bin/tulkin layout dll500 sky130` | dll500/mag/, dll500/gds/ |
 
-The steps walk the cells that the target lists (targets/dll500.tcl has `cells {stage line}`), in that order. Each cell has one generator file under lib/tulkin/cells/ with its sizing, schematic, layout and bench, so a new cell is one new file and one name in the target's list.
+The steps walk the cells that the target lists (targets/dll500.tcl has `cells {stage line}`), in that order. Each cell has one generator file under lib/tulkin/cells/ with its sizing, schematic, layout and bench, so a new cell is one new file and one name in the target's list. A generator defines, in namespace tulkin::cells::NAME, the procedures size and report (the sizing step), views (the cells it emits), schematic, layout and benches.
 
 | File | Holds |
 |---|---|

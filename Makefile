@@ -9,6 +9,10 @@ all: $(KITS)
 
 $(KITS): %: build/%/$(TARGET)/sizing.tcl cells-%
 
+# The tables are kept, though only pattern rules name them, because the sizer
+# reads them again on every run
+.SECONDARY: $(foreach kit,$(KITS),build/$(kit)/tables/kd_ff.tsv)
+
 # The k_d table at ff is the last that the tables step writes
 build/%/tables/kd_ff.tsv: kits/%.tcl lib/tulkin/tables.tcl lib/tulkin/kd.tcl lib/tulkin/netlist.tcl lib/tulkin/devices.tcl lib/tulkin/cells/stage.tcl lib/tulkin/cells/line.tcl
 	$(TULKIN) tables $*

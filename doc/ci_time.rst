@@ -50,3 +50,9 @@ thirteenth sign-off run of dll500_sky130, with the stage of finding B15, the
 spec check took 504 s of wall time and the fault check 80 s. The
 clean-clone CI run of the same code took 928 s from start to end, with 446 s
 in the spec check.
+
+After the generator was split into one file per cell, with the same decks and
+the same figures, the clean-clone CI run took 1075 s from start to end, with
+495 s in the spec check and 106 s in the fault check. The steps before the
+sign-off were not timed one by one, so the cause of the 147 s more than the
+earlier run is not known.

@@ -11,7 +11,7 @@ test cells-2 {a cell named twice in the list fails} -body {
 } -returnCodes error -result {cell dll500_stage is emitted twice, the second time by stage}
 
 test cells-3 {a stage at the sizing's devices is the stage cell, and one at other sizes a cell of its own} -body {
-    set cells [dict create dll500_stage [tulkin::cells::line::stage_devices [dict get $sizing devices]]]
+    set cells [dict create dll500_stage [tulkin::cells::stage::pick [dict get $sizing devices]]]
     set halved [dict get $sizing devices]
     dict set halved tail w 4.000
     list [tulkin::cells::line::cell_name dll500 [dict get $sizing devices] cells] \

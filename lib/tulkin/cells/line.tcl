@@ -74,7 +74,7 @@ proc tulkin::cells::line::instances {sizing} {
     }
     lappend row [list xde [list inp tp$taps inn tn$taps outp edp outn edn]]
 
-    set cells [dict create ${target}_stage [stage_devices [dict get $sizing devices]]]
+    set cells [dict create ${target}_stage [tulkin::cells::stage::pick [dict get $sizing devices]]]
     set result {}
     foreach entry $row {
         lassign $entry instance nets
@@ -89,19 +89,11 @@ proc tulkin::cells::line::instances {sizing} {
     return $result
 }
 
-proc tulkin::cells::line::stage_devices {devices} {
-    set result {}
-    foreach role [tulkin::cells::stage::roles] {
-        dict set result $role [dict get $devices $role]
-    }
-    return $result
-}
-
 # Stages at the sizing's devices are TARGET_stage. Stages drawn at other
 # sizes get a cell each, TARGET_stage_v1 and on.
 proc tulkin::cells::line::cell_name {target devices cellsVariable} {
     upvar 1 $cellsVariable cells
-    set stageDevices [stage_devices $devices]
+    set stageDevices [tulkin::cells::stage::pick $devices]
     dict for {cell known} $cells {
         if {$known eq $stageDevices} {
             return $cell
@@ -232,7 +224,7 @@ proc tulkin::cells::line::views {sizing} {
         set cell [dict get $instance cell]
         if {$cell eq $base || $cell in $seen} continue
         lappend seen $cell
-        lappend result [dict create name $cell cell stage devices [stage_devices [dict get $instance devices]]]
+        lappend result [dict create name $cell cell stage devices [tulkin::cells::stage::pick [dict get $instance devices]]]
     }
     lappend result [dict create name [dict get $sizing target]_line cell line]
     return $result

@@ -72,6 +72,15 @@ proc tulkin::cells::stage::roles {} {
     return $roles
 }
 
+# The sizes of the stage's roles out of a dict that may hold more
+proc tulkin::cells::stage::pick {sizes} {
+    set result {}
+    foreach role [roles] {
+        dict set result $role [dict get $sizes $role]
+    }
+    return $result
+}
+
 # Load on a tap outside the line, in fF: the tap buffer, the multiplexer
 # input and the tap wire to them. The testbench adds it as a capacitor.
 proc tulkin::cells::stage::tap_load {kit} {
@@ -391,10 +400,7 @@ proc tulkin::cells::stage::size {target kit design} {
         dict set kdTables $corner [tulkin::kd::read [tulkin::kd::table_path $kit $corner]]
     }
 
-    set devices {}
-    foreach role [roles] {
-        dict set devices $role [dict get $kit kd_stage $role]
-    }
+    set devices [pick [dict get $kit kd_stage]]
     set keeper [dict get $kit sizing keeper]
     dict set devices keeper_n [dict create type nmos w [dict get $keeper w] l [dict get $keeper l] nf 1]
     dict set devices keeper_p [dict create type pmos w [dict get $keeper w] l [dict get $keeper l] nf 1]
@@ -501,11 +507,7 @@ proc tulkin::cells::stage::budget_rows {design} {
 # The stage at the sizing's devices. The line adds a cell of its own for any
 # stage that it draws at other sizes.
 proc tulkin::cells::stage::views {sizing} {
-    set devices {}
-    foreach role [roles] {
-        dict set devices $role [dict get $sizing devices $role]
-    }
-    return [list [dict create name [dict get $sizing target]_stage cell stage devices $devices]]
+    return [list [dict create name [dict get $sizing target]_stage cell stage devices [pick [dict get $sizing devices]]]]
 }
 
 proc tulkin::cells::stage::schematic {view sizing kit drawings netlists} {

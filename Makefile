@@ -9,16 +9,22 @@ all: $(KITS)
 
 $(KITS): %: build/%/$(TARGET)/sizing.tcl cells-%
 
-# The tables are kept, though only pattern rules name them, because the sizer
-# reads them again on every run
-.SECONDARY: $(foreach kit,$(KITS),build/$(kit)/tables/kd_ff.tsv)
-
-# The k_d table at ff is the last that the tables step writes
-build/%/tables/kd_ff.tsv: kits/%.tcl lib/tulkin/tables.tcl lib/tulkin/kd.tcl lib/tulkin/netlist.tcl lib/tulkin/devices.tcl lib/tulkin/cells/stage.tcl lib/tulkin/cells/line.tcl
+# The tables step ends by listing the tables it wrote
+build/%/tables/tables.list: kits/%.tcl lib/tulkin/tables.tcl lib/tulkin/netlist.tcl
 	$(TULKIN) tables $*
 
-build/%/$(TARGET)/sizing.tcl: build/%/tables/kd_ff.tsv targets/$(TARGET).tcl $(LIBRARY)
+# k_d is measured on the stage that the sizer proposes, and the sizer then
+# sizes again with it. The first proposal takes a step input's k_d. A pass
+# that matches writes the sizing, and the third that does not fails with
+# its reason.
+build/%/$(TARGET)/sizing.tcl: build/%/tables/tables.list targets/$(TARGET).tcl $(LIBRARY)
+	rm -f build/$*/$(TARGET)/kd_*.tsv build/$*/$(TARGET)/kd_stage.tcl
 	$(TULKIN) size $(TARGET) $*
+	for pass in 1 2 3; do \
+	    test -f build/$*/$(TARGET)/proposal.tcl || break; \
+	    $(TULKIN) kd $(TARGET) $* && $(TULKIN) size $(TARGET) $* || exit 1; \
+	done
+	test -f $@
 
 $(addprefix cells-,$(KITS)): cells-%: build/%/$(TARGET)/sizing.tcl
 	$(TULKIN) schematic $(TARGET) $*

@@ -40,7 +40,6 @@ set kit [dict create \
         nf 1
         vgs_step 0.025
         vds {0.1 0.2 0.35 0.5 0.7 0.9 1.2 1.5 1.8}
-        kd_delays_ps {100 130 160 200 250 320 420 600 900}
     } \
     xschem [dict create \
         rc [file join $pdk libs.tech xschem xschemrc] \
@@ -77,7 +76,7 @@ set kit [dict create \
 ]
 
 # SIZING
-# Loads on each tap that the line does not hold yet, and the stage that k_d is measured on.
+# Loads on each tap that the line does not hold yet
 dict set kit sizing {
     tap_buffer_ff 2.5
     multiplexer_ff 1.5
@@ -89,14 +88,4 @@ dict set kit sizing {
     replica_scale 1
     source_lmin 0.5
     keeper {w 0.42 l 0.15}
-}
-dict set kit kd_stage {
-    tail      {type nmos w 8.000 l 1.0 nf 1}
-    head      {type pmos w 6.000 l 1.0 nf 4}
-    switch_n  {type nmos w 1.550 l 0.15 nf 1}
-    switch_p  {type pmos w 2.325 l 0.15 nf 1}
-    keeper_n  {type nmos w 0.42 l 0.15 nf 1}
-    keeper_p  {type pmos w 0.42 l 0.15 nf 1}
-    replica_n {type nmos w 8.000 l 1.0 nf 1}
-    replica_p {type pmos w 6.000 l 1.0 nf 4}
 }

@@ -1,5 +1,5 @@
 # usage: tclsh studies/line_offsets.tcl KIT CORNER DEVICES POINTS SETTLE PERIOD FOLDER
-# DEVICES is a file that sets devices, or "reference" for the kit's k_d stage
+# DEVICES is a file that sets devices, such as the kd_stage.tcl of a sizing
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require tulkin
 
@@ -122,10 +122,7 @@ if {[info script] ne $::argv0} return
 
 lassign $argv kitName corner devicesFile points settle period folder
 set kit [tulkin::kit::load $kitName]
-if {$devicesFile eq "reference"} {
-    set devices [dict get $kit kd_stage]
-} else {
-    source $devicesFile
-}
+source $devicesFile
+set devices [tulkin::cells::line::replicas $kit $devices]
 set output [tulkin::util::ngspice $folder [deck $kit $corner $devices $points $settle $period]]
 report $output $period $points

@@ -1,11 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set kit [tulkin::kit::load sky130]
-set path [tulkin::kd::table_path $kit tt]
+set path [tulkin::kd::table_path $kit dll500 tt]
 if {![file exists $path]} {
     error "no k_d table $path: run make first"
 }
 set rows [tulkin::kd::read $path]
+set measured [tulkin::kd::measured $kit dll500]
 set row [lindex [lsort -real -command {apply {{a b} {
     expr {abs([dict get $a td_ps] - 250) < abs([dict get $b td_ps] - 250) ? -1 : 1}
 }}} $rows] 0]
@@ -16,12 +17,12 @@ set row [lindex [lsort -real -command {apply {{a b} {
 # the line, it takes the edge after sixty periods, when vcp has settled.
 proc second_run {kit row buffered} {
     set vdd [dict get [tulkin::kit::corner $kit tt] vdd]
-    set stage [dict get $kit kd_stage]
+    set stage [tulkin::cells::line::replicas $kit [dict get $::measured devices]]
     set load [expr {[tulkin::cells::stage::node_load $kit] * 1e-15}]
     set cycle [expr {8 * [dict get $row td_ps] * 1e-12}]
     set deck [list "* stored k_d point run again at a fixed VCN" \
         [tulkin::netlist::model_library $kit tt] ".temp 27" \
-        [tulkin::cells::stage::spice $kit kd_stage $stage] \
+        [tulkin::cells::stage::spice $kit kd_stage [tulkin::cells::stage::pick $stage]] \
         "vsupply vdd 0 $vdd" "vground vss 0 0" "vcontrol vcn 0 [dict get $row vcn]"]
     if {$buffered} {
         lappend deck [tulkin::cells::line::replica_spice $kit $stage replica] "ebias vcp 0 replica 0 1"

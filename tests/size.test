@@ -63,9 +63,19 @@ test size-11 {a kit without a load limit fails} -body {
 } -returnCodes error -match glob -result {key "max_load_ff" not known in dictionary}
 
 # HEAD AND TAIL NODES
+# A stage that k_d was measured on
+set measured {
+    tail     {type nmos w 8.000 l 1.0 nf 1}
+    head     {type pmos w 6.000 l 1.0 nf 4}
+    switch_n {type nmos w 1.550 l 0.15 nf 1}
+    switch_p {type pmos w 2.325 l 0.15 nf 1}
+    keeper_n {type nmos w 0.42 l 0.15 nf 1}
+    keeper_p {type pmos w 0.42 l 0.15 nf 1}
+}
+
 # The tail's width scaled so that ts moves by FRACTION of its capacitance
 proc scaled {kit role node fraction} {
-    set reference [dict get $kit kd_stage]
+    set reference $::measured
     set caps [tulkin::cells::stage::node_caps $kit tt $reference]
     set own [tulkin::devices::drain_cap $kit tt [dict get $reference $role]]
     set factor [expr {1 + $fraction * [dict get $caps $node] / $own}]
@@ -73,28 +83,28 @@ proc scaled {kit role node fraction} {
     return $reference
 }
 
-test size-12 {a tail that puts 10.5 % more on ts than the reference fails} -body {
-    tulkin::cells::stage::reference_match $kit [scaled $kit tail ts 0.105]
-} -returnCodes error -match glob -result {ts of the sized stage carries * (+10.5 %, at most 10 %)*}
+test size-12 {a tail that puts 10.5 % more on ts than the measured stage fails} -body {
+    tulkin::cells::stage::reference_match $kit [scaled $kit tail ts 0.105] $measured
+} -returnCodes error -match glob -result {ts of the sized stage carries * (+10.5 %, at most 10 %)}
 
-test size-13 {a tail that puts 10.5 % less on ts than the reference fails} -body {
-    tulkin::cells::stage::reference_match $kit [scaled $kit tail ts -0.105]
-} -returnCodes error -match glob -result {ts of the sized stage carries * (-10.5 %, at most 10 %)*}
+test size-13 {a tail that puts 10.5 % less on ts than the measured stage fails} -body {
+    tulkin::cells::stage::reference_match $kit [scaled $kit tail ts -0.105] $measured
+} -returnCodes error -match glob -result {ts of the sized stage carries * (-10.5 %, at most 10 %)}
 
-test size-14 {a head that puts 10.5 % more on hs fails on hs, with the tail as the reference's} -body {
-    tulkin::cells::stage::reference_match $kit [scaled $kit head hs 0.105]
-} -returnCodes error -match glob -result {hs of the sized stage carries * (+10.5 %, at most 10 %)*}
+test size-14 {a head that puts 10.5 % more on hs fails on hs, with the tail as the measured stage's} -body {
+    tulkin::cells::stage::reference_match $kit [scaled $kit head hs 0.105] $measured
+} -returnCodes error -match glob -result {hs of the sized stage carries * (+10.5 %, at most 10 %)}
 
-test size-15 {a head and a tail within 9.5 % of the reference pass} -body {
+test size-15 {a head and a tail within 9.5 % of the measured stage pass} -body {
     set devices [scaled $kit head hs -0.095]
     dict set devices tail [dict get [scaled $kit tail ts 0.095] tail]
-    tulkin::cells::stage::reference_match $kit $devices
+    tulkin::cells::stage::reference_match $kit $devices $measured
 } -result {}
 
 # The node capacitance adds the source's drain to twice the switch's and the
 # keeper's, here summed term by term.
 test size-16 {ts against its terms summed one by one} -body {
-    set reference [dict get $kit kd_stage]
+    set reference $measured
     set sum 0
     foreach {role count} {tail 1 switch_n 2 keeper_n 2} {
         set sum [expr {$sum + $count * [tulkin::devices::drain_cap $kit tt [dict get $reference $role]]}]

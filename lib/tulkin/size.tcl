@@ -20,15 +20,28 @@ proc tulkin::size::design {target kit} {
     set design [dict create devices {} predict {} bench {}]
     foreach cell $cells {
         set design [tulkin::cells::${cell}::size $target $kit $design]
+        if {[dict exists $design proposal]} break
     }
     return $design
 }
 
+# A stage that k_d still has to be measured on is written as a proposal in
+# place of the sizing, for the k_d step.
 proc tulkin::size::run {target kit} {
     set design [design $target $kit]
     set folder [tulkin::util::build_dir [dict get $kit name] [dict get $target name]]
-    tulkin::util::write_file [file join $folder sizing.tcl] [sizing_file $target $kit $design]
-    tulkin::util::write_file [file join $folder sizing.md] [report $target $kit $design]
+    set outputs [list [file join $folder sizing.tcl] [file join $folder sizing.md]]
+    if {[dict exists $design proposal]} {
+        file delete {*}$outputs
+        set proposal [dict get $design proposal]
+        tulkin::kd::write_proposal $kit [dict get $target name] [dict get $proposal pass] [dict get $proposal devices] [dict get $proposal reason]
+        puts "k_d pass [dict get $proposal pass]: [dict get $proposal reason]"
+        puts "proposed stage: [dict get $proposal devices]"
+        return
+    }
+    file delete [tulkin::kd::proposal_path $kit [dict get $target name]]
+    tulkin::util::write_file [lindex $outputs 0] [sizing_file $target $kit $design]
+    tulkin::util::write_file [lindex $outputs 1] [report $target $kit $design]
     puts [report $target $kit $design]
 }
 

@@ -252,5 +252,7 @@ proc tulkin::tables::build {kit} {
         }
         lappend written [write $kit $corner $role $rows]
     }
+    set folder [tulkin::util::build_dir [dict get $kit name] tables]
+    tulkin::util::write_file [file join $folder tables.list] "[join [lmap path $written {file tail $path}] \n]\n"
     return $written
 }

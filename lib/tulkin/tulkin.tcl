@@ -14,7 +14,7 @@ foreach cell [tulkin::cells::known] {
 }
 
 proc tulkin::usage {} {
-    return "usage: tulkin tables KIT | size TARGET KIT | schematic TARGET KIT | benches TARGET KIT | layout TARGET KIT"
+    return "usage: tulkin tables KIT | kd TARGET KIT | size TARGET KIT | schematic TARGET KIT | benches TARGET KIT | layout TARGET KIT"
 }
 
 proc tulkin::main {arguments} {
@@ -25,14 +25,14 @@ proc tulkin::main {arguments} {
             if {[llength $rest] != 1} {error [usage]}
             set kit [kit::load [lindex $rest 0]]
             tables::build $kit
-            kd::build $kit
         }
-        size - schematic - benches - layout {
+        kd - size - schematic - benches - layout {
             if {[llength $rest] != 2} {error [usage]}
             lassign $rest targetName kitName
             set kit [kit::load $kitName]
             set target [target::load $targetName]
             switch -- $step {
+                kd {kd::build $kit $target}
                 size {size::run $target $kit}
                 schematic {schematic::run $target $kit}
                 benches {benches::run $target $kit}

@@ -25,7 +25,7 @@ namespace eval tulkin::cells::stage {
     # over half a period carries 4 k_d swings of its load (finding B13)
     variable kd_lock_least 0.35
     # Most relative difference between the hs or ts capacitance of the sized
-    # stage and of the kit's k_d reference stage
+    # stage and of the stage that k_d was measured on
     variable node_match 0.10
     variable compliance 0.35
     variable switch_resistance_share 0.12
@@ -50,6 +50,15 @@ namespace eval tulkin::cells::stage {
     }
     variable middle {inp outp - outn inn}  ;# core tracks, bottom up, "-" left empty
     variable through {vcn vcp}             ;# gate tracks that run the whole row
+
+    # K_D PASSES
+    variable kd_step_input 0.5   ;# k_d of a step input, for the first proposal
+    variable kd_passes 3
+    variable kd_widen 1.25       ;# least widening of a proposal that the searches refused
+    # Delays measured at each corner, as fractions of the stage delay at its
+    # lock, beside the points at the top of the compliance range and at the
+    # supply
+    variable kd_points {0.55 0.7 0.85 1.0 1.25}
 
     # CHARACTERISATION
     # Stage delays in one period of a locked line
@@ -136,8 +145,8 @@ proc tulkin::cells::stage::lock_vcn {kit corner devices kdRows frequency taps ex
 }
 
 # The stage current is the tail's at VCN. How far the head follows it
-# through the replica is part of k_d, measured on the reference stage, which
-# the sized stage must match. With no k_d given, it is looked up at that
+# through the replica is part of k_d, measured on a stage that the sized
+# stage must match. With no k_d given, it is looked up at that
 # current.
 proc tulkin::cells::stage::line_frequency {kit corner devices kdRows vcn taps external {kd {}}} {
     set vdd [corner_vdd $kit $corner]
@@ -151,15 +160,13 @@ proc tulkin::cells::stage::line_frequency {kit corner devices kdRows vcn taps ex
 }
 
 # SEARCHES
-proc tulkin::cells::stage::switches {kit devices kdRows delay external {start 0}} {
+proc tulkin::cells::stage::switches {kit devices kdRows delay external start} {
     variable switch_resistance_share
     set vdd [corner_vdd $kit tt]
     set wmin [dict get [tulkin::kit::device $kit nmos] wmin]
     set ratio [dict get $kit sizing p_to_n]
     set l [dict get [tulkin::kit::device $kit nmos] lmin]
-    set kd [dict get [lindex $kdRows [expr {[llength $kdRows] / 2}]] kd]
-    set reference [width [dict get $kit kd_stage switch_n]]
-    for {set wn [expr {max($wmin, $reference, $start)}]} {$wn <= 4.0} {set wn [expr {$wn + 0.02}]} {
+    for {set wn [expr {max($wmin, $start)}]} {$wn <= 4.0} {set wn [expr {$wn + 0.02}]} {
         dict set devices switch_n [fingers $kit nmos $wn $l]
         dict set devices switch_p [fingers $kit pmos [expr {$ratio * $wn}] $l]
         set load [output_load $kit tt $devices $external]
@@ -186,17 +193,16 @@ proc tulkin::cells::stage::source_lengths {kit} {
 }
 
 # Least gate area of the tail that locks inside the compliance range at
-# every corner, meets its mismatch share and covers the range. The tail and
-# the head are never narrower than those of the k_d reference stage. At the
-# top of the range at ss the stage is held back by its head and switches,
-# which the reference's k_d carries, so a narrower stage would be judged by
-# k_d that it does not reach (finding B14). The sized stage must then match
-# the reference, which reference_match checks.
-proc tulkin::cells::stage::tail {kit devices kdTables fref taps external} {
+# every corner, meets its mismatch share and covers the range, at least LEAST
+# wide. The tail and the head are never narrower than those of the stage that
+# k_d was measured on. At the top of the range at ss the stage is held back
+# by its head and switches, which that k_d carries, so a narrower stage would
+# be judged by k_d that it does not reach (findings B14 and R3.4).
+proc tulkin::cells::stage::tail {kit devices kdTables fref taps external least} {
     set best {}
     set bestArea Inf
     set reasons {}
-    set least [width [dict get $kit kd_stage tail]]
+    set least [expr {max($least, [dict get [tulkin::kit::device $kit nmos] wmin])}]
     foreach l [source_lengths $kit] {
         for {set total $least} {$total <= 80.0} {set total [expr {$total * 1.04}]} {
             set tail [fingers $kit nmos $total $l]
@@ -260,12 +266,12 @@ proc tulkin::cells::stage::range_edges {kit devices kdTables taps external} {
 
 # The head carries the tail's current through the replica mirror. Its gate
 # voltage at the highest current must leave VCP inside compliance.
-proc tulkin::cells::stage::head {kit devices locks} {
+proc tulkin::cells::stage::head {kit devices locks least} {
     variable shares
     variable compliance
     set best {}
     set bestArea Inf
-    set least [width [dict get $kit kd_stage head]]
+    set least [expr {max($least, [dict get [tulkin::kit::device $kit pmos] wmin])}]
     foreach l [source_lengths $kit] {
         for {set total $least} {$total <= 120.0} {set total [expr {$total * 1.04}]} {
             set head [fingers $kit pmos $total $l]
@@ -355,21 +361,17 @@ proc tulkin::cells::stage::node_caps {kit corner devices} {
 }
 
 # k_d holds for the sized stage only if its hs and ts carry the capacitance
-# of the kit's reference stage, on which k_d was measured.
-proc tulkin::cells::stage::reference_match {kit devices} {
+# of the stage that k_d was measured on.
+proc tulkin::cells::stage::reference_match {kit devices measured} {
     variable node_match
     set sized [node_caps $kit tt $devices]
-    set reference [node_caps $kit tt [dict get $kit kd_stage]]
+    set reference [node_caps $kit tt $measured]
     foreach node {ts hs} {
         set difference [expr {[dict get $sized $node] / [dict get $reference $node] - 1}]
         if {abs($difference) > $node_match} {
-            set roles [dict create]
-            foreach role {tail head} {
-                dict set roles $role [dict get $devices $role]
-            }
-            error [format "%s of the sized stage carries %.2f fF against %.2f fF on the kit's k_d reference stage (%+.1f %%, at most %.0f %%); set kd_stage to %s and rebuild the tables" \
+            error [format "%s of the sized stage carries %.2f fF against %.2f fF on the stage that k_d was measured on (%+.1f %%, at most %.0f %%)" \
                 $node [expr {[dict get $sized $node] * 1e15}] [expr {[dict get $reference $node] * 1e15}] \
-                [expr {100 * $difference}] [expr {100 * $node_match}] $roles]
+                [expr {100 * $difference}] [expr {100 * $node_match}]]
         }
     }
 }
@@ -387,45 +389,163 @@ proc tulkin::cells::stage::kd_lock {locks} {
     }
 }
 
-# SIZING
-proc tulkin::cells::stage::size {target kit design} {
-    variable shares
-    variable compliance
-    set fref [dict get $target fref]
-    set taps [dict get $target taps]
-    set delay [expr {1.0 / ($fref * $taps)}]
-    set external [node_load $kit]
-    set kdTables {}
+# K_D PASSES
+# Before the first pass k_d is a step input's, the same at every current. The
+# output then slews at I_T / C_L, which stands for the measured slew.
+proc tulkin::cells::stage::step_input {kit devices external} {
+    variable kd_step_input
+    set tables {}
     foreach corner [dict keys [dict get $kit corners]] {
-        dict set kdTables $corner [tulkin::kd::read [tulkin::kd::table_path $kit $corner]]
+        set load [output_load $kit $corner $devices $external]
+        set rows {}
+        foreach current {0.0 1.0} {
+            lappend rows [dict create vcn 0 td_ps 0 it_ua [expr {$current * 1e6}] cl_ff [expr {$load * 1e15}] \
+                kd $kd_step_input slew_mv_ps [expr {$current / $load * 1e-9}]]
+        }
+        dict set tables $corner $rows
     }
+    return $tables
+}
 
-    set devices [pick [dict get $kit kd_stage]]
+# A refused stage that k_d was measured on, widened in its tail and head by
+# the square of its shortfall at the top of the range at ss, and by at least
+# kd_widen. Part of the delay there is set by the switches and the head in
+# series, which more tail current does not shorten, so the shortfall alone
+# widens too little (finding R3.4).
+proc tulkin::cells::stage::widen {kit devices kdTables fref taps external} {
+    variable kd_widen
+    variable range
+    variable range_design_margin
+    set edges [range_edges $kit $devices $kdTables $taps $external]
+    set shortfall [expr {$range_design_margin * [dict get $range ss] * $fref / [dict get $edges fmax]}]
+    set factor [expr {max($kd_widen, $shortfall * $shortfall)}]
+    foreach role {tail head} {
+        set size [dict get $devices $role]
+        dict set devices $role [fingers $kit [dict get $size type] [expr {$factor * [width $size]}] [dict get $size l]]
+    }
+    return $devices
+}
+
+# The points that k_d is measured at, around each corner's lock: delays in ps
+# that VCN is searched for, and VCN held where the range check looks and at
+# the supply, each starting from the lock's period
+proc tulkin::cells::stage::kd_plan {target kit corner} {
+    variable kd_points
+    variable tuning
+    variable compliance
+    if {![dict exists $tuning $corner]} {
+        error "no lock point at corner $corner"
+    }
+    set lock [expr {1e12 / ([dict get $tuning $corner] * [dict get $target fref] * [dict get $target taps])}]
+    set points [lmap point $kd_points {dict create delay [format %.4g [expr {$point * $lock}]]}]
+    set vdd [corner_vdd $kit $corner]
+    foreach vcn [list [expr {$vdd - $compliance}] $vdd] {
+        lappend points [dict create vcn [format %.4g $vcn] delay [format %.4g $lock]]
+    }
+    return $points
+}
+
+# The least tail, head and switches that meet their checks with the given
+# k_d. None is narrower than in the stage that k_d was measured on. The
+# switches grow until their threshold share fits as well.
+proc tulkin::cells::stage::search {kit fref taps kdTables measured external} {
+    variable shares
+    set delay [expr {1.0 / ($fref * $taps)}]
     set keeper [dict get $kit sizing keeper]
-    dict set devices keeper_n [dict create type nmos w [dict get $keeper w] l [dict get $keeper l] nf 1]
-    dict set devices keeper_p [dict create type pmos w [dict get $keeper w] l [dict get $keeper l] nf 1]
-
-    # Switches grow until their threshold share fits as well
-    set start 0
+    set devices {}
+    foreach {role type} {keeper_n nmos keeper_p pmos} {
+        dict set devices $role [dict create type $type w [dict get $keeper w] l [dict get $keeper l] nf 1]
+    }
+    set least {tail 0 head 0 switch_n 0}
+    if {$measured ne ""} {
+        foreach role {tail head switch_n} {
+            dict set least $role [width [dict get $measured $role]]
+        }
+    }
+    set start [dict get $least switch_n]
     for {set round 0} {$round < 30} {incr round} {
         set devices [switches $kit $devices [dict get $kdTables tt] $delay $external $start]
-        set tail [tail $kit $devices $kdTables $fref $taps $external]
+        set tail [tail $kit $devices $kdTables $fref $taps $external [dict get $least tail]]
         set devices [dict get $tail devices]
         set locks [dict get $tail locks]
-        set head [head $kit $devices $locks]
+        set head [head $kit $devices $locks [dict get $least head]]
         dict set devices head [dict get $head head]
-        dict set tail edges [range_edges $kit $devices $kdTables $taps $external]
+        set edges [range_edges $kit $devices $kdTables $taps $external]
         set terms [sigma $kit $devices [dict get $locks tt-1.0] [dict get $tail tail_sigma] [dict get $head sigma] [dict get $kdTables tt]]
-
         if {[dict get $terms switch] <= [dict get $shares switch]} break
         set start [expr {[width [dict get $devices switch_n]] * 1.02}]
     }
+    return [dict create devices [pick $devices] locks $locks edges $edges terms $terms head_vsg [dict get $head vsg]]
+}
+
+# One pass: the stage sized with the k_d of the last pass, and whether it
+# matches the stage that k_d was measured on. A stage that does not match is
+# the next proposal. A search that refuses every stage at least as wide as
+# the measured one widens the next proposal instead. The last pass must
+# match.
+proc tulkin::cells::stage::pass {kit fref taps kdTables measured pass external} {
+    variable kd_passes
+    if {[catch {search $kit $fref $taps $kdTables $measured $external} found]} {
+        if {$pass == 0} {
+            error "the first proposal, with a step input's k_d, refused every stage: $found"
+        }
+        if {$pass >= $kd_passes} {
+            error "k_d pass $pass of $kd_passes refused every stage at least as wide as the one it was measured on: $found"
+        }
+        return [dict create proposal [widen $kit $measured $kdTables $fref $taps $external] \
+            reason "k_d of pass $pass refused every stage at least as wide, so the tail and the head are widened: $found"]
+    }
+    if {$pass == 0} {
+        return [dict create proposal [pick [dict get $found devices]] reason "first proposal, with a step input's k_d"]
+    }
+    if {[catch {reference_match $kit [dict get $found devices] $measured} mismatch]} {
+        if {$pass >= $kd_passes} {
+            error "k_d pass $pass of $kd_passes does not match: $mismatch"
+        }
+        return [dict create proposal [pick [dict get $found devices]] reason "pass $pass does not match: $mismatch"]
+    }
+    return $found
+}
+
+# SIZING
+proc tulkin::cells::stage::size {target kit design} {
+    variable compliance
+    set fref [dict get $target fref]
+    set taps [dict get $target taps]
+    set external [node_load $kit]
+
+    set measured [tulkin::kd::measured $kit [dict get $target name]]
+    if {$measured eq ""} {
+        set pass 0
+        set stage {}
+        set keeper [dict get $kit sizing keeper]
+        set smallest [dict create]
+        foreach role [roles] {
+            set type [expr {[string match *_p $role] || $role eq "head" ? "pmos" : "nmos"}]
+            dict set smallest $role [dict create type $type w [dict get $keeper w] l [dict get $keeper l] nf 1]
+        }
+        set kdTables [step_input $kit $smallest $external]
+    } else {
+        set pass [dict get $measured pass]
+        set stage [dict get $measured devices]
+        set kdTables {}
+        foreach corner [dict keys [dict get $kit corners]] {
+            dict set kdTables $corner [tulkin::kd::read [tulkin::kd::table_path $kit [dict get $target name] $corner]]
+        }
+    }
+    set found [pass $kit $fref $taps $kdTables $stage $pass $external]
+    if {[dict exists $found proposal]} {
+        dict set design proposal [dict create pass $pass devices [dict get $found proposal] reason [dict get $found reason]]
+        return $design
+    }
+    set devices [dict get $found devices]
+    set locks [dict get $found locks]
+    set terms [dict get $found terms]
     limits $kit [dict get $locks tt-1.0 load] [dict get $terms stage]
     kd_lock $locks
-    reference_match $kit $devices
 
     set nominal [dict get $locks tt-1.0]
-    set edges [dict get $tail edges]
+    set edges [dict get $found edges]
     foreach role [dict keys $devices] {
         dict set design devices $role [dict get $devices $role]
     }
@@ -433,7 +553,8 @@ proc tulkin::cells::stage::size {target kit design} {
     dict set design nominal $nominal
     dict set design edges $edges
     dict set design terms $terms
-    dict set design head_vsg [dict get $head vsg]
+    dict set design head_vsg [dict get $found head_vsg]
+    dict set design kd_pass $pass
     dict set design external $external
     dict set design compliance $compliance
     dict set design switch_resistance [dict create n [on_resistance $kit tt [dict get $devices switch_n]] p [on_resistance $kit tt [dict get $devices switch_p]]]
@@ -479,7 +600,8 @@ proc tulkin::cells::stage::report {target kit design} {
         "| Check | Predicted | Limit |" "|---|---|---|" \
         [format "| Line frequency at ss, VCN %.2f V | %.0f MHz | at least %.0f MHz |" [dict get $edges vcn_high] [expr {[dict get $edges fmax] * 1e-6}] [expr {1.44 * $fref * 1e-6}]] \
         [format "| Line frequency at ff, VCN %.2f V, least stored k_d | %.0f MHz | at most %.0f MHz |" [dict get $edges vcn_low] [expr {[dict get $edges fmin] * 1e-6}] [expr {0.66 * $fref * 1e-6}]]
-    lappend lines "" "## Measured k_d" "" "| Corner | VCN range (V) | k_d range |" "|---|---|---|"
+    lappend lines "" "## Measured k_d" "" "k_d was measured on this stage in pass [dict get $design kd_pass]." "" \
+        "| Corner | VCN range (V) | k_d range |" "|---|---|---|"
     dict for {corner rows} [dict get $design kd] {
         set values [lmap row $rows {dict get $row kd}]
         lappend lines [format "| %s | %.2f to %.2f | %.3f to %.3f |" $corner [dict get [lindex $rows 0] vcn] [dict get [lindex $rows end] vcn] \
@@ -552,23 +674,21 @@ proc tulkin::cells::stage::benches {sizing target kit folder} {
 # settled vcp is its operating point again. So the heads take the replica's
 # voltage through a buffer, which the kick cannot move, and the point is
 # taken after six periods, when the head and tail nodes have settled.
-proc tulkin::cells::stage::kd_deck {kit corner delays} {
+proc tulkin::cells::stage::kd_deck {kit corner stage points} {
     variable kd_stages
-    variable kd_steps
-    variable kd_settle
     set values [tulkin::kit::corner $kit $corner]
     set vdd [dict get $values vdd]
-    set stage [dict get $kit kd_stage]
+    set devices [tulkin::cells::line::replicas $kit $stage]
     set external [expr {[node_load $kit] * 1e-15}]
-    set first [expr {$kd_stages * [lindex $delays 0] * 1e-12}]
+    set first [expr {$kd_stages * [dict get [lindex $points 0] delay] * 1e-12}]
     set lines [list "* k_d of one stage driving another at $corner" \
         [tulkin::netlist::model_library $kit $corner] \
         ".temp [dict get $values temp]" \
-        [spice $kit kd_stage $stage] \
+        [spice $kit kd_stage [pick $devices]] \
         "vsupply vdd 0 $vdd" \
         "vground vss 0 0" \
         "vcontrol vcn 0 $vdd" \
-        [tulkin::cells::line::replica_spice $kit $stage replica] \
+        [tulkin::cells::line::replica_spice $kit $devices replica] \
         "ebias vcp 0 replica 0 1" \
         "vinp inp 0 pulse(0 $vdd 0.5n 50p 50p [expr {$first / 2 - 50e-12}] $first)" \
         "vinn inn 0 pulse($vdd 0 0.5n 50p 50p [expr {$first / 2 - 50e-12}] $first)"]
@@ -579,50 +699,89 @@ proc tulkin::cells::stage::kd_deck {kit corner delays} {
         set previous [list ${name}p ${name}n]
     }
     lappend lines ".control" "set num_threads=1"
-    foreach delay $delays {
-        set target [expr {$delay * 1e-12}]
-        set cycle [expr {$kd_stages * $target}]
-        set width [expr {$cycle / 2 - 50e-12}]
-        set risen [expr {0.5e-9 + $kd_settle * $cycle}]
-        set fallen [expr {0.5e-9 + ($kd_settle - 0.5) * $cycle}]
-        set stop [expr {0.5e-9 + ($kd_settle + 1.5) * $cycle}]
-        set step [expr {max(2e-12, $cycle / 1000)}]
-        set run [list "tran $step $stop" \
-            "let da = v(ap) - v(an)" "let db = v(bp) - v(bn)" \
-            "let ar = -1" "let br = -1" "let af = -1" "let bf = -1" \
-            "meas tran ar when da=0 rise=1 td=$risen" "meas tran br when db=0 rise=1 td=$risen" \
-            "meas tran af when da=0 fall=1 td=$fallen" "meas tran bf when db=0 fall=1 td=$fallen"]
-        lappend lines "alter @vinp\[pulse\] = \[ 0 $vdd 0.5n 50p 50p $width $cycle \]" \
-            "alter @vinn\[pulse\] = \[ $vdd 0 0.5n 50p 50p $width $cycle \]" \
-            "set vcn_low = 0" "set vcn_high = $vdd" \
-            "repeat $kd_steps" \
-            "let vcn_try = (\$vcn_low + \$vcn_high) / 2" \
-            "alter vcontrol dc = \$&vcn_try" \
-            {*}$run \
-            "let too_slow = 1" \
-            "if ar > 0" "if br > ar" "if br - ar < $target" "if af > 0" "if bf > af" "if bf - af < $target" \
-            "let too_slow = 0" "end" "end" "end" "end" "end" "end" \
-            "if too_slow > 0" "set vcn_low = \$&vcn_try" "else" "set vcn_high = \$&vcn_try" "end" \
-            "destroy all" \
-            "end" \
-            "let vcn_found = \$vcn_high" \
-            "alter vcontrol dc = \$&vcn_found" \
-            {*}$run \
-            "let edge = -1" \
-            "meas tran edge trig db val=[expr {-0.6 * $vdd}] rise=1 td=$risen targ db val=[expr {0.6 * $vdd}] rise=1 td=$risen" \
-            "let rising = br - ar" "let falling = bf - af" \
-            "echo point \$&vcn_found \$&rising \$&falling \$&edge" \
-            "destroy all"
+    foreach point $points {
+        if {[dict exists $point vcn]} {
+            lappend lines {*}[kd_fixed $vdd [dict get $point vcn] [dict get $point delay]]
+        } else {
+            lappend lines {*}[kd_search $vdd [dict get $point delay]]
+        }
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
 }
 
+# One transient run at the input period in the string variable cycle, its
+# crossings of stage A and B after settling, and the edge time of B
+proc tulkin::cells::stage::kd_run {vdd} {
+    variable kd_settle
+    return [list \
+        "let half = \$cycle / 2 - 50e-12" \
+        "alter @vinp\[pulse\] = \[ 0 $vdd 0.5n 50p 50p \$&half \$cycle \]" \
+        "alter @vinn\[pulse\] = \[ $vdd 0 0.5n 50p 50p \$&half \$cycle \]" \
+        "let risen = 0.5e-9 + $kd_settle * \$cycle" \
+        "let fallen = 0.5e-9 + [expr {$kd_settle - 0.5}] * \$cycle" \
+        "let stop = 0.5e-9 + [expr {$kd_settle + 1.5}] * \$cycle" \
+        "let step = \$cycle / 1000" \
+        "if step < 2e-12" "let step = 2e-12" "end" \
+        "tran \$&step \$&stop" \
+        "let da = v(ap) - v(an)" "let db = v(bp) - v(bn)" \
+        "let ar = -1" "let br = -1" "let af = -1" "let bf = -1" "let edge = -1" \
+        "meas tran ar when da=0 rise=1 td=\$&risen" "meas tran br when db=0 rise=1 td=\$&risen" \
+        "meas tran af when da=0 fall=1 td=\$&fallen" "meas tran bf when db=0 fall=1 td=\$&fallen" \
+        "meas tran edge trig db val=[expr {-0.6 * $vdd}] rise=1 td=\$&risen targ db val=[expr {0.6 * $vdd}] rise=1 td=\$&risen" \
+        "let rising = br - ar" "let falling = bf - af"]
+}
+
+# VCN searched until stage B delays one eighth of the input period. A delay
+# that the stage does not reach below the supply is reported as beyond it.
+proc tulkin::cells::stage::kd_search {vdd delay} {
+    variable kd_stages
+    variable kd_steps
+    set target [expr {$delay * 1e-12}]
+    set cycle [expr {$kd_stages * $target}]
+    set lines [list "set cycle = $cycle" "set vcn_low = 0" "set vcn_high = $vdd" \
+        "repeat $kd_steps" \
+        "let vcn_try = (\$vcn_low + \$vcn_high) / 2" \
+        "alter vcontrol dc = \$&vcn_try" \
+        {*}[kd_run $vdd] \
+        "let too_slow = 1" \
+        "if ar > 0" "if br > ar" "if br - ar < $target" "if af > 0" "if bf > af" "if bf - af < $target" \
+        "let too_slow = 0" "end" "end" "end" "end" "end" "end" \
+        "if too_slow > 0" "set vcn_low = \$&vcn_try" "else" "set vcn_high = \$&vcn_try" "end" \
+        "destroy all" \
+        "end" \
+        "let vcn_found = \$vcn_high" \
+        "if vcn_found >= $vdd" \
+        "echo beyond $delay" \
+        "else" \
+        "alter vcontrol dc = \$&vcn_found" \
+        {*}[kd_run $vdd] \
+        "echo point \$&vcn_found \$&rising \$&falling \$&edge" \
+        "destroy all" \
+        "end"]
+    return $lines
+}
+
+# VCN held, and the input period set to eight measured stage delays, four
+# times over from a period of eight times DELAY
+proc tulkin::cells::stage::kd_fixed {vdd vcn delay} {
+    variable kd_stages
+    set cycle [expr {$kd_stages * $delay * 1e-12}]
+    set lines [list "alter vcontrol dc = $vcn" "set cycle = $cycle" "repeat 4" {*}[kd_run $vdd] \
+        "if rising > 0" "if falling > 0" \
+        "let next = $kd_stages * (rising + falling) / 2" "set cycle = \$&next" \
+        "end" "end" \
+        "destroy all" "end" \
+        {*}[kd_run $vdd] \
+        "echo point $vcn \$&rising \$&falling \$&edge" \
+        "destroy all"]
+    return $lines
+}
+
 # k_d = t_d * I_T / (C_L * VDD), with I_T and C_L from the tables in the
 # sizer's own terms, so that its prediction uses k_d exactly as measured.
-proc tulkin::cells::stage::kd_row {kit corner vcn delay edge} {
+proc tulkin::cells::stage::kd_row {kit corner stage vcn delay edge} {
     set vdd [dict get [tulkin::kit::corner $kit $corner] vdd]
-    set stage [dict get $kit kd_stage]
     set current [saturated_current $kit $corner [dict get $stage tail] $vcn]
     set load [output_load $kit $corner $stage [node_load $kit]]
     set kd [expr {$delay * $current / ($load * $vdd)}]

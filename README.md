@@ -49,4 +49,4 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 - doc/design_review.rst holds the findings against the plan and the test or run that covers each.
 - doc/ci_time.rst records the simulation cost of each testbench.
-- studies/line_offsets.tcl runs the schematic line with a source in series with each gate of stage 3, for the findings on the stage's mismatch. For example, `tclsh studies/line_offsets.tcl sky130 tt reference "0.851 {} 0.851 {mh 0.002}" 20 2e-9 build/studies/offsets` puts 2 mV on the head of the kit's reference stage.
+- studies/line_offsets.tcl runs the schematic line with a source in series with each gate of stage 3, for the findings on the stage's mismatch. For example, `tclsh studies/line_offsets.tcl sky130 tt build/sky130/dll500/kd_stage.tcl "0.851 {} 0.851 {mh 0.002}" 20 2e-9 build/studies/offsets` puts 2 mV on the head of the stage that k_d was last measured on.

@@ -77,7 +77,10 @@ proc tulkin::kd::proposal_path {kit targetName} {
 # The stage that the stored tables were measured on, with its pass, or
 # nothing before the first pass
 proc tulkin::kd::measured {kit targetName} {
-    set path [stage_path $kit $targetName]
+    return [read_stage [stage_path $kit $targetName]]
+}
+
+proc tulkin::kd::read_stage {path} {
     if {![file exists $path]} {
         return {}
     }

@@ -401,3 +401,103 @@ bench.
        keepers and the extracted edges are not in its model (B7), so the
        finding stays open for the block's tap-4 row.
      - Row line_tap4_mismatch.
+
+Third review
+------------
+
+The plan was read again after the first build, against the requirements and
+the changed plan (Design review of the architecture, section Third reading).
+The findings below are in our words. A finding whose part is not built yet
+names the part that will carry its test, and its row stays in
+signoff/pending until that test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3.1
+     - Tap 0 still rises faster than tap 8 (303 against 342 ps at tt, B11).
+       Through a two-inverter tap buffer the difference becomes 8.5 ps of
+       static phase error at tt and 12.9 ps at ss. With the pump's 7 ps and
+       2 ps of injection that is 21.9 ps against the 20 ps limit.
+     - serious
+     - The front stage's outputs carry exactly a tap's load: a tap buffer
+       input, a multiplexer dummy input and tap-length wiring.
+     - Line, in its next revision: a line row on the rise times of tap 0 and tap 8,
+       within 8 ps at every corner. Loop (not built yet): the track bench on
+       row static_phase_error.
+   * - R3.2
+     - The tap-4 budget does not close. The open line alone spread 3.95 deg
+       at three sigma over 40 samples (sigma 7.3 ps) where the plan allowed
+       4.6 ps. With the buffers and the pump that is 4.2 deg, and with the
+       1.4 deg systematic part 5.6 deg against 5 deg.
+     - serious
+     - The open line gets its own share, three sigma at most 2.5 deg. Each
+       mismatch term is measured by an offset on one gate of the extracted
+       line, the sizer's model carries every term, and the devices that
+       dominate get the area.
+     - Line, in its next revision: row line_tap4_mismatch held to 2.5 deg. Loop (not
+       built yet): the track bench on row tap4_mismatch.
+   * - R3.3
+     - The CI budget does not close. The shortest forms of the loop's
+       benches come to about 9,200 simulated ns per kit, 39 minutes on 8
+       cores for both kits before the layout checks. A swapped-detector run
+       cannot stop at a rail while the guard keeps resetting, and a 10 us
+       pause at a 5 ps step costs about 10,000 CPU seconds.
+     - serious
+     - The simulated ns of every row are planned in a table. The line bench
+       settles in one run. Track and Monte Carlo runs start primed from the
+       node voltages of a settled run. Acquire stops as unlocked on the
+       guard's second firing, and a pause is simulated with a coarse step.
+     - The table of simulated ns per row in Simulation cost in CI, the
+       one-run line bench and the range bench (tests benches-16 and on),
+       and the wall time that .ci/run prints. The loop's forms are carried
+       by the loop's benches (not built yet).
+   * - R3.4
+     - The k_d passes can fail to converge. A first sizing from an 8 um
+       stage picked a 6.29 um tail, and k_d measured on it refused every
+       tail, because at the top of the range at ss the head and the
+       switches in series hold the edge back (B14).
+     - serious
+     - k_d is measured on the stage that the sizer proposes. The first
+       proposal takes a step input's k_d of 0.5, a pass may only widen the
+       tail and the head relative to the stage that k_d was measured on, a
+       refused proposal widens the next one by the square of its shortfall
+       in fmax, and the Makefile runs at most three passes and fails with
+       the reason. This replaces the kit's reference stage of B14 and B16.
+     - Tests passes-1 to passes-21 on the two passes that dll500 took
+       (narrow first proposal refused and widened, match on the second
+       pass, failures on the third), and every build of the sizing.
+   * - R3.5
+     - VCP follows VCN through the replica's pole (about 11 ns at tt and
+       14 ns at ss), so the loop is of second order. At ss, 600 MHz and
+       G = 0.5 its damping is 0.29 to 0.34, 32 to 38 % overshoot. No row
+       fails, but a bound on G alone does not bound the ringing.
+     - minor
+     - The loop check includes the pole and holds the damping at 0.5 or
+       more.
+     - Loop (not built yet): the sizing report's loop table and the acquire
+       bench.
+   * - R3.6
+     - The layout paragraph still drew a tied-input dummy in front of
+       stage 0.
+     - minor
+     - The row starts with the front stage.
+     - The line layout (front stage xdf first in the row, B3) and its LVS in
+       every sign-off run.
+   * - R3.7
+     - The power table counted nine output buffers where there are ten.
+     - minor
+     - Ten buffers. The SKY130 design value is 1.74 mW.
+     - Loop (not built yet): the track bench on row power.
+   * - R3.8
+     - The order of work built the loop cells before the second kit existed.
+     - minor
+     - SG13G2 comes before the loop cells, and every later cell is generated
+       for both kits.
+     - The order of work. SG13G2 follows the line's budgets on SKY130.

@@ -17,11 +17,14 @@ Each step can be run alone, and writes under build/KIT/:
 
 | Step | Command | Writes |
 |---|---|---|
-| Characterise | `tclsh bin/tulkin tables sky130` | tables/DEVICE_CORNER.tsv, tables/kd_CORNER.tsv |
-| Size | `tclsh bin/tulkin size dll500 sky130` | dll500/sizing.tcl, dll500/sizing.md |
+| Characterise | `tclsh bin/tulkin tables sky130` | tables/DEVICE_CORNER.tsv, tables/tables.list |
+| Size | `tclsh bin/tulkin size dll500 sky130` | dll500/sizing.tcl and dll500/sizing.md, or dll500/proposal.tcl |
+| Stage constant | `tclsh bin/tulkin kd dll500 sky130` | dll500/kd_CORNER.tsv, dll500/kd_stage.tcl |
 | Schematics | `tclsh bin/tulkin schematic dll500 sky130` | dll500/xschem/, dll500/spice/ |
 | Testbenches | `tclsh bin/tulkin benches dll500 sky130` | dll500/xschem/tb_*.sch, dll500/benches/ |
 | Layout | `tclsh bin/tulkin layout dll500 sky130` | dll500/mag/, dll500/gds/ |
+
+k_d is measured on the stage that the sizer proposes. Until k_d has been measured on a stage that the sizing matches, the size step writes proposal.tcl instead of the sizing, and the k_d step measures k_d on that proposal. The first proposal takes a step input's k_d of 0.5, and every later one is at least as wide in its tail and head. `make` runs at most three passes of k_d and sizing, and fails with the reason if the third does not match.
 
 The steps walk the cells that the target lists (targets/dll500.tcl has `cells {stage line}`), in that order. Each cell has one generator file under lib/tulkin/cells/ with its sizing, schematic, layout and bench, so a new cell is one new file and one name in the target's list. A generator defines, in namespace tulkin::cells::NAME, the procedures size and report (the sizing step), views (the cells it emits), schematic, layout and benches.
 

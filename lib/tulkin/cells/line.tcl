@@ -27,7 +27,6 @@ namespace eval tulkin::cells::line {
     variable pitch 400
 
     # BENCH
-    variable search_steps 8
     # A 4 ps step hangs ngspice 45 on the 17th edge of the input pulses, at
     # 32.1 ns. A 10 ps step passes it and runs 1.5 times faster than 5 ps.
     variable step 10e-12
@@ -38,15 +37,20 @@ namespace eval tulkin::cells::line {
     # so each window ends a quarter period away from the edges.
     variable window 1.75
     variable slow_window 5.25
-    # Periods of settling before the edge that the line's figures are taken
-    # on, and before the edge of each settled trim step
+    # Periods of settling before the edge that the line's figures are taken on
     variable settled 20
-    variable trim_settled 20
-    variable trim_steps 6
-    # Figures that tb_line prints, in order
-    variable figures {
-        delay_ps tap4_deg delay_error_pct vcn_v fmax_mhz fmin_mhz rise_tap0_ps rise_tap8_ps
-    }
+
+    # Loop of the line bench
+    variable loop_step 0.11                ;# mV of VCN per ps of period error, each period
+    variable loop_capacitance 1e-12
+    variable loop_leak 1e12                ;# ohm, a DC path for the operating point
+    variable detector_width 0.05           ;# V, of each tanh in the detector
+    variable residual_limit 0.5            ;# ps, tap 8 against tap 0's next edge
+    variable residual_edges 3
+
+    # Figures that tb_line and tb_range print, in order
+    variable figures {delay_ps tap4_deg delay_error_pct vcn_v rise_tap0_ps rise_tap8_ps}
+    variable range_figures {fmax_mhz fmin_mhz}
 }
 
 proc tulkin::cells::line::ports {taps} {
@@ -376,30 +380,40 @@ proc tulkin::cells::line::draw {line frame plan cells} {
 }
 
 # BENCH
-# Writes FOLDER/xschem/tb_line.sch and its netlist FOLDER/benches/line.spice.
+# Writes FOLDER/xschem/tb_line.sch and tb_range.sch, and their netlists
+# FOLDER/benches/line.spice and range.spice.
 proc tulkin::cells::line::benches {sizing target kit folder} {
     tulkin::util::require_keys $sizing {target taps {bench tap_load_ff} {bench td_ps}} "sizing"
     search_range $sizing
     tulkin::util::require_keys $target {fref} "target"
     set cell [dict get $sizing target]_line
     set drawings [file join $folder xschem]
-    set decks [file join $folder benches]
+    set folders [file join $folder benches]
     if {![file exists [file join $drawings $cell.sym]]} {
         error "no symbol [file join $drawings $cell.sym] (run tulkin schematic first)"
     }
-    file mkdir $decks
+    file mkdir $folders
 
-    set body [bench_script $sizing $target $cell $drawings $decks]
-    tulkin::xschem::run $kit $drawings tb_line $body
-    set deck [file join $decks line.spice]
-    if {![file exists $deck]} {
-        error "xschem wrote no deck $deck (see [file join $drawings tb_line.log])"
+    set stages [dict get $sizing taps]
+    set titles [dict create \
+        line "VCN settled for one period over $stages stages by a loop in the bench" \
+        range "line frequency at either end of the VCN range"]
+    set decks {}
+    dict for {bench title} $titles {
+        set body [bench_script $sizing $target $cell $bench $drawings $folders]
+        tulkin::xschem::run $kit $drawings tb_$bench $body
+        set deck [file join $folders $bench.spice]
+        if {![file exists $deck]} {
+            error "xschem wrote no deck $deck (see [file join $drawings tb_$bench.log])"
+        }
+        tulkin::xschem::title_deck $deck "* tb_$bench: [dict get $sizing target] line on [dict get $kit name], $title"
+        lappend decks $deck
     }
-    tulkin::xschem::title_deck $deck "* tb_line: [dict get $sizing target] line on [dict get $kit name], VCN searched for one period over eight stages"
-    return [list $deck]
+    return $decks
 }
 
-proc tulkin::cells::line::bench_script {sizing target cell drawings decks} {
+# The line bench drives vcn from the loop, the range bench from a source
+proc tulkin::cells::line::bench_script {sizing target cell bench drawings decks} {
     variable edge
     variable start
     set taps [dict get $sizing taps]
@@ -418,16 +432,18 @@ proc tulkin::cells::line::bench_script {sizing target cell drawings decks} {
     }
     append text [list label_pins xdut 0 $nets] \n
 
-    # SUPPLY, CONTROL AND INPUT
+    # SUPPLY AND INPUT
     set high [expr {$period / 2 - $edge}]
     set pulse [format "pulse(%s %s %g %g %g %g %g)" 0 {{vdd}} $start $edge $edge $high $period]
     set inverse [format "pulse(%s %s %g %g %g %g %g)" {{vdd}} 0 $start $edge $edge $high $period]
     set sources [list \
         Vvdd vdd 0 "{vdd}" \
         Vvss vss 0 0 \
-        Vvcn vcn vss [tulkin::xschem::decimal [dict get $sizing bench vcn_predicted]] \
         Vinp inp vss $pulse \
         Vinn inn vss $inverse]
+    if {$bench eq "range"} {
+        lappend sources Vvcn vcn vss [tulkin::xschem::decimal [dict get $sizing bench vcn_predicted]]
+    }
     set x -600
     foreach {name plus minus value} $sources {
         append text [list xschem instance vsource.sym $x 400 0 0 "name=$name value=\"$value\""] \n
@@ -445,18 +461,24 @@ proc tulkin::cells::line::bench_script {sizing target cell drawings decks} {
         }
     }
 
-    set code [string map {\\ \\\\ \" \\\"} [control $sizing $target]]
+    if {$bench eq "line"} {
+        append text [loop_script $sizing $target]
+        set code [line_control $sizing $target]
+    } else {
+        set code [range_control $sizing $target]
+    }
+    set code [string map {\\ \\\\ \" \\\"} $code]
     append text [list xschem instance code.sym -600 900 0 0 "name=control only_toplevel=false value=\"$code\""] \n
-    append text [list xschem saveas [file join $drawings tb_line.sch] schematic] \n
+    append text [list xschem saveas [file join $drawings tb_$bench.sch] schematic] \n
     append text [list set netlist_dir $decks] \n
     append text "set top_is_subckt 0\n"
-    append text [list xschem set netlist_name line.spice] \n
+    append text [list xschem set netlist_name $bench.spice] \n
     append text "xschem netlist\n"
     return $text
 }
 
-# The VCN range searched runs from the compliance margin bench.vcn_margin
-# to the supply less that margin. The deck takes the supply from the corner.
+# The VCN range runs from the compliance margin bench.vcn_margin to the
+# supply less that margin. The deck takes the supply from the corner.
 proc tulkin::cells::line::search_range {sizing} {
     tulkin::util::require_keys $sizing {{bench vcn_margin} {bench vcn_predicted}} "sizing"
     set margin [dict get $sizing bench vcn_margin]
@@ -466,65 +488,82 @@ proc tulkin::cells::line::search_range {sizing} {
     return [tulkin::xschem::decimal $margin]
 }
 
-# One bisection of VCN between the string variables vcn_low and vcn_high. A
-# run whose last tap does not cross on the given edge, or crosses a period or
-# more after tap 0, counts as too slow.
-proc tulkin::cells::line::bisection {name steps step stop edge last lastn} {
-    return [string map [list @NAME@ $name @STEPS@ $steps @STEP@ $step @STOP@ $stop @EDGE@ $edge @LAST@ $last @LASTN@ $lastn] {repeat @STEPS@
-  let vcn_try = ($vcn_low + $vcn_high) / 2
-  alter vvcn dc = $&vcn_try
-  tran @STEP@ @STOP@
-  let diff0 = v(tp0) - v(tn0)
-  let diff8 = v(@LAST@) - v(@LASTN@)
-  let @NAME@_t0 = -1
-  let @NAME@_t8 = -1
-  meas tran @NAME@_t0 when diff0=0 rise=@EDGE@
-  meas tran @NAME@_t8 when diff8=0 rise=@EDGE@
-  let too_slow = 1
-  if @NAME@_t0 > 0
-    if @NAME@_t8 > @NAME@_t0
-      if @NAME@_t8 - @NAME@_t0 < period
-        let too_slow = 0
-      end
-    end
-  end
-  if too_slow > 0
-    set vcn_low = $&vcn_try
-  else
-    set vcn_high = $&vcn_try
-  end
-  destroy all
-end}]
+# LOOP IN THE BENCH
+# A behavioural phase detector and integrator, drawn in the testbench and
+# never in a cell. Over the rising half of each period, where tap N/4 is
+# low, the detector's current flows for the time between the rising
+# crossings of tap 0 and of tap N, so each period moves VCN by loop_step
+# per ps of error whatever the edge rates. VCN starts at the sizer's value
+# and is held inside the same range as the range bench's.
+proc tulkin::cells::line::loop_expressions {sizing target} {
+    variable loop_step
+    variable loop_capacitance
+    variable detector_width
+    set taps [dict get $sizing taps]
+    set quarter [expr {$taps / 4}]
+    set margin [search_range $sizing]
+    set gain [format %.4g [expr {$loop_step * 1e-3 / 1e-12 * $loop_capacitance}]]
+    set width [format %g $detector_width]
+    set detector [format "%s * (tanh(v(tp0,tn0) / %s) - tanh(v(tp%d,tn%d) / %s)) * 0.25 * (1 - tanh(v(tp%d,tn%d) / %s)) * u(time - %s)" \
+        $gain $width $taps $taps $width $quarter $quarter $width [format %g [loop_start $target]]]
+    set control [format "min(max(%s + v(vloop), %s), v(vdd) - %s)" \
+        [tulkin::xschem::decimal [dict get $sizing bench vcn_predicted]] $margin $margin]
+    return [dict create detector $detector control $control]
 }
 
-# CONTROL SCRIPT
-proc tulkin::cells::line::control {sizing target} {
-    variable search_steps
+# The loop starts after the edge that the prediction is taken on, at the
+# stop of the former short run at the predicted VCN
+proc tulkin::cells::line::loop_start {target} {
+    variable start
+    variable window
+    set period [expr {1.0 / [dict get $target fref]}]
+    return [expr {$start + (1 + $window) * $period}]
+}
+
+proc tulkin::cells::line::loop_script {sizing target} {
+    variable loop_capacitance
+    variable loop_leak
+    set expressions [loop_expressions $sizing $target]
+    set text ""
+    set elements [list \
+        bsource.sym Bvcn [list p vcn m vss] "VAR=V FUNC=\"[dict get $expressions control]\" m=1" \
+        bsource.sym Bdetect [list p vss m vloop] "VAR=I FUNC=\"[dict get $expressions detector]\" m=1" \
+        capa.sym Cloop [list p vloop m vss] "value=[format %g $loop_capacitance] m=1" \
+        res.sym Rloop [list P vloop M vss] "value=[format %g $loop_leak] m=1"]
+    set x -600
+    foreach {symbol name nets properties} $elements {
+        append text [list xschem instance $symbol $x 1200 0 0 "name=$name $properties"] \n
+        append text [list label_pins $name $x $nets] \n
+        incr x 200
+    }
+    return $text
+}
+
+# CONTROL SCRIPTS
+proc tulkin::cells::line::values {sizing target} {
     variable step
     variable start
     variable edge
     variable window
     variable slow_window
     variable settled
-    variable trim_settled
-    variable trim_steps
+    variable residual_limit
+    variable residual_edges
     set taps [dict get $sizing taps]
     set half [expr {$taps / 2}]
     set period [expr {1.0 / [dict get $target fref]}]
     set edge_time [expr {$start + $period}]
-    set stop [expr {$edge_time + $window * $period}]
-    set slow_stop [expr {$edge_time + $slow_window * $period}]
-    set settled_stop [expr {$edge_time + ($settled + $window) * $period}]
-    set trim_stop [expr {$edge_time + ($trim_settled + $window) * $period}]
-    set margin [search_range $sizing]
-    set values [dict create \
+    set measured [expr {$settled + 2}]
+    return [dict create \
         @STEP@ [format %g $step] \
         @START@ [format %g $start] \
         @EDGE@ [format %g $edge] \
-        @STOP@ [format %g $stop] \
-        @SLOW_STOP@ [format %g $slow_stop] \
-        @SETTLED_STOP@ [format %g $settled_stop] \
-        @SETTLED_EDGE@ [expr {$settled + 2}] \
+        @STOP@ [format %g [expr {$edge_time + ($settled + $window) * $period}]] \
+        @SLOW_STOP@ [format %g [expr {$edge_time + $slow_window * $period}]] \
+        @LOOP_START@ [format %g [loop_start $target]] \
+        @MEASURED@ $measured \
+        @FIRST@ [expr {$measured - $residual_edges + 1}] \
+        @LIMIT@ [format %g $residual_limit] \
         @PERIOD@ [format %g $period] \
         @EDGE_TIME@ [format %g $edge_time] \
         @TAPS@ $taps \
@@ -533,96 +572,31 @@ proc tulkin::cells::line::control {sizing target} {
         @HALF@ tp$half \
         @HALFN@ tn$half \
         @TD_PS@ [dict get $sizing bench td_ps] \
-        @MARGIN@ $margin \
-        @VCN_PREDICTED@ [tulkin::xschem::decimal [dict get $sizing bench vcn_predicted]] \
-        @SEARCH@ [bisection step $search_steps [format %g $step] [format %g $stop] 2 tp$taps tn$taps] \
-        @TRIM@ [bisection trim $trim_steps [format %g $step] [format %g $trim_stop] [expr {$trim_settled + 2}] tp$taps tn$taps]]
-    # The parts in the order that ngspice runs them
-    return [string map $values "[search_part][settled_part][prediction_part][fast_end_part][slow_end_part]"]
+        @MARGIN@ [search_range $sizing]]
 }
 
-# Opening of the deck and the short search
-proc tulkin::cells::line::search_part {} {
+# The parts in the order that ngspice runs them
+proc tulkin::cells::line::line_control {sizing target} {
+    return [string map [values $sizing $target] "[loop_part][prediction_part][residual_part][figures_part]"]
+}
+
+proc tulkin::cells::line::range_control {sizing target} {
+    return [string map [values $sizing $target] "[range_part][fast_end_part][slow_end_part]"]
+}
+
+# One run with the loop closed
+proc tulkin::cells::line::loop_part {} {
     return {
 .control
-* The search takes its crossings on the rising edge of inp that starts the
-* second period. The inputs are complementary pulses with 50 ps edges.
+set num_threads=1
 let period = @PERIOD@
-let edge_time = @EDGE_TIME@
-let slow_stop = @SLOW_STOP@
 let td_predicted_ps = @TD_PS@
-save v(vdd) v(tp0) v(tn0) v(@HALF@) v(@HALFN@) v(@LAST@) v(@LASTN@)
-
-* VCN SEARCH
-* A step without a tap-8 crossing inside the run counts as too slow. The run
-* ends well after tap 8 is due, so a later crossing is too slow anyway.
-op
-let supply = v(vdd)
-let vcn_top = supply - @MARGIN@
-set vcn_top = "$&vcn_top"
-set supply_v = "$&supply"
-destroy all
-set vcn_low = @MARGIN@
-set vcn_high = $vcn_top
-@SEARCH@
-}
-}
-
-# Trim on settled runs, and the figures at its end
-proc tulkin::cells::line::settled_part {} {
-    return {
-* LINE TRIMMED AFTER SETTLING
-* The heads' channel charge kicks vcp when the line starts from its operating
-* point, and the replica restores it over tens of periods, so the delay that
-* the short search above sees is not the settled one. The settled delay falls
-* steeply just below lock, so a second bisection of settled runs takes VCN
-* from 5 mV under to 30 mV over the VCN found. The line's figures are taken
-* after 20 periods at the fast end of its last bracket, because a line
-* longer than one period runs with uneven stage delays.
-let vcn_found = ($vcn_low + $vcn_high) / 2
-let trim_low = vcn_found - 0.005
-let trim_high = vcn_found + 0.03
-set vcn_low = "$&trim_low"
-set vcn_high = "$&trim_high"
-@TRIM@
-let vcn_v = $vcn_high
-if vcn_v > $vcn_top
-  let vcn_v = $vcn_top
-end
-alter vvcn dc = $&vcn_v
-tran @STEP@ @SETTLED_STOP@
+save v(vdd) v(vcn) v(tp0) v(tn0) v(@HALF@) v(@HALFN@) v(@LAST@) v(@LASTN@)
+tran @STEP@ @STOP@
 let supply = v(vdd)[0]
-let level_low = 0.2 * supply
-let level_high = 0.8 * supply
 let diff0 = v(tp0) - v(tn0)
 let diff4 = v(@HALF@) - v(@HALFN@)
 let diff8 = v(@LAST@) - v(@LASTN@)
-meas tran line_t0 when diff0=0 rise=@SETTLED_EDGE@
-meas tran line_t4 when diff4=0 rise=@SETTLED_EDGE@
-meas tran line_t8 when diff8=0 rise=@SETTLED_EDGE@
-let rise0 = -1
-let rise8 = -1
-meas tran rise0 trig v(tp0) val=$&level_low rise=@SETTLED_EDGE@ targ v(tp0) val=$&level_high rise=@SETTLED_EDGE@
-meas tran rise8 trig v(@LAST@) val=$&level_low rise=@SETTLED_EDGE@ targ v(@LAST@) val=$&level_high rise=@SETTLED_EDGE@
-let delay_ps = 1e12 * (line_t8 - line_t0) / @TAPS@
-let tap4_deg = 360 * (line_t4 - line_t0) / (line_t8 - line_t0) - 180
-print delay_ps
-print tap4_deg
-print vcn_v
-* A tap that does not swing from 20 to 80 % of the supply has no edge time
-if rise0 > 0
-  let rise_tap0_ps = 1e12 * rise0
-  print rise_tap0_ps
-else
-  echo note: tap 0 does not swing from 20 to 80 % of the supply
-end
-if rise8 > 0
-  let rise_tap8_ps = 1e12 * rise8
-  print rise_tap8_ps
-else
-  echo note: tap @TAPS@ does not swing from 20 to 80 % of the supply
-end
-destroy all
 }
 }
 
@@ -630,13 +604,10 @@ destroy all
 proc tulkin::cells::line::prediction_part {} {
     return {
 * PREDICTION
-* The sizer predicts that the stage delays td_predicted_ps at its VCN. The
-* error is taken on the delay simulated there, and is 100 % when tap 8 does
-* not cross inside the run.
-alter vvcn dc = @VCN_PREDICTED@
-tran @STEP@ @STOP@
-let diff0 = v(tp0) - v(tn0)
-let diff8 = v(@LAST@) - v(@LASTN@)
+* The sizer predicts that the stage delays td_predicted_ps at its VCN, where
+* the loop holds the line until @LOOP_START@ s. The error is taken on the
+* rising edge that starts the second period, and is 100 % when tap 8 does
+* not cross before the loop starts.
 let predicted_t0 = -1
 let predicted_t8 = -1
 meas tran predicted_t0 when diff0=0 rise=2
@@ -644,11 +615,99 @@ meas tran predicted_t8 when diff8=0 rise=2
 let delay_error_pct = 100
 if predicted_t0 > 0
   if predicted_t8 > predicted_t0
-    let simulated_ps = 1e12 * (predicted_t8 - predicted_t0) / @TAPS@
-    let delay_error_pct = 100 * abs(td_predicted_ps - simulated_ps) / simulated_ps
+    if predicted_t8 < @LOOP_START@
+      let simulated_ps = 1e12 * (predicted_t8 - predicted_t0) / @TAPS@
+      let delay_error_pct = 100 * abs(td_predicted_ps - simulated_ps) / simulated_ps
+    end
   end
 end
 print delay_error_pct
+}
+}
+
+# Largest error of the loop on its last edges
+proc tulkin::cells::line::residual_part {} {
+    return {
+* RESIDUAL
+* Tap 8 is compared with the next edge of tap 0 on each of the last edges. A
+* missing crossing counts as a full period.
+let residual_ps = 0
+let edge = @FIRST@
+while edge <= @MEASURED@
+  let next = edge + 1
+  let settle_t8 = -1
+  let settle_t0 = -1
+  meas tran settle_t8 when diff8=0 rise=$&edge
+  meas tran settle_t0 when diff0=0 rise=$&next
+  let error_ps = 1e12 * period
+  if settle_t8 > 0
+    if settle_t0 > 0
+      let error_ps = 1e12 * abs(settle_t8 - settle_t0)
+    end
+  end
+  if error_ps > residual_ps
+    let residual_ps = error_ps
+  end
+  let edge = edge + 1
+end
+print residual_ps
+}
+}
+
+# The line's figures, printed only for a settled loop
+proc tulkin::cells::line::figures_part {} {
+    return {
+* LINE AFTER SETTLING
+if residual_ps > @LIMIT@
+  echo note: the loop has not settled within @LIMIT@ ps, so the line's figures are not printed
+else
+  let level_low = 0.2 * supply
+  let level_high = 0.8 * supply
+  meas tran line_t0 when diff0=0 rise=@MEASURED@
+  meas tran line_t4 when diff4=0 rise=@MEASURED@
+  meas tran line_t8 when diff8=0 rise=@MEASURED@
+  meas tran vcn_v find v(vcn) at=line_t0
+  let rise0 = -1
+  let rise8 = -1
+  meas tran rise0 trig v(tp0) val=$&level_low rise=@MEASURED@ targ v(tp0) val=$&level_high rise=@MEASURED@
+  meas tran rise8 trig v(@LAST@) val=$&level_low rise=@MEASURED@ targ v(@LAST@) val=$&level_high rise=@MEASURED@
+  let delay_ps = 1e12 * (line_t8 - line_t0) / @TAPS@
+  let tap4_deg = 360 * (line_t4 - line_t0) / (line_t8 - line_t0) - 180
+  print delay_ps
+  print tap4_deg
+  print vcn_v
+* A tap that does not swing from 20 to 80 % of the supply has no edge time
+  if rise0 > 0
+    let rise_tap0_ps = 1e12 * rise0
+    print rise_tap0_ps
+  else
+    echo note: tap 0 does not swing from 20 to 80 % of the supply
+  end
+  if rise8 > 0
+    let rise_tap8_ps = 1e12 * rise8
+    print rise_tap8_ps
+  else
+    echo note: tap @TAPS@ does not swing from 20 to 80 % of the supply
+  end
+end
+.endc
+}
+}
+
+# Opening of the range bench
+proc tulkin::cells::line::range_part {} {
+    return {
+.control
+set num_threads=1
+let period = @PERIOD@
+let edge_time = @EDGE_TIME@
+let slow_stop = @SLOW_STOP@
+save v(vdd) v(tp0) v(tn0) v(@LAST@) v(@LASTN@)
+op
+let supply = v(vdd)
+let vcn_top = supply - @MARGIN@
+set vcn_top = "$&vcn_top"
+set supply_v = "$&supply"
 destroy all
 }
 }

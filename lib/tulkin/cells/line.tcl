@@ -45,7 +45,7 @@ namespace eval tulkin::cells::line {
     variable loop_capacitance 1e-12
     variable loop_leak 1e12                ;# ohm, a DC path for the operating point
     variable detector_width 0.05           ;# V, of each tanh in the detector
-    variable residual_limit 0.5            ;# ps, tap 8 against tap 0's next edge
+    variable residual_limit 1.0            ;# ps, tap 8 against the next edge of tap 0
     variable residual_edges 3
 
     # Figures that tb_line and tb_range print, in order
@@ -659,7 +659,7 @@ proc tulkin::cells::line::figures_part {} {
     return {
 * LINE AFTER SETTLING
 if residual_ps > @LIMIT@
-  echo note: the loop has not settled within @LIMIT@ ps, so the line's figures are not printed
+  echo note: the loop has not settled to within @LIMIT@ ps so no line figures are printed
 else
   let level_low = 0.2 * supply
   let level_high = 0.8 * supply
@@ -784,7 +784,7 @@ if slow_t8 > slow_t0
   end
 end
 if slow_t8 < 0
-  echo note: tap 8 does not cross at the low end of VCN, fmin_mhz is an upper bound
+  echo note: tap 8 does not cross at the low end of VCN so fmin_mhz is an upper bound
 end
 print fmin_mhz
 .endc

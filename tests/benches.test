@@ -1,57 +1,71 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $cases line_search.tcl]
 
 set kit [tulkin::kit::load sky130]
 set target [tulkin::target::load dll500]
 set sizing [tulkin::size::load [file join $cases sizing_dll500_sky130.tcl]]
 set folder [scratch_folder benches]
 tulkin::schematic::build $sizing $kit $folder {stage line}
-set deck [lindex [tulkin::cells::line::benches $sizing $target $kit $folder] 0]
+lassign [tulkin::cells::line::benches $sizing $target $kit $folder] deck range_deck
 set text [tulkin::util::read_file $deck]
 set lines [split $text \n]
+set range_text [tulkin::util::read_file $range_deck]
+set range_lines [split $range_text \n]
 
-test benches-1 {the deck starts with a title line that names the bench} -body {
-    string match {\* tb_line: dll500 line on sky130*} [lindex $lines 0]
-} -result 1
+test benches-1 {each deck starts with a title line that names its bench} -body {
+    list [string match {\* tb_line: dll500 line on sky130*} [lindex $lines 0]] \
+        [string match {\* tb_range: dll500 line on sky130*} [lindex $range_lines 0]]
+} -result {1 1}
 
-test benches-2 {the deck holds no models, temperature, includes or cells} -body {
-    lsearch -all -inline -regexp $lines {(?i)^\s*\.(lib|temp|include|inc|subckt|options)\M}
+test benches-2 {the decks hold no models, temperature, includes or cells} -body {
+    lsearch -all -inline -regexp [concat $lines $range_lines] {(?i)^\s*\.(lib|temp|include|inc|subckt|options)\M}
 } -result {}
 
-test benches-3 {the deck prints every figure} -body {
-    lmap figure $tulkin::cells::line::figures {
-        expr {[lsearch -exact [lmap line $lines {string trim $line}] "print $figure"] >= 0}
+test benches-3 {each deck prints its own figures} -body {
+    set printed {}
+    foreach figures [list $tulkin::cells::line::figures $tulkin::cells::line::range_figures] source [list $lines $range_lines] {
+        set trimmed [lmap line $source {string trim $line}]
+        lappend printed [lmap figure $figures {expr {[lsearch -exact $trimmed "print $figure"] >= 0}}]
     }
-} -result {1 1 1 1 1 1 1 1}
+    set printed
+} -result {{1 1 1 1 1 1} {1 1}}
 
-test benches-4 {the deck names the line cell with its ports in order} -body {
-    lsearch -inline -glob $lines {xdut *}
-} -result "xdut [tulkin::cells::line::ports 8] dll500_line"
+test benches-4 {the decks name the line cell with its ports in order} -body {
+    list [lsearch -inline -glob $lines {xdut *}] [lsearch -inline -glob $range_lines {xdut *}]
+} -result [lrepeat 2 "xdut [tulkin::cells::line::ports 8] dll500_line"]
 
 test benches-5 {the supply comes from the parameter vdd} -body {
-    lsearch -inline -glob $lines {Vvdd *}
-} -result {Vvdd vdd 0 {vdd}}
+    list [lsearch -inline -glob $lines {Vvdd *}] [lsearch -inline -glob $range_lines {Vvdd *}]
+} -result {{Vvdd vdd 0 {vdd}} {Vvdd vdd 0 {vdd}}}
 
 test benches-6 {every tap output has the bench tap load to vss} -body {
-    set loads {}
-    foreach line $lines {
-        if {[regexp {^C(t[pn]\d+) (\S+) (\S+) (\S+)} $line -> name plus minus value]} {
-            lappend loads "$plus $minus $value"
+    lmap source [list $lines $range_lines] {
+        set loads {}
+        foreach line $source {
+            if {[regexp {^C(t[pn]\d+) (\S+) (\S+) (\S+)} $line -> name plus minus value]} {
+                lappend loads "$plus $minus $value"
+            }
         }
+        list [llength $loads] [lsort -unique [lmap load $loads {lrange $load 1 2}]]
     }
-    list [llength $loads] [lsort -unique [lmap load $loads {lrange $load 1 2}]]
-} -result {18 {{vss 8.0f}}}
+} -result {{18 {{vss 8.0f}}} {18 {{vss 8.0f}}}}
 
 test benches-7 {the predicted stage delay and the VCN range come from the sizing} -body {
     list [expr {[lsearch -exact $lines {let td_predicted_ps = 250.0}] >= 0}] \
-        [expr {[lsearch -exact $lines {set vcn_low = 0.35}] >= 0}] \
-        [expr {[lsearch -exact $lines {let vcn_top = supply - 0.35}] >= 0}] \
-        [expr {[lsearch -exact $lines {alter vvcn dc = 0.85}] >= 0}] \
-        [expr {[lsearch -exact $lines {repeat 8}] >= 0}]
-} -result {1 1 1 1 1}
+        [expr {[lsearch -exact $lines {Bvcn vcn vss V = min(max(0.85 + v(vloop), 0.35), v(vdd) - 0.35) m=1}] >= 0}] \
+        [expr {[lsearch -exact $range_lines {let vcn_top = supply - 0.35}] >= 0}] \
+        [expr {[lsearch -exact $range_lines {alter vvcn dc = 0.35}] >= 0}]
+} -result {1 1 1 1}
 
-test benches-8 {the deck carries no absolute path} -body {
-    string first [file normalize $folder] $text
-} -result -1
+test benches-7b {the loop is drawn in the line bench, and the line cell holds no behavioural source} -body {
+    set cell [tulkin::util::read_file [file join $folder spice dll500_line.spice]]
+    list [llength [lsearch -all -regexp $lines {^B(vcn|detect) }]] [lsearch -all -regexp [split $cell \n] {(?i)^b}] \
+        [llength [lsearch -all -regexp $range_lines {^B}]]
+} -result {2 {} 0}
+
+test benches-8 {the decks carry no absolute path} -body {
+    list [string first [file normalize $folder] $text] [string first [file normalize $folder] $range_text]
+} -result {-1 -1}
 
 test benches-9 {a missing sizing file fails and says to run the sizer} -body {
     tulkin::benches::run [dict create name nosuchtarget fref 500e6] $kit
@@ -84,9 +98,9 @@ test benches-15 {a sizing without the tap load fails} -body {
     tulkin::cells::line::benches $broken $target $kit $folder
 } -returnCodes error -result {sizing has no bench.tap_load_ff}
 
-# CONTROL SCRIPT ON A BEHAVIOURAL LINE
-# The deck runs on tests/cases/line_model_dll500.spice, whose stages delay by
-# 9 fF * VDD / 2 over gain * (VCN - 0.4 V), so the search has a known answer.
+# BENCHES ON A BEHAVIOURAL LINE
+# The decks run on tests/cases/line_model_dll500.spice, whose stages delay by
+# 9 fF * VDD / 2 over gain * (VCN - 0.4 V), so the loop has a known answer.
 proc run_model {deck name gain} {
     set body [join [lrange [split [tulkin::util::read_file $deck] \n] 1 end] \n]
     set model [file join $::cases line_model_dll500.spice]
@@ -104,26 +118,30 @@ proc figures {output} {
     return $found
 }
 
+proc counts {found names} {
+    lmap name $names {expr {[dict exists $found $name] ? [llength [dict get $found $name]] : 0}}
+}
+
 set model_figures [figures [run_model $deck locked 72u]]
+set model_range [figures [set range_output [run_model $range_deck range 72u]]]
 
 test benches-16 {on the model every figure is printed once} -body {
-    lmap figure $tulkin::cells::line::figures {
-        expr {[dict exists $model_figures $figure] ? [llength [dict get $model_figures $figure]] : 0}
-    }
-} -result {1 1 1 1 1 1 1 1}
+    list [counts $model_figures $tulkin::cells::line::figures] [counts $model_range $tulkin::cells::line::range_figures]
+} -result {{1 1 1 1 1 1} {1 1}}
 
-test benches-17 {on the model the search sets eight stages to one period} -body {
+test benches-17 {on the model the loop sets eight stages to one period} -body {
     set delay [dict get $model_figures delay_ps]
     set tap4 [dict get $model_figures tap4_deg]
-    list [expr {abs($delay - 250) < 1}] [expr {abs($tap4) < 1}]
-} -result {1 1}
+    list [expr {abs($delay - 250) < 0.01}] [expr {abs($tap4) < 0.01}] \
+        [expr {[dict get $model_figures residual_ps] <= $tulkin::cells::line::residual_limit}]
+} -result {1 1 1}
 
 test benches-18 {on the model the VCN found is near the model's answer} -body {
     expr {abs([dict get $model_figures vcn_v] - 0.9) < 0.05}
 } -result 1
 
 # The model's stage delay goes as 1 / (VCN - 0.4 V). It delays 250 ps at the
-# VCN that the search finds, so at the sizing's 0.85 V it delays
+# VCN that the loop settles at, so at the sizing's 0.85 V it delays
 # 250 * (vcn_v - 0.4) / 0.45 ps, and the predicted 250 ps is off by the rest.
 test benches-18b {on the model the prediction error matches the hand calculation} -body {
     set simulated [expr {250.0 * ([dict get $model_figures vcn_v] - 0.4) / 0.45}]
@@ -131,25 +149,110 @@ test benches-18b {on the model the prediction error matches the hand calculation
     list [expr {$expected > 3}] [expr {abs([dict get $model_figures delay_error_pct] - $expected) < 0.5}]
 } -result {1 1}
 
-# The model stage delay goes as 1 / (VCN - 0.4 V) whatever the period. It
-# delays 250 ps at the VCN found, so at the top of the range, 1.45 V, it
-# delays 250 * (vcn_v - 0.4) / 1.05 ps and the line runs eight times slower.
+# At the top of the range, 1.45 V, the model delays 250 * (vcn_v - 0.4) / 1.05
+# ps per stage whatever the period, and the line runs eight times slower.
 test benches-18c {on the model fmax matches the hand calculation} -body {
     set top [expr {250e-12 * ([dict get $model_figures vcn_v] - 0.4) / 1.05}]
     set expected [expr {1e-6 / (8 * $top)}]
-    set fmax [dict get $model_figures fmax_mhz]
+    set fmax [dict get $model_range fmax_mhz]
     expr {abs($fmax - $expected) < 0.02 * $expected ? "ok" : "$fmax against $expected"}
 } -result ok
 
-test benches-19 {on the model tap 8 never crosses at the low end and fmin is the bound of the run} -body {
-    format %.2f [dict get $model_figures fmin_mhz]
-} -result [format %.2f [expr {1e-6 / (5.25 * 2e-9)}]]
+test benches-19 {on the model tap 8 never crosses at the low end, and fmin is the bound of the run with a note} -body {
+    list [format %.2f [dict get $model_range fmin_mhz]] \
+        [regexp -line {^note: tap 8 does not cross at the low end of VCN so fmin_mhz is an upper bound$} $range_output]
+} -result [list [format %.2f [expr {1e-6 / (5.25 * 2e-9)}]] 1]
 
-# Eight steps over 0.35 to 1.45 V leave the search within 4.3 mV of the top
-test benches-20 {a line that never reaches tap 8 drives the search to the top of the range} -body {
-    set slow [figures [run_model $deck stalled 1n]]
-    list [expr {abs([dict get $slow vcn_v] - 1.45) < 1.1 / 2**8}] [dict exists $slow fmin_mhz]
-} -result {1 1}
+# With a gain of 10u the model delays 857 ps per stage at the top of the
+# range, so the loop cannot bring tap 8 to one period. With 1n no tap crosses.
+test benches-20 {a line too slow to reach one period prints no line figures and says why} -body {
+    set output [run_model $deck slow 10u]
+    set slow [figures $output]
+    list [counts $slow {delay_ps tap4_deg vcn_v rise_tap0_ps rise_tap8_ps}] \
+        [expr {[dict get $slow residual_ps] > $tulkin::cells::line::residual_limit}] \
+        [regexp -line {^note: the loop has not settled} $output] [dict get $slow delay_error_pct]
+} -result {{0 0 0 0 0} 1 1 1.000000e+02}
+
+test benches-20b {a stalled line prints no line figures and fmax 0} -body {
+    set stalled [figures [run_model $deck stalled 1n]]
+    set range [figures [run_model $range_deck stalled-range 1n]]
+    list [counts $stalled {delay_ps tap4_deg vcn_v}] [dict get $stalled residual_ps] \
+        [dict get $range fmax_mhz] [dict exists $range fmin_mhz]
+} -result {{0 0 0} 2.000000e+03 0.000000e+00 1}
+
+# BENCH LIMITS ON AN IDEAL LINE
+# Each tap is a pair of ideal pulses with 50 ps edges at the input period.
+# Tap 0 crosses at 0.4 ns, tap 8 a line delay later and tap 4 half of it plus
+# SHIFT, so every crossing that the deck takes is known.
+proc run_ideal {name delay {shift 0}} {
+    set period 2e-9
+    set ports [tulkin::cells::line::ports 8]
+    set lines [list "* ideal line" ".param vdd=1.8" ".subckt dll500_line $ports"]
+    for {set k 0} {$k <= 8} {incr k} {
+        set crossing [expr {0.4e-9 + $k * $delay / 8.0 + ($k == 4 ? $shift : 0)}]
+        set start [format %.12g [expr {$crossing - 25e-12}]]
+        lappend lines "vp$k tp$k vss pulse(0 {vdd} $start 50p 50p 950p $period)" \
+            "vn$k tn$k vss pulse({vdd} 0 $start 50p 50p 950p $period)"
+    }
+    lappend lines ".ends"
+    set body [join [lrange [split [tulkin::util::read_file $::deck] \n] 1 end] \n]
+    set output [tulkin::util::ngspice [scratch_folder ideal-$name] "[join $lines \n]\n$body\n"]
+    return [list [figures $output] $output]
+}
+
+test benches-21 {a residual just over the limit prints no line figures} -body {
+    set residual [expr {$tulkin::cells::line::residual_limit + 0.01}]
+    lassign [run_ideal over [expr {2e-9 + $residual * 1e-12}]] found output
+    list [counts $found {delay_ps tap4_deg vcn_v}] [format %.2f [dict get $found residual_ps]] \
+        [regexp -line {^note: the loop has not settled} $output]
+} -result [list {0 0 0} [format %.2f [expr {$tulkin::cells::line::residual_limit + 0.01}]] 1]
+
+# Tap 4 at 10 ps past the middle of the line reads 360 * 10 ps over the line
+# delay, and a 50 ps ramp from 0 to VDD rises from 20 to 80 % in 30 ps. The
+# deck keeps crossings to 0.01 ps, or 0.002 deg of tap 4.
+test benches-22 {a residual just under the limit prints the figures of the hand calculation} -body {
+    set line [expr {2000 + $tulkin::cells::line::residual_limit - 0.01}]
+    lassign [run_ideal under [expr {$line * 1e-12}] 10e-12] found output
+    list [expr {abs([dict get $found tap4_deg] - 360.0 * 10 / $line) < 0.004}] \
+        [expr {abs([dict get $found delay_ps] - $line / 8) < 0.003}] \
+        [format %.2f [dict get $found rise_tap0_ps]] [format %.2f [dict get $found rise_tap8_ps]]
+} -result {1 1 30.00 30.00}
+
+# Tap 8 crosses for the second time a period after its first crossing at
+# 0.4 ns plus the line delay. At 3.19999 ns of line it does so just before
+# the loop starts at 5.6 ns, and the stage delay is 399.99875 ps.
+test benches-23 {the prediction is taken only on an edge before the loop starts} -body {
+    set start [tulkin::cells::line::loop_start $target]
+    set before [expr {$start - 0.4e-9 - 2e-9 - 1e-14}]
+    set after [expr {$start - 0.4e-9 - 2e-9 + 1e-14}]
+    list [format %.4f [dict get [lindex [run_ideal early $before] 0] delay_error_pct]] \
+        [format %.4f [dict get [lindex [run_ideal late $after] 0] delay_error_pct]]
+} -result [list [format %.4f [expr {100 * (399.99875 - 250) / 399.99875}]] 100.0000]
+
+# SECOND SIMULATION
+# The former bisection over many runs (tests/cases/line_search.tcl) and the
+# loop, on the schematic line of the build at tt. The search ends on the
+# fast side of its last bracket, 0.55 mV wide.
+test benches-24 {the loop settles the schematic line where the bisection search does} -body {
+    set built [tulkin::size::load [tulkin::size::path dll500 [dict get $kit name]]]
+    set schematic [scratch_folder schematic-line]
+    tulkin::schematic::build $built $kit $schematic {stage line}
+    set loop [lindex [tulkin::cells::line::benches $built $target $kit $schematic] 0]
+    set corner [tulkin::kit::corner $kit tt]
+    set header [list [tulkin::netlist::model_library $kit tt] ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" ".include [file join $schematic spice dll500_line.spice]"]
+    set body [join [lrange [split [tulkin::util::read_file $loop] \n] 1 end] \n]
+    set runs [file join $schematic runs]
+    tulkin::util::ngspice_parallel [list \
+        [file join $runs loop] "* loop on the schematic line\n[join $header \n]\n$body\n" \
+        [file join $runs search] "* search on the schematic line\n[join $header \n]\n[line_search::deck $built $target dll500_line]\n"] 2
+    set new [figures [tulkin::util::read_file [file join $runs loop run.out]]]
+    set old [figures [tulkin::util::read_file [file join $runs search run.out]]]
+    set delay [expr {abs([dict get $new delay_ps] / [dict get $old delay_ps] - 1)}]
+    set tap4 [expr {abs([dict get $new tap4_deg] - [dict get $old tap4_deg])}]
+    set vcn [expr {abs([dict get $new vcn_v] / [dict get $old vcn_v] - 1)}]
+    expr {$delay < 0.005 && $tap4 < 0.2 && $vcn < 0.005 ? "ok" : "delay $delay, tap 4 $tap4 deg, VCN $vcn"}
+} -result ok
 
 file delete -force {*}$scratch
 cleanupTests

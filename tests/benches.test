@@ -13,8 +13,8 @@ set range_text [tulkin::util::read_file $range_deck]
 set range_lines [split $range_text \n]
 
 test benches-1 {each deck starts with a title line that names its bench} -body {
-    list [string match {\* tb_line: dll500 line on sky130*} [lindex $lines 0]] \
-        [string match {\* tb_range: dll500 line on sky130*} [lindex $range_lines 0]]
+    list [string match "\\* tb_line: dll500 line on [dict get $kit name],*" [lindex $lines 0]] \
+        [string match "\\* tb_range: dll500 line on [dict get $kit name],*" [lindex $range_lines 0]]
 } -result {1 1}
 
 test benches-2 {the decks hold no models, temperature, includes or cells} -body {

@@ -33,16 +33,16 @@ hs and ts carry coupling capacitors.
 Bench lengths
 -------------
 
-One run of the line bench simulates about 410 ns: eight search steps of
-5.6 ns, six settled trim runs and the settled run at the VCN found, each
+Before the loop bench below, one run of the line bench simulated about
+410 ns: eight search steps of 5.6 ns, six settled trim runs and the settled run at the VCN found, each
 45.6 ns (20 periods of settling and the measured period), the predicted run
 of 5.6 ns, four runs at the line's own frequency at the fast end (about 27 ns
 together) and 12.6 ns at the slow end. The bench steps by 10 ps. In a 45.6 ns
 run of the extracted line at tt a 10 ps step took 25.3 CPU seconds against
 38.5 s with 5 ps, and moved the crossings of taps 0, 4 and 8 by at most 2 ps.
-A run of the bench therefore costs about 270 CPU seconds.
+A run of the bench therefore cost about 270 CPU seconds.
 
-The dll500_sky130 configuration runs the bench at three corners, 40 mismatch
+The dll500_sky130 configuration ran the bench at three corners, 40 mismatch
 samples at tt and three corners again for the fault, about 46 runs or
 12400 CPU seconds. signoff runs them side by side. The wall time that .ci/run
 prints at its end is the figure to watch as benches are added. In the
@@ -56,3 +56,144 @@ the same figures, the clean-clone CI run took 1075 s from start to end, with
 495 s in the spec check and 106 s in the fault check. The steps before the
 sign-off were not timed one by one, so the cause of the 147 s more than the
 earlier run is not known.
+
+Loop and range benches
+----------------------
+
+The line bench now settles VCN in one transient run. A phase detector and an
+integrator, both behavioural sources in the testbench, drive the line's vcn
+port. The detector passes a current for the time between the rising
+crossings of tap 8 and of the next edge of tap 0, in the half period where
+tap 2 is low, so each period moves VCN by 0.11 mV per ps of error whatever
+the edge rates. VCN is held at the sizer's value until 5.6 ns, so
+delay_error_pct is taken on the same edge as before and gave the same
+figure to seven digits at every corner. The figures are taken on the 22nd
+rising edge, 45.6 ns into the run, and are printed only if tap 8 lies within
+1 ps of the next edge of tap 0 on each of the last three edges. Otherwise
+the bench prints residual_ps and a note, and the rows that need tap4_deg
+fail.
+
+The gain comes from a 95.6 ns run of the extracted line at a fixed VCN with a
+5 mV step at 50 ns. The step moved the line delay by 65 ps at tt, 40 ps at
+ss and 99 ps at ff, 40 to 65 % of it at once through the tails and the rest
+through vcp with a time constant of about 6 ns. In 70 ns runs of the same
+loop on the extracted line the error stayed within 0.2 ps from the 17th
+rising edge on at every corner. With the loop started at 0.77 V or 0.90 V,
+45 to 85 mV from lock, it still ended within 0.1 ps at ss and ff.
+
+fmax_mhz and fmin_mhz moved unchanged to a range bench, which signoff runs
+at the three corners only. fmin_mhz is not measured. At VCN 0.35 V neither
+tap 0 nor tap 8 crosses within 10.5 ns of the second input edge at any
+corner, so the bench prints the inverse of that window, 95.2 MHz, as an
+upper bound and says so in a note.
+
+The figures below compare the last sign-off run with the bisection bench
+against the first sign-off run with the loop and range benches, both on the
+extracted line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, now
+     - ss, before
+     - ss, now
+     - ff, before
+     - ff, now
+   * - tap4_deg
+     - 0.477
+     - 0.476
+     - 0.206
+     - 0.209
+     - 0.608
+     - 0.603
+   * - fmax_mhz
+     - 1209.1
+     - 1209.1
+     - 820.6
+     - 820.6
+     - 1716.2
+     - 1716.2
+   * - fmin_mhz (bound)
+     - 95.2
+     - 95.2
+     - 95.2
+     - 95.2
+     - 95.2
+     - 95.2
+   * - delay_error_pct
+     - 12.60
+     - 12.60
+     - 6.49
+     - 6.49
+     - 21.17
+     - 21.17
+   * - delay_ps
+     - 249.25
+     - 250.00
+     - 249.53
+     - 250.00
+     - 249.28
+     - 250.00
+   * - vcn_v
+     - 0.8157
+     - 0.8153
+     - 0.8205
+     - 0.8200
+     - 0.8139
+     - 0.8136
+   * - rise_tap0_ps
+     - 303.3
+     - 305.1
+     - 281.1
+     - 282.0
+     - 334.8
+     - 336.6
+   * - rise_tap8_ps
+     - 342.3
+     - 343.7
+     - 314.7
+     - 315.5
+     - 398.0
+     - 399.5
+
+The bisection left the line up to 6 ps short of one period, on the fast side
+of its last bracket. The loop ends within 0.03 ps over all corners and the
+40 mismatch samples, so the line delay reads 250 ps, and at the slightly
+lower VCN the edges rise 1 to 2 ps slower. Row
+line_tap4_mismatch moved from -3.91 and +3.98 deg to -3.92 and +3.99 deg.
+
+Under the fault halved_starve the loop settled at ss, where tap 4 read
+-6.89 deg against -6.68 deg before. At tt and ff the faulty line stopped
+passing every edge to tap 8 while the loop acquired, the bench printed no
+tap4_deg, and row line_tap4 failed on the missing figure. The bisection
+bench had read -34.5 and -40.2 deg there.
+
+The cost per run was taken from the decks of the same two sign-off runs,
+run again with the sign-off tool's ngspice start-up file and one thread
+each, the three benches of a corner side by side, and timed with time(1).
+Other simulations shared the machine (load average 7 to 9 on eight cores),
+and two other sets of the same runs differed by up to 30 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated ns per run (tt, ss, ff)
+     - CPU seconds per run (tt, ss, ff)
+   * - Line, bisection
+     - 406, 412, 402
+     - 77.2, 70.1, 75.4
+   * - Line, loop
+     - 45.6 at every corner
+     - 10.3, 12.3, 9.2
+   * - Range
+     - 36.5, 42.7, 32.7
+     - 8.2, 7.7, 10.1
+
+With 46 runs of the line bench and three of the range bench, the line's part
+of the sign-off run falls from about 18900 to 2210 simulated ns, 12 % of
+what it was. The sign-off run with the loop bench (spec and faults, four
+cores) took 123 s in the spec check and 16 s in the fault check, and 487 CPU
+seconds in all.

@@ -401,3 +401,18 @@ bench.
        keepers and the extracted edges are not in its model (B7), so the
        finding stays open for the block's tap-4 row.
      - Row line_tap4_mismatch.
+   * - B17
+     - The line bench searched VCN over 15 runs, about 410 ns of simulation,
+       and the sign-off run ran it 46 times, so it was the largest cost of
+       CI. Its search also stopped up to 6 ps short of one period.
+     - A behavioural phase detector and integrator in the testbench settle
+       VCN in one run of 45.6 ns. The line's figures are printed only when
+       tap 8 lies within 1 ps of the next edge of tap 0 on the last three
+       edges. fmax and fmin moved to the range bench, which runs at the
+       corners only. Under halved_starve the loop settles at ss only, where
+       tap 4 reads -6.89 deg, and at tt and ff the bench prints no tap 4,
+       which fails the row as well.
+     - Rows line_tap4, line_tap4_mismatch, line_fmax and line_fmin in the
+       first sign-off run with the loop bench, within 0.01 deg and 0.1 MHz
+       of the bisection bench. Unit tests benches-16 to benches-24, where
+       benches-24 repeats the bisection on the schematic line at tt.

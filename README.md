@@ -28,7 +28,7 @@ The steps walk the cells that the target lists (targets/dll500.tcl has `cells {s
 | File | Holds |
 |---|---|
 | lib/tulkin/cells/stage.tcl | the delay stage: topology, sizing and its report, schematic, floorplan for the row, and the k_d characterisation deck |
-| lib/tulkin/cells/line.tcl | the line: its row of stages and the replica, its sizing (replica, power, tap-4 budget), schematic, layout and the line bench |
+| lib/tulkin/cells/line.tcl | the line: its row of stages and the replica, its sizing (replica, power, tap-4 budget), schematic, layout, the line bench with its loop and the range bench |
 | lib/tulkin/size.tcl, schematic.tcl, benches.tcl, layout.tcl | the steps, which walk the cells and write the views |
 | lib/tulkin/devices.tcl, lookup.tcl, tables.tcl, kd.tcl | device models from the gm/ID tables, the table look-up and the characterisation runs |
 | lib/tulkin/xschem.tcl, netlist.tcl | xschem in batch, the netlist reader and SPICE device lines |

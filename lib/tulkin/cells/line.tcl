@@ -511,8 +511,8 @@ proc tulkin::cells::line::loop_expressions {sizing target} {
     return [dict create detector $detector control $control]
 }
 
-# The loop starts after the edge that the prediction is taken on, at the
-# stop of the former short run at the predicted VCN
+# The loop starts 1.75 periods after the edge that the prediction is taken
+# on, a quarter period away from the input edges
 proc tulkin::cells::line::loop_start {target} {
     variable start
     variable window

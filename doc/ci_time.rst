@@ -197,3 +197,142 @@ of the sign-off run falls from about 18900 to 2210 simulated ns, 12 % of
 what it was. The sign-off run with the loop bench (spec and faults, four
 cores) took 123 s in the spec check and 16 s in the fault check, and 487 CPU
 seconds in all.
+
+Simulated time per row
+----------------------
+
+The table gives the simulated time of every row of the specification and of
+the project's own rows, for each condition and kit. Runs that serve several
+rows are counted once, under the first row that needs them. The line and
+range rows are measured on SKY130 (loop and range benches above). The
+SG13G2 line rows take the same benches, so the same simulated time. The
+loop's rows are planned from the forms that the plan's Specification and
+Verification sections give, at the bounds below, since their benches are not
+built yet.
+
+- Acquire runs at most 220 reference cycles and stops once lock has held for
+  20 cycles, once VCN has sat at a rail for 20 cycles, or as unlocked on the
+  guard's second firing. The table counts the bound of 220 cycles.
+- Track starts primed from the node voltages of a settled run. We plan 32
+  cycles for the residual to settle below 1 ps and 16 measured cycles.
+- Interp holds each of the 64 codes for three cycles after 8 cycles of
+  start, 200 cycles in all.
+- A fault simulates its own row only. Swapped-detector runs stop on the
+  guard's second firing, which we plan at 20 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 10 12 14
+
+   * - Row
+     - Bench
+     - Condition
+     - Runs per kit
+     - ns per run
+     - ns per kit
+   * - line_tap4, delay_prediction
+     - line
+     - tt, ss, ff
+     - 3
+     - 45.6
+     - 137
+   * - line_tap4_mismatch
+     - line
+     - tt, 40 samples
+     - 40
+     - 45.6
+     - 1824
+   * - line_fmax, line_fmin
+     - range
+     - tt, ss, ff
+     - 3
+     - 36.5, 42.7, 32.7
+     - 112
+   * - halved_starve on line_tap4
+     - line
+     - tt, ss, ff
+     - 3
+     - 45.6
+     - 137
+   * - Line rows, measured
+     -
+     -
+     - 49
+     -
+     - 2210
+   * - lock_range, lock_time
+     - acquire
+     - 400, 500 and 600 MHz, three corners
+     - 9
+     - 550, 440, 367
+     - 4070
+   * - static_phase_error, tap4_corners, power
+     - track
+     - 400, 500 and 600 MHz, three corners
+     - 9
+     - 120, 96, 80
+     - 888
+   * - tap4_mismatch
+     - track
+     - 500 MHz, tt, 40 samples
+     - 40
+     - 96
+     - 3840
+   * - dnl, inl
+     - interp
+     - 500 MHz, three corners
+     - 3
+     - 400
+     - 1200
+   * - jitter
+     - jitter
+     - 500 MHz, tt, 100 cycles
+     - 1
+     - 200
+     - 200
+   * - halved_starve on tap4_corners
+     - track
+     - 500 MHz, three corners
+     - 3
+     - 96
+     - 288
+   * - doubled_up_mirror on static_phase_error
+     - track
+     - 400, 500 and 600 MHz, three corners
+     - 9
+     - 120, 96, 80
+     - 888
+   * - swapped_detector on lock_range
+     - acquire
+     - 400 and 600 MHz, three corners
+     - 6
+     - 50, 33
+     - 250
+   * - Loop rows, planned
+     -
+     -
+     - 80
+     -
+     - 11624
+
+With the loop the halved_starve fault moves to row tap4_corners, so the
+line's fault runs drop out and each kit comes to about 13,700 simulated ns.
+The cases kept as misses add a pause of 10 us, simulated with a coarse
+step while nothing switches, and a restart of at most 220 cycles (440 ns),
+and a track case of about 30 cycles (60 ns) that moves a locked loop from
+early to late.
+
+Before the loop bench the line rows alone took about 18,900 simulated ns per
+run of the SKY130 configuration (46 line runs of about 410 ns). They now take
+2210 ns, 12 % of that.
+
+The planned CPU time follows from the cost per simulated ns. The extracted
+SKY130 line costs about 0.2 CPU seconds per ns at the benches' 10 ps step
+(loop and range runs above). For the block, with the loop cells, the tap
+buffers and the interpolator beside the line, we assume 0.5 s per ns until it
+is measured, and 2.6 times that on SG13G2 (Tulkin architecture, section Verification). That gives
+about 5,800 CPU seconds for the loop rows on SKY130 and 15,100 s on SG13G2,
+and with the line rows of both kits about 22,500 s, 47 minutes on 8 cores
+before the layout checks and the build. The
+forms must therefore be shortened before the loop lands, most of all the 40
+track samples and the acquire bound, or the budget of 45 minutes is not met.

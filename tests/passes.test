@@ -37,7 +37,12 @@ test passes-1 {k_d of the first proposal refuses it, and the next is wider by th
         [expr {[dict get $proposal switch_n] eq [dict get $narrow switch_n]}]
 } -result {1 1 1 1}
 
-test passes-2 {the widened stage matches on the second pass} -body {
+test passes-2 {the stage that the first pass proposes is the one measured in the second} -body {
+    set proposal [dict get [tulkin::cells::stage::pass $kit $fref $taps $narrowTables $narrow 1 $external] proposal]
+    expr {$proposal eq $wide}
+} -result 1
+
+test passes-2b {the widened stage matches on the second pass} -body {
     set result [tulkin::cells::stage::pass $kit $fref $taps $wideTables $wide 2 $external]
     set devices [dict get $result devices]
     list [dict exists $result proposal] [ratio $devices $wide tail] [ratio $devices $wide head] \

@@ -32,6 +32,8 @@ proc head_sensitivity {kit sizing} {
     return [list $simulated [expr {$gmid / 2}]]
 }
 
+# A listed miss: on the wider head of the k_d passes the rising edge follows
+# the head's current less than the model assumes
 test stage-sigma-1 {a head offset moves the stage delay as the sizer's mismatch model says, within 30 %} -body {
     lassign [head_sensitivity $kit $sizing] simulated predicted
     set ratio [expr {$simulated / $predicted}]

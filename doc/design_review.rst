@@ -457,7 +457,11 @@ signoff/pending until that test exists.
        line, the sizer's model carries every term, and the devices that
        dominate get the area.
      - Line, in its next revision: row line_tap4_mismatch held to 2.5 deg. Loop (not
-       built yet): the track bench on row tap4_mismatch.
+       built yet): the track bench on row tap4_mismatch. On the stage of the
+       k_d passes (head 37.7 um at L 1) test stage-sigma-1 found a head
+       offset moving the stage delay by 2.13 /V against the model's
+       4.37 /V, so the model's head term is pessimistic there. The test is
+       kept as a listed miss until the model is remade.
    * - R3.3
      - The CI budget does not close. The shortest forms of the loop's
        benches come to about 9,200 simulated ns per kit, 39 minutes on 8

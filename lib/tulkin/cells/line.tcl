@@ -37,14 +37,21 @@ namespace eval tulkin::cells::line {
     # so each window ends a quarter period away from the edges.
     variable window 1.75
     variable slow_window 5.25
-    # Periods of settling before the edge that the line's figures are taken on
+    # Periods of settling before the edge that the line's figures are taken on,
+    # in the run and in the longer run that follows a run that has not settled
     variable settled 20
+    variable long_settled 70
 
     # Loop of the line bench
     variable loop_step 0.11                ;# mV of VCN per ps of period error, each period
     variable loop_capacitance 1e-12
     variable loop_leak 1e12                ;# ohm, a DC path for the operating point
     variable detector_width 0.05           ;# V, of each tanh in the detector
+    variable stuck_level 0.25              ;# of the supply, that tap 8 must pass each way
+    variable stuck_after 1.0               ;# periods without either level before tap 8 counts as stuck
+    variable stuck_step 20                 ;# mV of VCN per period while tap 8 is stuck
+    variable relapse_step 0.007            ;# loop_step once tap 8 has been stuck twice
+    variable timer_reset 20e-12            ;# s, time constant with which a level clears its timer
     variable residual_limit 1.0            ;# ps, tap 8 against the next edge of tap 0
     variable residual_edges 3
 
@@ -495,20 +502,51 @@ proc tulkin::cells::line::search_range {sizing} {
 # crossings of tap 0 and of tap N, so each period moves VCN by loop_step
 # per ps of error whatever the edge rates. VCN starts at the sizer's value
 # and is held inside the same range as the range bench's.
+#
+# A line that loses edges would hold that detector at a false balance. Under
+# halved_starve the swing died after stage 4 and tap 8 rested near zero, where
+# the two halves of each period cancel. Two timers count the periods since tap
+# N was last above and last below stuck_level of the supply. Once either
+# passes stuck_after, the detector is cut off within a quarter period and a
+# fixed current raises VCN by stuck_step each period until tap N swings again.
+# Each such stall adds one to a count while the cut-off ramps in. From the
+# second stall on the loop steps by relapse_step, because a line that stalls
+# again has its lock just above the VCN where it stalls, on a steep part of
+# its delay (under halved_starve at ff, 3 mV above it and 35 ps per mV).
 proc tulkin::cells::line::loop_expressions {sizing target} {
     variable loop_step
     variable loop_capacitance
     variable detector_width
+    variable stuck_level
+    variable stuck_after
+    variable stuck_step
+    variable relapse_step
+    variable timer_reset
     set taps [dict get $sizing taps]
     set quarter [expr {$taps / 4}]
+    set period [expr {1.0 / [dict get $target fref]}]
     set margin [search_range $sizing]
+    set start [format %g [loop_start $target]]
     set gain [format %.4g [expr {$loop_step * 1e-3 / 1e-12 * $loop_capacitance}]]
     set width [format %g $detector_width]
-    set detector [format "%s * (tanh(v(tp0,tn0) / %s) - tanh(v(tp%d,tn%d) / %s)) * 0.25 * (1 - tanh(v(tp%d,tn%d) / %s)) * u(time - %s)" \
-        $gain $width $taps $taps $width $quarter $quarter $width [format %g [loop_start $target]]]
+    set detector [format "%s * (tanh(v(tp0,tn0) / %s) - tanh(v(tp%d,tn%d) / %s)) * 0.25 * (1 - tanh(v(tp%d,tn%d) / %s)) * (1 - v(stuck)) * (1 - %.4g * min(max(v(stalls) - 1, 0), 1)) * u(time - %s)" \
+        $gain $width $taps $taps $width $quarter $quarter $width [expr {1 - $relapse_step / $loop_step}] $start]
     set control [format "min(max(%s + v(vloop), %s), v(vdd) - %s)" \
         [tulkin::xschem::decimal [dict get $sizing bench vcn_predicted]] $margin $margin]
-    return [dict create detector $detector control $control]
+
+    # Timers, one volt per period
+    set ramp [format "%.4g * u(time - %s)" [expr {$loop_capacitance / $period}] $start]
+    set clear [format %.4g [expr {$loop_capacitance / $timer_reset}]]
+    set level [format "%g * v(vdd)" $stuck_level]
+    set high [format "%s - %s * v(since_high) * 0.5 * (1 + tanh((v(tp%d,tn%d) - %s) / %s))" \
+        $ramp $clear $taps $taps $level $width]
+    set low [format "%s - %s * v(since_low) * 0.5 * (1 - tanh((v(tp%d,tn%d) + %s) / %s))" \
+        $ramp $clear $taps $taps $level $width]
+    set stuck [format "min(max(max(v(since_high), v(since_low)) - %g, 0) * 4, 1)" $stuck_after]
+    set push [format "%.4g * v(stuck)" [expr {$stuck_step * 1e-3 * $loop_capacitance / $period}]]
+    # One volt for each ramp of stuck from 0 to 1 over a quarter period
+    set stalls [format "%.4g * v(stuck) * (1 - v(stuck))" [expr {24 * $loop_capacitance / $period}]]
+    return [dict create detector $detector control $control push $push since_high $high since_low $low stuck $stuck stalls $stalls]
 }
 
 # The loop starts 1.75 periods after the edge that the prediction is taken
@@ -524,12 +562,25 @@ proc tulkin::cells::line::loop_script {sizing target} {
     variable loop_capacitance
     variable loop_leak
     set expressions [loop_expressions $sizing $target]
+    set capacitance "value=[format %g $loop_capacitance] m=1"
+    set leak "value=[format %g $loop_leak] m=1"
     set text ""
     set elements [list \
         bsource.sym Bvcn [list p vcn m vss] "VAR=V FUNC=\"[dict get $expressions control]\" m=1" \
         bsource.sym Bdetect [list p vss m vloop] "VAR=I FUNC=\"[dict get $expressions detector]\" m=1" \
-        capa.sym Cloop [list p vloop m vss] "value=[format %g $loop_capacitance] m=1" \
-        res.sym Rloop [list P vloop M vss] "value=[format %g $loop_leak] m=1"]
+        bsource.sym Bpush [list p vss m vloop] "VAR=I FUNC=\"[dict get $expressions push]\" m=1" \
+        capa.sym Cloop [list p vloop m vss] $capacitance \
+        res.sym Rloop [list P vloop M vss] $leak \
+        bsource.sym Bhigh [list p vss m since_high] "VAR=I FUNC=\"[dict get $expressions since_high]\" m=1" \
+        capa.sym Chigh [list p since_high m vss] $capacitance \
+        res.sym Rhigh [list P since_high M vss] $leak \
+        bsource.sym Blow [list p vss m since_low] "VAR=I FUNC=\"[dict get $expressions since_low]\" m=1" \
+        capa.sym Clow [list p since_low m vss] $capacitance \
+        res.sym Rlow [list P since_low M vss] $leak \
+        bsource.sym Bstuck [list p stuck m vss] "VAR=V FUNC=\"[dict get $expressions stuck]\" m=1" \
+        bsource.sym Bstalls [list p vss m stalls] "VAR=I FUNC=\"[dict get $expressions stalls]\" m=1" \
+        capa.sym Cstalls [list p stalls m vss] $capacitance \
+        res.sym Rstalls [list P stalls M vss] $leak]
     set x -600
     foreach {symbol name nets properties} $elements {
         append text [list xschem instance $symbol $x 1200 0 0 "name=$name $properties"] \n
@@ -547,6 +598,7 @@ proc tulkin::cells::line::values {sizing target} {
     variable window
     variable slow_window
     variable settled
+    variable long_settled
     variable residual_limit
     variable residual_edges
     set taps [dict get $sizing taps]
@@ -554,11 +606,15 @@ proc tulkin::cells::line::values {sizing target} {
     set period [expr {1.0 / [dict get $target fref]}]
     set edge_time [expr {$start + $period}]
     set measured [expr {$settled + 2}]
+    set long_measured [expr {$long_settled + 2}]
     return [dict create \
         @STEP@ [format %g $step] \
         @START@ [format %g $start] \
         @EDGE@ [format %g $edge] \
         @STOP@ [format %g [expr {$edge_time + ($settled + $window) * $period}]] \
+        @LONG_STOP@ [format %g [expr {$edge_time + ($long_settled + $window) * $period}]] \
+        @LONG_MEASURED@ $long_measured \
+        @LONG_FIRST@ [expr {$long_measured - $residual_edges + 1}] \
         @SLOW_STOP@ [format %g [expr {$edge_time + $slow_window * $period}]] \
         @LOOP_START@ [format %g [loop_start $target]] \
         @MEASURED@ $measured \
@@ -577,14 +633,16 @@ proc tulkin::cells::line::values {sizing target} {
 
 # The parts in the order that ngspice runs them
 proc tulkin::cells::line::line_control {sizing target} {
-    return [string map [values $sizing $target] "[loop_part][prediction_part][residual_part][figures_part]"]
+    set first [run_part @STOP@ @FIRST@ @MEASURED@]
+    set second [run_part @LONG_STOP@ @LONG_FIRST@ @LONG_MEASURED@]
+    return [string map [values $sizing $target] "[loop_part]$first[second_run_part $second][prediction_part][figures_part]"]
 }
 
 proc tulkin::cells::line::range_control {sizing target} {
     return [string map [values $sizing $target] "[range_part][fast_end_part][slow_end_part]"]
 }
 
-# One run with the loop closed
+# Opening of the line bench
 proc tulkin::cells::line::loop_part {} {
     return {
 .control
@@ -592,12 +650,61 @@ set num_threads=1
 let period = @PERIOD@
 let td_predicted_ps = @TD_PS@
 save v(vdd) v(vcn) v(tp0) v(tn0) v(@HALF@) v(@HALFN@) v(@LAST@) v(@LASTN@)
-tran @STEP@ @STOP@
+}
+}
+
+# One run with the loop closed, and the largest error of the loop on its
+# last edges
+proc tulkin::cells::line::run_part {stop first measured} {
+    return [string map [list STOP $stop FIRST $first MEASURED $measured] {
+tran @STEP@ STOP
 let supply = v(vdd)[0]
 let diff0 = v(tp0) - v(tn0)
 let diff4 = v(@HALF@) - v(@HALFN@)
 let diff8 = v(@LAST@) - v(@LASTN@)
+set measured = MEASURED
+* RESIDUAL
+* Tap 8 is compared with the next edge of tap 0 on each of the last edges.
+* Its crossing is the first one after half a period before that edge, so an
+* edge that the line lost while the loop acquired does not shift the later
+* pairs. A missing crossing counts as a full period. A measured time keeps
+* seven digits, 0.1 ps at 145 ns, so the error is measured as a difference.
+let residual_ps = 0
+let edge = FIRST
+while edge <= MEASURED
+  let next = edge + 1
+  let settle_t0 = -1
+  let settle_error = 1
+  meas tran settle_t0 when diff0=0 rise=$&next
+  let error_ps = 1e12 * period
+  if settle_t0 > 0
+    let earliest = settle_t0 - period / 2
+    meas tran settle_error trig diff0 val=0 rise=$&next targ diff8 val=0 td=$&earliest rise=1
+    if abs(settle_error) < period
+      let error_ps = 1e12 * abs(settle_error)
+    end
+  end
+  if error_ps > residual_ps
+    let residual_ps = error_ps
+  end
+  let edge = edge + 1
+end
+}]
 }
+
+# A line that has stalled twice settles with relapse_step and needs more
+# periods than the first run holds. The second run starts again from the
+# beginning, so the prediction is the same in both.
+proc tulkin::cells::line::second_run_part {run} {
+    return "
+* SECOND RUN
+if residual_ps > @LIMIT@
+  echo note: the loop has not settled to within @LIMIT@ ps by @STOP@ s so the bench runs again to @LONG_STOP@ s
+  destroy all
+[string trim $run \n]
+end
+print residual_ps
+"
 }
 
 # Delay at the predicted VCN
@@ -625,36 +732,9 @@ print delay_error_pct
 }
 }
 
-# Largest error of the loop on its last edges
-proc tulkin::cells::line::residual_part {} {
-    return {
-* RESIDUAL
-* Tap 8 is compared with the next edge of tap 0 on each of the last edges. A
-* missing crossing counts as a full period.
-let residual_ps = 0
-let edge = @FIRST@
-while edge <= @MEASURED@
-  let next = edge + 1
-  let settle_t8 = -1
-  let settle_t0 = -1
-  meas tran settle_t8 when diff8=0 rise=$&edge
-  meas tran settle_t0 when diff0=0 rise=$&next
-  let error_ps = 1e12 * period
-  if settle_t8 > 0
-    if settle_t0 > 0
-      let error_ps = 1e12 * abs(settle_t8 - settle_t0)
-    end
-  end
-  if error_ps > residual_ps
-    let residual_ps = error_ps
-  end
-  let edge = edge + 1
-end
-print residual_ps
-}
-}
-
-# The line's figures, printed only for a settled loop
+# The line's figures, printed only for a settled loop. Taps 4 and 8 are
+# taken on their first crossings after that edge of tap 0, the same way as
+# the residual, and as differences to it.
 proc tulkin::cells::line::figures_part {} {
     return {
 * LINE AFTER SETTLING
@@ -663,16 +743,18 @@ if residual_ps > @LIMIT@
 else
   let level_low = 0.2 * supply
   let level_high = 0.8 * supply
-  meas tran line_t0 when diff0=0 rise=@MEASURED@
-  meas tran line_t4 when diff4=0 rise=@MEASURED@
-  meas tran line_t8 when diff8=0 rise=@MEASURED@
+  meas tran line_t0 when diff0=0 rise=$measured
+  meas tran line_t4 trig diff0 val=0 rise=$measured targ diff4 val=0 td=$&line_t0 rise=1
+  let earliest = line_t0 + period / 2
+  meas tran line_t8 trig diff0 val=0 rise=$measured targ diff8 val=0 td=$&earliest rise=1
   meas tran vcn_v find v(vcn) at=line_t0
   let rise0 = -1
   let rise8 = -1
-  meas tran rise0 trig v(tp0) val=$&level_low rise=@MEASURED@ targ v(tp0) val=$&level_high rise=@MEASURED@
-  meas tran rise8 trig v(@LAST@) val=$&level_low rise=@MEASURED@ targ v(@LAST@) val=$&level_high rise=@MEASURED@
-  let delay_ps = 1e12 * (line_t8 - line_t0) / @TAPS@
-  let tap4_deg = 360 * (line_t4 - line_t0) / (line_t8 - line_t0) - 180
+  let earliest = line_t0 + line_t8 - period / 2
+  meas tran rise0 trig v(tp0) val=$&level_low rise=$measured targ v(tp0) val=$&level_high rise=$measured
+  meas tran rise8 trig v(@LAST@) val=$&level_low td=$&earliest rise=1 targ v(@LAST@) val=$&level_high td=$&earliest rise=1
+  let delay_ps = 1e12 * line_t8 / @TAPS@
+  let tap4_deg = 360 * line_t4 / line_t8 - 180
   print delay_ps
   print tap4_deg
   print vcn_v

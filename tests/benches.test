@@ -59,9 +59,13 @@ test benches-7 {the predicted stage delay and the VCN range come from the sizing
 
 test benches-7b {the loop is drawn in the line bench, and the line cell holds no behavioural source} -body {
     set cell [tulkin::util::read_file [file join $folder spice dll500_line.spice]]
-    list [llength [lsearch -all -regexp $lines {^B(vcn|detect) }]] [lsearch -all -regexp [split $cell \n] {(?i)^b}] \
-        [llength [lsearch -all -regexp $range_lines {^B}]]
-} -result {2 {} 0}
+    list [lsort [lmap line [lsearch -all -inline -regexp $lines {^B}] {lindex $line 0}]] \
+        [lsearch -all -regexp [split $cell \n] {(?i)^b}] [llength [lsearch -all -regexp $range_lines {^B}]]
+} -result {{Bdetect Bhigh Blow Bpush Bstalls Bstuck Bvcn} {} 0}
+
+test benches-7c {an unsettled line runs again for 50 periods more, and its figures are taken there} -body {
+    list [lsearch -all -inline -glob $lines {tran *}] [lsearch -all -inline -glob $lines {set measured = *}]
+} -result {{{tran 1e-11 4.56e-08} {tran 1e-11 1.456e-07}} {{set measured = 22} {set measured = 72}}}
 
 test benches-8 {the decks carry no absolute path} -body {
     list [string first [file normalize $folder] $text] [string first [file normalize $folder] $range_text]
@@ -101,10 +105,10 @@ test benches-15 {a sizing without the tap load fails} -body {
 # BENCHES ON A BEHAVIOURAL LINE
 # The decks run on tests/cases/line_model_dll500.spice, whose stages delay by
 # 9 fF * VDD / 2 over gain * (VCN - 0.4 V), so the loop has a known answer.
-proc run_model {deck name gain} {
+proc run_model {deck name gain {cliff 0}} {
     set body [join [lrange [split [tulkin::util::read_file $deck] \n] 1 end] \n]
     set model [file join $::cases line_model_dll500.spice]
-    set wrapper "* line bench on the behavioural line\n.param vdd=1.8\n.include $model\n.param gain=$gain\n$body\n"
+    set wrapper "* line bench on the behavioural line\n.param vdd=1.8\n.include $model\n.param gain=$gain cliff=$cliff\n$body\n"
     return [tulkin::util::ngspice [scratch_folder model-$name] $wrapper]
 }
 
@@ -170,8 +174,21 @@ test benches-20 {a line too slow to reach one period prints no line figures and 
     set slow [figures $output]
     list [counts $slow {delay_ps tap4_deg vcn_v rise_tap0_ps rise_tap8_ps}] \
         [expr {[dict get $slow residual_ps] > $tulkin::cells::line::residual_limit}] \
-        [regexp -line {^note: the loop has not settled} $output] [dict get $slow delay_error_pct]
-} -result {{0 0 0 0 0} 1 1 1.000000e+02}
+        [regexp -line {^note: the loop has not settled to within 1 ps by 4.56e-08 s so the bench runs again} $output] \
+        [regexp -line {^note: the loop has not settled to within 1 ps so no line figures} $output] [dict get $slow delay_error_pct]
+} -result {{0 0 0 0 0} 1 1 1 1.000000e+02}
+
+# With the cliff at 0.86 V, stage 3 of the model has a fiftieth of its current
+# at the sizing's 0.85 V, so no edge reaches tap 8 before the loop starts and
+# tap 8 rests at a rail. The loop without the stall timers held VCN there. A
+# loop settled to the residual limit leaves the line within 1/8 ps of 250 ps
+# per stage and tap 4 within 0.18 deg.
+test benches-20c {a line that starts too slow to pass edges is raised until it does, and then settles} -body {
+    set found [figures [run_model $deck cliff 72u 0.86]]
+    list [dict get $found delay_error_pct] [counts $found $tulkin::cells::line::figures] \
+        [expr {abs([dict get $found delay_ps] - 250) < 0.125}] [expr {abs([dict get $found tap4_deg]) < 0.18}] \
+        [expr {abs([dict get $found vcn_v] - [dict get $model_figures vcn_v]) < 0.001}]
+} -result {1.000000e+02 {1 1 1 1 1 1} 1 1 1}
 
 test benches-20b {a stalled line prints no line figures and fmax 0} -body {
     set stalled [figures [run_model $deck stalled 1n]]
@@ -184,12 +201,12 @@ test benches-20b {a stalled line prints no line figures and fmax 0} -body {
 # Each tap is a pair of ideal pulses with 50 ps edges at the input period.
 # Tap 0 crosses at 0.4 ns, tap 8 a line delay later and tap 4 half of it plus
 # SHIFT, so every crossing that the deck takes is known.
-proc run_ideal {name delay {shift 0}} {
+proc run_ideal {name delay {shift 0} {late 0}} {
     set period 2e-9
     set ports [tulkin::cells::line::ports 8]
     set lines [list "* ideal line" ".param vdd=1.8" ".subckt dll500_line $ports"]
     for {set k 0} {$k <= 8} {incr k} {
-        set crossing [expr {0.4e-9 + $k * $delay / 8.0 + ($k == 4 ? $shift : 0)}]
+        set crossing [expr {0.4e-9 + $k * $delay / 8.0 + ($k == 4 ? $shift : 0) + ($k == 8 ? $late : 0)}]
         set start [format %.12g [expr {$crossing - 25e-12}]]
         lappend lines "vp$k tp$k vss pulse(0 {vdd} $start 50p 50p 950p $period)" \
             "vn$k tn$k vss pulse({vdd} 0 $start 50p 50p 950p $period)"
@@ -217,6 +234,16 @@ test benches-22 {a residual just under the limit prints the figures of the hand 
         [expr {abs([dict get $found delay_ps] - $line / 8) < 0.003}] \
         [format %.2f [dict get $found rise_tap0_ps]] [format %.2f [dict get $found rise_tap8_ps]]
 } -result {1 1 30.00 30.00}
+
+# Tap 8 starts a period late, so it has one rising crossing fewer than tap 0
+# at every edge, as after an edge lost while the loop acquired. Its figures
+# are those of benches-22 at half the residual.
+test benches-22b {tap 8 is paired with tap 0 by time, not by count} -body {
+    set line [expr {2000 + $tulkin::cells::line::residual_limit / 2}]
+    lassign [run_ideal late [expr {$line * 1e-12}] 10e-12 2e-9] found output
+    list [expr {abs([dict get $found tap4_deg] - 360.0 * 10 / $line) < 0.004}] \
+        [expr {abs([dict get $found delay_ps] - $line / 8) < 0.003}] [format %.2f [dict get $found residual_ps]]
+} -result [list 1 1 [format %.2f [expr {$tulkin::cells::line::residual_limit / 2}]]]
 
 # Tap 8 crosses for the second time a period after its first crossing at
 # 0.4 ns plus the line delay. At 3.19999 ns of line it does so just before

@@ -60,36 +60,100 @@ earlier run is not known.
 Loop and range benches
 ----------------------
 
-The line bench now settles VCN in one transient run. A phase detector and an
+The line bench settles VCN in one transient run. A phase detector and an
 integrator, both behavioural sources in the testbench, drive the line's vcn
 port. The detector passes a current for the time between the rising
 crossings of tap 8 and of the next edge of tap 0, in the half period where
 tap 2 is low, so each period moves VCN by 0.11 mV per ps of error whatever
 the edge rates. VCN is held at the sizer's value until 5.6 ns, so
-delay_error_pct is taken on the same edge as before and gave the same
-figure to seven digits at every corner. The figures are taken on the 22nd
-rising edge, 45.6 ns into the run, and are printed only if tap 8 lies within
-1 ps of the next edge of tap 0 on each of the last three edges. Otherwise
-the bench prints residual_ps and a note, and the rows that need tap4_deg
-fail.
+delay_error_pct is taken on the same edge as before. The figures are taken
+on the 22nd rising edge of tap 0, 45.6 ns into the run, and are printed only
+if tap 8 lies within 1 ps of the next edge of tap 0 on each of the last
+three edges. Otherwise the bench prints residual_ps and a note, and the rows
+that need tap4_deg fail.
 
-The gain comes from a 95.6 ns run of the extracted line at a fixed VCN with a
-5 mV step at 50 ns. The step moved the line delay by 65 ps at tt, 40 ps at
-ss and 99 ps at ff, 40 to 65 % of it at once through the tails and the rest
-through vcp with a time constant of about 6 ns. In 70 ns runs of the same
-loop on the extracted line the error stayed within 0.2 ps from the 17th
-rising edge on at every corner. With the loop started at 0.77 V or 0.90 V,
-45 to 85 mV from lock, it still ended within 0.1 ps at ss and ff.
+The gain comes from a 95.6 ns run of the extracted line of the earlier build
+at a fixed VCN with a 5 mV step at 50 ns. The step moved the line delay by
+65 ps at tt, 40 ps at ss and 99 ps at ff, 40 to 65 % of it at once through
+the tails and the rest through vcp with a time constant of about 6 ns. In
+70 ns runs of the same loop on that line the error stayed within 0.2 ps from
+the 17th rising edge on at every corner, and with the loop started at
+0.77 V or 0.90 V, 45 to 85 mV from lock, it still ended within 0.1 ps at ss
+and ff. On that build the loop bench matched the bisection bench within
+0.01 deg of tap 4 and 0.1 MHz of fmax.
 
-fmax_mhz and fmin_mhz moved unchanged to a range bench, which signoff runs
-at the three corners only. fmin_mhz is not measured. At VCN 0.35 V neither
-tap 0 nor tap 8 crosses within 10.5 ns of the second input edge at any
-corner, so the bench prints the inverse of that window, 95.2 MHz, as an
-upper bound and says so in a note.
+Lines that lose edges
+~~~~~~~~~~~~~~~~~~~~~
 
-The figures below compare the last sign-off run with the bisection bench
-against the first sign-off run with the loop and range benches, both on the
-extracted line.
+Under halved_starve the loop first settled at ss only. At tt the loop pulled
+VCN from 0.853 V to 0.808 V in two periods, the swing of the weak stage 3
+died out at stage 4, and tap 8 rested at zero. The detector's two halves of
+each period then cancelled, and VCN stayed at 0.808 V while the residual
+measure found crossings of the noise on tap 8 225 ps to 450 ps off the edge
+of tap 0. At ff tap 8 stopped crossing altogether and VCN fell, to 0.35 V in
+an 80 ns run.
+
+The bench now watches tap 8 with two timers, the time since its differential
+voltage was last above a quarter of the supply and the time since it was last
+below minus a quarter. When either exceeds one period, the detector is cut
+off and a fixed current raises VCN by 20 mV each period until tap 8 swings
+again. A fault-free line keeps both timers below 0.78 of a period (0.64,
+0.58 and 0.77 at tt, ss and ff), so its loop is untouched. The timers also
+count the stalls. From the second stall on, the loop steps by 0.007 mV per
+ps instead of 0.11. At ff the faulty line settles 3 mV above the VCN where
+it stalls, and its delay rises by about 35 ps per mV there, so the full step
+overshoots into the stall again.
+
+A line that has not settled by 45.6 ns is run again from the start to
+145.6 ns, with its figures on the 72nd edge. Tap 8 is paired with the edge
+of tap 0 by time rather than by count, because a lost edge would otherwise
+shift every later pair, and the crossings are measured as differences to
+tap 0, because a measured time keeps only seven digits (0.1 ps at 145 ns).
+
+The faulty line was checked with ``signoff sim signoff/dll500_sky130.toml
+line`` on a clone with tests/faults/halved_starve.patch applied and
+``make cells`` run, and again by the fault check of the sign-off run below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - halved_starve
+     - tt
+     - ss
+     - ff
+   * - tap4_deg
+     - -35.80
+     - -9.16
+     - -43.65
+   * - vcn_v
+     - 0.8752
+     - 0.8799
+     - 0.8728
+   * - residual_ps
+     - 0.20
+     - 0.41
+     - 0.08
+   * - Stalls of tap 8
+     - 1
+     - 0
+     - 2
+   * - Simulated ns
+     - 45.6
+     - 45.6
+     - 191.2 (second run)
+
+Under the old loop at ss the faulty line read -9.165 deg on this build, the
+same figure as now. On the earlier build the bisection bench had read
+-34.5 deg at tt and -40.2 deg at ff.
+
+Figures
+~~~~~~~
+
+The figures below compare ``signoff sim ... line --corner tt,ss,ff`` with the
+loop bench as merged against the first sign-off run with stall recovery,
+both on the current build (the stage sized by k_d passes) and on the
+extracted line. Tap 4 moved by at most 0.0011 deg, which comes from taking
+the crossings as differences. The other figures are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -102,79 +166,68 @@ extracted line.
      - ff, before
      - ff, now
    * - tap4_deg
-     - 0.477
-     - 0.476
-     - 0.206
-     - 0.209
-     - 0.608
-     - 0.603
-   * - fmax_mhz
-     - 1209.1
-     - 1209.1
-     - 820.6
-     - 820.6
-     - 1716.2
-     - 1716.2
-   * - fmin_mhz (bound)
-     - 95.2
-     - 95.2
-     - 95.2
-     - 95.2
-     - 95.2
-     - 95.2
+     - 0.3231
+     - 0.3220
+     - 0.1026
+     - 0.1029
+     - 0.7326
+     - 0.7336
    * - delay_error_pct
-     - 12.60
-     - 12.60
-     - 6.49
-     - 6.49
-     - 21.17
-     - 21.17
+     - 13.52
+     - 13.52
+     - 5.30
+     - 5.30
+     - 26.08
+     - 26.08
    * - delay_ps
-     - 249.25
+     - 250.01
+     - 250.01
+     - 250.01
+     - 250.01
      - 250.00
-     - 249.53
-     - 250.00
-     - 249.28
      - 250.00
    * - vcn_v
-     - 0.8157
-     - 0.8153
-     - 0.8205
-     - 0.8200
-     - 0.8139
-     - 0.8136
+     - 0.8327
+     - 0.8327
+     - 0.8434
+     - 0.8434
+     - 0.8251
+     - 0.8251
    * - rise_tap0_ps
-     - 303.3
-     - 305.1
-     - 281.1
-     - 282.0
-     - 334.8
-     - 336.6
+     - 258.9
+     - 258.9
+     - 238.8
+     - 238.8
+     - 304.0
+     - 304.0
    * - rise_tap8_ps
-     - 342.3
-     - 343.7
-     - 314.7
-     - 315.5
-     - 398.0
-     - 399.5
+     - 292.4
+     - 292.4
+     - 267.8
+     - 267.8
+     - 352.2
+     - 352.2
 
-The bisection left the line up to 6 ps short of one period, on the fast side
-of its last bracket. The loop ends within 0.03 ps over all corners and the
-40 mismatch samples, so the line delay reads 250 ps, and at the slightly
-lower VCN the edges rise 1 to 2 ps slower. Row
-line_tap4_mismatch moved from -3.91 and +3.98 deg to -3.92 and +3.99 deg.
+Row line_tap4_mismatch reads -3.55 and +3.52 deg in both (mean -0.015 deg,
+sigma 1.18 deg over the 40 samples), and no sample needed the second run. In
+the sign-off run the range bench gave fmax_mhz 1221.5, 823.8 and 1734.8 MHz
+at tt, ss and ff, and fmin_mhz stays at its bound of 95.2 MHz. At VCN 0.35 V
+neither tap 0 nor tap 8 crosses within 10.5 ns of the second input edge at
+any corner, so the bench prints the inverse of that window as an upper bound
+and says so in a note.
 
-Under the fault halved_starve the loop settled at ss, where tap 4 read
--6.89 deg against -6.68 deg before. At tt and ff the faulty line stopped
-passing every edge to tap 8 while the loop acquired, the bench printed no
-tap4_deg, and row line_tap4 failed on the missing figure. The bisection
-bench had read -34.5 and -40.2 deg there.
+Note that the ff corner with mismatch is not in the specification. In the
+``signoff sim`` run of the merged bench with 40 samples at each corner, ff
+samples 18 and 34 did not settle within 45.6 ns (by 13.7 ps and 1.03 ps). In
+a ``signoff sim ... line --corner ff`` run with stall recovery both settled
+in the second run, and all 40 samples gave tap 4 from -3.40 to +2.85 deg.
 
-The cost per run was taken from the decks of the same two sign-off runs,
-run again with the sign-off tool's ngspice start-up file and one thread
-each, the three benches of a corner side by side, and timed with time(1).
-Other simulations shared the machine (load average 7 to 9 on eight cores),
-and two other sets of the same runs differed by up to 30 %.
+Cost
+~~~~
+
+The cost per run was taken from the decks of the sign-off run above, run
+again with the sign-off tool's ngspice start-up file and one thread each,
+three decks side by side, and timed with time(1).
 
 .. list-table::
    :header-rows: 1
@@ -182,18 +235,13 @@ and two other sets of the same runs differed by up to 30 %.
    * - Bench
      - Simulated ns per run (tt, ss, ff)
      - CPU seconds per run (tt, ss, ff)
-   * - Line, bisection
-     - 406, 412, 402
-     - 77.2, 70.1, 75.4
-   * - Line, loop
+   * - Line, fault-free
      - 45.6 at every corner
-     - 10.3, 12.3, 9.2
-   * - Range
-     - 36.5, 42.7, 32.7
-     - 8.2, 7.7, 10.1
+     - 9.9, 10.2, 10.1
+   * - Line, halved_starve
+     - 45.6, 45.6, 191.2
+     - 11.3, 11.1, 48.6
 
-With 46 runs of the line bench and three of the range bench, the line's part
-of the sign-off run falls from about 18900 to 2210 simulated ns, 12 % of
-what it was. The sign-off run with the loop bench (spec and faults, four
-cores) took 123 s in the spec check and 16 s in the fault check, and 487 CPU
-seconds in all.
+The sign-off run (spec and faults, three cores) took 207 s in the spec check
+and 50 s in the fault check, and 678 CPU seconds in all. The earlier figures
+of 123 s and 16 s were taken on the earlier build with four cores.

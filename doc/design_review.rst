@@ -404,17 +404,26 @@ bench.
    * - B17
      - The line bench searched VCN over 15 runs, about 410 ns of simulation,
        and the sign-off run ran it 46 times, so it was the largest cost of
-       CI. Its search also stopped up to 6 ps short of one period.
+       CI. Its search also stopped up to 6 ps short of one period. The first
+       loop bench that replaced it held a false balance under halved_starve
+       at tt and ff, where tap 8 stopped swinging while the loop acquired, so
+       the fault was caught there only by a missing figure.
      - A behavioural phase detector and integrator in the testbench settle
        VCN in one run of 45.6 ns. The line's figures are printed only when
        tap 8 lies within 1 ps of the next edge of tap 0 on the last three
        edges. fmax and fmin moved to the range bench, which runs at the
-       corners only. Under halved_starve the loop settles at ss only, where
-       tap 4 reads -6.89 deg, and at tt and ff the bench prints no tap 4,
-       which fails the row as well.
-     - Rows line_tap4, line_tap4_mismatch, line_fmax and line_fmin in the
-       first sign-off run with the loop bench, within 0.01 deg and 0.1 MHz
-       of the bisection bench. Unit tests benches-16 to benches-24, where
+       corners only. When tap 8 has not passed a quarter of the supply
+       either way for a period, the detector is cut off and VCN rises by
+       20 mV each period until tap 8 swings again. From the second stall
+       the loop steps by 0.007 mV per ps, and a run that has not settled is
+       run again to 145.6 ns. Under halved_starve tap 4 now reads -35.80,
+       -9.16 and -43.65 deg at tt, ss and ff (doc/ci_time.rst).
+     - Rows line_tap4, line_tap4_mismatch, line_fmax and line_fmin and the
+       fault check in the first sign-off run with stall recovery. Its
+       fault-free figures are within 0.0011 deg of the loop bench as merged,
+       on the same build. Unit tests benches-16 to benches-24, where
+       benches-20c starts the model line below the VCN at which it passes
+       edges, benches-22b pairs a tap 8 that lacks its first edge, and
        benches-24 repeats the bisection on the schematic line at tt.
 
 Third review

@@ -417,7 +417,8 @@ bench.
        20 mV each period until tap 8 swings again. From the second stall
        the loop steps by 0.007 mV per ps, and a run that has not settled is
        run again to 145.6 ns. Under halved_starve tap 4 now reads -35.80,
-       -9.16 and -43.65 deg at tt, ss and ff (doc/ci_time.rst).
+       -9.16 and -43.65 deg at tt, ss and ff (Simulation cost in CI, section
+       Lines that lose edges).
      - Rows line_tap4, line_tap4_mismatch, line_fmax and line_fmin and the
        fault check in the first sign-off run with stall recovery. Its
        fault-free figures are within 0.0011 deg of the loop bench as merged,

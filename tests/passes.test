@@ -103,7 +103,7 @@ test passes-9 {pass 0 proposes the stage sized with the step input} -body {
 
 # WIDENING
 # k_d the same at every current scales fmax as its inverse, so the stage's
-# shortfall against 792 MHz can be set by hand
+# shortfall against 792 MHz is set through k_d
 proc shortfall_tables {kit devices external fref taps shortfall} {
     set tables [tulkin::cells::stage::step_input $kit $devices $external]
     set fmax [dict get [tulkin::cells::stage::range_edges $kit $devices $tables $taps $external] fmax]

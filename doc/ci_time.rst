@@ -466,3 +466,28 @@ and with the line rows of both kits about 22,500 s, 47 minutes on 8 cores
 before the layout checks and the build. The
 forms must therefore be shortened before the loop lands, most of all the 40
 track samples and the acquire bound, or the budget of 45 minutes is not met.
+
+Whole sign-off run
+------------------
+
+We timed ``signoff run signoff/dll500_sky130.toml`` with time(1) on a build
+of the commit that brought the stall recovery and the k_d passes together,
+with nothing else running on the eight cores. The run took 116 s of wall
+time and 580 CPU seconds (569 s user, 10 s system). The spec check took 68 s
+and the fault check 47 s, against 504 s and 80 s in the thirteenth sign-off
+run with the bisection bench. The line rows of that run read as before the
+merge: tap 4 at 0.322, 0.103 and 0.734 deg at tt, ss and ff, and -3.55 and
++3.52 deg at three sigma over the 40 samples.
+
+k_d passes
+----------
+
+The build measures k_d before the sizing, once for each pass. A pass runs
+21 decks of four stages on the schematic netlist, seven at each corner:
+five delays that VCN is searched for (13 bisection runs and the measured
+run, each 7.5 periods of eight stage delays) and two points at a fixed VCN
+(five runs at the line's own period). That is about 3,000 simulated ns per
+pass, and dll500 takes two passes on SKY130. With eight decks side by side
+and other simulations sharing the machine, the two passes took 4.5 minutes
+of wall time and 12 CPU minutes, so on 8 cores a pass costs about 2 minutes
+of the build.

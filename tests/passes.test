@@ -183,5 +183,10 @@ test passes-21 {no stage file means no pass yet} -body {
     tulkin::kd::read_stage $path
 } -result {}
 
+test passes-22 {a proposal's pass counts from 0, and -1 fails} -body {
+    tulkin::util::write_file $path "set pass -1\nset devices {}\n"
+    tulkin::kd::read_pass $path 0
+} -returnCodes error -match glob -result {*kd_stage.tcl: pass '-1' is not a count from 0}
+
 file delete -force {*}$scratch
 cleanupTests

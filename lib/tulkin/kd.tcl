@@ -84,11 +84,16 @@ proc tulkin::kd::read_stage {path} {
     if {![file exists $path]} {
         return {}
     }
+    return [read_pass $path 1]
+}
+
+# A file that sets the pass, counted from FIRST, and the stage's devices
+proc tulkin::kd::read_pass {path first} {
     set pass [tulkin::util::source_value $path pass]
-    set devices [tulkin::util::source_value $path devices]
-    if {![string is integer -strict $pass] || $pass < 1} {
-        error "$path: pass '$pass' is not a count from 1"
+    if {![string is integer -strict $pass] || $pass < $first} {
+        error "$path: pass '$pass' is not a count from $first"
     }
+    set devices [tulkin::util::source_value $path devices]
     tulkin::cells::stage::pick $devices
     return [dict create pass $pass devices $devices]
 }
@@ -104,18 +109,10 @@ proc tulkin::kd::read_proposal {kit targetName} {
     if {![file exists $path]} {
         error "no proposal $path (run tulkin size first, or the sizing is already matched)"
     }
-    set pass [tulkin::util::source_value $path pass]
-    if {![string is integer -strict $pass] || $pass < 0} {
-        error "$path: pass '$pass' is not a count from 0"
-    }
-    set devices [tulkin::util::source_value $path devices]
-    tulkin::cells::stage::pick $devices
-    return [dict create pass $pass devices $devices]
+    return [read_pass $path 0]
 }
 
-# One run for each corner and delay, side by side. The points of a corner are
-# parsed together, so that the targets beyond the stage's reach, which all end
-# at the top of the VCN search, leave one row.
+# One run for each point of each corner, side by side
 proc tulkin::kd::build {kit target} {
     variable columns
     variable workers

@@ -499,7 +499,7 @@ signoff/pending until that test exists.
        refused proposal widens the next one by the square of its shortfall
        in fmax, and the Makefile runs at most three passes and fails with
        the reason. This replaces the kit's reference stage of B14 and B16.
-     - Tests passes-1 to passes-21 on the two passes that dll500 took
+     - Tests passes-1 to passes-22 on the two passes that dll500 took
        (narrow first proposal refused and widened, match on the second
        pass, failures on the third), and every build of the sizing.
    * - R3.5

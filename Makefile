@@ -9,7 +9,10 @@ all: $(KITS)
 
 $(KITS): %: build/%/$(TARGET)/sizing.tcl cells-%
 
-# The tables step ends by listing the tables it wrote
+# The tables step ends by listing the tables it wrote. Only pattern rules name
+# the list, so it is kept from make's removal of intermediate files.
+.SECONDARY: $(foreach kit,$(KITS),build/$(kit)/tables/tables.list)
+
 build/%/tables/tables.list: kits/%.tcl lib/tulkin/tables.tcl lib/tulkin/netlist.tcl
 	$(TULKIN) tables $*
 

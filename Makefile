@@ -7,7 +7,7 @@ LIBRARY = $(wildcard lib/tulkin/*.tcl lib/tulkin/cells/*.tcl lib/tulkin/magic/*.
 
 all: $(KITS)
 
-$(KITS): %: build/%/$(TARGET)/sizing.tcl cells-%
+$(KITS): %: build/%/$(TARGET)/offsets_tt.tsv
 
 # The tables step ends by listing the tables it wrote. Only pattern rules name
 # the list, so it is kept from make's removal of intermediate files.
@@ -34,6 +34,12 @@ $(addprefix cells-,$(KITS)): cells-%: build/%/$(TARGET)/sizing.tcl
 	$(TULKIN) benches $(TARGET) $*
 	$(TULKIN) layout $(TARGET) $*
 
+# Each device of one stage of the extracted line is offset by its threshold
+# sigma, and tap 4 measured. The tests hold the sizer's mismatch model to it.
+build/%/$(TARGET)/offsets_tt.tsv: build/%/$(TARGET)/sizing.tcl
+	$(MAKE) cells-$*
+	$(TULKIN) offsets $(TARGET) $*
+
 # Views only, from the sizing that is already built
 cells:
 	for kit in $(KITS); do \
@@ -42,8 +48,8 @@ cells:
 	    $(TULKIN) layout $(TARGET) $$kit || exit 1; \
 	done
 
-# Some tests read the tables and the sizing of the target
-test: $(foreach kit,$(KITS),build/$(kit)/$(TARGET)/sizing.tcl)
+# Some tests read the tables, the sizing and the offset runs of the target
+test: $(foreach kit,$(KITS),build/$(kit)/$(TARGET)/offsets_tt.tsv)
 	tclsh tests/all.tcl
 
 clean:

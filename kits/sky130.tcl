@@ -1,6 +1,9 @@
 # SkyWater SKY130, 1.8 V core devices
 set pdk [file join $::env(PDK_ROOT) sky130A]
 
+# avt_mv_um and avt_shape give the threshold mismatch that the kit's models
+# draw: avt_mv_um over the root of the gate area, and for nfet_01v8 times
+# (0.992 + 0.064/L)(0.965 + 0.245/W)(0.999 + 0.056/(W L)) of each finger.
 set kit [dict create \
     name sky130 \
     signoff_kit sky130 \
@@ -21,7 +24,8 @@ set kit [dict create \
             inner msky130_fd_pr__nfet_01v8
             polarity n
             lmin 0.15 wmin 0.42 grid 0.005
-            avt_mv_um 3.4
+            avt_mv_um 3.356
+            avt_shape {l {0.992 0.064} w {0.965 0.245} area {0.999 0.056}}
             diffusion_um 0.29
         }
         pmos {
@@ -30,7 +34,7 @@ set kit [dict create \
             inner msky130_fd_pr__pfet_01v8
             polarity p
             lmin 0.15 wmin 0.42 grid 0.005
-            avt_mv_um 5.9
+            avt_mv_um 5.856
             diffusion_um 0.29
         }
     } \
@@ -76,7 +80,13 @@ set kit [dict create \
 ]
 
 # SIZING
-# Loads on each tap that the line does not hold yet
+# Loads on each tap that the line does not hold yet. Sources longer than
+# source_lmax took k_d under its least (a tail at L 2 gave 0.325 at the
+# typical lock) or refused the range at ss (a head at L 2) in the k_d passes
+# (finding B18). The mismatch weights
+# scale each stage device's sensitivity form (see the stage's mismatch
+# model). They were measured by tulkin offsets on the extracted dll500 line
+# and worked out by studies/mismatch_weights.tcl.
 dict set kit sizing {
     tap_buffer_ff 2.5
     multiplexer_ff 1.5
@@ -88,4 +98,17 @@ dict set kit sizing {
     replica_scale 1
     source_lmin 0.5
     keeper {w 0.42 l 0.15}
+    source_lmax 1.0
+    mismatch_weights {
+        mt    0.852
+        mh    1.1
+        mna   0.392
+        mpa   0.243
+        mnb   0.254
+        mpb   1.01
+        mnka  0.0674
+        mpka  0.365
+        mnkb  0.701
+        mpkb  0.11
+    }
 }

@@ -15,8 +15,8 @@ proc offset_stage {kit devices} {
 }
 
 # The row of the line from the sizer, with the kit's tap load on every tap
-# and its stage wiring on the front and end nets. Each point is VCN and a
-# list of device and offset pairs for stage 3.
+# and on the front stage's outputs, and its stage wiring on the end nets.
+# Each point is VCN and a list of device and offset pairs for stage 3.
 proc deck {kit corner devices points settle period {taps 8}} {
     set values [tulkin::kit::corner $kit $corner]
     set vdd [dict get $values vdd]
@@ -32,10 +32,7 @@ proc deck {kit corner devices points settle period {taps 8}} {
         "vinn inn 0 pulse($vdd 0 0.1n 50p 50p $high $period)"]
 
     # LINE
-    set tapNets {}
-    for {set k 0} {$k <= $taps} {incr k} {
-        lappend tapNets tp$k tn$k
-    }
+    set tapNets [tulkin::cells::line::loaded_outputs $taps]
     foreach instance [tulkin::cells::line::instances [dict create taps $taps target study devices $devices]] {
         set name [dict get $instance name]
         set nets [dict get $instance nets]

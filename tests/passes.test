@@ -124,6 +124,41 @@ test passes-11 {a shortfall whose square is just over 1.25 widens by its square}
     format %.3f [ratio $widened $wide tail]
 } -result [format %.3f [expr {1.13**2}]]
 
+# STEPS OVER THE SHARE
+# On the measured wide stage, with its keepers at 0.42/0.15, lengthening the
+# NMOS keeper to 0.25 takes the most variance off for its load. With the
+# NMOS keepers weighted at nothing, wider switches take more off per fF than
+# the PMOS keeper.
+set wideLock [dict get [tulkin::cells::stage::search $kit $fref $taps $wideTables $wide $external] locks tt-1.0]
+test passes-23 {the step that takes the most variance off per fF is taken} -body {
+    dict keys [tulkin::cells::stage::next_step $kit $wide $wideLock [dict get $wideTables tt] $external]
+} -result keeper_n
+
+test passes-24 {with the NMOS keepers weighted at nothing the switches widen first} -body {
+    set other $kit
+    dict set other sizing mismatch_weights mnka 0.0
+    dict set other sizing mismatch_weights mnkb 0.0
+    dict keys [tulkin::cells::stage::next_step $other $wide $wideLock [dict get $wideTables tt] $external]
+} -result {switch_n switch_p}
+
+# The NMOS keeper at 0.25 adds about 0.23 fF. A load limit just under that
+# leaves it out, and one at the load itself leaves nothing.
+test passes-25 {a step that would take C_L just over the kit's most is not taken} -body {
+    set load [tulkin::cells::stage::output_load $kit tt $wide $external]
+    set step [dict create keeper_n [dict replace [dict get $wide keeper_n] l 0.25]]
+    set added [expr {[tulkin::cells::stage::output_load $kit tt [dict merge $wide $step] $external] - $load}]
+    set tight $kit
+    dict set tight sizing max_load_ff [expr {($load + $added) * 1e15 - 0.001}]
+    set taken [tulkin::cells::stage::next_step $tight $wide $wideLock [dict get $wideTables tt] $external]
+    list [expr {"keeper_n" in [dict keys $taken]}] [expr {[llength $taken] > 0}]
+} -result {0 1}
+
+test passes-26 {no step fits a load limit at the load itself} -body {
+    set full $kit
+    dict set full sizing max_load_ff [expr {[tulkin::cells::stage::output_load $kit tt $wide $external] * 1e15}]
+    tulkin::cells::stage::next_step $full $wide $wideLock [dict get $wideTables tt] $external
+} -result {}
+
 # MEASUREMENT PLAN
 # At tt the lock delay is 250 ps and the top of the compliance range 1.45 V
 test passes-12 {the points at tt around its lock, at the range check and at the supply} -body {

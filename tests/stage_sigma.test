@@ -2,18 +2,22 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $project studies line_offsets.tcl]
 
 set kit [tulkin::kit::load sky130]
-set path [file join $project build sky130 dll500 sizing.tcl]
+set folder [file join $project build sky130 dll500]
+set path [file join $folder sizing.tcl]
 if {![file exists $path]} {
     error "no sizing $path: run make first"
 }
 set sizing [tulkin::size::load $path]
+set offsets [tulkin::offsets::read [tulkin::offsets::path $kit dll500]]
+set taps [dict get $sizing taps]
 
-# The sizer counts half of the head's current sigma against the stage delay,
-# so a head offset dV moves the stage delay by gm/ID * dV / 2. Stage 3 of the
-# schematic line runs at the predicted VCN with its head gate 2 mV off either
-# way. Its slower edge also slows stage 4 and speeds later stages, so the
-# change is taken where the budget uses it, at tap 4. A stage that is slower
-# by a fraction e of its delay moves tap 4 by 360 e / 16 deg.
+# SCHEMATIC LINE
+# The head's term is its weight times gm/ID at lock, per volt of the stage
+# delay. Stage 3 of the schematic line runs at the predicted VCN with its head
+# gate 2 mV off either way. Its slower edge also slows stage 4 and speeds
+# later stages, so the change is taken where the budget uses it, at tap 4.
+# A stage that is slower by a fraction e of its delay moves tap 4 by
+# 360 e / 16 deg.
 proc head_sensitivity {kit sizing} {
     set devices [dict get $sizing devices]
     set vcn [dict get $sizing predict vcn_v]
@@ -22,22 +26,55 @@ proc head_sensitivity {kit sizing} {
     set output [tulkin::util::ngspice [scratch_folder sigma] [deck $kit tt $devices $points 20 $period [dict get $sizing taps]]]
     lassign [lmap times [crossings $output $period [dict get $sizing taps]] {tap_deviation $times}] slow fast
     set simulated [expr {($slow - $fast) * 16 / 360.0 / 0.004}]
-
-    # gm/ID of the head at lock, as the sizer's own current sigma holds it
-    set head [dict get $devices head]
-    set vdd [dict get $sizing vdd]
-    set density [expr {[dict get $sizing predict it_ua] * 1e-6 / [tulkin::devices::width $head]}]
-    set vsg [tulkin::lookup::vgs_for [tulkin::devices::table $kit tt pmos] id_w $density l [dict get $head l] vds [expr {$vdd / 2}]]
-    set gmid [expr {[tulkin::devices::current_sigma $kit tt $head $vsg] / [tulkin::devices::threshold_sigma $kit $head]}]
-    return [list $simulated [expr {$gmid / 2}]]
+    set predicted [expr {[dict get $sizing mismatch mh form] * [dict get $kit sizing mismatch_weights mh]}]
+    return [list $simulated $predicted]
 }
 
-# A listed miss: on the wider head of the k_d passes the rising edge follows
-# the head's current less than the model assumes
+# A listed miss until the weights came from offset runs on the extracted line
 test stage-sigma-1 {a head offset moves the stage delay as the sizer's mismatch model says, within 30 %} -body {
     lassign [head_sensitivity $kit $sizing] simulated predicted
     set ratio [expr {$simulated / $predicted}]
     expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "simulated %.2f /V against %.2f /V predicted" $simulated $predicted]}
+} -result ok
+
+# EXTRACTED LINE
+# Each device's term in the sizing against the offset run it came from. A
+# run moves tap N/2 by deg_per_mv for each mV, and a stage delay by a
+# fraction e moves it by 180 e / N deg.
+proc measured_term {offsets name taps} {
+    set row [dict get $offsets $name]
+    return [expr {abs([dict get $row deg_per_mv]) * [dict get $row sigma_mv] * $taps / 180.0}]
+}
+
+foreach {name role drain gate source bulk} $tulkin::cells::stage::topology {
+    test stage-sigma-$name "the sizer's term of $name against its offset run on the extracted line, within 30 %" -body {
+        set measured [measured_term $offsets $name $taps]
+        set predicted [dict get $sizing mismatch $name term]
+        set ratio [expr {$predicted / $measured}]
+        expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "predicted %.4f %% against %.4f %% measured" [expr {100 * $predicted}] [expr {100 * $measured}]]}
+    } -result ok
+}
+
+# The open line's sigma at tap N/2 is 180 / sqrt(N) deg per unit of the
+# stage's sigma, which is the root sum of squares of the terms
+test stage-sigma-sum {the sizing's open-line sigma against a sum of its terms} -body {
+    set sum 0.0
+    dict for {name values} [dict get $sizing mismatch] {
+        set sum [expr {$sum + [dict get $values term] ** 2}]
+    }
+    set hand [expr {180.0 / sqrt($taps) * sqrt($sum)}]
+    format %.3f [expr {[dict get $sizing predict line_sigma_deg] / $hand}]
+} -result 1.000
+
+# The same sum over the offset runs, against the sizer's
+test stage-sigma-runs {the open-line sigma that the offset runs give, against the sizer's, within 30 %} -body {
+    set sum 0.0
+    foreach name [dict keys $offsets] {
+        set sum [expr {$sum + [measured_term $offsets $name $taps] ** 2}]
+    }
+    set runs [expr {180.0 / sqrt($taps) * sqrt($sum)}]
+    set ratio [expr {[dict get $sizing predict line_sigma_deg] / $runs}]
+    expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "sizer %.3f deg against %.3f deg from the runs" [dict get $sizing predict line_sigma_deg] $runs]}
 } -result ok
 
 file delete -force {*}$scratch

@@ -61,17 +61,38 @@ proc tulkin::devices::on_resistance {kit corner size} {
 
 proc tulkin::devices::current_sigma {kit corner size vgs} {
     set vdd [corner_vdd $kit $corner]
-    set role [dict get $size type]
-    set table [table $kit $corner $role]
-    set l [dict get $size l]
-    set gmid [tulkin::lookup::value $table gm_id l $l vgs $vgs vds [expr {$vdd / 2}]]
-    set avt [expr {[dict get [tulkin::kit::device $kit $role] avt_mv_um] * 1e-3}]
-    return [expr {$gmid * $avt / sqrt([width $size] * $l)}]
+    set table [table $kit $corner [dict get $size type]]
+    set gmid [tulkin::lookup::value $table gm_id l [dict get $size l] vgs $vgs vds [expr {$vdd / 2}]]
+    return [expr {$gmid * [threshold_sigma $kit $size]}]
 }
 
+# gm/ID of a saturated device that carries CURRENT, with half the supply
+# across it
+proc tulkin::devices::gm_id {kit corner size current} {
+    set vdd [corner_vdd $kit $corner]
+    set table [table $kit $corner [dict get $size type]]
+    set l [dict get $size l]
+    set vgs [tulkin::lookup::vgs_for $table id_w [expr {$current / [width $size]}] l $l vds [expr {$vdd / 2}]]
+    return [tulkin::lookup::value $table gm_id l $l vgs $vgs vds [expr {$vdd / 2}]]
+}
+
+# The kit's threshold mismatch over the whole gate area, times its own
+# factor for short and narrow fingers where the kit has one. The factor
+# takes the finger's width, because each finger draws its own offset.
 proc tulkin::devices::threshold_sigma {kit size} {
-    set avt [expr {[dict get [tulkin::kit::device $kit [dict get $size type]] avt_mv_um] * 1e-3}]
-    return [expr {$avt / sqrt([width $size] * [dict get $size l])}]
+    set device [tulkin::kit::device $kit [dict get $size type]]
+    set avt [expr {[dict get $device avt_mv_um] * 1e-3}]
+    set w [dict get $size w]
+    set l [dict get $size l]
+    set factor 1.0
+    if {[dict exists $device avt_shape]} {
+        set finger [dict create l $l w $w area [expr {$w * $l}]]
+        foreach name {l w area} {
+            lassign [dict get $device avt_shape $name] constant coefficient
+            set factor [expr {$factor * ($constant + $coefficient / [dict get $finger $name])}]
+        }
+    }
+    return [expr {$factor * $avt / sqrt([width $size] * $l)}]
 }
 
 # Fingers of at most the kit's finger width, on the kit's grid. A device of

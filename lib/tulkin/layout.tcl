@@ -218,6 +218,42 @@ proc tulkin::layout::extract {kit folder cell} {
     return [tulkin::util::read_file $spice]
 }
 
+# CELL flattened and extracted with its wiring capacitance, as a subcircuit
+# of the cell's name. Nets inside an instance are named INSTANCE.NET.
+proc tulkin::layout::parasitic_netlist {kit folder cell} {
+    set work [file join $folder layout parasitic]
+    file delete -force $work
+    file mkdir $work
+    set mag [file normalize [file join $folder mag]]
+    set flat ${cell}_flat
+    set spice [file join [file normalize $work] $cell.spice]
+    set script [file join $work extract.tcl]
+    tulkin::util::write_file $script [join [list \
+        [list addpath $mag] \
+        [list load $cell] \
+        [list flatten $flat] \
+        [list load $flat] \
+        [list extract path [file normalize $work]] \
+        "extract all" \
+        "ext2spice hierarchy off" \
+        "ext2spice format ngspice" \
+        "ext2spice scale off" \
+        "ext2spice cthresh 0" \
+        "ext2spice subcircuit top on" \
+        [list ext2spice -o $spice] \
+        {puts "tulkin-extracted: done"} \
+        "quit -noprompt"] \n]
+    set output [magic $kit $work $script]
+    if {![file exists $spice]} {
+        error "magic extracted no netlist of $cell: [string range $output end-1000 end]"
+    }
+    set text [tulkin::util::read_file $spice]
+    if {![regsub -line "^\\.subckt $flat " $text ".subckt $cell " text]} {
+        error "$spice holds no subcircuit $flat"
+    }
+    return $text
+}
+
 # Transistors of a flat SPICE netlist: name, model, drain, gate, source, bulk,
 # and w and l in um.
 proc tulkin::layout::transistors {spice} {

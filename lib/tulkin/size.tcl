@@ -62,7 +62,15 @@ proc tulkin::size::sizing_file {target kit design} {
     dict for {key value} [dict get $design bench] {
         lappend lines [format "        %-14s %s" $key $value]
     }
-    lappend lines "    \}" "\}"
+    lappend lines "    \}"
+    if {[dict exists $design mismatch]} {
+        lappend lines "    mismatch \{"
+        dict for {name values} [dict get $design mismatch] {
+            lappend lines [format "        %-5s \{%s\}" $name $values]
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
     return "[join $lines \n]\n"
 }
 

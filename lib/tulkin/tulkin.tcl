@@ -6,7 +6,7 @@ namespace eval tulkin {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {util kit target cells devices netlist xschem lookup tables kd size schematic benches layout} {
+foreach part {util kit target cells devices netlist xschem lookup tables kd size schematic benches layout offsets} {
     source [file join $tulkin::library $part.tcl]
 }
 foreach cell [tulkin::cells::known] {
@@ -14,7 +14,7 @@ foreach cell [tulkin::cells::known] {
 }
 
 proc tulkin::usage {} {
-    return "usage: tulkin tables KIT | kd TARGET KIT | size TARGET KIT | schematic TARGET KIT | benches TARGET KIT | layout TARGET KIT"
+    return "usage: tulkin tables KIT | kd TARGET KIT | size TARGET KIT | schematic TARGET KIT | benches TARGET KIT | layout TARGET KIT | offsets TARGET KIT"
 }
 
 proc tulkin::main {arguments} {
@@ -26,7 +26,7 @@ proc tulkin::main {arguments} {
             set kit [kit::load [lindex $rest 0]]
             tables::build $kit
         }
-        kd - size - schematic - benches - layout {
+        kd - size - schematic - benches - layout - offsets {
             if {[llength $rest] != 2} {error [usage]}
             lassign $rest targetName kitName
             set kit [kit::load $kitName]
@@ -37,6 +37,7 @@ proc tulkin::main {arguments} {
                 schematic {schematic::run $target $kit}
                 benches {benches::run $target $kit}
                 layout {layout::run $target $kit}
+                offsets {offsets::build $kit $target}
             }
         }
         default {error [usage]}

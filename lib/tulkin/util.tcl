@@ -102,3 +102,8 @@ proc tulkin::util::require_keys {dictionary keys where} {
         }
     }
 }
+
+# A number that is neither NaN nor infinite, as ngspice prints them
+proc tulkin::util::finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}]
+}

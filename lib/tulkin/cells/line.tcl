@@ -19,6 +19,7 @@ namespace eval tulkin::cells::line {
     # Tap-4 terms outside the line, in ps, and the systematic part in deg
     variable tap4_other {buffers 2.1 pump 1.9}
     variable tap4_systematic_deg 1.5
+    variable open_line_deg 2.5             ;# three sigma of the open line alone
     variable power_budget {line 0.68e-3 interpolator 0.20e-3 buffers 0.52e-3 loop 0.25e-3}
     variable power_prediction_limit 1.75e-3
     variable crowbar 0.10
@@ -56,16 +57,23 @@ namespace eval tulkin::cells::line {
     variable residual_edges 3
 
     # Figures that tb_line and tb_range print, in order
-    variable figures {delay_ps tap4_deg delay_error_pct vcn_v rise_tap0_ps rise_tap8_ps}
+    variable figures {delay_ps tap4_deg delay_error_pct vcn_v rise_tap0_ps rise_tap8_ps edge_match_ps}
     variable range_figures {fmax_mhz fmin_mhz}
 }
 
 proc tulkin::cells::line::ports {taps} {
-    set ports {inp inn vcn vdd vss}
+    return [concat {inp inn vcn vdd vss} [loaded_outputs $taps]]
+}
+
+# Outputs that carry a tap's load outside the line: the taps, and the front
+# stage's outputs, so that stage 0 is driven by the same edge as stage 8
+# (finding R3.1)
+proc tulkin::cells::line::loaded_outputs {taps} {
+    set outputs {fp fn}
     for {set k 0} {$k <= $taps} {incr k} {
-        lappend ports tp$k tn$k
+        lappend outputs tp$k tn$k
     }
-    return $ports
+    return $outputs
 }
 
 # The row from left to right: a front stage, stages 0 to TAPS, and the dummy
@@ -77,8 +85,8 @@ proc tulkin::cells::line::instances {sizing} {
     set taps [dict get $sizing taps]
     set target [dict get $sizing target]
     set row {}
-    lappend row [list xdf {inp inp inn inn outp fdp outn fdn}]
-    set previous {fdp fdn}
+    lappend row [list xdf {inp inp inn inn outp fp outn fn}]
+    set previous {fp fn}
     for {set k 0} {$k <= $taps} {incr k} {
         lappend row [list xs$k [list inp [lindex $previous 0] inn [lindex $previous 1] outp tp$k outn tn$k]]
         set previous [list tp$k tn$k]
@@ -143,18 +151,19 @@ proc tulkin::cells::line::replica_power {kit corner current} {
     return [expr {[dict get $kit sizing replica_scale] * $current * [tulkin::devices::corner_vdd $kit $corner]}]
 }
 
-# The tap-4 error is half the difference of the first and the last four
-# stages, so its sigma is sqrt(2) times one stage's.
-proc tulkin::cells::line::tap4_budget {terms delay period} {
+# The tap-N/2 error is half the difference of the first and the last N/2
+# stages, so its sigma is sqrt(N)/2 times one stage's, sqrt(2) for eight.
+proc tulkin::cells::line::tap4_budget {terms delay period taps} {
     variable tap4_other
     variable tap4_systematic_deg
-    set line [expr {sqrt(2) * [dict get $terms stage] * $delay * 1e12}]
+    set line [expr {sqrt($taps) / 2 * [dict get $terms stage] * $delay * 1e12}]
     set total [expr {hypot($line, hypot([dict get $tap4_other buffers], [dict get $tap4_other pump]))}]
     set degrees [expr {360.0 / ($period * 1e12)}]
     return [dict create line_ps $line buffers_ps [dict get $tap4_other buffers] pump_ps [dict get $tap4_other pump] \
         sigma_ps $total three_sigma_deg [expr {3 * $total * $degrees}] \
         systematic_deg $tap4_systematic_deg \
         worst_deg [expr {3 * $total * $degrees + $tap4_systematic_deg}] \
+        line_sigma_deg [expr {$line * $degrees}] \
         line_three_sigma_deg [expr {3 * $line * $degrees}]]
 }
 
@@ -185,7 +194,8 @@ proc tulkin::cells::line::size {target kit design} {
     }
     dict set design devices $devices
     dict set design power $power
-    dict set design tap4 [tap4_budget [dict get $design terms] [dict get $nominal delay] [expr {1.0 / $fref}]]
+    dict set design tap4 [tap4_budget [dict get $design terms] [dict get $nominal delay] [expr {1.0 / $fref}] $taps]
+    dict set design predict line_sigma_deg [dict get $design tap4 line_sigma_deg]
     dict set design predict line_power_mw [expr {[dict get $power tt] * 1e3}]
     dict set design bench tap_load_ff [format %.4g [tulkin::cells::stage::tap_load $kit]]
     dict set design bench td_ps [format %.4g [expr {[dict get $nominal delay] * 1e12}]]
@@ -195,6 +205,7 @@ proc tulkin::cells::line::size {target kit design} {
 }
 
 proc tulkin::cells::line::report {target kit design} {
+    variable open_line_deg
     variable power_budget
     variable power_prediction_limit
     set fref [dict get $target fref]
@@ -202,12 +213,15 @@ proc tulkin::cells::line::report {target kit design} {
     set tap4 [dict get $design tap4]
     set lines [list "" "## Tap-4 budget" "" "| Term | Predicted | Share |" "|---|---|---|"]
     lappend lines {*}[tulkin::cells::stage::budget_rows $design] \
-        [format "| Line at tap 4, sqrt(2) times one stage | %.2f ps | |" [dict get $tap4 line_ps]] \
+        [format "| Line at tap %d, sqrt(%d)/2 times one stage | %.2f ps | |" [expr {[dict get $target taps] / 2}] [dict get $target taps] [dict get $tap4 line_ps]] \
         [format "| Output buffers ph\[0\] and ph\[4\] | %.2f ps | |" [dict get $tap4 buffers_ps]] \
         [format "| Charge pump offset | %.2f ps | |" [dict get $tap4 pump_ps]] \
         [format "| Random part, three sigma | %.2f deg | 3.0 deg |" [dict get $tap4 three_sigma_deg]] \
         [format "| With the systematic part | %.2f deg | 4.5 deg |" [dict get $tap4 worst_deg]] \
-        [format "| Open line alone, three sigma | %.2f deg | |" [dict get $tap4 line_three_sigma_deg]]
+        [format "| Open line alone, three sigma | %.2f deg | %.1f deg |" [dict get $tap4 line_three_sigma_deg] $open_line_deg]
+    lappend lines "" "## Mismatch terms" "" \
+        "Each device's sigma of the stage delay is the kit's threshold sigma times a sensitivity of the device's form, scaled by the kit's weight measured by offset runs on the extracted line." "" \
+        {*}[tulkin::cells::stage::device_rows $kit $design]
     set total [expr {[dict get $design power tt] + [dict get $power_budget interpolator] + [dict get $power_budget buffers] + [dict get $power_budget loop]}]
     lappend lines "" "## Power at [format %g [expr {$fref * 1e-6}]] MHz" "" \
         "The line is predicted from C_L. The other blocks are not designed yet and are counted at their budget." "" \
@@ -246,7 +260,7 @@ proc tulkin::cells::line::schematic {view sizing kit drawings netlists} {
     variable replica_topology
     set ports [ports [dict get $sizing taps]]
     set text "xschem clear force schematic\n"
-    append text [tulkin::xschem::pins $ports [lsearch -all -inline -regexp $ports {^t[pn][0-9]+$}]]
+    append text [tulkin::xschem::pins $ports [loaded_outputs [dict get $sizing taps]]]
 
     set x 0
     foreach instance [instances $sizing] {
@@ -460,12 +474,10 @@ proc tulkin::cells::line::bench_script {sizing target cell bench drawings decks}
 
     # TAP LOADS
     set x 0
-    for {set k 0} {$k <= $taps} {incr k} {
-        foreach net [list tp$k tn$k] {
-            append text [list xschem instance capa.sym $x 700 0 0 "name=C$net value=${load}f m=1"] \n
-            append text [list label_pins C$net $x [list p $net m vss]] \n
-            incr x 100
-        }
+    foreach net [loaded_outputs $taps] {
+        append text [list xschem instance capa.sym $x 700 0 0 "name=C$net value=${load}f m=1"] \n
+        append text [list label_pins C$net $x [list p $net m vss]] \n
+        incr x 100
     }
 
     if {$bench eq "line"} {
@@ -770,6 +782,12 @@ else
     print rise_tap8_ps
   else
     echo note: tap @TAPS@ does not swing from 20 to 80 % of the supply
+  end
+  if rise0 > 0
+    if rise8 > 0
+      let edge_match_ps = rise_tap0_ps - rise_tap8_ps
+      print edge_match_ps
+    end
   end
 end
 .endc

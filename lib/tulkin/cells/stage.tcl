@@ -18,9 +18,15 @@ namespace eval tulkin::cells::stage {
     }
 
     # SIZING
-    # Shares of the stage's delay sigma, relative, and their root-sum-square limit
-    variable shares {tail 0.005 head 0.005 switch 0.008 load 0.003}
+    # Shares of the stage's delay sigma, relative, and their root-sum-square
+    # limit, which puts the open line's three sigma at tap N/2 at 2.5 deg for
+    # eight stages. The kit's mismatch models vary only the thresholds, so
+    # the load has no share.
+    variable shares {tail 0.005 head 0.005 switch 0.008 keeper 0.006}
     variable sigma_limit 0.013
+    # Root-sum-square groups of the devices' terms
+    variable groups {tail {mt} head {mh} switch {mna mpa mnb mpb} keeper {mnka mpka mnkb mpkb}}
+    variable growth 1.02          ;# switch width step while its share does not fit
     # k_d at every lock point at least this, so that the stage's current
     # over half a period carries 4 k_d swings of its load (finding B13)
     variable kd_lock_least 0.35
@@ -181,26 +187,33 @@ proc tulkin::cells::stage::switches {kit devices kdRows delay external start} {
     error "no switch width up to 4 um keeps its on-resistance within [expr {100 * $switch_resistance_share}] % of the stage delay"
 }
 
-# The stored lengths that a current source may take: the kit's source_lmin
-# or longer.
+# The stored lengths that a current source may take: from the kit's
+# source_lmin to its source_lmax.
 proc tulkin::cells::stage::source_lengths {kit} {
     set least [dict get $kit sizing source_lmin]
-    set lengths [lmap l [dict get $kit tables lengths] {expr {$l >= $least ? $l : [continue]}}]
+    set most [dict get $kit sizing source_lmax]
+    set lengths [lmap l [dict get $kit tables lengths] {expr {$l >= $least && $l <= $most ? $l : [continue]}}]
     if {![llength $lengths]} {
-        error "no stored length reaches the kit's source_lmin of $least um"
+        error "no stored length lies between the kit's source_lmin of $least um and source_lmax of $most um"
     }
     return $lengths
 }
 
 # Least gate area of the tail that locks inside the compliance range at
-# every corner, meets its mismatch share and covers the range, at least LEAST
-# wide. The tail and the head are never narrower than those of the stage that
+# every corner, covers the range and meets its mismatch share, at least
+# LEAST wide. Where no tail meets the share, the least of the longest
+# stored length that meets the rest is taken, and the sizing report shows
+# the stage over its budget. A wider tail at the same current gains little,
+# because its gm/ID rises, and it puts charge on ts. The tail and the head are never narrower than those of the stage that
 # k_d was measured on. At the top of the range at ss the stage is held back
 # by its head and switches, which that k_d carries, so a narrower stage would
 # be judged by k_d that it does not reach (findings B14 and R3.4).
 proc tulkin::cells::stage::tail {kit devices kdTables fref taps external least} {
+    variable shares
     set best {}
     set bestArea Inf
+    set fallback {}
+    set fallbackArea Inf
     set reasons {}
     set least [expr {max($least, [dict get [tulkin::kit::device $kit nmos] wmin])}]
     foreach l [source_lengths $kit] {
@@ -213,20 +226,30 @@ proc tulkin::cells::stage::tail {kit devices kdTables fref taps external least} 
                 dict incr reasons [lindex [split $result] 0]
                 continue
             }
+            if {[dict get $result tail_sigma] > [dict get $shares tail]} {
+                dict incr reasons mismatch
+                if {$l == [lindex [source_lengths $kit] end] && $area < $fallbackArea} {
+                    set fallback $result
+                    set fallbackArea $area
+                }
+                continue
+            }
             set best $result
             set bestArea $area
             break
         }
     }
     if {$best eq ""} {
-        error "no tail device in the stored lengths meets compliance, mismatch and range together (candidates refused by each first word of the reason: $reasons)"
+        set best $fallback
+    }
+    if {$best eq ""} {
+        error "no tail device in the stored lengths meets compliance and range together (candidates refused by each first word of the reason: $reasons)"
     }
     return $best
 }
 
 proc tulkin::cells::stage::tail_check {kit devices kdTables fref taps external} {
     variable range_design_margin
-    variable shares
     variable compliance
     variable range
     variable tuning
@@ -241,14 +264,11 @@ proc tulkin::cells::stage::tail_check {kit devices kdTables fref taps external} 
         dict set locks $corner-$factor $lock
     }
     set nominal [dict get $locks tt-1.0]
-    set sigma [current_sigma $kit tt [dict get $devices tail] [dict get $nominal vcn]]
-    if {$sigma / 2 > [dict get $shares tail]} {
-        error "mismatch of the tail"
-    }
     set edges [range_edges $kit $devices $kdTables $taps $external]
     if {[dict get $edges fmax] < $range_design_margin * [dict get $range ss] * $fref || [dict get $edges fmin] * $range_design_margin > [dict get $range ff] * $fref} {
         error "range"
     }
+    set sigma [term $kit mt tail $devices $nominal {}]
     return [dict create devices $devices locks $locks tail_sigma $sigma edges $edges]
 }
 
@@ -265,18 +285,23 @@ proc tulkin::cells::stage::range_edges {kit devices kdTables taps external} {
 }
 
 # The head carries the tail's current through the replica mirror. Its gate
-# voltage at the highest current must leave VCP inside compliance.
+# voltage at the highest current must leave VCP inside compliance. The least
+# head that meets its share is taken, or else the least of the longest
+# stored length that meets compliance, as for the tail.
 proc tulkin::cells::stage::head {kit devices locks least} {
     variable shares
     variable compliance
     set best {}
     set bestArea Inf
+    set fallback {}
+    set fallbackArea Inf
     set least [expr {max($least, [dict get [tulkin::kit::device $kit pmos] wmin])}]
     foreach l [source_lengths $kit] {
         for {set total $least} {$total <= 120.0} {set total [expr {$total * 1.04}]} {
             set head [fingers $kit pmos $total $l]
             set area [expr {[width $head] * $l}]
             if {$area >= $bestArea} break
+            set trial [dict merge $devices [dict create head $head]]
             set fits 1
             set sigma 0
             dict for {key lock} $locks {
@@ -292,54 +317,120 @@ proc tulkin::cells::stage::head {kit devices locks least} {
                     break
                 }
                 if {$key eq "tt-1.0"} {
-                    set sigma [current_sigma $kit tt $head $vsg]
+                    set sigma [term $kit mh head $trial $lock {}]
                     dict set result vsg $vsg
                 }
             }
-            if {!$fits || $sigma / 2 > [dict get $shares head]} continue
-            set best [dict create head $head sigma $sigma vsg [dict get $result vsg]]
+            if {!$fits} continue
+            set found [dict create head $head sigma $sigma vsg [dict get $result vsg]]
+            if {$sigma > [dict get $shares head]} {
+                if {$l == [lindex [source_lengths $kit] end] && $area < $fallbackArea} {
+                    set fallback $found
+                    set fallbackArea $area
+                }
+                continue
+            }
+            set best $found
             set bestArea $area
             break
         }
     }
     if {$best eq ""} {
-        error "no head device in the stored lengths meets compliance and mismatch together"
+        set best $fallback
+    }
+    if {$best eq ""} {
+        error "no head device in the stored lengths meets compliance"
     }
     return $best
 }
 
-# MISMATCH BUDGET
-# Relative sigma of one stage's delay. The tail sets the falling output and
-# the head the rising one, and the differential crossing averages the two, so
-# each current's sigma counts half. A switch threshold offset moves its edge
-# by the offset over the input slew, measured beside k_d, and counts half too.
-proc tulkin::cells::stage::sigma {kit devices lock tailSigma headSigma kdRows} {
-    variable shares
-    set slew [expr {[tulkin::kd::at $kdRows [dict get $lock current] slew_mv_ps] * 1e9}]
-    set thresholds [expr {hypot([threshold_sigma $kit [dict get $devices switch_n]], [threshold_sigma $kit [dict get $devices switch_p]]) / 2}]
-    set switch [expr {$thresholds / $slew / [dict get $lock delay]}]
-    set terms [dict create tail [expr {$tailSigma / 2}] head [expr {$headSigma / 2}] switch $switch load [dict get $shares load]]
-    set sum 0.0
-    dict for {name value} $terms {
-        set sum [expr {$sum + $value * $value}]
+# MISMATCH MODEL
+# Each device moves the stage delay by its threshold offset times a
+# sensitivity whose form follows its role. The tail and the head set a
+# current, so theirs is gm/ID. A switch moves its edge by the offset over the
+# input slew, so its form is one over slew times delay. A keeper fights the
+# switch on its output, so its form is the switch's times its W/L against
+# that switch's. The kit's mismatch_weights scale each device's form. They
+# come from offset runs on the extracted line (tulkin offsets), where one
+# stage's delay moves tap N/2 by 180/N deg per unit.
+proc tulkin::cells::stage::form {kit role devices lock kdRows} {
+    switch -- $role {
+        tail - head {
+            return [gm_id $kit tt [dict get $devices $role] [dict get $lock current]]
+        }
+        switch_n - switch_p {
+            return [expr {1.0 / ([slew $kdRows $lock] * [dict get $lock delay])}]
+        }
+        keeper_n - keeper_p {
+            set keeper [dict get $devices $role]
+            set switch [dict get $devices [string map {keeper switch} $role]]
+            set strength [expr {([width $keeper] / [dict get $keeper l]) / ([width $switch] / [dict get $switch l])}]
+            return [expr {$strength / ([slew $kdRows $lock] * [dict get $lock delay])}]
+        }
     }
-    dict set terms stage [expr {sqrt($sum)}]
-    dict set terms switch_threshold_mv [expr {$thresholds * 1e3}]
-    dict set terms slew_mv_ps [expr {$slew * 1e-9}]
-    return $terms
+    error "no mismatch form for role $role"
 }
 
-# The whole load of a stage output against the kit's most, and the stage
-# delay sigma against its budget.
-proc tulkin::cells::stage::limits {kit load sigma} {
+# The measured slew at the lock's current, in V/s
+proc tulkin::cells::stage::slew {kdRows lock} {
+    return [expr {[tulkin::kd::at $kdRows [dict get $lock current] slew_mv_ps] * 1e9}]
+}
+
+# One device's relative sigma of the stage delay
+proc tulkin::cells::stage::term {kit name role devices lock kdRows} {
+    set weights [dict get $kit sizing mismatch_weights]
+    if {![dict exists $weights $name]} {
+        error "the kit has no mismatch weight for $name"
+    }
+    return [expr {[dict get $weights $name] * [form $kit $role $devices $lock $kdRows] * [threshold_sigma $kit [dict get $devices $role]]}]
+}
+
+# Every device's term, each group's root sum of squares and the stage's
+proc tulkin::cells::stage::sigma {kit devices lock kdRows} {
+    variable topology
+    set terms {}
+    foreach {name role drain gate source bulk} $topology {
+        dict set terms $name [term $kit $name $role $devices $lock $kdRows]
+    }
+    return [combine $terms]
+}
+
+proc tulkin::cells::stage::combine {terms} {
+    variable groups
+    set result [dict create devices $terms]
+    set sum 0.0
+    dict for {group names} $groups {
+        set part 0.0
+        foreach name $names {
+            if {![dict exists $terms $name]} {
+                error "no mismatch term for $name"
+            }
+            set part [expr {$part + [dict get $terms $name] ** 2}]
+        }
+        dict set result $group [expr {sqrt($part)}]
+        set sum [expr {$sum + $part}]
+    }
+    dict set result stage [expr {sqrt($sum)}]
+    return $result
+}
+
+# The stage's sigma against its limit: nothing when it fits, else what the
+# sizing report says. A stage over it is still sized, as the best that C_L
+# leaves room for, and the line's mismatch rows judge it.
+proc tulkin::cells::stage::shortfall {sigma} {
     variable sigma_limit
+    if {$sigma <= $sigma_limit} {
+        return ""
+    }
+    return [format "stage delay sigma %.3f %% is over its %.2f %% budget" [expr {100 * $sigma}] [expr {100 * $sigma_limit}]]
+}
+
+# The whole load of a stage output against the kit's most
+proc tulkin::cells::stage::limits {kit load} {
     set most [dict get $kit sizing max_load_ff]
     set femtofarads [expr {$load * 1e15}]
     if {$femtofarads > $most} {
         error [format "C_L of %.2f fF is over the kit's %.1f fF" $femtofarads $most]
-    }
-    if {$sigma > $sigma_limit} {
-        error [format "stage delay sigma %.3f %% is over its %.2f %% budget" [expr {100 * $sigma}] [expr {100 * $sigma_limit}]]
     }
 }
 
@@ -350,14 +441,19 @@ proc tulkin::cells::stage::limits {kit load sigma} {
 # head current does.
 proc tulkin::cells::stage::node_caps {kit corner devices} {
     set result {}
-    foreach {node source switch keeper} {ts tail switch_n keeper_n hs head switch_p keeper_p} {
-        set sum [drain_cap $kit $corner [dict get $devices $source]]
-        foreach role [list $switch $keeper] {
-            set sum [expr {$sum + 2 * [drain_cap $kit $corner [dict get $devices $role]]}]
-        }
-        dict set result $node $sum
+    foreach node {ts hs} {
+        dict set result $node [node_cap $kit $corner $devices $node]
     }
     return $result
+}
+
+proc tulkin::cells::stage::node_cap {kit corner devices node} {
+    lassign [dict get {ts {tail switch_n keeper_n} hs {head switch_p keeper_p}} $node] source switch keeper
+    set sum [drain_cap $kit $corner [dict get $devices $source]]
+    foreach role [list $switch $keeper] {
+        set sum [expr {$sum + 2 * [drain_cap $kit $corner [dict get $devices $role]]}]
+    }
+    return $sum
 }
 
 # k_d holds for the sized stage only if its hs and ts carry the capacitance
@@ -445,11 +541,13 @@ proc tulkin::cells::stage::kd_plan {target kit corner} {
     return $points
 }
 
-# The least tail, head and switches that meet their checks with the given
-# k_d. None is narrower than in the stage that k_d was measured on. The
-# switches grow until their threshold share fits as well.
+# The least tail and head that meet their checks with the given k_d, and
+# switches as narrow as their on-resistance allows. None is narrower than
+# in the stage that k_d was measured on. While the stage's sigma is over its
+# limit, what C_L has left goes to the keepers and the switches, a step at a
+# time (see next_step).
 proc tulkin::cells::stage::search {kit fref taps kdTables measured external} {
-    variable shares
+    variable sigma_limit
     set delay [expr {1.0 / ($fref * $taps)}]
     set keeper [dict get $kit sizing keeper]
     set devices {}
@@ -463,7 +561,7 @@ proc tulkin::cells::stage::search {kit fref taps kdTables measured external} {
         }
     }
     set start [dict get $least switch_n]
-    for {set round 0} {$round < 30} {incr round} {
+    for {set round 0} {$round < 60} {incr round} {
         set devices [switches $kit $devices [dict get $kdTables tt] $delay $external $start]
         set tail [tail $kit $devices $kdTables $fref $taps $external [dict get $least tail]]
         set devices [dict get $tail devices]
@@ -471,11 +569,53 @@ proc tulkin::cells::stage::search {kit fref taps kdTables measured external} {
         set head [head $kit $devices $locks [dict get $least head]]
         dict set devices head [dict get $head head]
         set edges [range_edges $kit $devices $kdTables $taps $external]
-        set terms [sigma $kit $devices [dict get $locks tt-1.0] [dict get $tail tail_sigma] [dict get $head sigma] [dict get $kdTables tt]]
-        if {[dict get $terms switch] <= [dict get $shares switch]} break
-        set start [expr {[width [dict get $devices switch_n]] * 1.02}]
+        set terms [sigma $kit $devices [dict get $locks tt-1.0] [dict get $kdTables tt]]
+        if {[dict get $terms stage] <= $sigma_limit} break
+        set step [next_step $kit $devices [dict get $locks tt-1.0] [dict get $kdTables tt] $external]
+        if {$step eq ""} break
+        set devices [dict merge $devices $step]
+        set start [width [dict get $devices switch_n]]
     }
     return [dict create devices [pick $devices] locks $locks edges $edges terms $terms head_vsg [dict get $head vsg]]
+}
+
+# The step that takes the most off the stage's variance for each fF that it
+# adds to C_L at the typical lock, among the next stored length of either
+# keeper and switches wider by growth. A step that would take C_L over the
+# kit's most is not taken, and nothing is returned when none fits. The
+# keepers' area costs little load, because they are short and narrow.
+proc tulkin::cells::stage::next_step {kit devices lock kdRows external} {
+    variable growth
+    set most [expr {[dict get $kit sizing max_load_ff] * 1e-15}]
+    set load [output_load $kit tt $devices $external]
+    set variance [expr {[dict get [sigma $kit $devices $lock $kdRows] stage] ** 2}]
+    set candidates {}
+    foreach role {keeper_n keeper_p} {
+        set size [dict get $devices $role]
+        foreach l [dict get $kit tables lengths] {
+            if {$l > [dict get $size l]} {
+                lappend candidates [dict create $role [dict replace $size l $l]]
+                break
+            }
+        }
+    }
+    set wider [expr {$growth * [width [dict get $devices switch_n]]}]
+    set ratio [dict get $kit sizing p_to_n]
+    set l [dict get $devices switch_n l]
+    lappend candidates [dict create switch_n [fingers $kit nmos $wider $l] switch_p [fingers $kit pmos [expr {$ratio * $wider}] $l]]
+    set best {}
+    set bestGain 0.0
+    foreach candidate $candidates {
+        set trial [dict merge $devices $candidate]
+        set added [expr {[output_load $kit tt $trial $external] - $load}]
+        if {$load + $added > $most} continue
+        set gain [expr {($variance - [dict get [sigma $kit $trial $lock $kdRows] stage] ** 2) / max($added, 1e-18)}]
+        if {$gain > $bestGain} {
+            set best $candidate
+            set bestGain $gain
+        }
+    }
+    return $best
 }
 
 # One pass: the stage sized with the k_d of the last pass, and whether it
@@ -510,6 +650,7 @@ proc tulkin::cells::stage::pass {kit fref taps kdTables measured pass external} 
 # SIZING
 proc tulkin::cells::stage::size {target kit design} {
     variable compliance
+    variable topology
     set fref [dict get $target fref]
     set taps [dict get $target taps]
     set external [node_load $kit]
@@ -541,7 +682,7 @@ proc tulkin::cells::stage::size {target kit design} {
     set devices [dict get $found devices]
     set locks [dict get $found locks]
     set terms [dict get $found terms]
-    limits $kit [dict get $locks tt-1.0 load] [dict get $terms stage]
+    limits $kit [dict get $locks tt-1.0 load]
     kd_lock $locks
 
     set nominal [dict get $locks tt-1.0]
@@ -553,6 +694,11 @@ proc tulkin::cells::stage::size {target kit design} {
     dict set design nominal $nominal
     dict set design edges $edges
     dict set design terms $terms
+    foreach {name role drain gate source bulk} $topology {
+        dict set design mismatch $name [dict create \
+            term [format %.4g [dict get $terms devices $name]] \
+            form [format %.4g [form $kit $role $devices $nominal [dict get $kdTables tt]]]]
+    }
     dict set design head_vsg [dict get $found head_vsg]
     dict set design kd_pass $pass
     dict set design external $external
@@ -610,18 +756,32 @@ proc tulkin::cells::stage::report {target kit design} {
     return $lines
 }
 
-# The stage's rows of the tap-4 budget
+# The stage's rows of the tap-4 budget, and each device's term
 proc tulkin::cells::stage::budget_rows {design} {
     variable shares
     variable sigma_limit
     set terms [dict get $design terms]
     set lines {}
-    foreach name {tail head switch load} {
+    foreach name [dict keys $shares] {
         lappend lines [format "| Stage delay sigma from the %s | %.2f %% | %.2f %% |" $name [expr {100 * [dict get $terms $name]}] [expr {100 * [dict get $shares $name]}]]
     }
-    lappend lines \
-        [format "| Stage delay sigma, root sum of squares | %.2f %% | %.2f %% |" [expr {100 * [dict get $terms stage]}] [expr {100 * $sigma_limit}]] \
-        [format "| Switch threshold sigma at a slew of %.2f mV/ps | %.1f mV | |" [dict get $terms slew_mv_ps] [dict get $terms switch_threshold_mv]]
+    lappend lines [format "| Stage delay sigma, root sum of squares | %.2f %% | %.2f %% |" [expr {100 * [dict get $terms stage]}] [expr {100 * $sigma_limit}]]
+    set over [shortfall [dict get $terms stage]]
+    if {$over ne ""} {
+        lappend lines "| Over the budget: $over | | |"
+    }
+    return $lines
+}
+
+# One row per device: its threshold sigma and its share of the stage delay
+proc tulkin::cells::stage::device_rows {kit design} {
+    variable topology
+    set terms [dict get $design terms devices]
+    set lines [list "| Device | Role | Threshold sigma | Stage delay sigma |" "|---|---|---|---|"]
+    foreach {name role drain gate source bulk} $topology {
+        lappend lines [format "| %s | %s | %.2f mV | %.3f %% |" $name $role \
+            [expr {1e3 * [threshold_sigma $kit [dict get $design devices $role]]}] [expr {100 * [dict get $terms $name]}]]
+    }
     return $lines
 }
 

@@ -9,9 +9,9 @@ all: $(KITS)
 
 $(KITS): %: build/%/$(TARGET)/offsets_tt.tsv
 
-# The tables step ends by listing the tables it wrote. Only pattern rules name
-# the list, so it is kept from make's removal of intermediate files.
-.SECONDARY: $(foreach kit,$(KITS),build/$(kit)/tables/tables.list)
+# Only pattern rules name the tables list and the sizing, so they are kept
+# from make's removal of intermediate files.
+.SECONDARY: $(foreach kit,$(KITS),build/$(kit)/tables/tables.list build/$(kit)/$(TARGET)/sizing.tcl)
 
 build/%/tables/tables.list: kits/%.tcl lib/tulkin/tables.tcl lib/tulkin/netlist.tcl
 	$(TULKIN) tables $*

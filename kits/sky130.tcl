@@ -80,18 +80,23 @@ set kit [dict create \
 ]
 
 # SIZING
-# Loads on each tap that the line does not hold yet. Sources longer than
-# source_lmax took k_d under its least (a tail at L 2 gave 0.325 at the
-# typical lock) or refused the range at ss (a head at L 2) in the k_d passes
-# (finding B18). The mismatch weights
-# scale each stage device's sensitivity form (see the stage's mismatch
-# model). They were measured by tulkin offsets on the extracted dll500 line
-# and worked out by studies/mismatch_weights.tcl.
+# Loads on each tap that the line does not hold yet. The stage's own wiring
+# is the larger of the two outputs of tap 3 in the line's flat extraction,
+# with the front stage loaded like a tap (4.25 and 4.77 fF).
+#
+# Sources longer than source_lmax took k_d under its least (0.325 at the
+# typical lock with the tail at L 2) or were refused for the range at ss
+# (the head at L 2) in the k_d passes (finding B18).
+#
+# The mismatch weights scale each stage device's sensitivity form (see the
+# stage's mismatch model). They were measured by tulkin offsets on the
+# extracted dll500 line of the stage with its NMOS keepers at 0.42/0.25, and
+# worked out by studies/mismatch_weights.tcl.
 dict set kit sizing {
     tap_buffer_ff 2.5
     multiplexer_ff 1.5
     tap_wire_ff 3.0
-    stage_wire_ff 4.9
+    stage_wire_ff 4.8
     max_load_ff 20.0
     finger_max_um 8.0
     p_to_n 1.5
@@ -100,15 +105,15 @@ dict set kit sizing {
     keeper {w 0.42 l 0.15}
     source_lmax 1.0
     mismatch_weights {
-        mt    0.852
-        mh    1.1
-        mna   0.392
-        mpa   0.243
-        mnb   0.254
-        mpb   1.01
-        mnka  0.0674
-        mpka  0.365
-        mnkb  0.701
-        mpkb  0.11
+        mt    0.721
+        mh    1.04
+        mna   0.409
+        mpa   0.222
+        mnb   0.252
+        mpb   1.0
+        mnka  0.0159
+        mpka  0.0735
+        mnkb  0.212
+        mpkb  0.0186
     }
 }

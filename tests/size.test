@@ -85,9 +85,8 @@ test size-31 {a device without its term fails} -body {
     tulkin::cells::stage::combine {mt 0.003 mh 0.004 mna 0.002 mpa 0.001 mnb 0.002 mpb 0.001 mnka 0.001 mpka 0.001 mnkb 0.001}
 } -returnCodes error -result {no mismatch term for mpkb}
 
-# A switch's form is one over slew times delay: 3 mV/ps is 3e9 V/s, and
-# 1 / (3e9 * 250e-12) = 1.333 /V. A keeper of 0.42/0.15 against a switch of
-# 1.5/0.15 fights with 0.28 of its strength, 0.3733 /V.
+# A switch's or a keeper's form is one over slew times delay: 3 mV/ps is
+# 3e9 V/s, and 1 / (3e9 * 250e-12) = 1.333 /V
 set slewRows {
     {vcn 0.8 td_ps 250 it_ua 50 cl_ff 20 kd 0.4 slew_mv_ps 3.0}
     {vcn 0.9 td_ps 200 it_ua 70 cl_ff 20 kd 0.4 slew_mv_ps 3.0}
@@ -100,7 +99,11 @@ test size-32 {the switch and keeper forms against a hand calculation} -body {
     set lock {current 60e-6 delay 250e-12}
     list [format %.4f [tulkin::cells::stage::form $kit switch_n $formDevices $lock $slewRows]] \
         [format %.4f [tulkin::cells::stage::form $kit keeper_n $formDevices $lock $slewRows]]
-} -result {1.3333 0.3733}
+} -result {1.3333 1.3333}
+
+test size-32b {a role without a form fails} -body {
+    tulkin::cells::stage::form $kit replica_n $formDevices {current 60e-6 delay 250e-12} $slewRows
+} -returnCodes error -result {no mismatch form for role replica_n}
 
 # The weight times the form times the threshold sigma: 0.5 * 1.3333 /V *
 # 14.13 mV for a 1.5/0.15 nfet (3.356 / sqrt(0.225) * 1.4187 * 1.1283 *

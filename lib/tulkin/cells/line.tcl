@@ -20,7 +20,7 @@ namespace eval tulkin::cells::line {
     variable tap4_other {buffers 2.1 pump 1.9}
     variable tap4_systematic_deg 1.5
     variable open_line_deg 2.5             ;# three sigma of the open line alone
-    variable power_budget {line 0.68e-3 interpolator 0.20e-3 buffers 0.52e-3 loop 0.25e-3}
+    variable power_budget {line 0.68e-3 front 0.03e-3 interpolator 0.20e-3 buffers 0.58e-3 loop 0.25e-3}
     variable power_prediction_limit 1.75e-3
     variable crowbar 0.10
 
@@ -180,6 +180,15 @@ proc tulkin::cells::line::power {kit corner devices external fref taps} {
     return [expr {(1 + $crowbar) * $capacitance * $vdd * $vdd * $fref}]
 }
 
+# The tap load on the front stage's two outputs, which carry it so that
+# stage 0 sees the edge of every later stage (finding R3.1)
+proc tulkin::cells::line::front_power {kit corner fref} {
+    variable crowbar
+    set vdd [tulkin::devices::corner_vdd $kit $corner]
+    set capacitance [expr {2 * [tulkin::cells::stage::tap_load $kit] * 1e-15}]
+    return [expr {(1 + $crowbar) * $capacitance * $vdd * $vdd * $fref}]
+}
+
 # The line adds its replica, its power and its tap-4 budget to the stage's
 # sizing, and the figures that its bench needs.
 proc tulkin::cells::line::size {target kit design} {
@@ -222,7 +231,8 @@ proc tulkin::cells::line::report {target kit design} {
     lappend lines "" "## Mismatch terms" "" \
         "Each device's sigma of the stage delay is the kit's threshold sigma times a sensitivity of the device's form, scaled by the kit's weight measured by offset runs on the extracted line." "" \
         {*}[tulkin::cells::stage::device_rows $kit $design]
-    set total [expr {[dict get $design power tt] + [dict get $power_budget interpolator] + [dict get $power_budget buffers] + [dict get $power_budget loop]}]
+    set front [front_power $kit tt $fref]
+    set total [expr {[dict get $design power tt] + $front + [dict get $power_budget interpolator] + [dict get $power_budget buffers] + [dict get $power_budget loop]}]
     lappend lines "" "## Power at [format %g [expr {$fref * 1e-6}]] MHz" "" \
         "The line is predicted from C_L. The other blocks are not designed yet and are counted at their budget." "" \
         "| Part | Predicted | Budget |" "|---|---|---|"
@@ -230,6 +240,7 @@ proc tulkin::cells::line::report {target kit design} {
         lappend lines [format "| Delay line at %s | %.3f mW | %.2f mW |" $corner [expr {$value * 1e3}] [expr {[dict get $power_budget line] * 1e3}]]
     }
     lappend lines \
+        [format "| Tap load on the front stage's outputs | %.3f mW | %.2f mW |" [expr {$front * 1e3}] [expr {[dict get $power_budget front] * 1e3}]] \
         [format "| Interpolator, multiplexers, decoder | %.2f mW | %.2f mW |" [expr {[dict get $power_budget interpolator] * 1e3}] [expr {[dict get $power_budget interpolator] * 1e3}]] \
         [format "| Output buffers | %.2f mW | %.2f mW |" [expr {[dict get $power_budget buffers] * 1e3}] [expr {[dict get $power_budget buffers] * 1e3}]] \
         [format "| Splitter, PFD, charge pump, replicas, guard | %.2f mW | %.2f mW |" [expr {[dict get $power_budget loop] * 1e3}] [expr {[dict get $power_budget loop] * 1e3}]] \

@@ -347,10 +347,11 @@ proc tulkin::cells::stage::head {kit devices locks least} {
 # MISMATCH MODEL
 # Each device moves the stage delay by its threshold offset times a
 # sensitivity whose form follows its role. The tail and the head set a
-# current, so theirs is gm/ID. A switch moves its edge by the offset over the
-# input slew, so its form is one over slew times delay. A keeper fights the
-# switch on its output, so its form is the switch's times its W/L against
-# that switch's. The kit's mismatch_weights scale each device's form. They
+# current, so theirs is gm/ID. A switch or a keeper moves its edge by the
+# offset over the slew of its gate, so its form is one over slew times delay.
+# A keeper at 0.42/0.25 moved tap 4 by as much per mV as one at 0.42/0.15,
+# so its strength does not enter. The kit's mismatch_weights scale each
+# device's form. They
 # come from offset runs on the extracted line (tulkin offsets), where one
 # stage's delay moves tap N/2 by 180/N deg per unit.
 proc tulkin::cells::stage::form {kit role devices lock kdRows} {
@@ -358,14 +359,8 @@ proc tulkin::cells::stage::form {kit role devices lock kdRows} {
         tail - head {
             return [gm_id $kit tt [dict get $devices $role] [dict get $lock current]]
         }
-        switch_n - switch_p {
+        switch_n - switch_p - keeper_n - keeper_p {
             return [expr {1.0 / ([slew $kdRows $lock] * [dict get $lock delay])}]
-        }
-        keeper_n - keeper_p {
-            set keeper [dict get $devices $role]
-            set switch [dict get $devices [string map {keeper switch} $role]]
-            set strength [expr {([width $keeper] / [dict get $keeper l]) / ([width $switch] / [dict get $switch l])}]
-            return [expr {$strength / ([slew $kdRows $lock] * [dict get $lock delay])}]
         }
     }
     error "no mismatch form for role $role"
@@ -543,9 +538,9 @@ proc tulkin::cells::stage::kd_plan {target kit corner} {
 
 # The least tail and head that meet their checks with the given k_d, and
 # switches as narrow as their on-resistance allows. None is narrower than
-# in the stage that k_d was measured on. While the stage's sigma is over its
-# limit, what C_L has left goes to the keepers and the switches, a step at a
-# time (see next_step).
+# in the stage that k_d was measured on, and the keepers start as they were
+# there. While the stage's sigma is over its limit, what C_L has left goes
+# to the keepers and the switches, a step at a time (see next_step).
 proc tulkin::cells::stage::search {kit fref taps kdTables measured external} {
     variable sigma_limit
     set delay [expr {1.0 / ($fref * $taps)}]
@@ -558,6 +553,9 @@ proc tulkin::cells::stage::search {kit fref taps kdTables measured external} {
     if {$measured ne ""} {
         foreach role {tail head switch_n} {
             dict set least $role [width [dict get $measured $role]]
+        }
+        foreach role {keeper_n keeper_p} {
+            dict set devices $role [dict get $measured $role]
         }
     }
     set start [dict get $least switch_n]

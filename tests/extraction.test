@@ -1,0 +1,44 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set kit [tulkin::kit::load sky130]
+set path [file join $project build sky130 dll500 layout parasitic dll500_line.spice]
+if {![file exists $path]} {
+    error "no extracted line $path: run make first"
+}
+set spice [tulkin::util::read_file $path]
+
+# Capacitance in fF on NET from the C lines of a flat extracted netlist. A
+# coupling capacitor counts in full on each of its nets.
+proc wiring {spice net} {
+    set sum 0.0
+    foreach line [split $spice \n] {
+        if {![regexp {^C\S* (\S+) (\S+) (\S+)$} $line -> plus minus value]} continue
+        if {$plus ne $net && $minus ne $net} continue
+        if {![regexp {^([-+0-9.e]+)f$} $value -> femtofarads]} {
+            error "unreadable capacitor '$line'"
+        }
+        set sum [expr {$sum + $femtofarads}]
+    }
+    return $sum
+}
+
+test extraction-1 {the kit's stage wiring against the extracted wiring of the outputs of tap 3, within 10 %} -body {
+    set larger [expr {max([wiring $spice tp3], [wiring $spice tn3])}]
+    set ratio [expr {[dict get $kit sizing stage_wire_ff] / $larger}]
+    expr {$ratio > 0.9 && $ratio < 1.1 ? "ok" : [format "kit %.2f fF against %.2f fF extracted" [dict get $kit sizing stage_wire_ff] $larger]}
+} -result ok
+
+# Either output alone, so that a larger one on either side is seen
+test extraction-2 {neither output of tap 3 carries more wiring than the kit's stage wiring and 5 %} -body {
+    lmap net {tp3 tn3} {expr {[wiring $spice $net] <= 1.05 * [dict get $kit sizing stage_wire_ff]}}
+} -result {1 1}
+
+test extraction-3 {a garbled capacitor fails} -body {
+    wiring "C1 tp3 vss 0.5p\n" tp3
+} -returnCodes error -result {unreadable capacitor 'C1 tp3 vss 0.5p'}
+
+test extraction-4 {capacitors on either end of a net add up, and others are left out} -body {
+    wiring "C1 tp3 vss 0.5f\nC2 tn3 tp3 0.25f\nC3 tn3 vss 1f\n" tp3
+} -result 0.75
+
+cleanupTests

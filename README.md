@@ -7,7 +7,7 @@ Tulkin sizes and draws a delay-locked line (DLL) with a phase interpolator from 
 On a fresh machine with the tools below and `PDK_ROOT` set:
 
 ```
-make          # tables, sizing, schematics, testbenches and layout of dll500 on SKY130
+make          # tables, sizing, schematics, testbenches, layout and offset runs of dll500 on SKY130
 make test     # unit tests, ending in a line "N passed, N failed"
 ```
 
@@ -23,8 +23,11 @@ Each step can be run alone, and writes under build/KIT/:
 | Schematics | `tclsh bin/tulkin schematic dll500 sky130` | dll500/xschem/, dll500/spice/ |
 | Testbenches | `tclsh bin/tulkin benches dll500 sky130` | dll500/xschem/tb_*.sch, dll500/benches/ |
 | Layout | `tclsh bin/tulkin layout dll500 sky130` | dll500/mag/, dll500/gds/ |
+| Offset runs | `tclsh bin/tulkin offsets dll500 sky130` | dll500/layout/parasitic/, dll500/offsets_tt.tsv |
 
 k_d is measured on the stage that the sizer proposes. Until k_d has been measured on a stage that the sizing matches, the size step writes proposal.tcl instead of the sizing, and the k_d step measures k_d on that proposal. The first proposal takes a step input's k_d of 0.5, and every later one is at least as wide in its tail and head. `make` runs at most three passes of k_d and sizing, and fails with the reason if the third does not match.
+
+The offset step extracts the line with its wiring capacitance and runs the line bench on it twenty times, with one device of stage 3 off by plus and minus its threshold sigma each time. The table gives each device's effect on tap 4 per mV. The sizer's mismatch model carries a term for every device of the stage, each a form of the device's role times the kit's threshold sigma and the kit's measured weight, and the tests hold each term to its offset run within 30 %.
 
 The steps walk the cells that the target lists (targets/dll500.tcl has `cells {stage line}`), in that order. Each cell has one generator file under lib/tulkin/cells/ with its sizing, schematic, layout and bench, so a new cell is one new file and one name in the target's list. A generator defines, in namespace tulkin::cells::NAME, the procedures size and report (the sizing step), views (the cells it emits), schematic, layout and benches.
 
@@ -34,6 +37,7 @@ The steps walk the cells that the target lists (targets/dll500.tcl has `cells {s
 | lib/tulkin/cells/line.tcl | the line: its row of stages and the replica, its sizing (replica, power, tap-4 budget), schematic, layout, the line bench with its loop and the range bench |
 | lib/tulkin/size.tcl, schematic.tcl, benches.tcl, layout.tcl | the steps, which walk the cells and write the views |
 | lib/tulkin/devices.tcl, lookup.tcl, tables.tcl, kd.tcl | device models from the gm/ID tables, the table look-up and the characterisation runs |
+| lib/tulkin/offsets.tcl | the offset runs on the extracted line |
 | lib/tulkin/xschem.tcl, netlist.tcl | xschem in batch, the netlist reader and SPICE device lines |
 | lib/tulkin/magic/ | the procedures that run inside Magic: painting, the kit's device generators and the row of stacked-row cells |
 | kits/sky130.tcl | everything that names the kit |
@@ -52,4 +56,5 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 - doc/design_review.rst holds the findings against the plan and the test or run that covers each.
 - doc/ci_time.rst records the simulation cost of each testbench.
+- studies/mismatch_weights.tcl works out the kit's mismatch weights from a sizing and its offset runs.
 - studies/line_offsets.tcl runs the schematic line with a source in series with each gate of stage 3, for the findings on the stage's mismatch. For example, `tclsh studies/line_offsets.tcl sky130 tt build/sky130/dll500/kd_stage.tcl "0.851 {} 0.851 {mh 0.002}" 20 2e-9 build/studies/offsets` puts 2 mV on the head of the stage that k_d was last measured on.

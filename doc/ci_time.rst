@@ -384,6 +384,12 @@ built yet.
      - 3
      - 45.6, 45.6, 191.2
      - 282
+   * - line_tap4_sigma, line_edge_match
+     - line
+     - the runs of the rows above
+     - 0
+     -
+     - 0
    * - Line rows, measured
      -
      -
@@ -478,6 +484,16 @@ and the fault check 47 s, against 504 s and 80 s in the thirteenth sign-off
 run with the bisection bench. The line rows of that run read as before the
 merge: tap 4 at 0.322, 0.103 and 0.734 deg at tt, ss and ff, and -3.55 and
 +3.52 deg at three sigma over the 40 samples.
+
+Offset runs
+-----------
+
+The build runs the line bench 20 times on the extracted line at tt, with
+one device of stage 3 off by plus and minus its threshold sigma in each run
+(tulkin offsets). Each run is 45.6 ns, so the step costs about 912 simulated
+ns per kit before CI's sign-off run. With eight runs side by side the
+first offset step took 2 minutes 40 seconds of wall time and 6.4 CPU
+minutes, while a sign-off simulation shared the machine.
 
 k_d passes
 ----------

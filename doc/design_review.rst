@@ -426,6 +426,61 @@ bench.
        benches-20c starts the model line below the VCN at which it passes
        edges, benches-22b pairs a tap 8 that lacks its first edge, and
        benches-24 repeats the bisection on the schematic line at tt.
+   * - B18
+     - Longer sources, to give the tail and the head their mismatch
+       shares, broke the k_d passes. With the head at L 2 the first pass
+       refused the range at ss and widened the head to 43.8 um, where k_d at
+       the typical lock fell to 0.301, under its least of 0.35. With the head
+       at L 3 the ff delay fell as VCN fell. The tail at L 2 alone took k_d
+       at tt to 0.325 and the slew at the lock from 3.11 to 2.89 mV/ps
+       (k_d decks at tt on the pass-2 stage of issue 7 with one source
+       changed).
+     - The kit's source_lmax of 1 um. A tail or head that cannot meet its
+       share takes the least area at the longest allowed length, and the
+       sizing report shows the stage over its budget.
+     - Tests size-19 to size-21b on the source lengths, passes-1 to
+       passes-26 and every build of the sizing.
+   * - B19
+     - The kit's nfet_01v8 mismatch is larger than A_VT over the root of
+       the area. The models multiply it by (0.992 + 0.064/L)(0.965 +
+       0.245/W)(0.999 + 0.056/(W L)) of each finger, 4.15 for the
+       0.42/0.15 keeper (55.4 mV against 13.4 mV) and 1.99 for the
+       1.51/0.15 switch. The pfet has no such factor.
+     - threshold_sigma carries the kit's avt_shape. The kit's A_VT are the
+       models' 3.356 and 5.856 mV um.
+     - Tests size-35 and size-36 against a hand calculation, and
+       mismatch-nmos and mismatch-pmos against 40 instances of the kit's
+       mismatch models at 1 uA (45.7 mV for 55.4 mV predicted, and 17.3 mV
+       for 23.3 mV). A run of 200 pfets of that size gave 20.0 mV, so the
+       model's pfet terms are about 15 % high.
+   * - B20
+     - Loading the front stage like a tap (R3.1) made tap 0 rise like tap 8,
+       but the open line's spread grew from 1.18 to 1.83 deg sigma over the
+       40 samples at tt. The offset runs on the extracted line showed why:
+       per threshold sigma the tail of stage 3 moved tap 4 by 0.19 deg
+       where it had moved it by 0.01 deg, and the NMOS keeper by 0.31 deg
+       against 0.08 deg. With the front unloaded the edge still steepened
+       along the line and hid those terms. line_tap4_mismatch was missed
+       at 5.97 deg.
+     - The NMOS keepers at 0.42/0.25, which cuts their threshold sigma from
+       55.4 to 30.7 mV for 0.23 fF of C_L. The same stage with only that
+       change spread 1.35 deg sigma (signoff sim of the line bench at tt,
+       40 samples). The keepers start each pass as they were on the
+       measured stage.
+     - Offset runs of every build (tulkin offsets), tests stage-sigma-mt to
+       stage-sigma-mpkb, and row line_tap4_mismatch.
+   * - B21
+     - The open line's share of 2.5 deg at three sigma is out of reach
+       with C_L held at 20 fF. The four switches of a stage alone give the
+       open line 1.0 deg sigma (0.29, 0.16, 0.10 and 0.07 deg at tap 4 per
+       threshold sigma of the PMOS and NMOS switch on each side), against
+       0.83 deg. Halving their variance takes twice their gate area, about
+       6 fF more on each output. C_L is at 19.96 fF with the NMOS keepers
+       at 0.25, and every other way of spending the last 0.26 fF came to
+       between 1.29 and 1.31 deg in the sizer's model.
+     - Row line_tap4_sigma stays in signoff/pending with its best figure,
+       and its three attempts are recorded in its out_of_reach entry.
+     - Rows line_tap4_sigma and line_tap4_mismatch in every sign-off run.
 
 Third review
 ------------
@@ -453,9 +508,11 @@ signoff/pending until that test exists.
      - serious
      - The front stage's outputs carry exactly a tap's load: a tap buffer
        input, a multiplexer dummy input and tap-length wiring.
-     - Line, in its next revision: a line row on the rise times of tap 0 and tap 8,
-       within 8 ps at every corner. Loop (not built yet): the track bench on
-       row static_phase_error.
+     - Row line_edge_match in every sign-off run: tap 0 rose 3.5 to 4.2 ps
+       slower than tap 8 over the three corners in the first sign-off run of
+       issue 8, where it had risen 29 to 48 ps faster (B20). The line bench
+       prints edge_match_ps. Loop (not built yet): the track bench on row
+       static_phase_error.
    * - R3.2
      - The tap-4 budget does not close. The open line alone spread 3.95 deg
        at three sigma over 40 samples (sigma 7.3 ps) where the plan allowed
@@ -466,12 +523,15 @@ signoff/pending until that test exists.
        mismatch term is measured by an offset on one gate of the extracted
        line, the sizer's model carries every term, and the devices that
        dominate get the area.
-     - Line, in its next revision: row line_tap4_mismatch held to 2.5 deg. Loop (not
-       built yet): the track bench on row tap4_mismatch. On the stage of the
-       k_d passes (head 37.7 um at L 1) test stage-sigma-1 found a head
-       offset moving the stage delay by 2.13 /V against the model's
-       4.37 /V, so the model's head term is pessimistic there. The test is
-       kept as a listed miss until the model is remade.
+     - The offset step of every build runs the extracted line with each
+       device of stage 3 off by its threshold sigma (B19, B20). Tests
+       stage-sigma-mt to stage-sigma-mpkb hold each of the sizer's terms to
+       its run within 30 %, and stage-sigma-sum and stage-sigma-runs hold
+       the predicted spread to the sum of its terms and of the runs. Row
+       line_tap4_sigma holds the open line to sigma 0.83 deg over the 40
+       samples. It read 1.56 deg against 1.32 deg from the sizer's model,
+       and stays pending as out of reach (B21). Loop (not built yet): the
+       track bench on row tap4_mismatch.
    * - R3.3
      - The CI budget does not close. The shortest forms of the loop's
        benches come to about 9,200 simulated ns per kit, 39 minutes on 8

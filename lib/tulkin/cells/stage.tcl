@@ -199,53 +199,29 @@ proc tulkin::cells::stage::source_lengths {kit} {
     return $lengths
 }
 
-# Least gate area of the tail that locks inside the compliance range at
-# every corner, covers the range and meets its mismatch share, at least
-# LEAST wide. Where no tail meets the share, the least of the longest
-# stored length that meets the rest is taken, and the sizing report shows
-# the stage over its budget. A wider tail at the same current gains little,
-# because its gm/ID rises, and it puts charge on ts. The tail and the head are never narrower than those of the stage that
-# k_d was measured on. At the top of the range at ss the stage is held back
-# by its head and switches, which that k_d carries, so a narrower stage would
-# be judged by k_d that it does not reach (findings B14 and R3.4).
+# The narrowest tail of the kit's longest source length that locks inside
+# the compliance range at every corner and covers the range, at least LEAST
+# wide. Its mismatch term is reported against its share but does not size
+# it. With the measured weights the share needs a tail so wide that it sits
+# near weak inversion and puts its drain's charge on ts, and longer tails
+# took k_d under its least (finding B18). The tail and the head are never
+# narrower than those of the stage that k_d was measured on. At the top of
+# the range at ss the stage is held back by its head and switches, which
+# that k_d carries, so a narrower stage would be judged by k_d that it does
+# not reach (findings B14 and R3.4).
 proc tulkin::cells::stage::tail {kit devices kdTables fref taps external least} {
-    variable shares
-    set best {}
-    set bestArea Inf
-    set fallback {}
-    set fallbackArea Inf
     set reasons {}
     set least [expr {max($least, [dict get [tulkin::kit::device $kit nmos] wmin])}]
-    foreach l [source_lengths $kit] {
-        for {set total $least} {$total <= 80.0} {set total [expr {$total * 1.04}]} {
-            set tail [fingers $kit nmos $total $l]
-            dict set devices tail $tail
-            set area [expr {[width $tail] * $l}]
-            if {$area >= $bestArea} break
-            if {[catch {tail_check $kit $devices $kdTables $fref $taps $external} result]} {
-                dict incr reasons [lindex [split $result] 0]
-                continue
-            }
-            if {[dict get $result tail_sigma] > [dict get $shares tail]} {
-                dict incr reasons mismatch
-                if {$l == [lindex [source_lengths $kit] end] && $area < $fallbackArea} {
-                    set fallback $result
-                    set fallbackArea $area
-                }
-                continue
-            }
-            set best $result
-            set bestArea $area
-            break
+    set l [lindex [source_lengths $kit] end]
+    for {set total $least} {$total <= 80.0} {set total [expr {$total * 1.04}]} {
+        dict set devices tail [fingers $kit nmos $total $l]
+        if {[catch {tail_check $kit $devices $kdTables $fref $taps $external} result]} {
+            dict incr reasons [lindex [split $result] 0]
+            continue
         }
+        return $result
     }
-    if {$best eq ""} {
-        set best $fallback
-    }
-    if {$best eq ""} {
-        error "no tail device in the stored lengths meets compliance and range together (candidates refused by each first word of the reason: $reasons)"
-    }
-    return $best
+    error "no tail device of L $l um up to 80 um wide meets compliance and range together (candidates refused by each first word of the reason: $reasons)"
 }
 
 proc tulkin::cells::stage::tail_check {kit devices kdTables fref taps external} {
@@ -285,63 +261,39 @@ proc tulkin::cells::stage::range_edges {kit devices kdTables taps external} {
 }
 
 # The head carries the tail's current through the replica mirror. Its gate
-# voltage at the highest current must leave VCP inside compliance. The least
-# head that meets its share is taken, or else the least of the longest
-# stored length that meets compliance, as for the tail.
+# voltage at the highest current must leave VCP inside compliance. It takes
+# the kit's longest source length and is sized, like the tail, by its
+# compliance alone.
 proc tulkin::cells::stage::head {kit devices locks least} {
-    variable shares
     variable compliance
-    set best {}
-    set bestArea Inf
-    set fallback {}
-    set fallbackArea Inf
     set least [expr {max($least, [dict get [tulkin::kit::device $kit pmos] wmin])}]
-    foreach l [source_lengths $kit] {
-        for {set total $least} {$total <= 120.0} {set total [expr {$total * 1.04}]} {
-            set head [fingers $kit pmos $total $l]
-            set area [expr {[width $head] * $l}]
-            if {$area >= $bestArea} break
-            set trial [dict merge $devices [dict create head $head]]
-            set fits 1
-            set sigma 0
-            dict for {key lock} $locks {
-                set corner [lindex [split $key -] 0]
-                set vdd [corner_vdd $kit $corner]
-                set table [table $kit $corner pmos]
-                if {[catch {tulkin::lookup::vgs_for $table id_w [expr {[dict get $lock current] / [width $head]}] l $l vds [expr {$vdd / 2}]} vsg]} {
-                    set fits 0
-                    break
-                }
-                if {$vsg > $vdd - $compliance || $vsg < $compliance} {
-                    set fits 0
-                    break
-                }
-                if {$key eq "tt-1.0"} {
-                    set sigma [term $kit mh head $trial $lock {}]
-                    dict set result vsg $vsg
-                }
+    set l [lindex [source_lengths $kit] end]
+    for {set total $least} {$total <= 120.0} {set total [expr {$total * 1.04}]} {
+        set head [fingers $kit pmos $total $l]
+        set trial [dict merge $devices [dict create head $head]]
+        set fits 1
+        dict for {key lock} $locks {
+            set corner [lindex [split $key -] 0]
+            set vdd [corner_vdd $kit $corner]
+            set table [table $kit $corner pmos]
+            if {[catch {tulkin::lookup::vgs_for $table id_w [expr {[dict get $lock current] / [width $head]}] l $l vds [expr {$vdd / 2}]} vsg]} {
+                set fits 0
+                break
             }
-            if {!$fits} continue
-            set found [dict create head $head sigma $sigma vsg [dict get $result vsg]]
-            if {$sigma > [dict get $shares head]} {
-                if {$l == [lindex [source_lengths $kit] end] && $area < $fallbackArea} {
-                    set fallback $found
-                    set fallbackArea $area
-                }
-                continue
+            if {$vsg > $vdd - $compliance || $vsg < $compliance} {
+                set fits 0
+                break
             }
-            set best $found
-            set bestArea $area
-            break
+            if {$key eq "tt-1.0"} {
+                set sigma [term $kit mh head $trial $lock {}]
+                set nominal $vsg
+            }
+        }
+        if {$fits} {
+            return [dict create head $head sigma $sigma vsg $nominal]
         }
     }
-    if {$best eq ""} {
-        set best $fallback
-    }
-    if {$best eq ""} {
-        error "no head device in the stored lengths meets compliance"
-    }
-    return $best
+    error "no head device of L $l um up to 120 um wide meets compliance"
 }
 
 # MISMATCH MODEL

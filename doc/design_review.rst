@@ -435,9 +435,12 @@ bench.
        at tt to 0.325 and the slew at the lock from 3.11 to 2.89 mV/ps
        (k_d decks at tt on the pass-2 stage of issue 7 with one source
        changed).
-     - The kit's source_lmax of 1 um. A tail or head that cannot meet its
-       share takes the least area at the longest allowed length, and the
-       sizing report shows the stage over its budget.
+     - The kit's source_lmax of 1 um. The tail and the head take that
+       length and are sized by compliance and range alone, and the sizing
+       report gives their terms against their shares. Sized by the share
+       instead, the first proposal's tail was 74 um wide at L 1, near weak
+       inversion with VCN at 0.64 V, for a term of 0.52 % against 0.71 % at
+       6.9 um.
      - Tests size-19 to size-21b on the source lengths, passes-1 to
        passes-26 and every build of the sizing.
    * - B19
@@ -529,7 +532,7 @@ signoff/pending until that test exists.
        its run within 30 %, and stage-sigma-sum and stage-sigma-runs hold
        the predicted spread to the sum of its terms and of the runs. Row
        line_tap4_sigma holds the open line to sigma 0.83 deg over the 40
-       samples. It read 1.56 deg against 1.32 deg from the sizer's model,
+       samples. It read 1.56 deg against 1.35 deg from the sizer's model,
        and stays pending as out of reach (B21). Loop (not built yet): the
        track bench on row tap4_mismatch.
    * - R3.3

@@ -28,7 +28,7 @@ test benches-3 {each deck prints its own figures} -body {
         lappend printed [lmap figure $figures {expr {[lsearch -exact $trimmed "print $figure"] >= 0}}]
     }
     set printed
-} -result {{1 1 1 1 1 1} {1 1}}
+} -result {{1 1 1 1 1 1 1} {1 1}}
 
 test benches-4 {the decks name the line cell with its ports in order} -body {
     list [lsearch -inline -glob $lines {xdut *}] [lsearch -inline -glob $range_lines {xdut *}]
@@ -131,7 +131,7 @@ set model_range [figures [set range_output [run_model $range_deck range 72u]]]
 
 test benches-16 {on the model every figure is printed once} -body {
     list [counts $model_figures $tulkin::cells::line::figures] [counts $model_range $tulkin::cells::line::range_figures]
-} -result {{1 1 1 1 1 1} {1 1}}
+} -result {{1 1 1 1 1 1 1} {1 1}}
 
 test benches-17 {on the model the loop sets eight stages to one period} -body {
     set delay [dict get $model_figures delay_ps]
@@ -188,7 +188,7 @@ test benches-20c {a line that starts too slow to pass edges is raised until it d
     list [dict get $found delay_error_pct] [counts $found $tulkin::cells::line::figures] \
         [expr {abs([dict get $found delay_ps] - 250) < 0.125}] [expr {abs([dict get $found tap4_deg]) < 0.18}] \
         [expr {abs([dict get $found vcn_v] - [dict get $model_figures vcn_v]) < 0.001}]
-} -result {1.000000e+02 {1 1 1 1 1 1} 1 1 1}
+} -result {1.000000e+02 {1 1 1 1 1 1 1} 1 1 1}
 
 test benches-20b {a stalled line prints no line figures and fmax 0} -body {
     set stalled [figures [run_model $deck stalled 1n]]

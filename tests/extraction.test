@@ -14,7 +14,9 @@ proc wiring {spice net} {
     foreach line [split $spice \n] {
         if {![regexp {^C\S* (\S+) (\S+) (\S+)$} $line -> plus minus value]} continue
         if {$plus ne $net && $minus ne $net} continue
-        if {![regexp {^([-+0-9.e]+)f$} $value -> femtofarads]} {
+        if {$value eq "0"} {
+            set femtofarads 0.0
+        } elseif {![regexp {^([-+0-9.e]+)f$} $value -> femtofarads]} {
             error "unreadable capacitor '$line'"
         }
         set sum [expr {$sum + $femtofarads}]
@@ -38,7 +40,7 @@ test extraction-3 {a garbled capacitor fails} -body {
 } -returnCodes error -result {unreadable capacitor 'C1 tp3 vss 0.5p'}
 
 test extraction-4 {capacitors on either end of a net add up, and others are left out} -body {
-    wiring "C1 tp3 vss 0.5f\nC2 tn3 tp3 0.25f\nC3 tn3 vss 1f\n" tp3
+    wiring "C1 tp3 vss 0.5f\nC2 tn3 tp3 0.25f\nC3 tn3 vss 1f\nC4 tp3 xs2.ts 0\n" tp3
 } -result 0.75
 
 cleanupTests

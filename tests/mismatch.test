@@ -35,7 +35,7 @@ proc gate_spread {kit size count seed} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
-# The nfet's factor for short and narrow fingers is 3.8 at 0.42/0.15, so a
+# The nfet's factor for short and narrow fingers is 4.15 at 0.42/0.15, so a
 # model without it reads a quarter of the spread
 foreach type {nmos pmos} {
     test mismatch-$type "the kit's threshold sigma of a 0.42/0.15 $type against 40 instances of the kit's mismatch model, within 30 %" -body {

@@ -24,13 +24,13 @@ proc ratio {devices reference role} {
     expr {[tulkin::devices::width [dict get $devices $role]] / [tulkin::devices::width [dict get $reference $role]]}
 }
 
-# At ss the narrow stage delays 241.31 ps at VCN 1.27 V, a stored point, so
-# its line runs at 1 / (8 * 241.31 ps) = 518.0 MHz against 1.1 * 1.44 *
-# 500 = 792 MHz. The shortfall of 1.529 squared widens by 2.338.
+# At ss the narrow stage delays 245.12 ps at VCN 1.27 V, a stored point, so
+# its line runs at 1 / (8 * 245.12 ps) = 510.0 MHz against 1.1 * 1.44 *
+# 500 = 792 MHz. The shortfall of 1.553 squared widens by 2.412.
 test passes-1 {k_d of the first proposal refuses it, and the next is wider by the square of its shortfall} -body {
     set result [tulkin::cells::stage::pass $kit $fref $taps $narrowTables $narrow 1 $external]
     set proposal [dict get $result proposal]
-    set expected [expr {(792.0 / (1e-6 / (8 * 241.31e-12)))**2}]
+    set expected [expr {(792.0 / (1e-6 / (8 * 245.12e-12)))**2}]
     list [string match "k_d of pass 1 refused every stage*" [dict get $result reason]] \
         [expr {abs([ratio $proposal $narrow tail] / $expected - 1) < 0.01}] \
         [expr {abs([ratio $proposal $narrow head] / $expected - 1) < 0.02}] \
@@ -54,10 +54,10 @@ test passes-3 {the sized stage is never narrower than the one measured} -body {
     lmap role {tail head switch_n switch_p} {expr {[ratio $devices $wide $role] >= 1.0}}
 } -result {1 1 1 1}
 
-# The widened stage with its tail at 0.6 times: the tail search takes the
-# tail back to where k_d holds, and ts moves with it
+# The widened stage with its tail at half its width: the tail search takes
+# the tail back to where k_d holds, and ts moves with it
 set shrunk $wide
-dict set shrunk tail [tulkin::devices::fingers $kit nmos [expr {0.6 * [tulkin::devices::width [dict get $wide tail]]}] 1.0]
+dict set shrunk tail [tulkin::devices::fingers $kit nmos [expr {0.5 * [tulkin::devices::width [dict get $wide tail]]}] 1.0]
 
 test passes-4 {a second pass that moves ts proposes the moved stage} -body {
     set result [tulkin::cells::stage::pass $kit $fref $taps $wideTables $shrunk 2 $external]
@@ -125,38 +125,39 @@ test passes-11 {a shortfall whose square is just over 1.25 widens by its square}
 } -result [format %.3f [expr {1.13**2}]]
 
 # STEPS OVER THE SHARE
-# On the measured wide stage, with its keepers at 0.42/0.15, lengthening the
-# NMOS keeper to 0.25 takes the most variance off for its load. With the
-# NMOS keepers weighted at nothing, wider switches take more off per fF than
-# the PMOS keeper.
+# On the measured wide stage with its NMOS keepers back at 0.42/0.15,
+# lengthening them to 0.25 takes the most variance off for its load. With
+# the NMOS keepers weighted at nothing, wider switches take more off per fF
+# than the PMOS keeper.
 set wideLock [dict get [tulkin::cells::stage::search $kit $fref $taps $wideTables $wide $external] locks tt-1.0]
+set open [dict replace $wide keeper_n {type nmos w 0.42 l 0.15 nf 1}]
 test passes-23 {the step that takes the most variance off per fF is taken} -body {
-    dict keys [tulkin::cells::stage::next_step $kit $wide $wideLock [dict get $wideTables tt] $external]
+    dict keys [tulkin::cells::stage::next_step $kit $open $wideLock [dict get $wideTables tt] $external]
 } -result keeper_n
 
 test passes-24 {with the NMOS keepers weighted at nothing the switches widen first} -body {
     set other $kit
     dict set other sizing mismatch_weights mnka 0.0
     dict set other sizing mismatch_weights mnkb 0.0
-    dict keys [tulkin::cells::stage::next_step $other $wide $wideLock [dict get $wideTables tt] $external]
+    dict keys [tulkin::cells::stage::next_step $other $open $wideLock [dict get $wideTables tt] $external]
 } -result {switch_n switch_p}
 
 # The NMOS keeper at 0.25 adds about 0.23 fF. A load limit just under that
 # leaves it out, and one at the load itself leaves nothing.
 test passes-25 {a step that would take C_L just over the kit's most is not taken} -body {
-    set load [tulkin::cells::stage::output_load $kit tt $wide $external]
-    set step [dict create keeper_n [dict replace [dict get $wide keeper_n] l 0.25]]
-    set added [expr {[tulkin::cells::stage::output_load $kit tt [dict merge $wide $step] $external] - $load}]
+    set load [tulkin::cells::stage::output_load $kit tt $open $external]
+    set step [dict create keeper_n [dict replace [dict get $open keeper_n] l 0.25]]
+    set added [expr {[tulkin::cells::stage::output_load $kit tt [dict merge $open $step] $external] - $load}]
     set tight $kit
     dict set tight sizing max_load_ff [expr {($load + $added) * 1e15 - 0.001}]
-    set taken [tulkin::cells::stage::next_step $tight $wide $wideLock [dict get $wideTables tt] $external]
+    set taken [tulkin::cells::stage::next_step $tight $open $wideLock [dict get $wideTables tt] $external]
     list [expr {"keeper_n" in [dict keys $taken]}] [expr {[llength $taken] > 0}]
 } -result {0 1}
 
 test passes-26 {no step fits a load limit at the load itself} -body {
     set full $kit
-    dict set full sizing max_load_ff [expr {[tulkin::cells::stage::output_load $kit tt $wide $external] * 1e15}]
-    tulkin::cells::stage::next_step $full $wide $wideLock [dict get $wideTables tt] $external
+    dict set full sizing max_load_ff [expr {[tulkin::cells::stage::output_load $kit tt $open $external] * 1e15}]
+    tulkin::cells::stage::next_step $full $open $wideLock [dict get $wideTables tt] $external
 } -result {}
 
 # MEASUREMENT PLAN

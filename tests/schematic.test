@@ -81,7 +81,7 @@ test schematic-6 {the front stage takes the line input and drives stage 0} -body
         }
     }
     set nets
-} -result {xdf {inp inn fdp fdn} xs0 {fdp fdn tp0 tn0}}
+} -result {xdf {inp inn fp fn} xs0 {fp fn tp0 tn0}}
 
 test schematic-7 {the line holds the two replica devices with their nets and sizes} -body {
     set expected {}

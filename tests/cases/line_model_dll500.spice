@@ -11,9 +11,9 @@ Cp outp vss 2f
 Cn outn vss 2f
 .ends
 
-.subckt dll500_line inp inn vcn vdd vss tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5 tp6 tn6 tp7 tn7 tp8 tn8
-xdf inp inn fdp fdn vcn vdd vss model_stage
-xs0 fdp fdn tp0 tn0 vcn vdd vss model_stage
+.subckt dll500_line inp inn vcn vdd vss fp fn tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5 tp6 tn6 tp7 tn7 tp8 tn8
+xdf inp inn fp fn vcn vdd vss model_stage
+xs0 fp fn tp0 tn0 vcn vdd vss model_stage
 xs1 tp0 tn0 tp1 tn1 vcn vdd vss model_stage
 xs2 tp1 tn1 tp2 tn2 vcn vdd vss model_stage
 xs3 tp2 tn2 tp3 tn3 vcn vdd vss model_stage weak_below={cliff}

@@ -18,10 +18,7 @@ proc line_search::deck {sizing target cell} {
     set taps [dict get $sizing taps]
     set period [expr {1.0 / [dict get $target fref]}]
     set high [expr {$period / 2 - $edge}]
-    set nets {}
-    for {set k 0} {$k <= $taps} {incr k} {
-        lappend nets tp$k tn$k
-    }
+    set nets [tulkin::cells::line::loaded_outputs $taps]
     set lines [list "xdut inp inn vcn vdd vss [join $nets] $cell" \
         "Vvdd vdd 0 {vdd}" \
         "Vvss vss 0 0" \

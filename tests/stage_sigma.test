@@ -30,7 +30,8 @@ proc head_sensitivity {kit sizing} {
     return [list $simulated $predicted]
 }
 
-# A listed miss until the weights came from offset runs on the extracted line
+# A listed miss: the schematic line has no wiring, and its head moves tap 4
+# about half as much as on the extracted line, whose runs set the weight
 test stage-sigma-1 {a head offset moves the stage delay as the sizer's mismatch model says, within 30 %} -body {
     lassign [head_sensitivity $kit $sizing] simulated predicted
     set ratio [expr {$simulated / $predicted}]

@@ -43,5 +43,22 @@ test util-6 {a failed run among several is named, and the good one finishes} -bo
         [regexp -line {^v\(b\) = 5\.0+e-01$} [tulkin::util::read_file [file join $good run.out]]]
 } -result {1 1 0 0 1}
 
+# TABLES
+test util-7 {NaN and infinity as ngspice prints them are no numbers} -body {
+    lmap value {1.5e-3 -2 nan -inf Inf x} {tulkin::util::finite $value}
+} -result {1 1 0 0 0 0}
+
+test util-8 {a table's text columns are kept and its number columns checked} -body {
+    set path [file join [scratch_folder table] a.tsv]
+    tulkin::util::write_file $path "# note\nname\tvalue\n\nmt\t1.5\nmh\t-2\n"
+    tulkin::util::read_table $path {name value} 1
+} -result {{4 {name mt value 1.5}} {5 {name mh value -2}}}
+
+test util-9 {a number column that holds NaN fails with its line} -body {
+    set path [file join [scratch_folder table] b.tsv]
+    tulkin::util::write_file $path "name\tvalue\nmt\tnan\n"
+    tulkin::util::read_table $path {name value} 1
+} -returnCodes error -match glob -result {*b.tsv:2: 'nan' is not a number}
+
 file delete -force {*}$scratch
 cleanupTests

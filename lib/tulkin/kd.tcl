@@ -154,31 +154,8 @@ proc tulkin::kd::read {path} {
         error "no k_d table $path (run tulkin tables first)"
     }
     set rows {}
-    set number 0
-    set header 0
-    foreach line [split [tulkin::util::read_file $path] \n] {
-        incr number
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [split $line \t]
-        if {!$header} {
-            if {$fields ne $columns} {
-                error "$path:$number: expected the column line '[join $columns]'"
-            }
-            set header 1
-            continue
-        }
-        if {[llength $fields] != [llength $columns]} {
-            error "$path:$number: expected [llength $columns] fields"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "$path:$number: '$field' is not a number"
-            }
-        }
-        set row {}
-        foreach column $columns field $fields {
-            dict set row $column $field
-        }
+    foreach entry [tulkin::util::read_table $path $columns 0] {
+        lassign $entry number row
         if {[llength $rows] && [dict get $row it_ua] <= [dict get [lindex $rows end] it_ua]} {
             error "$path:$number: tail current does not rise"
         }

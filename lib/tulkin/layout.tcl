@@ -194,20 +194,47 @@ proc tulkin::layout::magic {kit folder script} {
 # A flat SPICE netlist of CELL as Magic extracts it, for quick checks of the
 # drawn geometry. Sign-off runs its own extraction.
 proc tulkin::layout::extract {kit folder cell} {
-    set work [file join $folder layout extract]
-    file delete -force $work
-    file mkdir $work
-    set mag [file normalize [file join $folder mag]]
-    set spice [file join [file normalize $work] $cell.spice]
-    set script [file join $work extract.tcl]
-    tulkin::util::write_file $script [join [list \
-        [list addpath $mag] \
+    return [run_extraction $kit $folder extract $cell [list \
         [list load $cell] \
-        [list extract path [file normalize $work]] \
         "extract no all" \
         "extract all" \
         "ext2spice lvs" \
+        "ext2spice hierarchy off"]]
+}
+
+# CELL flattened and extracted with its wiring capacitance, as a subcircuit
+# of the cell's name. Nets inside an instance are named INSTANCE.NET.
+proc tulkin::layout::parasitic_netlist {kit folder cell} {
+    set flat ${cell}_flat
+    set text [run_extraction $kit $folder parasitic $cell [list \
+        [list load $cell] \
+        [list flatten $flat] \
+        [list load $flat] \
+        "extract all" \
         "ext2spice hierarchy off" \
+        "ext2spice format ngspice" \
+        "ext2spice scale off" \
+        "ext2spice cthresh 0" \
+        "ext2spice subcircuit top on"]]
+    if {![regsub -line "^\\.subckt $flat " $text ".subckt $cell " text]} {
+        error "the extracted netlist of $cell holds no subcircuit $flat"
+    }
+    return $text
+}
+
+# Runs Magic on COMMANDS in FOLDER/layout/NAME, with the target's cells on
+# its path and the extraction files in that folder, writes the netlist last
+# as CELL.spice and returns it
+proc tulkin::layout::run_extraction {kit folder name cell commands} {
+    set work [file normalize [file join $folder layout $name]]
+    file delete -force $work
+    file mkdir $work
+    set spice [file join $work $cell.spice]
+    set script [file join $work extract.tcl]
+    tulkin::util::write_file $script [join [list \
+        [list addpath [file normalize [file join $folder mag]]] \
+        [list extract path $work] \
+        {*}$commands \
         [list ext2spice -o $spice] \
         {puts "tulkin-extracted: done"} \
         "quit -noprompt"] \n]
@@ -216,42 +243,6 @@ proc tulkin::layout::extract {kit folder cell} {
         error "magic extracted no netlist of $cell: [string range $output end-1000 end]"
     }
     return [tulkin::util::read_file $spice]
-}
-
-# CELL flattened and extracted with its wiring capacitance, as a subcircuit
-# of the cell's name. Nets inside an instance are named INSTANCE.NET.
-proc tulkin::layout::parasitic_netlist {kit folder cell} {
-    set work [file join $folder layout parasitic]
-    file delete -force $work
-    file mkdir $work
-    set mag [file normalize [file join $folder mag]]
-    set flat ${cell}_flat
-    set spice [file join [file normalize $work] $cell.spice]
-    set script [file join $work extract.tcl]
-    tulkin::util::write_file $script [join [list \
-        [list addpath $mag] \
-        [list load $cell] \
-        [list flatten $flat] \
-        [list load $flat] \
-        [list extract path [file normalize $work]] \
-        "extract all" \
-        "ext2spice hierarchy off" \
-        "ext2spice format ngspice" \
-        "ext2spice scale off" \
-        "ext2spice cthresh 0" \
-        "ext2spice subcircuit top on" \
-        [list ext2spice -o $spice] \
-        {puts "tulkin-extracted: done"} \
-        "quit -noprompt"] \n]
-    set output [magic $kit $work $script]
-    if {![file exists $spice]} {
-        error "magic extracted no netlist of $cell: [string range $output end-1000 end]"
-    }
-    set text [tulkin::util::read_file $spice]
-    if {![regsub -line "^\\.subckt $flat " $text ".subckt $cell " text]} {
-        error "$spice holds no subcircuit $flat"
-    }
-    return $text
 }
 
 # Transistors of a flat SPICE netlist: name, model, drain, gate, source, bulk,

@@ -182,32 +182,9 @@ proc tulkin::offsets::read {path} {
         error "no offset table $path (run tulkin offsets first)"
     }
     set result {}
-    set header 0
-    set number 0
-    foreach line [split [tulkin::util::read_file $path] \n] {
-        incr number
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [split $line \t]
-        if {!$header} {
-            if {$fields ne $columns} {
-                error "$path:$number: expected the column line '[join $columns]'"
-            }
-            set header 1
-            continue
-        }
-        if {[llength $fields] != [llength $columns]} {
-            error "$path:$number: expected [llength $columns] fields"
-        }
-        foreach field [lrange $fields 2 end] {
-            if {![tulkin::util::finite $field]} {
-                error "$path:$number: '$field' is not a number"
-            }
-        }
-        set row {}
-        foreach column $columns field $fields {
-            dict set row $column $field
-        }
-        dict set result [lindex $fields 0] $row
+    foreach entry [tulkin::util::read_table $path $columns 2] {
+        lassign $entry number row
+        dict set result [dict get $row device] $row
     }
     if {![dict size $result]} {
         error "$path: no devices"

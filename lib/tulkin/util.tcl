@@ -107,3 +107,38 @@ proc tulkin::util::require_keys {dictionary keys where} {
 proc tulkin::util::finite {value} {
     return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}]
 }
+
+# Rows of a tab-separated table after its column line, each a list of its
+# line number and a dict of the columns. Empty lines and lines that start
+# with # are skipped. Fields from column FIRST on must be finite numbers.
+proc tulkin::util::read_table {path columns first} {
+    set rows {}
+    set number 0
+    set header 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [split $line \t]
+        if {!$header} {
+            if {$fields ne $columns} {
+                error "$path:$number: expected the column line '[join $columns]'"
+            }
+            set header 1
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            error "$path:$number: expected [llength $columns] fields"
+        }
+        foreach field [lrange $fields $first end] {
+            if {![finite $field]} {
+                error "$path:$number: '$field' is not a number"
+            }
+        }
+        set row {}
+        foreach column $columns field $fields {
+            dict set row $column $field
+        }
+        lappend rows [list $number $row]
+    }
+    return $rows
+}

@@ -485,6 +485,12 @@ run with the bisection bench. The line rows of that run read as before the
 merge: tap 4 at 0.322, 0.103 and 0.734 deg at tt, ss and ff, and -3.55 and
 +3.52 deg at three sigma over the 40 samples.
 
+In the first whole sign-off run of issue 8, with the rows line_tap4_sigma
+and line_edge_match added, the spec check took 140 s and the fault check
+50 s while other simulations shared the machine. Its run folders hold one
+set of 40 samples, which serves both mismatch rows, so the new rows add no
+runs.
+
 Offset runs
 -----------
 

@@ -487,7 +487,7 @@ merge: tap 4 at 0.322, 0.103 and 0.734 deg at tt, ss and ff, and -3.55 and
 
 In the first whole sign-off run of issue 8, with the rows line_tap4_sigma
 and line_edge_match added, the spec check took 140 s and the fault check
-50 s while other simulations shared the machine. Its run folders hold one
+81 s while other simulations shared the machine. Its run folders hold one
 set of 40 samples, which serves both mismatch rows, so the new rows add no
 runs.
 

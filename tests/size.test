@@ -49,6 +49,12 @@ test size-7b {the open line's share counts sqrt(N)/2 stages} -body {
     format %.3f [dict get [tulkin::cells::line::tap4_budget {stage 0.01} 125e-12 2e-9 16] line_three_sigma_deg]
 } -result 1.350
 
+# The front stage's two outputs carry 7 fF each: 1.1 * 14 fF * 1.8 V^2 *
+# 500 MHz = 24.95 uW
+test size-7c {the front stage's tap load in the power table against a hand calculation} -body {
+    format %.2f [expr {1e6 * [tulkin::cells::line::front_power $kit tt 500e6]}]
+} -result 24.95
+
 # LIMITS
 test size-8 {a load just over the kit's most fails} -body {
     tulkin::cells::stage::limits $kit 20.01e-15

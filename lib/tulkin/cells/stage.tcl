@@ -303,9 +303,8 @@ proc tulkin::cells::stage::head {kit devices locks least} {
 # offset over the slew of its gate, so its form is one over slew times delay.
 # A keeper at 0.42/0.25 moved tap 4 by as much per mV as one at 0.42/0.15,
 # so its strength does not enter. The kit's mismatch_weights scale each
-# device's form. They
-# come from offset runs on the extracted line (tulkin offsets), where one
-# stage's delay moves tap N/2 by 180/N deg per unit.
+# device's form. They come from offset runs on the extracted line (tulkin
+# offsets), where one stage's delay moves tap N/2 by 180/N deg per unit.
 proc tulkin::cells::stage::form {kit role devices lock kdRows} {
     switch -- $role {
         tail - head {
@@ -488,7 +487,7 @@ proc tulkin::cells::stage::kd_plan {target kit corner} {
     return $points
 }
 
-# The least tail and head that meet their checks with the given k_d, and
+# The narrowest tail and head that meet their checks with the given k_d, and
 # switches as narrow as their on-resistance allows. None is narrower than
 # in the stage that k_d was measured on, and the keepers start as they were
 # there. While the stage's sigma is over its limit, what C_L has left goes

@@ -45,7 +45,7 @@ proc tulkin::lookup::read {path} {
             error "$path:$number: expected [llength $columns] fields, found [llength $fields]"
         }
         foreach field $fields column $columns {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+            if {![tulkin::util::finite $field]} {
                 error "$path:$number: $column '$field' is not a number"
             }
         }

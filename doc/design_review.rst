@@ -593,3 +593,212 @@ signoff/pending until that test exists.
      - SG13G2 comes before the loop cells, and every later cell is generated
        for both kits.
      - The order of work. SG13G2 follows the line's budgets on SKY130.
+
+Fourth and fifth reviews
+------------------------
+
+The plan was read a fourth time after the line was resized within 20 fF,
+and a fifth time when the restored stage was drafted (Design review of the
+architecture, sections Fourth reading and Fifth reading). Their parts are
+not built yet, so each finding keeps its row in signoff/pending. The
+restored stage that carries most of them was stopped by the sixth review
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4.1
+     - The power table counted 18 outputs at C_L where the front stage adds
+       two, and predicted ss and ff at their own supplies while the power
+       row is at 1.8 V.
+     - serious
+     - Twenty outputs at C_L, every part predicted at 1.8 V with each
+       corner's devices.
+     - Restored stage (not built yet): the sizing report's power table at
+       every corner. Loop: the track bench on row power.
+   * - R4.2
+     - A reset pulse of 60 to 120 ps cannot be held by gate delays, which
+       spread 2.4 to 2.5 between ss and ff on both kits.
+     - serious
+     - t_rst between 50 and 150 ps, with the pump's mismatch term at 9 ps.
+     - Phase detector (not built yet): row pfd_reset at every corner.
+   * - R4.3
+     - The stage could reach its share only through head area, which loads
+       VCP and slows the replica's pole until no G from 0.05 up keeps a
+       damping of 0.5.
+     - serious
+     - Head area is priced by the loop's damping or by the replica's
+       current.
+     - Tap buffer and power trade (not built yet): the trade study and the
+       loop table.
+   * - R4.4
+     - The sizer's 2.12 % stage put the block at 5.8 deg, and the
+       systematic part left out the open line's own deviation.
+     - serious
+     - The sizer stops a block predicted over 5 deg, with the open line's
+       deviation in the systematic part.
+     - Restored stage (not built yet): the tap-4 gate with cases just
+       inside and just past.
+   * - R4.5
+     - A 6 % pump mismatch over the whole compliance range cannot be met,
+       because the tail carries nanoamperes at the compliance edges.
+     - serious
+     - Mismatch is held over the lock points' VCN widened by 0.1 V.
+     - Charge pump (not built yet): rows pump_mismatch and
+       pump_lock_mismatch.
+   * - R4.6
+     - A hand check of the line's power against N C_L VDD^2 f with N = 8 is
+       2.4 times off.
+     - minor
+     - The hand check counts 20 outputs, the dummy's load and the crowbar.
+     - Restored stage (not built yet): the power test.
+   * - R4.7
+     - The CI note said 47 minutes where its own numbers give 43.5, and
+       counted on the acquire bound as a lever.
+     - minor
+     - The arithmetic is corrected and the acquire bound is no lever.
+     - Simulation cost in CI, section Loop rows.
+   * - R4.8
+     - A tap buffer small enough for the tap load reads the raw starved
+       ramp with 5 ps or more of delay sigma, so the block misses 5 deg
+       whatever the line does.
+     - serious
+     - The restored stage, and a tap buffer sized for its mismatch against
+       the tap's slew.
+     - Restored stage and tap buffer (not built yet): row tapbuf_sigma.
+   * - R5.1
+     - A long first inverter makes the pair's delay t_r longer than a
+       stage's share at ss and 600 MHz.
+     - serious
+     - A short first inverter, and t_r at ss counted in the range check.
+     - Restored stage (not built yet). See R6.7.
+   * - R5.2
+     - The power table left out most of what the restoring pairs draw.
+     - serious
+     - Every node of each pair and the first inverter's crowbar are
+       counted, only the listed taps are pinned out, and the sizer holds
+       1.9 mW.
+     - Restored stage (not built yet). See R6.2.
+   * - R5.3
+     - A 2.7 fF buffer first stage spreads 1.4 ps on a restored tap at ss.
+     - minor
+     - About 5 fF of buffer input in the tap load.
+     - Tap buffer (not built yet): row tapbuf_sigma.
+   * - R5.4
+     - The pair's rising and falling delays differ, so single-ended taps
+       alternate by about 0.11 LSB of DNL.
+     - minor
+     - The sizer balances the pair, and the line bench prints the
+       single-ended intervals.
+     - Restored stage (not built yet): row line_tap_spacing. See R6.1.
+   * - R5.5
+     - A sigma test on one edge passes while the other spreads 1.4 times
+       more.
+     - minor
+     - The first inverter's predicted sigma is tested on both edges.
+     - Restored stage (not built yet): the pair's Monte Carlo test.
+
+Sixth review
+------------
+
+Before the restored stage was designed, one reviewer read the requirements
+of the issue that builds it and the changed plan, and ran small SKY130
+decks of a restored pair and of a restored line on the pass-0 core. R6.1 to
+R6.6 are that reviewer's findings in our words. R6.7 came from the line runs
+of the study in the note Restored stage: range and power on SKY130, which
+also holds the figures below that name no other run. The plan is not
+corrected yet, so every finding stays pending, and the restored stage is
+held back until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R6.1
+     - The taps of a restored stage drift apart. A switch that turns on
+       shares the charge of hs with its low internal node, and hs holds
+       about three times that node's capacitance once the tap load has
+       moved to the pair, so XP steps past the first inverter's threshold
+       within 50 ps while XN ramps at about 2 mV/ps. In the reviewer's line
+       the front stage's OUTP rose 176 ps before its OUTN fell, the next
+       stage then had both inputs high, and the overlap grew to 460 to
+       665 ps down the line, with single-ended taps paired within 1 ps and
+       about 13 deg at tap 4.
+     - serious
+     - A bound on the step that hs and ts put on an internal node, and a
+       sized means to keep the two taps complementary. A 0.42/0.15 latch
+       between the middle nodes keeps them together at ss but leaves
+       26.9 ps of spacing at tt near the lock in the study.
+     - The study's plan and latch variants. Restored stage (held back):
+       row line_tap_spacing, and the line bench's skew between the taps of
+       a stage.
+   * - R6.2
+     - The line cannot fit its 1.15 mW share. The reviewer's restored line
+       drew 1.57 mW at tt, and a hand count of its nodes gave 1.40 mW, so
+       the block would be about 2.1 mW against the 1.9 mW gate and the
+       2.0 mW limit.
+     - serious
+     - Split the power table anew from the count of nodes, and shrink the
+       tap node (the stage wiring, the switches that a smaller internal
+       node allows, no second inverters in the dummy).
+     - The study's power column: 1.83 to 1.98 mW for the line at tt near
+       the lock. Restored stage (held back): the sizer's power gate and the
+       track bench on row power.
+   * - R6.3
+     - Row line_tap_spacing takes the whole 0.05 LSB that the DNL budget
+       gives tap spacing and unit mismatch, while random spacing at the
+       stage's 1.75 % share is already 13 ps at three sigma.
+     - minor
+     - Split the 0.05 LSB between systematic and random spacing, or take
+       the stage's share as the smaller of its tap-4 and DNL limits.
+     - Restored stage (held back): the sizing report's random spacing.
+   * - R6.4
+     - The tap-4 gate would read the open line's own deviation from a kit
+       figure, which no run checks.
+     - minor
+     - Store the figure from a run of the loaded line beside k_d, and
+       refuse to gate without it.
+     - Restored stage (held back): line_tap4 at tt against the stored
+       figure.
+   * - R6.5
+     - t_r follows the internal node's slew and so part of VCN: at ss the
+       reviewer's pair took 95 ps for a 50 mV/ps edge and 158 ps for a
+       4 mV/ps edge, so K_DL from t_d - t_r can be off by about 2.
+     - minor
+     - Take the loop gain from the measured slope of the stage delay
+       against VCN, and state the slew of every t_r figure.
+     - Loop (not built yet): the loop table. Restored stage (held back):
+       the t_r test at the lock's slew and at the top of the range.
+   * - R6.6
+     - One mismatch form cannot serve both first inverters, because the
+       stepping side passes its threshold at about 16 mV/ps and the ramping
+       side at about 2 mV/ps, 5 and 1.45 times off the form's one slew.
+     - minor
+     - Each first inverter takes its own node's slew at its threshold.
+     - Restored stage (held back): offset runs on the first inverters and
+       the 40-instance Monte Carlo on both edges.
+   * - R6.7
+     - The restored stage cannot reach the line's range at ss. With VCN
+       0.35 V below the supply the plan's stage delays 231.6 ps (540 MHz),
+       because its pair takes 141.9 ps where the plan counted about 105 ps,
+       against 720 MHz for row line_fmax, 792 MHz for the sizer's range
+       check and 600 MHz for the specification. A core with about four
+       times today's tail current reaches 694 MHz, and a stage with no tap
+       load besides its wiring 782 MHz.
+     - serious
+     - A decision on the stage: its topology, the range margin or the
+       power split. Until then today's stage stays in the build.
+     - The study's ss rows. A sizer on the branch restored-stage-attempt
+       measured k_d on its first restored proposal and found no delay
+       under 269 ps at ss.

@@ -57,4 +57,6 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 - doc/design_review.rst holds the findings against the plan and the test or run that covers each.
 - doc/ci_time.rst records the simulation cost of each testbench.
 - studies/mismatch_weights.tcl works out the kit's mismatch weights from a sizing and its offset runs.
+- doc/restored_stage.rst gives the runs of restored lines that held the restored stage back (range and power on SKY130).
+- studies/restored_range.tcl runs those lines: `tclsh studies/restored_range.tcl sky130 build/sky130/dll500/sizing.tcl build/studies/restored` prints each variant's stage delay, line frequency, pair delay, internal slew, tap spacing and skew, and power at ss and tt.
 - studies/line_offsets.tcl runs the schematic line with a source in series with each gate of stage 3, for the findings on the stage's mismatch. For example, `tclsh studies/line_offsets.tcl sky130 tt build/sky130/dll500/kd_stage.tcl "0.851 {} 0.851 {mh 0.002}" 20 2e-9 build/studies/offsets` puts 2 mV on the head of the stage that k_d was last measured on.

@@ -713,8 +713,10 @@ decks of a restored pair and of a restored line on the pass-0 core. R6.1 to
 R6.6 are that reviewer's findings in our words. R6.7 came from the line runs
 of the study in the note Restored stage: range and power on SKY130, which
 also holds the figures below that name no other run. The plan is not
-corrected yet, so every finding stays pending, and the restored stage is
-held back until it is.
+corrected yet, so every finding is open and the restored stage is held back
+until it is. signoff/pending has no row for them, because the locked list
+of open items has none for this reading and the project may add only
+'tool:' rows to it.
 
 .. list-table::
    :header-rows: 1

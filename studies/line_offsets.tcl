@@ -77,16 +77,21 @@ proc crossings {output period {taps 8}} {
         if {[llength $times] != $taps + 1 || [lsearch $times -1] >= 0} {
             error "a tap did not cross: $line"
         }
-        set unwrapped [list [lindex $times 0]]
-        foreach time [lrange $times 1 end] {
-            while {$time < [lindex $unwrapped end]} {
-                set time [expr {$time + $period}]
-            }
-            lappend unwrapped $time
-        }
-        lappend result $unwrapped
+        lappend result [unwrap $times $period]
     }
     return $result
+}
+
+# Each time moved on by whole periods until it follows the one before
+proc unwrap {times period} {
+    set unwrapped [list [lindex $times 0]]
+    foreach time [lrange $times 1 end] {
+        while {$time < [lindex $unwrapped end]} {
+            set time [expr {$time + $period}]
+        }
+        lappend unwrapped $time
+    }
+    return $unwrapped
 }
 
 # Deviation of the middle tap from half of the line, in degrees

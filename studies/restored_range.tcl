@@ -8,6 +8,7 @@
 # from the corner's supply, without its replica.
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require tulkin
+source [file join [file dirname [file normalize [info script]]] line_offsets.tcl]
 
 namespace eval restored {
     # A first and a second inverter on each side, and a latch between the
@@ -166,14 +167,10 @@ proc restored::figures {output {taps 8}} {
             error "a tap did not cross: $edges"
         }
         foreach name {t r f} {
-            set value [set $name]
-            set list [dict get $columns $name]
-            while {[llength $list] && $value < [lindex $list end]} {
-                set value [expr {$value + $period}]
-            }
-            dict lappend columns $name $value
+            dict lappend columns $name [set $name]
         }
     }
+    set columns [dict map {name times} $columns {unwrap $times $period}]
     set t [dict get $columns t]
     set delay [expr {([lindex $t end] - [lindex $t 0]) / $taps}]
     set spacing 0.0
@@ -190,14 +187,15 @@ proc restored::figures {output {taps 8}} {
     if {$inner < 0 || $edge <= 0} {
         error "the internal nodes did not cross: $inner $edge"
     }
-    set tap [lindex $t [expr {$taps / 2}]]
+    set middle [lindex $t [expr {$taps / 2}]]
+    set tap $middle
     while {$tap < $inner} {
         set tap [expr {$tap + $period}]
     }
     return [dict create delay_ps [expr {$delay * 1e12}] fline_mhz [expr {1e-6 / ($taps * $delay)}] \
         pair_ps [expr {($tap - $inner) * 1e12}] slew_mv_ps [expr {0.6 * $vdd / $edge * 1e-9}] \
         spacing_ps [expr {$spacing * 1e12}] skew_ps [expr {$skew * 1e12}] \
-        tap4_deg [expr {360.0 * ([lindex $t [expr {$taps / 2}]] - [lindex $t 0]) / ([lindex $t end] - [lindex $t 0]) - 180}] \
+        tap4_deg [expr {360.0 * ($middle - [lindex $t 0]) / ([lindex $t end] - [lindex $t 0]) - 180}] \
         power_mw [expr {abs($vdd * $current) * 1e3}]]
 }
 

@@ -8,6 +8,7 @@ set kit [dict create \
     name sky130 \
     signoff_kit sky130 \
     vdd 1.8 \
+    spice [dict create init {}] \
     models [dict create \
         library [file join $pdk libs.tech combined sky130.lib.spice] \
         sections {tt tt ss ss ff ff} \
@@ -21,7 +22,9 @@ set kit [dict create \
         nmos {
             model sky130_fd_pr__nfet_01v8
             table nfet_01v8
-            inner msky130_fd_pr__nfet_01v8
+            probe {@m.%s.msky130_fd_pr__nfet_01v8[%s]}
+            instance {L={l} W={W} nf={nf} ad={ad} as={as} pd={pd} ps={ps} m=1}
+            op {id id gm gm gds gds vth vth gate {cgg cgso cgdo cgbo} drain {cdd cgdo capbd}}
             polarity n
             lmin 0.15 wmin 0.42 grid 0.005
             avt_mv_um 3.356
@@ -31,7 +34,9 @@ set kit [dict create \
         pmos {
             model sky130_fd_pr__pfet_01v8
             table pfet_01v8
-            inner msky130_fd_pr__pfet_01v8
+            probe {@m.%s.msky130_fd_pr__pfet_01v8[%s]}
+            instance {L={l} W={W} nf={nf} ad={ad} as={as} pd={pd} ps={ps} m=1}
+            op {id id gm gm gds gds vth vth gate {cgg cgso cgdo cgbo} drain {cdd cgdo capbd}}
             polarity p
             lmin 0.15 wmin 0.42 grid 0.005
             avt_mv_um 5.856
@@ -48,7 +53,8 @@ set kit [dict create \
     xschem [dict create \
         rc [file join $pdk libs.tech xschem xschemrc] \
         nmos sky130_fd_pr/nfet_01v8.sym \
-        pmos sky130_fd_pr/pfet_01v8.sym] \
+        pmos sky130_fd_pr/pfet_01v8.sym \
+        properties {name={name} W={W} L={l} nf={nf} mult=1}] \
     magic [dict create \
         rc [file join $pdk libs.tech magic sky130A.magicrc] \
         tech sky130A \

@@ -126,5 +126,5 @@ lassign $argv kitName corner devicesFile points settle period folder
 set kit [tulkin::kit::load $kitName]
 source $devicesFile
 set devices [tulkin::cells::line::replicas $kit $devices]
-set output [tulkin::util::ngspice $folder [deck $kit $corner $devices $points $settle $period]]
+set output [tulkin::util::ngspice $folder [deck $kit $corner $devices $points $settle $period] [tulkin::kit::spice_init $kit]]
 report $output $period $points

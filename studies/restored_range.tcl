@@ -216,7 +216,7 @@ foreach {name variant} [restored::variants $kit] {
         lappend plan $name $corner $vcn $run
     }
 }
-tulkin::util::ngspice_parallel $jobs 8
+tulkin::util::ngspice_parallel $jobs 8 [tulkin::kit::spice_init $kit]
 puts "| Variant | Corner | VCN (V) | Stage delay (ps) | Line frequency (MHz) | Pair (ps) | Internal slew (mV/ps) | Spacing (ps) | Skew (ps) | Tap 4 (deg) | Power (mW) |"
 puts "|---|---|---|---|---|---|---|---|---|---|---|"
 foreach {name corner vcn run} $plan {

@@ -112,15 +112,15 @@ test schematic-9 {a missing sizing file fails and says to run the sizer} -body {
 } -returnCodes error -match glob -result {no sizing file *nosuchtarget*sizing.tcl (run tulkin size first)}
 
 test schematic-10 {the width given to the kit symbol is the total of all fingers} -body {
-    tulkin::xschem::device_properties mt {type nmos w 2.0 l 0.5 nf 4}
+    tulkin::xschem::device_properties $kit mt {type nmos w 2.0 l 0.5 nf 4}
 } -result {name=mt W=8 L=0.5 nf=4 mult=1}
 
 test schematic-11 {a finger count that is not a whole number fails} -body {
-    tulkin::xschem::device_properties mt {type nmos w 2.0 l 0.5 nf 2.5}
+    tulkin::xschem::device_properties $kit mt {type nmos w 2.0 l 0.5 nf 2.5}
 } -returnCodes error -result {device mt has a bad finger count '2.5'}
 
 test schematic-12 {a device without a length fails} -body {
-    tulkin::xschem::device_properties mt {type nmos w 2.0 nf 1}
+    tulkin::xschem::device_properties $kit mt {type nmos w 2.0 nf 1}
 } -returnCodes error -result {device mt has no l in the sizing}
 
 test schematic-13 {a sizing without one of the stage's devices fails} -body {

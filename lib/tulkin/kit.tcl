@@ -17,7 +17,7 @@ proc tulkin::kit::load {name} {
         error "PDK_ROOT is not set"
     }
     set kit [tulkin::util::source_value $file kit]
-    tulkin::util::require_keys $kit {name vdd models corners devices tables xschem magic} "kit file $file"
+    tulkin::util::require_keys $kit {name vdd models {spice init} corners devices tables xschem magic} "kit file $file"
     return $kit
 }
 
@@ -33,4 +33,12 @@ proc tulkin::kit::device {kit role} {
         error "kit [dict get $kit name] has no device '$role'"
     }
     return [dict get $kit devices $role]
+}
+
+# The lines that every ngspice run of the kit needs in its .spiceinit
+proc tulkin::kit::spice_init {kit} {
+    if {![dict exists $kit spice init]} {
+        error "kit [dict get $kit name] has no spice init"
+    }
+    return [dict get $kit spice init]
 }

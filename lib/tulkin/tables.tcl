@@ -1,6 +1,5 @@
 namespace eval tulkin::tables {
     variable columns {l_um vgs vds id_w gm_id gds_id cgg_w cdd_w vt}
-    variable parameters {id gm gds vth cgg cdd cgso cgdo cgbo capbd}
     variable workers 6
 }
 
@@ -57,21 +56,18 @@ proc tulkin::tables::lengths {kit} {
     return [lsort -real [dict get $kit tables lengths]]
 }
 
-# Source and drain areas and perimeters as the kit's schematic symbols give them.
-proc tulkin::tables::diffusion {device width fingers} {
-    set length [dict get $device diffusion_um]
-    set finger [expr {double($width) / $fingers}]
-    set drains [expr {($fingers + 1) / 2}]
-    set sources [expr {($fingers + 2) / 2}]
-    return [format {ad=%.6g as=%.6g pd=%.6g ps=%.6g} \
-        [expr {$drains * $finger * $length}] \
-        [expr {$sources * $finger * $length}] \
-        [expr {2 * $drains * ($finger + $length)}] \
-        [expr {2 * $sources * ($finger + $length)}]]
-}
-
 proc tulkin::tables::instance {lengthIndex drainIndex} {
     return xl${lengthIndex}d$drainIndex
+}
+
+# The operating-point vectors of one instance, in the order that collect
+# reads them: current, gm, gds, threshold, then the parts of the gate's
+# capacitance and those of the drain's, under the kit's names.
+proc tulkin::tables::vectors {device name} {
+    set op [dict get $device op]
+    set names [list [dict get $op id] [dict get $op gm] [dict get $op gds] [dict get $op vth] \
+        {*}[dict get $op gate] {*}[dict get $op drain]]
+    return [lmap parameter $names {format [dict get $device probe] $name $parameter}]
 }
 
 # DECK
@@ -79,10 +75,8 @@ proc tulkin::tables::instance {lengthIndex drainIndex} {
 # instance each, so the model library is loaded once. A PMOS keeps its source
 # and body at ground and sees the negated gate and drain voltages.
 proc tulkin::tables::deck {kit corner role} {
-    variable parameters
     set device [tulkin::kit::device $kit $role]
     set model [dict get $device model]
-    set inner [dict get $device inner]
     set sign [expr {[dict get $device polarity] eq "p" ? -1 : 1}]
     set settings [tulkin::kit::corner $kit $corner]
     set section [dict get [dict get $kit models sections] [dict get $settings process]]
@@ -105,8 +99,8 @@ proc tulkin::tables::deck {kit corner role} {
         foreach vds $drains drainIndex [lsearch -all $drains *] {
             set name [instance $lengthIndex $drainIndex]
             lappend lines "v$name d$name 0 [expr {$sign * $vds}]"
-            lappend lines "$name d$name gate 0 0 $model l=$length w=$width nf=$fingers [diffusion $device $width $fingers]"
-            set vectors [lmap parameter $parameters {format {@m.%s.%s[%s]} $name $inner $parameter}]
+            lappend lines "$name d$name gate 0 0 $model [tulkin::netlist::parameters $device [expr {double($width) / $fingers}] $length $fingers]"
+            set vectors [vectors $device $name]
             lappend saves ".save [join $vectors]"
             lappend writes "wrdata $name.dat [join $vectors]"
         }
@@ -137,12 +131,13 @@ proc tulkin::tables::deck {kit corner role} {
 # of width. Gate and drain capacitances add the overlap and junction parts,
 # which ngspice reports apart from the intrinsic cgg and cdd.
 proc tulkin::tables::collect {kit corner role folder} {
-    variable parameters
+    set op [dict get [tulkin::kit::device $kit $role] op]
+    set gateParts [llength [dict get $op gate]]
     set width [dict get $kit tables width]
     set gates [gate_grid $kit $corner]
     set drains [drain_grid $kit $corner]
     set lengths [lengths $kit]
-    set fields [expr {[llength $parameters] + 1}]
+    set fields [expr {[llength [vectors [tulkin::kit::device $kit $role] x]] + 1}]
     set rows {}
     foreach length $lengths lengthIndex [lsearch -all $lengths *] {
         foreach vds $drains drainIndex [lsearch -all $drains *] {
@@ -171,7 +166,15 @@ proc tulkin::tables::collect {kit corner role folder} {
                 if {abs($sweep - $vgs) > 1e-6} {
                     error "$file: gate step $sweep where $vgs was expected"
                 }
-                lassign [lrange $values 1 end] id gm gds vth cgg cdd cgso cgdo cgbo capbd
+                lassign [lrange $values 1 end] id gm gds vth
+                set gate 0.0
+                foreach part [lrange $values 5 [expr {4 + $gateParts}]] {
+                    set gate [expr {$gate + abs($part)}]
+                }
+                set drain 0.0
+                foreach part [lrange $values [expr {5 + $gateParts}] end] {
+                    set drain [expr {$drain + abs($part)}]
+                }
                 set id [expr {abs($id)}]
                 if {$id <= 0} {
                     error "$file: zero drain current at vgs $vgs"
@@ -180,8 +183,8 @@ proc tulkin::tables::collect {kit corner role folder} {
                     [expr {$id / $width}] \
                     [expr {abs($gm) / $id}] \
                     [expr {abs($gds) / $id}] \
-                    [expr {(abs($cgg) + abs($cgso) + abs($cgdo) + abs($cgbo)) / $width}] \
-                    [expr {(abs($cdd) + abs($cgdo) + abs($capbd)) / $width}] \
+                    [expr {$gate / $width}] \
+                    [expr {$drain / $width}] \
                     [expr {abs($vth)}]]
             }
         }
@@ -235,7 +238,7 @@ proc tulkin::tables::build {kit} {
         }
     }
     set count [expr {[llength $jobs] / 2}]
-    if {[catch {tulkin::util::ngspice_parallel $jobs [expr {min($workers, $count)}]} message]} {
+    if {[catch {tulkin::util::ngspice_parallel $jobs [expr {min($workers, $count)}] [tulkin::kit::spice_init $kit]} message]} {
         foreach {role corner folder} $plan {
             if {![catch {tulkin::util::run_status $folder} code] && $code ne "" && $code != 0} {
                 set lines [split [string trim [tulkin::util::read_file [file join $folder run.out]]] \n]

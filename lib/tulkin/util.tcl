@@ -21,10 +21,16 @@ proc tulkin::util::write_file {path text} {
     close $channel
 }
 
+# The .spiceinit of every run: one thread, and the kit's own lines (INIT),
+# such as the compiled models that it loads before the deck.
+proc tulkin::util::spiceinit {init} {
+    return "[join [list {set num_threads=1} {set ngbehavior=hsa} {*}$init] \n]\n"
+}
+
 # One thread per ngspice run, in a folder of its own.
-proc tulkin::util::ngspice {folder deck} {
+proc tulkin::util::ngspice {folder deck {init {}}} {
     file mkdir $folder
-    write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+    write_file [file join $folder .spiceinit] [spiceinit $init]
     write_file [file join $folder run.spice] $deck
     set status [catch {
         exec sh -c {cd "$1" && exec ngspice -b run.spice >run.out 2>&1} sh $folder
@@ -39,7 +45,7 @@ proc tulkin::util::ngspice {folder deck} {
 # Start several ngspice runs at once, at most WORKERS together, and wait for all.
 # The shell writes each exit code under a temporary name and renames it, so a
 # status file appears whole.
-proc tulkin::util::ngspice_parallel {jobs workers} {
+proc tulkin::util::ngspice_parallel {jobs workers {init {}}} {
     set pending $jobs
     set running {}
     set failures {}
@@ -48,7 +54,7 @@ proc tulkin::util::ngspice_parallel {jobs workers} {
             set pending [lassign $pending folder deck]
             file mkdir $folder
             file delete -force [file join $folder run.status] [file join $folder run.status.part] [file join $folder run.out]
-            write_file [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+            write_file [file join $folder .spiceinit] [spiceinit $init]
             write_file [file join $folder run.spice] $deck
             exec sh -c {cd "$1" && ngspice -b run.spice >run.out 2>&1; echo $? >run.status.part && mv run.status.part run.status} sh $folder &
             lappend running $folder

@@ -9,7 +9,9 @@ proc tulkin::xschem::decimal {value} {
     return $text
 }
 
-proc tulkin::xschem::device_properties {name size} {
+# The instance's properties after the kit's template: {name}, {model}, {W}
+# the total width of all fingers, {w} one finger's, {l} and {nf}.
+proc tulkin::xschem::device_properties {kit name size} {
     foreach key {type w l nf} {
         if {![dict exists $size $key]} {
             error "device $name has no $key in the sizing"
@@ -19,9 +21,18 @@ proc tulkin::xschem::device_properties {name size} {
     if {![string is integer -strict $nf] || $nf < 1} {
         error "device $name has a bad finger count '$nf'"
     }
-    # The kit's symbols take W as the total width of all fingers.
+    if {![dict exists $kit xschem properties]} {
+        error "kit [dict get $kit name] has no xschem properties"
+    }
     set total [expr {[dict get $size w] * $nf}]
-    return "name=$name W=[decimal $total] L=[decimal [dict get $size l]] nf=$nf mult=1"
+    set model [dict get [tulkin::kit::device $kit [dict get $size type]] model]
+    set text [string map [list {{name}} $name {{model}} $model {{W}} [decimal $total] \
+        {{w}} [decimal [dict get $size w]] {{l}} [decimal [dict get $size l]] {{nf}} $nf] \
+        [dict get $kit xschem properties]]
+    if {[regexp {\{[^\}]*\}} $text unknown]} {
+        error "the kit's xschem properties hold an unknown field $unknown"
+    }
+    return $text
 }
 
 proc tulkin::xschem::symbol_for {kit type} {
@@ -62,7 +73,7 @@ proc tulkin::xschem::devices {kit devices sizes x y} {
         }
         set size [dict get $sizes $role]
         set symbol [symbol_for $kit [dict get $size type]]
-        append text [list xschem instance $symbol $x $y 0 0 [device_properties $name $size]] \n
+        append text [list xschem instance $symbol $x $y 0 0 [device_properties $kit $name $size]] \n
         append text [list label_pins $name $x [list D $drain G $gate S $source B $bulk]] \n
         incr x 200
     }

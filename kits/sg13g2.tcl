@@ -1,0 +1,67 @@
+# IHP SG13G2, 1.2 V core devices
+set pdk [file join $::env(PDK_ROOT) ihp-sg13g2]
+
+# The kit's models are PSP subcircuits whose compact model ngspice loads
+# from compiled Verilog-A (OSDI) before it reads the deck.
+#
+# avt_mv_um gives the threshold mismatch that the kit's mismatch library
+# draws: delvto has a sigma of avt_mv_um over the root of the gate area (m l w
+# in um2), with no factor for short or narrow fingers.
+set kit [dict create \
+    name sg13g2 \
+    signoff_kit ihp-sg13g2 \
+    vdd 1.2 \
+    models [dict create \
+        library [file join $pdk libs.tech ngspice models cornerMOSlv.lib] \
+        sections {tt mos_tt ss mos_ss ff mos_ff} \
+        mismatch_sections {tt mos_tt_mismatch ss mos_ss_mismatch ff mos_ff_mismatch}] \
+    spice [dict create \
+        init [list \
+            "osdi [file join $pdk libs.tech ngspice osdi psp103.osdi]" \
+            "osdi [file join $pdk libs.tech ngspice osdi psp103_nqs.osdi]"]] \
+    corners {
+        tt {process tt vdd 1.2 temp 27}
+        ss {process ss vdd 1.08 temp 125}
+        ff {process ff vdd 1.32 temp -40}
+    } \
+    devices {
+        nmos {
+            model sg13_lv_nmos
+            table sg13_lv_nmos
+            probe {@n.%s.nsg13_lv_nmos[%s]}
+            instance {w={W}u l={l}u ng={nf} m=1}
+            op {id ids gm gm gds gds vth vth gate {cgg cgsol cgdol} drain {cdd cgdol cjdbot cjdgat cjdsti}}
+            polarity n
+            lmin 0.13 wmin 0.15 grid 0.005
+            avt_mv_um 3.9
+        }
+        pmos {
+            model sg13_lv_pmos
+            table sg13_lv_pmos
+            probe {@n.%s.nsg13_lv_pmos[%s]}
+            instance {w={W}u l={l}u ng={nf} m=1}
+            op {id ids gm gm gds gds vth vth gate {cgg cgsol cgdol} drain {cdd cgdol cjdbot cjdgat cjdsti}}
+            polarity p
+            lmin 0.13 wmin 0.15 grid 0.005
+            avt_mv_um 2.2
+        }
+    } \
+    tables {
+        lengths {0.13 0.25 0.5 1.0 2.0 3.0 4.0}
+        width 2.0
+        nf 1
+        vgs_step 0.025
+        vds {0.1 0.2 0.3 0.45 0.6 0.75 0.9 1.05 1.2 1.32}
+    } \
+    xschem [dict create \
+        rc [file join $pdk libs.tech xschem xschemrc] \
+        nmos sg13g2_pr/sg13_lv_nmos.sym \
+        pmos sg13g2_pr/sg13_lv_pmos.sym \
+        properties {name={name} w={W}u l={l}u ng={nf} m=1 model={model} spiceprefix=X}] \
+    \
+    magic [dict create \
+        rc [file join $pdk libs.tech magic ihp-sg13g2.magicrc] \
+        tech ihp-sg13g2 \
+        nmos sg13g2::sg13_lv_nmos \
+        pmos sg13g2::sg13_lv_pmos] \
+]

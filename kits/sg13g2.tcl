@@ -65,3 +65,44 @@ set kit [dict create \
         nmos sg13g2::sg13_lv_nmos \
         pmos sg13g2::sg13_lv_pmos] \
 ]
+
+# SIZING
+# Loads on each tap that the line does not hold yet, and the stage's own
+# wiring, first taken as SKY130's until the extracted SG13G2 line gives its
+# own.
+#
+# The mismatch weights scale each stage device's sensitivity form (see the
+# stage's mismatch model). They start as SKY130's, measured by tulkin offsets
+# on SKY130's extracted line, until this kit's offset runs give their own.
+#
+# The power budget is the SG13G2 column of the plan's power table (Budgets),
+# with the front stage's tap load apart from the line; the sizing report holds
+# its total to the specification's 1.5 mW less the same 0.1 mW that SKY130's
+# sizing keeps under its 2.0 mW.
+dict set kit sizing {
+    tap_buffer_ff 2.5
+    multiplexer_ff 1.5
+    tap_wire_ff 3.0
+    stage_wire_ff 4.8
+    max_load_ff 20.0
+    finger_max_um 5.0
+    p_to_n 1.5
+    replica_scale 1
+    source_lmin 0.5
+    keeper {w 0.3 l 0.13}
+    source_lmax 1.0
+    power_budget {line 0.49e-3 front 0.02e-3 interpolator 0.09e-3 buffers 0.10e-3 loop 0.13e-3}
+    power_limit 1.4e-3
+    mismatch_weights {
+        mt    0.721
+        mh    1.04
+        mna   0.409
+        mpa   0.222
+        mnb   0.252
+        mpb   1.0
+        mnka  0.0159
+        mpka  0.0735
+        mnkb  0.212
+        mpkb  0.0186
+    }
+}

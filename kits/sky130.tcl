@@ -94,6 +94,9 @@ set kit [dict create \
 # typical lock with the tail at L 2) or were refused for the range at ss
 # (the head at L 2) in the k_d passes (finding B18).
 #
+# The power budget is the split that the sizing report prints the line
+# against; the other parts are counted at their budget.
+#
 # The mismatch weights scale each stage device's sensitivity form (see the
 # stage's mismatch model). They were measured by tulkin offsets on the
 # extracted dll500 line of the stage with its NMOS keepers at 0.42/0.25, and
@@ -110,6 +113,8 @@ dict set kit sizing {
     source_lmin 0.5
     keeper {w 0.42 l 0.15}
     source_lmax 1.0
+    power_budget {line 0.68e-3 front 0.03e-3 interpolator 0.20e-3 buffers 0.58e-3 loop 0.25e-3}
+    power_limit 1.75e-3
     mismatch_weights {
         mt    0.721
         mh    1.04

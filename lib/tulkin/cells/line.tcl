@@ -20,8 +20,6 @@ namespace eval tulkin::cells::line {
     variable tap4_other {buffers 2.1 pump 1.9}
     variable tap4_systematic_deg 1.5
     variable open_line_deg 2.5             ;# three sigma of the open line alone
-    variable power_budget {line 0.68e-3 front 0.03e-3 interpolator 0.20e-3 buffers 0.58e-3 loop 0.25e-3}
-    variable power_prediction_limit 1.75e-3
     variable crowbar 0.10
 
     # SCHEMATIC
@@ -215,8 +213,8 @@ proc tulkin::cells::line::size {target kit design} {
 
 proc tulkin::cells::line::report {target kit design} {
     variable open_line_deg
-    variable power_budget
-    variable power_prediction_limit
+    set power_budget [dict get $kit sizing power_budget]
+    set power_prediction_limit [dict get $kit sizing power_limit]
     set fref [dict get $target fref]
     set nominal [dict get $design nominal]
     set tap4 [dict get $design tap4]

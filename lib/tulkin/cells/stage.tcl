@@ -65,6 +65,10 @@ namespace eval tulkin::cells::stage {
     # lock, beside the points at the top of the compliance range and at the
     # supply
     variable kd_points {0.55 0.7 0.85 1.0 1.25}
+    # VCN below the top of the compliance range, in V, of one more point.
+    # The range check at ss asks k_d at the top of that range for the current
+    # that the tables give, which may fall just under the measured one there.
+    variable kd_below 0.05
 
     # CHARACTERISATION
     # Stage delays in one period of a locked line
@@ -473,6 +477,7 @@ proc tulkin::cells::stage::widen {kit devices kdTables fref taps external} {
 # the supply, each starting from the lock's period
 proc tulkin::cells::stage::kd_plan {target kit corner} {
     variable kd_points
+    variable kd_below
     variable tuning
     variable compliance
     if {![dict exists $tuning $corner]} {
@@ -481,7 +486,7 @@ proc tulkin::cells::stage::kd_plan {target kit corner} {
     set lock [expr {1e12 / ([dict get $tuning $corner] * [dict get $target fref] * [dict get $target taps])}]
     set points [lmap point $kd_points {dict create delay [format %.4g [expr {$point * $lock}]]}]
     set vdd [corner_vdd $kit $corner]
-    foreach vcn [list [expr {$vdd - $compliance}] $vdd] {
+    foreach vcn [list [expr {$vdd - $compliance - $kd_below}] [expr {$vdd - $compliance}] $vdd] {
         lappend points [dict create vcn [format %.4g $vcn] delay [format %.4g $lock]]
     }
     return $points

@@ -1,5 +1,5 @@
 TARGET ?= dll500
-KITS ?= sky130
+KITS ?= sky130 sg13g2
 TULKIN = tclsh bin/tulkin
 LIBRARY = $(wildcard lib/tulkin/*.tcl lib/tulkin/cells/*.tcl lib/tulkin/magic/*.tcl)
 

@@ -22,7 +22,7 @@ proc gate_spread {kit size count seed} {
         lappend nets v(g$k)
     }
     lappend lines ".control" "op" "print [join $nets]" ".endc" ".end"
-    set output [tulkin::util::ngspice [scratch_folder mismatch] [join $lines \n]]
+    set output [tulkin::util::ngspice [scratch_folder mismatch] [join $lines \n] [tulkin::kit::spice_init $kit]]
     set values [lmap {-> value} [regexp -all -inline -line {^v\(g\d+\)\s*=\s*(\S+)\s*$} $output] {set value}]
     if {[llength $values] != $count} {
         error "expected $count gate voltages, read [llength $values]"
@@ -42,6 +42,19 @@ foreach type {nmos pmos} {
         set size [dict create type $type w 0.42 l 0.15 nf 1]
         set simulated [gate_spread $kit $size 40 17]
         set predicted [tulkin::devices::threshold_sigma $kit $size]
+        set ratio [expr {$simulated / $predicted}]
+        expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "simulated %.1f mV against %.1f mV" [expr {1e3 * $simulated}] [expr {1e3 * $predicted}]]}
+    } -result ok
+}
+
+# SG13G2's mismatch library also draws the mobility and the drawn width and
+# length, which move the gate voltage of a diode at 1 uA far less
+set sg13g2 [tulkin::kit::load sg13g2]
+foreach type {nmos pmos} {
+    test mismatch-sg13g2-$type "SG13G2's threshold sigma of a 0.5/0.13 $type against 40 instances of the kit's mismatch model, within 30 %" -body {
+        set size [dict create type $type w 0.5 l 0.13 nf 1]
+        set simulated [gate_spread $sg13g2 $size 40 17]
+        set predicted [tulkin::devices::threshold_sigma $sg13g2 $size]
         set ratio [expr {$simulated / $predicted}]
         expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "simulated %.1f mV against %.1f mV" [expr {1e3 * $simulated}] [expr {1e3 * $predicted}]]}
     } -result ok

@@ -11,6 +11,13 @@ test size-2 {twice the tail current halves the delay} -body {
     expr {[tulkin::cells::stage::delay 0.5 20e-15 1.8 40e-6] / [tulkin::cells::stage::delay 0.5 20e-15 1.8 80e-6]}
 } -result 2.0
 
+# At an SG13G2 point near its typical lock, k_d 0.62 with 19.9 fF at 1.2 V
+# and 59.1 uA gives 0.62 * 19.9e-15 * 1.2 / 59.1e-6 = 250.5 ps.
+test size-2b {the stage delay at an SG13G2 point against a hand calculation} -body {
+    set sg13g2 [tulkin::kit::load sg13g2]
+    format %.1f [expr {[tulkin::cells::stage::delay 0.62 19.9e-15 [dict get $sg13g2 vdd] 59.1e-6] * 1e12}]
+} -result 250.5
+
 # FINGERS AND REPLICA
 test size-3 {a wide device gets an even count of fingers on the grid} -body {
     tulkin::devices::fingers $kit nmos 17 2.0
@@ -134,6 +141,13 @@ test size-34 {a kit without a device's weight fails} -body {
 test size-35 {the kit's threshold sigma of a short narrow nfet and pfet against a hand calculation} -body {
     lmap type {nmos pmos} {format %.2f [expr {1e3 * [tulkin::devices::threshold_sigma $kit [dict create type $type w 0.42 l 0.15 nf 1]]}]}
 } -result {55.45 23.33}
+
+# 3.9 / sqrt(1.0 * 0.13) = 10.82 mV for sg13_lv_nmos and 2.2 / sqrt(0.13) =
+# 6.10 mV for sg13_lv_pmos, with no factor for short or narrow fingers
+test size-35b {SG13G2's threshold sigma against a hand calculation} -body {
+    set sg13g2 [tulkin::kit::load sg13g2]
+    lmap type {nmos pmos} {format %.2f [expr {1e3 * [tulkin::devices::threshold_sigma $sg13g2 [dict create type $type w 1.0 l 0.13 nf 1]]}]}
+} -result {10.82 6.10}
 
 # Each finger draws its own offset, so the factor takes the finger's width
 test size-36 {fingers share the offset over the whole area, at the finger's factor} -body {

@@ -32,7 +32,7 @@ set kit [dict create \
             instance {w={W}u l={l}u ng={nf} m=1}
             op {id ids gm gm gds gds vth vth gate {cgg cgsol cgdol} drain {cdd cgdol cjdbot cjdgat cjdsti}}
             polarity n
-            lmin 0.13 wmin 0.15 grid 0.005
+            lmin 0.13 wmin 0.15 grid 0.01
             avt_mv_um 3.9
         }
         pmos {
@@ -42,7 +42,7 @@ set kit [dict create \
             instance {w={W}u l={l}u ng={nf} m=1}
             op {id ids gm gm gds gds vth vth gate {cgg cgsol cgdol} drain {cdd cgdol cjdbot cjdgat cjdsti}}
             polarity p
-            lmin 0.13 wmin 0.15 grid 0.005
+            lmin 0.13 wmin 0.15 grid 0.01
             avt_mv_um 2.2
         }
     } \
@@ -75,6 +75,17 @@ set kit [dict create \
 # stage's mismatch model). They start as SKY130's, measured by tulkin offsets
 # on SKY130's extracted line, until this kit's offset runs give their own.
 #
+# The switches' on-resistance times C_L is held to switch_share of the
+# typical stage delay. At ss the stage's four devices in series leave the
+# switches of a 1.08 V supply less overdrive than SKY130's. A stage with
+# SKY130's share and an 8 um tail reached 772 MHz at ss with VCN at 0.73 V
+# and 277 MHz at ff with VCN at 0.35 V, short of the sizer's 792 and 300 MHz,
+# where switches twice as wide gave 909 and 262 MHz.
+#
+# C_L may reach 33 fF, because at 1.2 V a femtofarad costs 0.44 of SKY130's
+# power and the line's 0.49 mW in the SG13G2 column holds about 33 fF on each
+# of its 18 loaded outputs.
+#
 # The power budget is the SG13G2 column of the plan's power table (Budgets),
 # with the front stage's tap load apart from the line; the sizing report holds
 # its total to the specification's 1.5 mW less the same 0.1 mW that SKY130's
@@ -84,9 +95,10 @@ dict set kit sizing {
     multiplexer_ff 1.5
     tap_wire_ff 3.0
     stage_wire_ff 4.8
-    max_load_ff 20.0
+    max_load_ff 33.0
     finger_max_um 5.0
     p_to_n 1.5
+    switch_share 0.07
     replica_scale 1
     source_lmin 0.5
     keeper {w 0.3 l 0.13}

@@ -109,6 +109,7 @@ dict set kit sizing {
     max_load_ff 20.0
     finger_max_um 8.0
     p_to_n 1.5
+    switch_share 0.12
     replica_scale 1
     source_lmin 0.5
     keeper {w 0.42 l 0.15}

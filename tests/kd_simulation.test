@@ -1,23 +1,26 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set kit [tulkin::kit::load sky130]
-set path [tulkin::kd::table_path $kit dll500 tt]
-if {![file exists $path]} {
-    error "no k_d table $path: run make first"
+# The stored tt point nearest 250 ps, and the stage that it was measured on
+proc stored_point {kit} {
+    set path [tulkin::kd::table_path $kit dll500 tt]
+    if {![file exists $path]} {
+        error "no k_d table $path: run make first"
+    }
+    set rows [tulkin::kd::read $path]
+    set row [lindex [lsort -real -command {apply {{a b} {
+        expr {abs([dict get $a td_ps] - 250) < abs([dict get $b td_ps] - 250) ? -1 : 1}
+    }}} $rows] 0]
+    return [list $row [dict get [tulkin::kd::measured $kit dll500] devices]]
 }
-set rows [tulkin::kd::read $path]
-set measured [tulkin::kd::measured $kit dll500]
-set row [lindex [lsort -real -command {apply {{a b} {
-    expr {abs([dict get $a td_ps] - 250) < abs([dict get $b td_ps] - 250) ? -1 : 1}
-}}} $rows] 0]
 
 # The second run sets VCN to the stored value with no search and runs at
 # eight times the stored delay. With the bias buffered, as in the table, it
 # takes the edge after ten periods. With the replica on vcp directly, as in
 # the line, it takes the edge after sixty periods, when vcp has settled.
-proc second_run {kit row buffered} {
+proc second_run {kit point buffered} {
+    lassign $point row devices
     set vdd [dict get [tulkin::kit::corner $kit tt] vdd]
-    set stage [tulkin::cells::line::replicas $kit [dict get $::measured devices]]
+    set stage [tulkin::cells::line::replicas $kit $devices]
     set load [expr {[tulkin::cells::stage::node_load $kit] * 1e-15}]
     set cycle [expr {8 * [dict get $row td_ps] * 1e-12}]
     set deck [list "* stored k_d point run again at a fixed VCN" \
@@ -46,26 +49,36 @@ proc second_run {kit row buffered} {
         "meas tran ar when da=0 rise=1 td=$start" "meas tran br when db=0 rise=1 td=$start" \
         "meas tran af when da=0 fall=1 td=$start" "meas tran bf when db=0 fall=1 td=$start" \
         "let delay = (br - ar + bf - af) / 2" "echo delay \$&delay" ".endc" ".end"
-    set output [tulkin::util::ngspice [scratch_folder kd] [join $deck \n]]
+    set output [tulkin::util::ngspice [scratch_folder kd] [join $deck \n] [tulkin::kit::spice_init $kit]]
     if {![regexp -line {^delay (\S+)$} $output -> delay] || ![string is double -strict $delay]} {
         error "the second run printed no delay"
     }
     return $delay
 }
 
-proc compare {kit row buffered} {
-    set delay [expr {[second_run $kit $row $buffered] * 1e12}]
-    set stored [dict get $row td_ps]
+proc compare {kit point buffered} {
+    set delay [expr {[second_run $kit $point $buffered] * 1e12}]
+    set stored [dict get [lindex $point 0] td_ps]
     expr {abs($delay - $stored) / $stored < 0.03 ? "ok" : "stored $stored ps, second run $delay ps"}
 }
 
+set kit [tulkin::kit::load sky130]
+set sg13g2 [tulkin::kit::load sg13g2]
+
 test kd-simulation-1 {the stored delay near 250 ps at tt comes back within 3 % at its VCN} -body {
-    compare $kit $row 1
+    compare $kit [stored_point $kit] 1
 } -result ok
 
-# A listed miss: the settled vcp of the replica sits above its operating point
 test kd-simulation-2 {the stored delay holds within 3 % once vcp has settled without its buffer} -body {
-    compare $kit $row 0
+    compare $kit [stored_point $kit] 0
+} -result ok
+
+test kd-simulation-3 {SG13G2's stored delay near 250 ps at tt comes back within 3 % at its VCN} -body {
+    compare $sg13g2 [stored_point $sg13g2] 1
+} -result ok
+
+test kd-simulation-4 {SG13G2's stored delay holds within 3 % once vcp has settled without its buffer} -body {
+    compare $sg13g2 [stored_point $sg13g2] 0
 } -result ok
 
 file delete -force {*}$scratch

@@ -34,7 +34,6 @@ namespace eval tulkin::cells::stage {
     # stage and of the stage that k_d was measured on
     variable node_match 0.10
     variable compliance 0.35
-    variable switch_resistance_share 0.12
     # Range to cover with VCN at its compliance limits, 20 % beyond 600 and 400 MHz
     variable range {ss 1.44 ff 0.66}
     # Predicted range beyond the range limits, for the error of the delay model
@@ -171,7 +170,7 @@ proc tulkin::cells::stage::line_frequency {kit corner devices kdRows vcn taps ex
 
 # SEARCHES
 proc tulkin::cells::stage::switches {kit devices kdRows delay external start} {
-    variable switch_resistance_share
+    set share [dict get $kit sizing switch_share]
     set vdd [corner_vdd $kit tt]
     set wmin [dict get [tulkin::kit::device $kit nmos] wmin]
     set ratio [dict get $kit sizing p_to_n]
@@ -184,11 +183,11 @@ proc tulkin::cells::stage::switches {kit devices kdRows delay external start} {
         foreach role {switch_n switch_p} {
             set worst [expr {max($worst, [on_resistance $kit tt [dict get $devices $role]] * $load)}]
         }
-        if {$worst <= $switch_resistance_share * $delay} {
+        if {$worst <= $share * $delay} {
             return $devices
         }
     }
-    error "no switch width up to 4 um keeps its on-resistance within [expr {100 * $switch_resistance_share}] % of the stage delay"
+    error "no switch width up to 4 um keeps its on-resistance within [expr {100 * $share}] % of the stage delay"
 }
 
 # The stored lengths that a current source may take: from the kit's
@@ -674,7 +673,6 @@ proc tulkin::cells::stage::size {target kit design} {
 
 # REPORT
 proc tulkin::cells::stage::report {target kit design} {
-    variable switch_resistance_share
     set fref [dict get $target fref]
     set nominal [dict get $design nominal]
     set lines [list "" "## Stage at the typical corner" "" "| Quantity | Value |" "|---|---|" \
@@ -686,7 +684,7 @@ proc tulkin::cells::stage::report {target kit design} {
         [format "| Head source-gate voltage at lock | %.3f V |" [dict get $design head_vsg]] \
         [format "| t_d = k_d C_L VDD / I_T | %.1f ps |" [expr {[dict get $nominal delay] * 1e12}]] \
         [format "| Switch on-resistance times C_L, NMOS and PMOS, against %.0f %% of t_d | %.1f and %.1f ps |" \
-            [expr {100 * $switch_resistance_share}] \
+            [expr {100 * [dict get $kit sizing switch_share]}] \
             [expr {[dict get $design switch_resistance n] * [dict get $nominal load] * 1e12}] \
             [expr {[dict get $design switch_resistance p] * [dict get $nominal load] * 1e12}]]]
     lappend lines "" "## Lock points and range" "" "| Corner | Reference | VCN (V) | k_d | I_T (uA) | C_L (fF) |" "|---|---|---|---|---|---|"

@@ -1,19 +1,20 @@
 # Tulkin
 
-Tulkin sizes and draws a delay-locked line (DLL) with a phase interpolator from a target that gives the reference frequency, the tap count and the interpolator bits. It characterises the kit's devices in ngspice, sizes every device from equations, emits schematics and testbenches through xschem and draws the layout through Magic. The first target is dll500 (500 MHz, 8 taps, 3 bits). This release builds the delay stage and the delay line on SKY130. The loop, the interpolator and the SG13G2 kit follow.
+Tulkin sizes and draws a delay-locked line (DLL) with a phase interpolator from a target that gives the reference frequency, the tap count and the interpolator bits. It characterises the kit's devices in ngspice, sizes every device from equations, emits schematics and testbenches through xschem and draws the layout through Magic. The first target is dll500 (500 MHz, 8 taps, 3 bits). This release builds the delay stage and the delay line on SKY130 and on IHP SG13G2 from the same code. The loop and the interpolator follow.
 
 ## Use
 
 On a fresh machine with the tools below and `PDK_ROOT` set:
 
 ```
-make          # tables, sizing, schematics, testbenches, layout and offset runs of dll500 on SKY130
+make          # tables, sizing, schematics, testbenches, layout and offset runs of dll500 on both kits
+make KITS=sg13g2   # one kit only
 make test     # unit tests, ending in a line "N passed, N failed"
 ```
 
 A failing test case that stays in is listed as `miss:NAME` in signoff/pending. The test runner counts it as failed but does not fail on it, and it fails when a listed case passes, so that its row is removed.
 
-Each step can be run alone, and writes under build/KIT/:
+Each step can be run alone for either kit (sky130 or sg13g2), and writes under build/KIT/:
 
 | Step | Command | Writes |
 |---|---|---|
@@ -40,14 +41,15 @@ The steps walk the cells that the target lists (targets/dll500.tcl has `cells {s
 | lib/tulkin/offsets.tcl | the offset runs on the extracted line |
 | lib/tulkin/xschem.tcl, netlist.tcl | xschem in batch, the netlist reader and SPICE device lines |
 | lib/tulkin/magic/ | the procedures that run inside Magic: painting, the kit's device generators and the row of stacked-row cells |
-| kits/sky130.tcl | everything that names the kit |
+| kits/sky130.tcl, kits/sg13g2.tcl | everything that names a kit: models, corners, devices, table grid, symbols, Magic's generators and rules, and the kit's sizing constants |
 
 ## Tools
 
-Tcl 8.6 with tcltest, GNU make, ngspice, xschem, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT/sky130A`. Sign-off needs the `signoff` command:
+Tcl 8.6 with tcltest, GNU make, ngspice (with OSDI, for the SG13G2 models), xschem, Magic, netgen, KLayout and the kits under `$PDK_ROOT/sky130A` and `$PDK_ROOT/ihp-sg13g2`. Sign-off needs the `signoff` command, once for each kit:
 
 ```
 signoff run signoff/dll500_sky130.toml
+signoff run signoff/dll500_sg13g2.toml
 ```
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending, which is the project's list of open items.

@@ -69,19 +69,19 @@ set kit [dict create \
         split_length 0.26 \
         finger_vias 20 \
         layers {
-            li locali metal1 metal1 metal2 metal2 metal3 metal3
-            mcon viali via1 via1 via2 via2 nwell nwell
+            local locali route metal1 track metal2
+            route_via viali track_via via1 nwell nwell
             ptap psubdiff ptap_contact psubdiffcont
             ntap nsubdiff ntap_contact nsubdiffcont
         } \
         rules {
-            licon 0.17 via1 0.26 via1_metal 0.36
-            wire1 0.14 wire2 0.14 label 0.1
+            tap_contact 0.17 route_via 0.17 track_via 0.26 track_via_metal 0.36
+            route 0.14 track 0.14 label 0.1
             strip 0.34 rail 0.48 contact_inset 0.2 well_margin 0.18
             pitch 0.5 side_pitch 1.0 track_margin 0.45 device_margin 0.5 strip_margin 0.4
             unit_gap 0.3 device_gap 0.6 channel_margin 0.5
             port_pitch 0.8 port_margin 0.6
-            metal1_space 0.14 core_pitch 0.5 core_margin 0.3 strip_gap 0.7 finger_gap 0.8
+            route_space 0.14 core_pitch 0.5 core_margin 0.3 strip_gap 0.7 finger_gap 0.8
         }] \
 ]
 

@@ -309,18 +309,18 @@ proc tulkin::cells::line::layout {view sizing kit} {
 # The layout step defines this procedure inside Magic, beside the helpers of
 # lib/tulkin/magic, and it is never called in tclsh. One row of stage cells
 # with the replica at its end. Neighbours are joined across the cell edge:
-# the output track of the left cell steps through a metal1 jog onto the input
-# track of the right cell, one core track away. Taps are labelled on the
-# output track where the jog starts, because any wire added for a label loads
-# the tap.
+# the output track of the left cell steps through a jog on the route layer
+# onto the input track of the right cell, one core track away. Taps are
+# labelled on the output track where the jog starts, because any wire added
+# for a label loads the tap.
 proc tulkin::cells::line::draw {line frame plan cells} {
     lassign [dict get $plan rails] bottom top
     set middle [dict merge [dict get $frame middle] [dict get $frame gates]]
     set height [dict get $frame height]
     set rail [rule rail]
     set strip [rule strip]
-    set wire1 [rule wire1]
-    set wire2 [rule wire2]
+    set routeWidth [rule route]
+    set trackWidth [rule track]
     set ports [dict get $line ports]
 
     set name [dict get $line name]
@@ -360,17 +360,17 @@ proc tulkin::cells::line::draw {line frame plan cells} {
                 set netIn [dict get $next nets $input]
                 set xi [expr {[dict get $next x] + [dict get $cells [dict get $next cell] port_x $input]}]
                 if {$netOut eq $netIn} {
-                    via1 $xo $yo
-                    wire metal1 $wire1 $xo $yo $xo $yi
-                    via1 $xo $yi
-                    wire metal2 $wire2 $xo $yi $xi $yi
+                    track_via $xo $yo
+                    wire route $routeWidth $xo $yo $xo $yi
+                    track_via $xo $yi
+                    wire track $trackWidth $xo $yi $xi $yi
                 } elseif {$netIn in $ports} {
-                    centred metal2 $xi $yi [rule label] [rule label]
-                    tag $netIn metal2 $xi $yi [expr {[lsearch $ports $netIn] + 1}]
+                    centred track $xi $yi [rule label] [rule label]
+                    tag $netIn track $xi $yi [expr {[lsearch $ports $netIn] + 1}]
                 }
             }
             if {$netOut in $ports} {
-                tag $netOut metal2 $xo $yo [expr {[lsearch $ports $netOut] + 1}]
+                tag $netOut track $xo $yo [expr {[lsearch $ports $netOut] + 1}]
             }
         }
     }
@@ -385,8 +385,8 @@ proc tulkin::cells::line::draw {line frame plan cells} {
         }
         set xt [expr {[dict get $here x] + [dict get $portX $input]}]
         set yi [dict get $middle $input]
-        centred metal2 $xt $yi [rule label] [rule label]
-        tag $net metal2 $xt $yi [expr {[lsearch $ports $net] + 1}]
+        centred track $xt $yi [rule label] [rule label]
+        tag $net track $xt $yi [expr {[lsearch $ports $net] + 1}]
     }
 
     # Labels on the rails and the control lines
@@ -394,14 +394,14 @@ proc tulkin::cells::line::draw {line frame plan cells} {
     foreach net [concat $ports [dict get $line nets]] {
         set number [expr {[lsearch $ports $net] + 1}]
         if {$net eq $bottom} {
-            centred metal1 $xl [expr {$rail / 2}] [rule label] [rule label]
-            tag $net metal1 $xl [expr {$rail / 2}] $number
+            centred route $xl [expr {$rail / 2}] [rule label] [rule label]
+            tag $net route $xl [expr {$rail / 2}] $number
         } elseif {$net eq $top} {
-            centred metal1 $xl [expr {$height - $rail / 2}] [rule label] [rule label]
-            tag $net metal1 $xl [expr {$height - $rail / 2}] $number
+            centred route $xl [expr {$height - $rail / 2}] [rule label] [rule label]
+            tag $net route $xl [expr {$height - $rail / 2}] $number
         } elseif {$net in [dict get $plan through]} {
-            centred metal2 $xl [dict get $middle $net] [rule label] [rule label]
-            tag $net metal2 $xl [dict get $middle $net] $number
+            centred track $xl [dict get $middle $net] [rule label] [rule label]
+            tag $net track $xl [dict get $middle $net] $number
         }
     }
 

@@ -52,12 +52,21 @@ proc tulkin::magic::read_geometry {path} {
     }
     lassign $diff dx1 dy1 dx2 dy2
 
-    # Terminals: contacts inside the diffusion are sources and drains, the rest gates
+    # Terminals: vias inside the diffusion are sources and drains, the rest
+    # gates. Magic may save one via as several rectangles, so touching pieces
+    # are merged first.
+    set cut [layer route_via]
+    set route [layer route]
+    foreach key [list $cut $route] {
+        if {![dict exists $rects $key]} {
+            error "generated cell $path has no $key"
+        }
+    }
     set columns {}
     set gates {}
-    foreach contact [dict get $rects viali] {
+    foreach contact [merged [dict get $rects $cut]] {
         set metal $contact
-        foreach rect [dict get $rects metal1] {
+        foreach rect [dict get $rects $route] {
             if {[touches $rect $contact]} {
                 set metal [union $metal $rect]
             }
@@ -78,6 +87,30 @@ proc tulkin::magic::read_geometry {path} {
         }
     }
     return [dict create extent $extent diff $diff columns $columns gates $gates well $well]
+}
+
+# Bounding boxes of the groups of touching rectangles
+proc tulkin::magic::merged {rects} {
+    set groups $rects
+    set count -1
+    while {[llength $groups] != $count} {
+        set count [llength $groups]
+        set result {}
+        foreach rect $groups {
+            set joined $rect
+            set rest {}
+            foreach group $result {
+                if {[touches $group $joined]} {
+                    set joined [union $group $joined]
+                } else {
+                    lappend rest $group
+                }
+            }
+            set result [lappend rest $joined]
+        }
+        set groups $result
+    }
+    return $groups
 }
 
 proc tulkin::magic::union {a b} {
@@ -154,9 +187,9 @@ proc tulkin::magic::device_layout {device {flipped 0}} {
 
 # One finger of a switch or keeper, centred on x = 0 with the diffusion edge
 # that faces the gate on y = 0, and its drain on the side DRAIN (left or
-# right). Metal1 covers only the end of each column that is wired, the drain
-# towards the gate and the source away from it, because full columns side by
-# side load the output. Returns the cell, its offset, its extent, the left and
+# right). The route layer covers only the end of each column that is wired,
+# the drain towards the gate and the source away from it, because full columns
+# side by side load the output. Returns the cell, its offset, its extent, the left and
 # right columns and the gate pad.
 proc tulkin::magic::unit_layout {type w l {drain right}} {
     variable kit

@@ -58,14 +58,14 @@ proc tulkin::magic::wire {name width x1 y1 x2 y2} {
     }
 }
 
-# Vias connect a vertical wire below to a horizontal wire above, so each
+# Vias connect a vertical route below to a horizontal track above, so each
 # metal gets its longer enclosure along its own wire.
-proc tulkin::magic::via1 {x y} {
-    set cut [rule via1]
-    set long [rule via1_metal]
-    centred metal1 $x $y $cut $long
-    centred metal2 $x $y $long $cut
-    centred via1 $x $y $cut $cut
+proc tulkin::magic::track_via {x y} {
+    set cut [rule track_via]
+    set long [rule track_via_metal]
+    centred route $x $y $cut $long
+    centred track $x $y $long $cut
+    centred track_via $x $y $cut $cut
 }
 
 # TAPS
@@ -75,10 +75,10 @@ proc tulkin::magic::via1 {x y} {
 proc tulkin::magic::strip {kind x1 x2 yc} {
     set width [rule strip]
     set h [half $width]
-    set c [half [rule licon]]
+    set c [half [rule tap_contact]]
     set inset [rule contact_inset]
     fill $kind $x1 [expr {$yc - $h}] $x2 [expr {$yc + $h}]
-    fill li $x1 [expr {$yc - $h}] $x2 [expr {$yc + $h}]
+    fill local $x1 [expr {$yc - $h}] $x2 [expr {$yc + $h}]
     fill ${kind}_contact [expr {$x1 + $inset}] [expr {$yc - $c}] [expr {$x2 - $inset}] [expr {$yc + $c}]
 }
 
@@ -86,21 +86,22 @@ proc tulkin::magic::strip {kind x1 x2 yc} {
 proc tulkin::magic::column {kind xc y1 y2} {
     set width [rule strip]
     set h [half $width]
-    set c [half [rule licon]]
+    set c [half [rule tap_contact]]
     set inset [rule contact_inset]
     fill $kind [expr {$xc - $h}] $y1 [expr {$xc + $h}] $y2
-    fill li [expr {$xc - $h}] $y1 [expr {$xc + $h}] $y2
+    fill local [expr {$xc - $h}] $y1 [expr {$xc + $h}] $y2
     fill ${kind}_contact [expr {$xc - $c}] [expr {$y1 + $h + $inset}] [expr {$xc + $c}] [expr {$y2 - $h - $inset}]
 }
 
-# A supply rail in metal1 over a tap strip, tied down through a row of mcons.
+# A supply rail on the route layer over a tap strip, tied down through a
+# row of vias.
 proc tulkin::magic::rail {kind x1 x2 y1 y2} {
     set yc [expr {($y1 + $y2) / 2}]
-    set c [half [rule licon]]
+    set c [half [rule route_via]]
     set inset [rule contact_inset]
     strip $kind $x1 $x2 $yc
-    fill metal1 $x1 $y1 $x2 $y2
-    fill mcon [expr {$x1 + $inset}] [expr {$yc - $c}] [expr {$x2 - $inset}] [expr {$yc + $c}]
+    fill route $x1 $y1 $x2 $y2
+    fill route_via [expr {$x1 + $inset}] [expr {$yc - $c}] [expr {$x2 - $inset}] [expr {$yc + $c}]
 }
 
 # LABELS

@@ -207,8 +207,8 @@ proc tulkin::magic::stacks {cell slice} {
 # extent along x.
 proc tulkin::magic::block {cell slice units} {
     set devices [dict get $slice devices]
-    set space [rule metal1_space]
-    set cut [rule via1]
+    set space [rule route_space]
+    set cut [rule track_via]
     set halfCut [half $cut]
 
     set positions {}
@@ -350,13 +350,13 @@ proc tulkin::magic::slice {cell slice frame plan} {
     set edges [dict get $frame edges]
     set strip [rule strip]
     set pitch [rule pitch]
-    set wire1 [rule wire1]
-    set wire2 [rule wire2]
+    set routeWidth [rule route]
+    set trackWidth [rule track]
     set portPitch [rule port_pitch]
     set portMargin [rule port_margin]
     set deviceGap [rule device_gap]
     set channelMargin [rule channel_margin]
-    set space [rule metal1_space]
+    set space [rule route_space]
     set rail [rule rail]
     set height [dict get $frame height]
     set devices [dict get $slice devices]
@@ -446,7 +446,7 @@ proc tulkin::magic::slice {cell slice frame plan} {
     }
     set channels {}
     set riserX [dict create]
-    set reach [expr {[half [rule via1_metal]] + $space}]
+    set reach [expr {[half [rule track_via_metal]] + $space}]
     dict for {net ys} $spans {
         set ys [lsort -integer -unique $ys]
         if {[llength $ys] < 2} continue
@@ -527,13 +527,13 @@ proc tulkin::magic::slice {cell slice frame plan} {
                     set y [lindex [dict get $tracks ${type}_outer] [lsearch $nets $net]]
                 }
                 if {($type eq "nmos") != $row} {
-                    fill metal1 $x1 $y $x2 $y1
+                    fill route $x1 $y $x2 $y1
                 } else {
-                    fill metal1 $x1 $y2 $x2 $y
+                    fill route $x1 $y2 $x2 $y
                 }
                 if {$net ne $railNet || $stacked} {
                     set xc [expr {($x1 + $x2) / 2}]
-                    via1 $xc $y
+                    track_via $xc $y
                     dict lappend points ${type}_outer:$net $xc
                 }
             }
@@ -545,12 +545,12 @@ proc tulkin::magic::slice {cell slice frame plan} {
                 set bus [union $bus [shift $pad $x0 $y0]]
             }
             lassign $bus bx1 by1 bx2 by2
-            fill metal1 $bx1 $by1 $bx2 $by2
+            fill route $bx1 $by1 $bx2 $by2
             set pad [shift [lindex $pads [expr {[llength $pads] / 2}]] $x0 $y0]
             set xc [expr {([lindex $pad 0] + [lindex $pad 2]) / 2}]
             set y [dict get [expr {$row ? $seconds : $gates}] $gate]
-            wire metal1 $wire1 $xc [expr {($by1 + $by2) / 2}] $xc $y
-            via1 $xc $y
+            wire route $routeWidth $xc [expr {($by1 + $by2) / 2}] $xc $y
+            track_via $xc $y
             dict lappend points [expr {$row ? "second" : "gate"}]:$gate $xc
             incr row
         }
@@ -579,24 +579,24 @@ proc tulkin::magic::slice {cell slice frame plan} {
                     set nets [dict get $sides ${type}_inner]
                     set y [lindex [dict get $tracks ${type}_inner] [lsearch $nets $net]]
                     if {$type eq "nmos"} {
-                        fill metal1 $x1 $y $x2 $y1
+                        fill route $x1 $y $x2 $y1
                     } else {
-                        fill metal1 $x1 $y2 $x2 $y
+                        fill route $x1 $y2 $x2 $y
                     }
-                    via1 $xc $y
+                    track_via $xc $y
                     dict lappend points ${type}_inner:$net $xc
                     continue
                 }
                 set xr [expr {$blockX + [dict get $block risers $index,$type]}]
-                set h [half $wire1]
+                set h [half $routeWidth]
                 if {$type eq "nmos"} {
-                    set barY1 [expr {$y2 - $wire1}]
+                    set barY1 [expr {$y2 - $routeWidth}]
                     set barY2 $y2
                 } else {
                     set barY1 $y1
-                    set barY2 [expr {$y1 + $wire1}]
+                    set barY2 [expr {$y1 + $routeWidth}]
                 }
-                fill metal1 [expr {min($x1, $xr - $h)}] $barY1 [expr {max($x2, $xr + $h)}] $barY2
+                fill route [expr {min($x1, $xr - $h)}] $barY1 [expr {max($x2, $xr + $h)}] $barY2
                 lappend requests $net $xr [expr {($barY1 + $barY2) / 2}] "drain of $name"
             }
             lassign [shift [dict get $unit gate] $x0 $y0] x1 y1 x2 y2
@@ -617,18 +617,18 @@ proc tulkin::magic::slice {cell slice frame plan} {
         lassign $key net xc
         set y [dict get $middle $net]
         set ys [lsort -integer [concat $ys $y]]
-        wire metal1 $wire1 $xc [lindex $ys 0] $xc [lindex $ys end]
-        via1 $xc $y
+        wire route $routeWidth $xc [lindex $ys 0] $xc [lindex $ys end]
+        track_via $xc $y
         dict lappend points middle:$net $xc
     }
 
     # Risers
     dict for {net xr} $riserX {
         set ys [dict get $spans $net]
-        wire metal1 $wire1 $xr [lindex $ys 0] $xr [lindex $ys end]
+        wire route $routeWidth $xr [lindex $ys 0] $xr [lindex $ys end]
         foreach y $ys {
             if {![dict exists $railY $net] || $y != [dict get $railY $net]} {
-                via1 $xr $y
+                track_via $xr $y
             }
         }
         foreach key [dict keys $points *:$net] {
@@ -654,11 +654,11 @@ proc tulkin::magic::slice {cell slice frame plan} {
             set y [lindex [dict get $tracks $row] [lsearch $nets $net]]
         }
         set xs [lsort -integer $xs]
-        wire metal2 $wire2 [lindex $xs 0] $y [lindex $xs end] $y
+        wire track $trackWidth [lindex $xs 0] $y [lindex $xs end] $y
     }
     foreach net $through {
         set y [dict get $gates $net]
-        fill metal2 0 [expr {$y - [half $wire2]}] $width [expr {$y + [half $wire2]}]
+        fill track 0 [expr {$y - [half $trackWidth]}] $width [expr {$y + [half $trackWidth]}]
     }
 
     # Labels
@@ -666,13 +666,13 @@ proc tulkin::magic::slice {cell slice frame plan} {
     foreach net [dict get $slice ports] {
         incr number
         if {[dict exists $portX $net]} {
-            tag $net metal2 [dict get $portX $net] [dict get $middle $net] $number
+            tag $net track [dict get $portX $net] [dict get $middle $net] $number
         } elseif {$net in $through} {
-            tag $net metal2 $xd [dict get $gates $net] $number
+            tag $net track $xd [dict get $gates $net] $number
         } elseif {$net eq $bottom} {
-            tag $net metal1 [expr {$width / 2}] [expr {$rail / 2}] $number
+            tag $net route [expr {$width / 2}] [expr {$rail / 2}] $number
         } elseif {$net eq $top} {
-            tag $net metal1 [expr {$width / 2}] [expr {$height - $rail / 2}] $number
+            tag $net route [expr {$width / 2}] [expr {$height - $rail / 2}] $number
         } else {
             error "port $net of $cell has no place"
         }
@@ -681,7 +681,7 @@ proc tulkin::magic::slice {cell slice frame plan} {
         foreach row {nmos_inner pmos_inner nmos_outer pmos_outer} {
             if {[dict exists $points $row:$net]} {
                 set y [lindex [dict get $tracks $row] [lsearch [dict get $sides $row] $net]]
-                tag $net metal2 [lindex [lsort -integer [dict get $points $row:$net]] 0] $y
+                tag $net track [lindex [lsort -integer [dict get $points $row:$net]] 0] $y
                 break
             }
         }

@@ -148,9 +148,14 @@ close $channel
 }
     tulkin::util::write_file $script $text
 
+    # The rc file of an open_pdks kit finds its models and symbols through
+    # PDK, which may name another kit in the caller's environment. It is set
+    # to the kit folder that holds the rc file (PDK_ROOT/PDK/libs.tech/xschem).
+    set pdk [file tail [file dirname [file dirname [file dirname [file normalize $rc]]]]]
+
     # Several xschem runs may start together, and a disk undo buffer would be shared.
     catch {
-        exec xschem -s -q -x --rcfile $rc \
+        exec env PDK=$pdk xschem -s -q -x --rcfile $rc \
             --tcl {set undo_type memory} --script $script >& $log
     }
     if {![file exists $status]} {

@@ -63,7 +63,31 @@ set kit [dict create \
         rc [file join $pdk libs.tech magic ihp-sg13g2.magicrc] \
         tech ihp-sg13g2 \
         nmos sg13g2::sg13_lv_nmos \
-        pmos sg13g2::sg13_lv_pmos] \
+        pmos sg13g2::sg13_lv_pmos \
+        local {met1 met2} \
+        straps {met3 met4} \
+        vias {met1-met2 via1 met2-met3 via2 met3-met4 via3} \
+        grid 0.005 \
+        generator {guard 0 full_metal 1 viasrc 100 viadrn 100 viagate 100 doports 0} \
+        gates {nmos {topc 1 botc 0} pmos {topc 0 botc 1}} \
+        split_length 0.3 \
+        finger_vias 20 \
+        layers {
+            local metal1 route metal2 track metal3
+            route_via via1 track_via via2 nwell nwell
+            ptap psubdiff ptap_contact psubdiffcont
+            ntap nsubdiff ntap_contact nsubdiffcont
+        } \
+        rules {
+            tap_contact 0.16 route_via 0.2 track_via 0.2 track_via_metal 0.29
+            route 0.2 track 0.2 label 0.1
+            local_area 0.09 track_length 0.72
+            strip 0.34 rail 0.48 contact_inset 0.2 well_margin 0.24
+            pitch 0.5 side_pitch 1.0 track_margin 0.45 device_margin 0.5 strip_margin 0.4
+            unit_gap 0.3 device_gap 0.6 channel_margin 0.5
+            port_pitch 0.8 port_margin 0.6
+            route_space 0.21 core_pitch 0.5 core_margin 0.3 strip_gap 0.7 finger_gap 0.8
+        }] \
 ]
 
 # SIZING

@@ -77,6 +77,7 @@ set kit [dict create \
         rules {
             tap_contact 0.17 route_via 0.17 track_via 0.26 track_via_metal 0.36
             route 0.14 track 0.14 label 0.1
+            local_area 0 track_length 0.5
             strip 0.34 rail 0.48 contact_inset 0.2 well_margin 0.18
             pitch 0.5 side_pitch 1.0 track_margin 0.45 device_margin 0.5 strip_margin 0.4
             unit_gap 0.3 device_gap 0.6 channel_margin 0.5

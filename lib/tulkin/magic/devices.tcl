@@ -50,9 +50,8 @@ proc tulkin::magic::read_geometry {path} {
     if {$extent eq "" || $diff eq ""} {
         error "generated cell $path has no device"
     }
-    lassign $diff dx1 dy1 dx2 dy2
 
-    # Terminals: vias inside the diffusion are sources and drains, the rest
+    # Terminals: vias over the diffusion are sources and drains, the rest
     # gates. Magic may save one via as several rectangles, so touching pieces
     # are merged first.
     set cut [layer route_via]
@@ -62,8 +61,13 @@ proc tulkin::magic::read_geometry {path} {
             error "generated cell $path has no $key"
         }
     }
+    lassign $diff dx1 dy1 dx2 dy2
     set columns {}
     set gates {}
+    set columnLocals {}
+    set gateLocals {}
+    set below 0
+    set above 0
     foreach contact [merged [dict get $rects $cut]] {
         set metal $contact
         foreach rect [dict get $rects $route] {
@@ -72,12 +76,35 @@ proc tulkin::magic::read_geometry {path} {
             }
         }
         lassign $contact cx1 cy1 cx2 cy2
-        if {$cy1 >= $dy1 && $cy2 <= $dy2} {
+        if {[overlaps $contact $diff]} {
             lappend columns $metal
+            lappend columnLocals [local_box $contact $rects]
+            set below [expr {max($below, $dy1 - $cy1)}]
+            set above [expr {max($above, $cy2 - $dy2)}]
         } else {
             lappend gates $metal
+            lappend gateLocals [local_box $contact $rects]
         }
     }
+
+    # Patches of the local layer where a terminal's own is too small, gates
+    # lengthened away from the diffusion and columns away from the gates
+    set pads {}
+    set sides {}
+    foreach rect $gateLocals {
+        set side [expr {[lindex $rect 1] + [lindex $rect 3] > $dy1 + $dy2 ? 1 : -1}]
+        lappend pads [pad $rect $side]
+        lappend sides $side
+    }
+    set sides [lsort -unique $sides]
+    foreach rect $columnLocals {
+        lappend pads [pad $rect [expr {[llength $sides] == 1 ? -$sides : 0}]]
+    }
+    set pads [lsort -integer -index 0 [lsearch -all -inline -not $pads {}]]
+    foreach rect $pads {
+        set extent [union $extent $rect]
+    }
+
     set columns [lsort -integer -index 0 $columns]
     set gates [lsort -integer -index 0 $gates]
     set well {}
@@ -86,7 +113,47 @@ proc tulkin::magic::read_geometry {path} {
             set well [union $well $rect]
         }
     }
-    return [dict create extent $extent diff $diff columns $columns gates $gates well $well]
+    return [dict create extent $extent diff $diff columns $columns gates $gates pads $pads \
+        overhang [list $below $above] well $well]
+}
+
+# The local layer joined to a via: the via, and the local wiring and contacts
+# that touch it
+proc tulkin::magic::local_box {contact rects} {
+    set box $contact
+    set previous {}
+    set names [lsearch -all -inline -regexp [dict keys $rects] "^([layer local]|.*diffc|polycont)\$"]
+    while {$box ne $previous} {
+        set previous $box
+        foreach name $names {
+            foreach rect [dict get $rects $name] {
+                if {[touches $rect $box]} {
+                    set box [union $box $rect]
+                }
+            }
+        }
+    }
+    return $box
+}
+
+# A patch of the local layer over a terminal's own, lengthened along y in
+# DIRECTION (1 up, -1 down) to the kit's local_area. Nothing where the kit
+# needs no patches (local_area 0), where the terminal is large enough, or
+# where the direction is not known.
+proc tulkin::magic::pad {box direction} {
+    variable kit
+    variable grid
+    set area [expr {[dict get $kit rules local_area] / $grid / $grid}]
+    lassign $box x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    if {$area <= 0 || $direction == 0 || $width * ($y2 - $y1) >= 2 * $area} {
+        return {}
+    }
+    set length [expr {max($y2 - $y1, int(ceil($area / $width)) + 1)}]
+    if {$direction > 0} {
+        return [list $x1 $y1 $x2 [expr {$y1 + $length}]]
+    }
+    return [list $x1 [expr {$y2 - $length}] $x2 $y2]
 }
 
 # Bounding boxes of the groups of touching rectangles
@@ -124,6 +191,12 @@ proc tulkin::magic::touches {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
     return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
+proc tulkin::magic::overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
 }
 
 proc tulkin::magic::shift {rect dx dy} {
@@ -165,6 +238,7 @@ proc tulkin::magic::device_layout {device {flipped 0}} {
     set units {}
     set columns {}
     set gates {}
+    set pads {}
     for {set copy 0} {$copy < $copies} {incr copy} {
         set dx [expr {$copy * ($unitWidth + $gap) - $ex1}]
         set dy [expr {-$edge}]
@@ -178,10 +252,41 @@ proc tulkin::magic::device_layout {device {flipped 0}} {
         foreach pad [dict get $geometry gates] {
             lappend gates [shift $pad $dx $dy]
         }
+        foreach pad [dict get $geometry pads] {
+            lappend pads [shift $pad $dx $dy]
+        }
     }
     set width [expr {$copies * $unitWidth + ($copies - 1) * $gap}]
-    return [dict create units $units width $width columns $columns gates $gates \
-        low [expr {$ey1 - $edge}] high [expr {$ey2 - $edge}] \
+
+    # The bus that joins the gate pads passes the ends of the columns between
+    # them, so it keeps the route layer's spacing from those ends and grows
+    # away from the diffusion where that leaves it too narrow.
+    set bus {}
+    foreach pad $gates {
+        set bus [union $bus $pad]
+    }
+    lassign $bus bx1 by1 bx2 by2
+    set space [rule route_space]
+    set outward [expr {$by1 + $by2 > 0 ? 1 : -1}]
+    foreach column $columns {
+        lassign [lindex $column 1] cx1 cy1 cx2 cy2
+        if {$cx2 <= $bx1 || $cx1 >= $bx2} continue
+        if {$outward > 0} {
+            set by1 [expr {max($by1, $cy2 + $space)}]
+        } else {
+            set by2 [expr {min($by2, $cy1 - $space)}]
+        }
+    }
+    set least [rule route]
+    if {$outward > 0} {
+        set by2 [expr {max($by2, $by1 + $least)}]
+    } else {
+        set by1 [expr {min($by1, $by2 - $least)}]
+    }
+    set bus [list $bx1 $by1 $bx2 $by2]
+
+    return [dict create units $units width $width columns $columns gates $gates pads $pads bus $bus \
+        low [expr {min($ey1 - $edge, $by1)}] high [expr {max($ey2 - $edge, $by2)}] \
         well [expr {[llength [dict get $geometry well]] ? [shift [dict get $geometry well] 0 [expr {-$edge}]] : ""}]]
 }
 
@@ -189,8 +294,8 @@ proc tulkin::magic::device_layout {device {flipped 0}} {
 # that faces the gate on y = 0, and its drain on the side DRAIN (left or
 # right). The route layer covers only the end of each column that is wired,
 # the drain towards the gate and the source away from it, because full columns
-# side by side load the output. Returns the cell, its offset, its extent, the left and
-# right columns and the gate pad.
+# side by side load the output. Returns the cell, its offset, its extent, the
+# left and right columns, the gate pad and any patch of the local layer on it.
 proc tulkin::magic::unit_layout {type w l {drain right}} {
     variable kit
     set coverage [dict get $kit finger_vias]
@@ -203,6 +308,17 @@ proc tulkin::magic::unit_layout {type w l {drain right}} {
         set vias [list viadrn $far$coverage viasrc $near$coverage]
     }
     set geometry [device_cell $type $w $l 1 $vias]
+
+    # The generator anchors a via that is longer than its column at the other
+    # end, which may push it past the diffusion towards the gate pad. Such a
+    # finger takes both vias at the anchor that pushes them away from it.
+    set towards [expr {$type eq "nmos" ? 1 : 0}]
+    if {[lindex [dict get $geometry overhang] $towards] > 0} {
+        set geometry [device_cell $type $w $l 1 [list viadrn $near$coverage viasrc $near$coverage]]
+        if {[lindex [dict get $geometry overhang] $towards] > 0} {
+            error "no via of the $type finger w $w l $l stays off its gate side"
+        }
+    }
     lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
     lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
     set dx [expr {-($ex1 + $ex2) / 2}]
@@ -211,5 +327,6 @@ proc tulkin::magic::unit_layout {type w l {drain right}} {
     return [dict create cell [dict get $geometry cell] dx $dx dy $dy \
         extent [shift [dict get $geometry extent] $dx $dy] \
         left [shift $left $dx $dy] right [shift $right $dx $dy] \
-        gate [shift [lindex [dict get $geometry gates] 0] $dx $dy]]
+        gate [shift [lindex [dict get $geometry gates] 0] $dx $dy] \
+        pads [lmap pad [dict get $geometry pads] {shift $pad $dx $dy}]]
 }

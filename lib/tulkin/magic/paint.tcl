@@ -8,7 +8,9 @@ proc tulkin::magic::setup {magicKit} {
     variable kit $magicKit
     variable grid [dict get $magicKit grid]
     variable devices {}
+    # A kit's startup file may set units in microns, which snap leaves alone
     snap internal
+    units internal
 }
 
 # PLAIN HELPERS

@@ -515,6 +515,9 @@ proc tulkin::magic::slice {cell slice frame plan} {
                 box values 0 0 0 0
                 getcell $unitCell child 0 0 parent [expr {$x0 + $dx}] [expr {$y0 + $dy}]
             }
+            foreach pad [dict get $layout pads] {
+                fill local {*}[shift $pad $x0 $y0]
+            }
 
             # Sources and drains to the rail or to the tracks, which lie
             # between the rows of a stacked device
@@ -539,12 +542,8 @@ proc tulkin::magic::slice {cell slice frame plan} {
             }
 
             # Gate pads joined along x, then one drop to the gate track
-            set bus {}
             set pads [dict get $layout gates]
-            foreach pad $pads {
-                set bus [union $bus [shift $pad $x0 $y0]]
-            }
-            lassign $bus bx1 by1 bx2 by2
+            lassign [shift [dict get $layout bus] $x0 $y0] bx1 by1 bx2 by2
             fill route $bx1 $by1 $bx2 $by2
             set pad [shift [lindex $pads [expr {[llength $pads] / 2}]] $x0 $y0]
             set xc [expr {([lindex $pad 0] + [lindex $pad 2]) / 2}]
@@ -570,6 +569,9 @@ proc tulkin::magic::slice {cell slice frame plan} {
             set y0 [dict get $edges ${type}_inner]
             box values 0 0 0 0
             getcell [dict get $unit cell] child 0 0 parent [expr {$x0 + [dict get $unit dx]}] [expr {$y0 + [dict get $unit dy]}]
+            foreach pad [dict get $unit pads] {
+                fill local {*}[shift $pad $x0 $y0]
+            }
             set sideTerminals [expr {$drainSide eq "left" ? {left drain right source} : {left source right drain}}]
             foreach {side terminal} $sideTerminals {
                 set net [dict get $device $terminal]
@@ -654,7 +656,8 @@ proc tulkin::magic::slice {cell slice frame plan} {
             set y [lindex [dict get $tracks $row] [lsearch $nets $net]]
         }
         set xs [lsort -integer $xs]
-        wire track $trackWidth [lindex $xs 0] $y [lindex $xs end] $y
+        set x2 [expr {max([lindex $xs end], [lindex $xs 0] + [rule track_length] - $trackWidth)}]
+        wire track $trackWidth [lindex $xs 0] $y $x2 $y
     }
     foreach net $through {
         set y [dict get $gates $net]

@@ -68,10 +68,11 @@ set kit [dict create \
         straps {met3 met4} \
         vias {met1-met2 via1 met2-met3 via2 met3-met4 via3} \
         grid 0.005 \
-        generator {guard 0 full_metal 1 viasrc 100 viadrn 100 viagate 100 doports 0} \
+        generator {guard 0 full_metal 1 viasrc 100 viadrn 100 viagate 100 doports 0 gate_to_polycont 0.27} \
         gates {nmos {topc 1 botc 0} pmos {topc 0 botc 1}} \
         split_length 0.3 \
         finger_vias 20 \
+        finger_wmin 0.2 \
         layers {
             local metal1 route metal2 track metal3
             route_via via1 track_via via2 nwell nwell

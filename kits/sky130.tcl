@@ -68,6 +68,7 @@ set kit [dict create \
         gates {nmos {topc 1 botc 0} pmos {topc 0 botc 1}} \
         split_length 0.26 \
         finger_vias 20 \
+        finger_wmin 0.42 \
         layers {
             local locali route metal1 track metal2
             route_via viali track_via via1 nwell nwell

@@ -1,6 +1,16 @@
 namespace eval tulkin::layout {
     variable rails {vss vdd}               ;# bottom, top
     variable magic_files {paint devices row}
+
+    # Keys of the kit's magic block that the row engine reads
+    variable magic_keys {rc nmos pmos grid generator gates split_length finger_vias finger_wmin layers rules}
+    variable magic_layers {local route track route_via track_via nwell ptap ptap_contact ntap ntap_contact}
+    variable magic_rules {
+        tap_contact route_via track_via track_via_metal route track label local_area track_length
+        strip rail contact_inset well_margin pitch side_pitch track_margin device_margin strip_margin
+        unit_gap device_gap channel_margin port_pitch port_margin
+        route_space core_pitch core_margin strip_gap finger_gap
+    }
 }
 
 proc tulkin::layout::run {target kit} {
@@ -25,10 +35,7 @@ proc tulkin::layout::run {target kit} {
 # Draws every view of the named cells into FOLDER/mag and FOLDER/gds.
 # Returns the cell names with their width and height in um.
 proc tulkin::layout::draw {sizing kit folder cells} {
-    tulkin::util::require_keys $kit {
-        {magic rc} {magic nmos} {magic pmos} {magic grid} {magic generator}
-        {magic gates} {magic split_length} {magic layers} {magic rules}
-    } "kit [dict get $kit name]"
+    check_magic $kit
     set plan [plan $sizing $kit $folder $cells]
     foreach sub {mag gds layout} {
         file mkdir [file join $folder $sub]
@@ -58,6 +65,32 @@ proc tulkin::layout::draw {sizing kit folder cells} {
         lappend result $cell [list [expr {$width * $grid}] [expr {$height * $grid}]]
     }
     return $result
+}
+
+# Every key, layer and rule that the row engine reads, with each rule a
+# length in um (local_area in um2)
+proc tulkin::layout::check_magic {kit} {
+    variable magic_keys
+    variable magic_layers
+    variable magic_rules
+    set where "kit [dict get $kit name]"
+    tulkin::util::require_keys $kit [lmap key $magic_keys {list magic $key}] $where
+    tulkin::util::require_keys $kit [lmap key $magic_layers {list magic layers $key}] $where
+    tulkin::util::require_keys $kit [lmap key $magic_rules {list magic rules $key}] $where
+    foreach {key value} [list grid [dict get $kit magic grid] split_length [dict get $kit magic split_length] \
+            finger_vias [dict get $kit magic finger_vias] finger_wmin [dict get $kit magic finger_wmin]] {
+        if {![tulkin::util::finite $value] || $value < 0} {
+            error "$where has magic.$key '$value', which is not a length"
+        }
+    }
+    if {[dict get $kit magic grid] <= 0} {
+        error "$where has magic.grid [dict get $kit magic grid], which is no grid"
+    }
+    dict for {key value} [dict get $kit magic rules] {
+        if {![tulkin::util::finite $value] || $value < 0} {
+            error "$where has magic.rules.$key '$value', which is not a length"
+        }
+    }
 }
 
 # Row cells go to the row engine as slices, which share one frame, and
@@ -115,6 +148,9 @@ proc tulkin::layout::devices {entries sizes kit} {
             }
             if {$value < [dict get $limits ${key}min] - 1e-9} {
                 error "$role $key $value is under the kit's least [dict get $limits ${key}min]"
+            }
+            if {$key eq "w" && $value < [dict get $kit magic finger_wmin] - 1e-9} {
+                error "$role w $value is under the least finger width that the layout draws, [dict get $kit magic finger_wmin]"
             }
             if {abs($value / $grid - round($value / $grid)) > 1e-6} {
                 error "$role $key $value is off the $grid um grid"

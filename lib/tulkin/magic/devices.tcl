@@ -193,6 +193,21 @@ proc tulkin::magic::touches {a b} {
     return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
 }
 
+# Least distance between the route layer on the columns and on the gates
+proc tulkin::magic::clearance {geometry} {
+    set least Inf
+    foreach column [dict get $geometry columns] {
+        lassign $column ax1 ay1 ax2 ay2
+        foreach gate [dict get $geometry gates] {
+            lassign $gate bx1 by1 bx2 by2
+            set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+            set least [expr {min($least, hypot($dx, $dy))}]
+        }
+    }
+    return $least
+}
+
 proc tulkin::magic::overlaps {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
@@ -219,12 +234,20 @@ proc tulkin::magic::device_layout {device {flipped 0}} {
         }
     }
     set split [expr {$nf > 1 && $l < [dict get $kit split_length]}]
-    if {$split} {
-        set geometry [device_cell $type $w $l 1 $extra]
-        set copies $nf
-    } else {
-        set geometry [device_cell $type $w $l $nf $extra]
-        set copies 1
+    set fingers [expr {$split ? 1 : $nf}]
+    set copies [expr {$split ? $nf : 1}]
+    set geometry [device_cell $type $w $l $fingers $extra]
+
+    # Columns that end too close to the gate pads take shorter vias at their
+    # far ends, where they are wired.
+    set far [expr {($type eq "nmos") != $flipped ? "+" : "-"}]
+    foreach coverage {80 60 40 20} {
+        if {[clearance $geometry] >= [rule route_space]} break
+        set geometry [device_cell $type $w $l $fingers \
+            [dict merge $extra [list viadrn $far$coverage viasrc $far$coverage]]]
+    }
+    if {[clearance $geometry] < [rule route_space]} {
+        error "no vias of the $type device w $w l $l keep clear of its gate pads"
     }
     lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
     lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
@@ -307,17 +330,21 @@ proc tulkin::magic::unit_layout {type w l {drain right}} {
     } else {
         set vias [list viadrn $far$coverage viasrc $near$coverage]
     }
-    set geometry [device_cell $type $w $l 1 $vias]
-
-    # The generator anchors a via that is longer than its column at the other
-    # end, which may push it past the diffusion towards the gate pad. Such a
-    # finger takes both vias at the anchor that pushes them away from it.
+    # On a short column the drain's via comes too close to the gate pad, so
+    # both vias go to the far end instead. The generator anchors a via that
+    # is longer than its column at the other end, so on the shortest columns
+    # the near anchor is the one that keeps the vias off the gate side.
     set towards [expr {$type eq "nmos" ? 1 : 0}]
-    if {[lindex [dict get $geometry overhang] $towards] > 0} {
-        set geometry [device_cell $type $w $l 1 [list viadrn $near$coverage viasrc $near$coverage]]
-        if {[lindex [dict get $geometry overhang] $towards] > 0} {
-            error "no via of the $type finger w $w l $l stays off its gate side"
-        }
+    set tried {}
+    foreach anchors [list $vias \
+            [list viadrn $far$coverage viasrc $far$coverage] \
+            [list viadrn $near$coverage viasrc $near$coverage]] {
+        set geometry [device_cell $type $w $l 1 $anchors]
+        lappend tried $anchors
+        if {[lindex [dict get $geometry overhang] $towards] <= 0 && [clearance $geometry] >= [rule route_space]} break
+    }
+    if {[lindex [dict get $geometry overhang] $towards] > 0 || [clearance $geometry] < [rule route_space]} {
+        error "no vias of the $type finger w $w l $l keep clear of its gate pad (tried [join $tried {, }])"
     }
     lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
     lassign [dict get $geometry diff] dx1 dy1 dx2 dy2

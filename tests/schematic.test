@@ -177,5 +177,48 @@ test schematic-21 {a missing netlist fails} -body {
     tulkin::xschem::read_netlist [file join $folder spice nosuchcell.spice]
 } -returnCodes error -match glob -result {no netlist *nosuchcell.spice}
 
+# SG13G2
+# The kit's ngspice models are subcircuits, with pins D G S B and the total
+# width, length and finger count as w, l and ng.
+test schematic-22 {the SG13G2 stage holds its ten devices as kit subcircuits with their sizes} -setup {
+    set sg13g2 [tulkin::kit::load sg13g2]
+    set sg13g2_sizing [tulkin::size::load [file join $cases sizing_dll500_sg13g2_fingers.tcl]]
+    set sg13g2_folder [scratch_folder schematic-sg13g2]
+} -body {
+    tulkin::schematic::build $sg13g2_sizing $sg13g2 $sg13g2_folder {stage line}
+    set netlist [tulkin::xschem::read_netlist [file join $sg13g2_folder spice dll500_stage.spice]]
+    set problems {}
+    set sizes [dict get $sg13g2_sizing devices]
+    foreach {name role drain gate source bulk} $tulkin::cells::stage::topology {
+        set size [dict get $sizes $role]
+        set found [lsearch -inline -index 0 [dict get $netlist dll500_stage elements] x$name]
+        lassign $found element nodes model parameters
+        set want [list [list $drain $gate $source $bulk] [dict get $sg13g2 devices [dict get $size type] model] \
+            [format %.4g [expr {[dict get $size w] * [dict get $size nf]}]] [format %.4g [dict get $size l]] [dict get $size nf]]
+        set have [list $nodes $model [format %.4g [string trimright [dict get $parameters w] u]] \
+            [format %.4g [string trimright [dict get $parameters l] u]] [dict get $parameters ng]]
+        if {$want ne $have} {
+            lappend problems "$name: {$have}, expected {$want}"
+        }
+    }
+    join $problems \n
+} -result {}
+
+test schematic-23 {the SG13G2 rc file is run with PDK naming its own kit, whatever the caller's PDK} -setup {
+    set saved [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
+    set env(PDK) nokit
+    set sg13g2 [tulkin::kit::load sg13g2]
+    set sg13g2_sizing [tulkin::size::load [file join $cases sizing_dll500_sg13g2.tcl]]
+    set sg13g2_folder [scratch_folder schematic-pdk]
+} -body {
+    llength [tulkin::schematic::build $sg13g2_sizing $sg13g2 $sg13g2_folder stage]
+} -cleanup {
+    if {$saved eq ""} {
+        unset -nocomplain env(PDK)
+    } else {
+        set env(PDK) $saved
+    }
+} -result 1
+
 file delete -force {*}$scratch
 cleanupTests

@@ -50,25 +50,61 @@ proc tulkin::magic::read_geometry {path} {
     if {$extent eq "" || $diff eq ""} {
         error "generated cell $path has no device"
     }
-    lassign $diff dx1 dy1 dx2 dy2
 
-    # Terminals: contacts inside the diffusion are sources and drains, the rest gates
+    # Terminals: vias over the diffusion are sources and drains, the rest
+    # gates. Magic may save one via as several rectangles, so touching pieces
+    # are merged first.
+    set cut [layer route_via]
+    set route [layer route]
+    foreach key [list $cut $route] {
+        if {![dict exists $rects $key]} {
+            error "generated cell $path has no $key"
+        }
+    }
+    lassign $diff dx1 dy1 dx2 dy2
     set columns {}
     set gates {}
-    foreach contact [dict get $rects viali] {
+    set columnLocals {}
+    set gateLocals {}
+    set below 0
+    set above 0
+    foreach contact [merged [dict get $rects $cut]] {
         set metal $contact
-        foreach rect [dict get $rects metal1] {
+        foreach rect [dict get $rects $route] {
             if {[touches $rect $contact]} {
                 set metal [union $metal $rect]
             }
         }
         lassign $contact cx1 cy1 cx2 cy2
-        if {$cy1 >= $dy1 && $cy2 <= $dy2} {
+        if {[overlaps $contact $diff]} {
             lappend columns $metal
+            lappend columnLocals [local_box $contact $rects]
+            set below [expr {max($below, $dy1 - $cy1)}]
+            set above [expr {max($above, $cy2 - $dy2)}]
         } else {
             lappend gates $metal
+            lappend gateLocals [local_box $contact $rects]
         }
     }
+
+    # Patches of the local layer where a terminal's own is too small, gates
+    # lengthened away from the diffusion and columns away from the gates
+    set pads {}
+    set sides {}
+    foreach rect $gateLocals {
+        set side [expr {[lindex $rect 1] + [lindex $rect 3] > $dy1 + $dy2 ? 1 : -1}]
+        lappend pads [pad $rect $side]
+        lappend sides $side
+    }
+    set sides [lsort -unique $sides]
+    foreach rect $columnLocals {
+        lappend pads [pad $rect [expr {[llength $sides] == 1 ? -$sides : 0}]]
+    }
+    set pads [lsort -integer -index 0 [lsearch -all -inline -not $pads {}]]
+    foreach rect $pads {
+        set extent [union $extent $rect]
+    }
+
     set columns [lsort -integer -index 0 $columns]
     set gates [lsort -integer -index 0 $gates]
     set well {}
@@ -77,7 +113,71 @@ proc tulkin::magic::read_geometry {path} {
             set well [union $well $rect]
         }
     }
-    return [dict create extent $extent diff $diff columns $columns gates $gates well $well]
+    return [dict create extent $extent diff $diff columns $columns gates $gates pads $pads \
+        overhang [list $below $above] well $well]
+}
+
+# The local layer joined to a via: the via, and the local wiring and contacts
+# that touch it
+proc tulkin::magic::local_box {contact rects} {
+    set box $contact
+    set previous {}
+    set names [lsearch -all -inline -regexp [dict keys $rects] "^([layer local]|.*diffc|polycont)\$"]
+    while {$box ne $previous} {
+        set previous $box
+        foreach name $names {
+            foreach rect [dict get $rects $name] {
+                if {[touches $rect $box]} {
+                    set box [union $box $rect]
+                }
+            }
+        }
+    }
+    return $box
+}
+
+# A patch of the local layer over a terminal's own, lengthened along y in
+# DIRECTION (1 up, -1 down) to the kit's local_area. Nothing where the kit
+# needs no patches (local_area 0), where the terminal is large enough, or
+# where the direction is not known.
+proc tulkin::magic::pad {box direction} {
+    variable kit
+    variable grid
+    set area [expr {[dict get $kit rules local_area] / $grid / $grid}]
+    lassign $box x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    if {$area <= 0 || $direction == 0 || $width * ($y2 - $y1) >= 2 * $area} {
+        return {}
+    }
+    set length [expr {max($y2 - $y1, int(ceil($area / $width)) + 1)}]
+    if {$direction > 0} {
+        return [list $x1 $y1 $x2 [expr {$y1 + $length}]]
+    }
+    return [list $x1 [expr {$y2 - $length}] $x2 $y2]
+}
+
+# Bounding boxes of the groups of touching rectangles
+proc tulkin::magic::merged {rects} {
+    set groups $rects
+    set count -1
+    while {[llength $groups] != $count} {
+        set count [llength $groups]
+        set result {}
+        foreach rect $groups {
+            set joined $rect
+            set rest {}
+            foreach group $result {
+                if {[touches $group $joined]} {
+                    set joined [union $group $joined]
+                } else {
+                    lappend rest $group
+                }
+            }
+            set result [lappend rest $joined]
+        }
+        set groups $result
+    }
+    return $groups
 }
 
 proc tulkin::magic::union {a b} {
@@ -91,6 +191,27 @@ proc tulkin::magic::touches {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
     return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
+# Least distance between the route layer on the columns and on the gates
+proc tulkin::magic::clearance {geometry} {
+    set least Inf
+    foreach column [dict get $geometry columns] {
+        lassign $column ax1 ay1 ax2 ay2
+        foreach gate [dict get $geometry gates] {
+            lassign $gate bx1 by1 bx2 by2
+            set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+            set least [expr {min($least, hypot($dx, $dy))}]
+        }
+    }
+    return $least
+}
+
+proc tulkin::magic::overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
 }
 
 proc tulkin::magic::shift {rect dx dy} {
@@ -113,12 +234,20 @@ proc tulkin::magic::device_layout {device {flipped 0}} {
         }
     }
     set split [expr {$nf > 1 && $l < [dict get $kit split_length]}]
-    if {$split} {
-        set geometry [device_cell $type $w $l 1 $extra]
-        set copies $nf
-    } else {
-        set geometry [device_cell $type $w $l $nf $extra]
-        set copies 1
+    set fingers [expr {$split ? 1 : $nf}]
+    set copies [expr {$split ? $nf : 1}]
+    set geometry [device_cell $type $w $l $fingers $extra]
+
+    # Columns that end too close to the gate pads take shorter vias at their
+    # far ends, where they are wired.
+    set far [expr {($type eq "nmos") != $flipped ? "+" : "-"}]
+    foreach coverage {80 60 40 20} {
+        if {[clearance $geometry] >= [rule route_space]} break
+        set geometry [device_cell $type $w $l $fingers \
+            [dict merge $extra [list viadrn $far$coverage viasrc $far$coverage]]]
+    }
+    if {[clearance $geometry] < [rule route_space]} {
+        error "no vias of the $type device w $w l $l keep clear of its gate pads"
     }
     lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
     lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
@@ -132,6 +261,7 @@ proc tulkin::magic::device_layout {device {flipped 0}} {
     set units {}
     set columns {}
     set gates {}
+    set pads {}
     for {set copy 0} {$copy < $copies} {incr copy} {
         set dx [expr {$copy * ($unitWidth + $gap) - $ex1}]
         set dy [expr {-$edge}]
@@ -145,19 +275,50 @@ proc tulkin::magic::device_layout {device {flipped 0}} {
         foreach pad [dict get $geometry gates] {
             lappend gates [shift $pad $dx $dy]
         }
+        foreach pad [dict get $geometry pads] {
+            lappend pads [shift $pad $dx $dy]
+        }
     }
     set width [expr {$copies * $unitWidth + ($copies - 1) * $gap}]
-    return [dict create units $units width $width columns $columns gates $gates \
-        low [expr {$ey1 - $edge}] high [expr {$ey2 - $edge}] \
+
+    # The bus that joins the gate pads passes the ends of the columns between
+    # them, so it keeps the route layer's spacing from those ends and grows
+    # away from the diffusion where that leaves it too narrow.
+    set bus {}
+    foreach pad $gates {
+        set bus [union $bus $pad]
+    }
+    lassign $bus bx1 by1 bx2 by2
+    set space [rule route_space]
+    set outward [expr {$by1 + $by2 > 0 ? 1 : -1}]
+    foreach column $columns {
+        lassign [lindex $column 1] cx1 cy1 cx2 cy2
+        if {$cx2 <= $bx1 || $cx1 >= $bx2} continue
+        if {$outward > 0} {
+            set by1 [expr {max($by1, $cy2 + $space)}]
+        } else {
+            set by2 [expr {min($by2, $cy1 - $space)}]
+        }
+    }
+    set least [rule route]
+    if {$outward > 0} {
+        set by2 [expr {max($by2, $by1 + $least)}]
+    } else {
+        set by1 [expr {min($by1, $by2 - $least)}]
+    }
+    set bus [list $bx1 $by1 $bx2 $by2]
+
+    return [dict create units $units width $width columns $columns gates $gates pads $pads bus $bus \
+        low [expr {min($ey1 - $edge, $by1)}] high [expr {max($ey2 - $edge, $by2)}] \
         well [expr {[llength [dict get $geometry well]] ? [shift [dict get $geometry well] 0 [expr {-$edge}]] : ""}]]
 }
 
 # One finger of a switch or keeper, centred on x = 0 with the diffusion edge
 # that faces the gate on y = 0, and its drain on the side DRAIN (left or
-# right). Metal1 covers only the end of each column that is wired, the drain
-# towards the gate and the source away from it, because full columns side by
-# side load the output. Returns the cell, its offset, its extent, the left and
-# right columns and the gate pad.
+# right). The route layer covers only the end of each column that is wired,
+# the drain towards the gate and the source away from it, because full columns
+# side by side load the output. Returns the cell, its offset, its extent, the
+# left and right columns, the gate pad and any patch of the local layer on it.
 proc tulkin::magic::unit_layout {type w l {drain right}} {
     variable kit
     set coverage [dict get $kit finger_vias]
@@ -169,7 +330,22 @@ proc tulkin::magic::unit_layout {type w l {drain right}} {
     } else {
         set vias [list viadrn $far$coverage viasrc $near$coverage]
     }
-    set geometry [device_cell $type $w $l 1 $vias]
+    # On a short column the drain's via comes too close to the gate pad, so
+    # both vias go to the far end instead. The generator anchors a via that
+    # is longer than its column at the other end, so on the shortest columns
+    # the near anchor is the one that keeps the vias off the gate side.
+    set towards [expr {$type eq "nmos" ? 1 : 0}]
+    set tried {}
+    foreach anchors [list $vias \
+            [list viadrn $far$coverage viasrc $far$coverage] \
+            [list viadrn $near$coverage viasrc $near$coverage]] {
+        set geometry [device_cell $type $w $l 1 $anchors]
+        lappend tried $anchors
+        if {[lindex [dict get $geometry overhang] $towards] <= 0 && [clearance $geometry] >= [rule route_space]} break
+    }
+    if {[lindex [dict get $geometry overhang] $towards] > 0 || [clearance $geometry] < [rule route_space]} {
+        error "no vias of the $type finger w $w l $l keep clear of its gate pad (tried [join $tried {, }])"
+    }
     lassign [dict get $geometry extent] ex1 ey1 ex2 ey2
     lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
     set dx [expr {-($ex1 + $ex2) / 2}]
@@ -178,5 +354,6 @@ proc tulkin::magic::unit_layout {type w l {drain right}} {
     return [dict create cell [dict get $geometry cell] dx $dx dy $dy \
         extent [shift [dict get $geometry extent] $dx $dy] \
         left [shift $left $dx $dy] right [shift $right $dx $dy] \
-        gate [shift [lindex [dict get $geometry gates] 0] $dx $dy]]
+        gate [shift [lindex [dict get $geometry gates] 0] $dx $dy] \
+        pads [lmap pad [dict get $geometry pads] {shift $pad $dx $dy}]]
 }

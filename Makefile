@@ -1,9 +1,10 @@
 TARGET ?= dll500
 KITS ?= sky130 sg13g2
+KLAYOUT_KITS ?= sg13g2
 TULKIN = tclsh bin/tulkin
 LIBRARY = $(wildcard lib/tulkin/*.tcl lib/tulkin/cells/*.tcl lib/tulkin/magic/*.tcl)
 
-.PHONY: all test cells clean $(KITS) $(addprefix cells-,$(KITS))
+.PHONY: all test cells klayout clean $(KITS) $(addprefix cells-,$(KITS))
 
 all: $(KITS)
 
@@ -46,6 +47,12 @@ cells:
 	    $(TULKIN) schematic $(TARGET) $$kit && \
 	    $(TULKIN) benches $(TARGET) $$kit && \
 	    $(TULKIN) layout $(TARGET) $$kit || exit 1; \
+	done
+
+# The kit's own KLayout LVS, on the kits whose file names its deck
+klayout: $(foreach kit,$(KLAYOUT_KITS),build/$(kit)/$(TARGET)/offsets_tt.tsv)
+	for kit in $(KLAYOUT_KITS); do \
+	    $(TULKIN) klayout $(TARGET) $$kit || exit 1; \
 	done
 
 # Some tests read the tables, the sizing and the offset runs of the target

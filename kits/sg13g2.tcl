@@ -53,6 +53,8 @@ set kit [dict create \
         vgs_step 0.025
         vds {0.1 0.2 0.3 0.45 0.6 0.75 0.9 1.05 1.2 1.32}
     } \
+    klayout [dict create \
+        lvs [file join $pdk libs.tech klayout tech lvs run_lvs.py]] \
     xschem [dict create \
         rc [file join $pdk libs.tech xschem xschemrc] \
         nmos sg13g2_pr/sg13_lv_nmos.sym \

@@ -7,8 +7,8 @@ proc tulkin::schematic::run {target kit} {
     build $sizing $kit [tulkin::util::build_dir $kitName $targetName] [dict get $target cells]
 }
 
-# Writes FOLDER/xschem/*.sch, *.sym and FOLDER/spice/CELL.spice for every
-# view of the named cells, and returns the netlist paths.
+# Writes FOLDER/xschem/*.sch, *.sym and FOLDER/spice/CELL.spice and CELL.cdl
+# for every view of the named cells, and returns the simulation netlists' paths.
 proc tulkin::schematic::build {sizing kit folder cells} {
     tulkin::util::require_keys $sizing {target taps devices} "sizing"
     tulkin::util::require_keys $kit {{xschem rc} {xschem nmos} {xschem pmos}} "kit [dict get $kit name]"
@@ -25,10 +25,12 @@ proc tulkin::schematic::build {sizing kit folder cells} {
 
     tulkin::xschem::run $kit $drawings schematic $body
     foreach path $written {
-        if {![file exists $path]} {
-            error "xschem wrote no netlist $path (see [file join $drawings schematic.log])"
+        foreach netlist [list $path [file rootname $path].cdl] {
+            if {![file exists $netlist]} {
+                error "xschem wrote no netlist $netlist (see [file join $drawings schematic.log])"
+            }
+            tulkin::xschem::tidy $netlist $folder
         }
-        tulkin::xschem::tidy $path $folder
     }
     return $written
 }

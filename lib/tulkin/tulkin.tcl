@@ -6,7 +6,7 @@ namespace eval tulkin {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {util kit target cells devices netlist xschem lookup tables kd size schematic benches layout offsets} {
+foreach part {util kit target cells devices netlist xschem lookup tables kd size schematic benches layout offsets klayout} {
     source [file join $tulkin::library $part.tcl]
 }
 foreach cell [tulkin::cells::known] {
@@ -14,7 +14,7 @@ foreach cell [tulkin::cells::known] {
 }
 
 proc tulkin::usage {} {
-    return "usage: tulkin tables KIT | kd TARGET KIT | size TARGET KIT | schematic TARGET KIT | benches TARGET KIT | layout TARGET KIT | offsets TARGET KIT"
+    return "usage: tulkin tables KIT | kd TARGET KIT | size TARGET KIT | schematic TARGET KIT | benches TARGET KIT | layout TARGET KIT | offsets TARGET KIT | klayout TARGET KIT"
 }
 
 proc tulkin::main {arguments} {
@@ -26,7 +26,7 @@ proc tulkin::main {arguments} {
             set kit [kit::load [lindex $rest 0]]
             tables::build $kit
         }
-        kd - size - schematic - benches - layout - offsets {
+        kd - size - schematic - benches - layout - offsets - klayout {
             if {[llength $rest] != 2} {error [usage]}
             lassign $rest targetName kitName
             set kit [kit::load $kitName]
@@ -38,6 +38,7 @@ proc tulkin::main {arguments} {
                 benches {benches::run $target $kit}
                 layout {layout::run $target $kit}
                 offsets {offsets::build $kit $target}
+                klayout {klayout::run $target $kit}
             }
         }
         default {error [usage]}

@@ -88,6 +88,14 @@ proc tulkin::xschem::finish {cell drawings netlists} {
     append text [list set netlist_dir $netlists] \n
     append text "set top_is_subckt 1\n"
     append text "xschem netlist\n"
+
+    # The same netlist in the symbols' LVS format (CELL.cdl), for a kit's
+    # own LVS deck, which may want other device prefixes than its models
+    append text "set lvs_netlist 1\n"
+    append text [list xschem set netlist_name $cell.cdl] \n
+    append text "xschem netlist\n"
+    append text "set lvs_netlist 0\n"
+    append text [list xschem set netlist_name {}] \n
     return $text
 }
 

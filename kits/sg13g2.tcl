@@ -106,8 +106,14 @@ set kit [dict create \
 # typical stage delay. At ss the stage's four devices in series leave the
 # switches of a 1.08 V supply less overdrive than SKY130's. A stage with
 # SKY130's share and an 8 um tail reached 772 MHz at ss with VCN at 0.73 V
-# and 277 MHz at ff with VCN at 0.35 V, short of the sizer's 792 and 300 MHz,
-# where switches twice as wide gave 909 and 262 MHz.
+# and 277 MHz at ff with VCN at 0.35 V, short of the sizer's 792 MHz, where
+# switches twice as wide gave 909 and 262 MHz. Switches that wide put more
+# charge on hs and ts, and k_d at the 400 MHz lock at ff fell to 0.339.
+#
+# Sources are 0.5 um long. SG13G2's tail at VCN 0.35 V and ff carries
+# 2.8 uA/um at L 1.0 against 21 uA/um at VCN 0.73 V and ss, and 3.1 against
+# 35 at L 0.5. With L 1.0 the k_d passes widened the tail past the range that
+# locks at ff inside compliance, and the third pass was refused.
 #
 # C_L may reach 33 fF, because at 1.2 V a femtofarad costs 0.44 of SKY130's
 # power and the line's 0.49 mW in the SG13G2 column holds about 33 fF on each
@@ -125,11 +131,11 @@ dict set kit sizing {
     max_load_ff 33.0
     finger_max_um 5.0
     p_to_n 1.5
-    switch_share 0.07
+    switch_share 0.09
     replica_scale 1
     source_lmin 0.5
     keeper {w 0.3 l 0.13}
-    source_lmax 1.0
+    source_lmax 0.5
     power_budget {line 0.49e-3 front 0.02e-3 interpolator 0.09e-3 buffers 0.10e-3 loop 0.13e-3}
     power_limit 1.4e-3
     mismatch_weights {

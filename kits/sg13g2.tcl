@@ -115,9 +115,12 @@ set kit [dict create \
 # 35 at L 0.5. With L 1.0 the k_d passes widened the tail past the range that
 # locks at ff inside compliance, and the third pass was refused.
 #
-# C_L may reach 33 fF, because at 1.2 V a femtofarad costs 0.44 of SKY130's
-# power and the line's 0.49 mW in the SG13G2 column holds about 33 fF on each
-# of its 18 loaded outputs.
+# The mismatch search may lengthen the keepers and widen the switches while
+# C_L stays under max_load_ff. On the schematic line at tt a stage with
+# switches of 3.0/4.5 um and keepers of 0.3/1.0 and 0.3/0.25 lost its swing
+# by tap 8 at stage delays over about 220 ps, while switches of 1.5/2.3 um
+# and keepers of 0.3/0.13 still swung fully at 324 ps. The keepers therefore
+# keep their least length, and C_L stays under 24 fF.
 #
 # The power budget is the SG13G2 column of the plan's power table (Budgets),
 # with the front stage's tap load apart from the line; the sizing report holds
@@ -128,13 +131,14 @@ dict set kit sizing {
     multiplexer_ff 1.5
     tap_wire_ff 3.0
     stage_wire_ff 4.8
-    max_load_ff 33.0
+    max_load_ff 24.0
     finger_max_um 5.0
     p_to_n 1.5
     switch_share 0.09
     replica_scale 1
     source_lmin 0.5
     keeper {w 0.3 l 0.13}
+    keeper_lmax 0.13
     source_lmax 0.5
     power_budget {line 0.49e-3 front 0.02e-3 interpolator 0.09e-3 buffers 0.10e-3 loop 0.13e-3}
     power_limit 1.4e-3

@@ -115,6 +115,7 @@ dict set kit sizing {
     replica_scale 1
     source_lmin 0.5
     keeper {w 0.42 l 0.15}
+    keeper_lmax 4.0
     source_lmax 1.0
     power_budget {line 0.68e-3 front 0.03e-3 interpolator 0.20e-3 buffers 0.58e-3 loop 0.25e-3}
     power_limit 1.75e-3

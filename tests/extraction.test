@@ -1,11 +1,15 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set kit [tulkin::kit::load sky130]
-set path [file join $project build sky130 dll500 layout parasitic dll500_line.spice]
-if {![file exists $path]} {
-    error "no extracted line $path: run make first"
+proc extracted_line {kitName} {
+    set path [file join $::project build $kitName dll500 layout parasitic dll500_line.spice]
+    if {![file exists $path]} {
+        error "no extracted line $path: run make first"
+    }
+    return [tulkin::util::read_file $path]
 }
-set spice [tulkin::util::read_file $path]
+
+set kit [tulkin::kit::load sky130]
+set spice [extracted_line sky130]
 
 # Capacitance in fF on NET from the C lines of a flat extracted netlist. A
 # coupling capacitor counts in full on each of its nets.
@@ -33,6 +37,19 @@ test extraction-1 {the kit's stage wiring against the extracted wiring of the ou
 # Either output alone, so that a larger one on either side is seen
 test extraction-2 {neither output of tap 3 carries more wiring than the kit's stage wiring and 5 %} -body {
     lmap net {tp3 tn3} {expr {[wiring $spice $net] <= 1.05 * [dict get $kit sizing stage_wire_ff]}}
+} -result {1 1}
+
+set sg13g2 [tulkin::kit::load sg13g2]
+set sg13g2_spice [extracted_line sg13g2]
+
+test extraction-1b {SG13G2's stage wiring against the extracted wiring of the outputs of tap 3, within 10 %} -body {
+    set larger [expr {max([wiring $sg13g2_spice tp3], [wiring $sg13g2_spice tn3])}]
+    set ratio [expr {[dict get $sg13g2 sizing stage_wire_ff] / $larger}]
+    expr {$ratio > 0.9 && $ratio < 1.1 ? "ok" : [format "kit %.2f fF against %.2f fF extracted" [dict get $sg13g2 sizing stage_wire_ff] $larger]}
+} -result ok
+
+test extraction-2b {neither output of SG13G2's tap 3 carries more wiring than the kit's stage wiring and 5 %} -body {
+    lmap net {tp3 tn3} {expr {[wiring $sg13g2_spice $net] <= 1.05 * [dict get $sg13g2 sizing stage_wire_ff]}}
 } -result {1 1}
 
 test extraction-3 {a garbled capacitor fails} -body {

@@ -13,7 +13,7 @@ set keys {
     {magic rc} {magic tech} {magic nmos} {magic pmos}
     {sizing tap_buffer_ff} {sizing multiplexer_ff} {sizing tap_wire_ff} {sizing stage_wire_ff}
     {sizing max_load_ff} {sizing finger_max_um} {sizing p_to_n} {sizing switch_share} {sizing replica_scale}
-    {sizing source_lmin} {sizing source_lmax} {sizing keeper} {sizing power_budget}
+    {sizing source_lmin} {sizing source_lmax} {sizing keeper} {sizing keeper_lmax} {sizing power_budget}
     {sizing power_limit} {sizing mismatch_weights}
 }
 set device_keys {model table probe instance op polarity lmin wmin grid avt_mv_um}

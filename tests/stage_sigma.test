@@ -58,17 +58,18 @@ foreach {name role drain gate source bulk} $tulkin::cells::stage::topology {
 
 # The open line's sigma at tap N/2 is 180 / sqrt(N) deg per unit of the
 # stage's sigma, which is the root sum of squares of the terms
-test stage-sigma-sum {the sizing's open-line sigma against a sum of its terms} -body {
+proc line_sigma_ratio {sizing} {
     set sum 0.0
     dict for {name values} [dict get $sizing mismatch] {
         set sum [expr {$sum + [dict get $values term] ** 2}]
     }
-    set hand [expr {180.0 / sqrt($taps) * sqrt($sum)}]
+    set hand [expr {180.0 / sqrt([dict get $sizing taps]) * sqrt($sum)}]
     format %.3f [expr {[dict get $sizing predict line_sigma_deg] / $hand}]
-} -result 1.000
+}
 
 # The same sum over the offset runs, against the sizer's
-test stage-sigma-runs {the open-line sigma that the offset runs give, against the sizer's, within 30 %} -body {
+proc runs_against_sizer {sizing offsets} {
+    set taps [dict get $sizing taps]
     set sum 0.0
     foreach name [dict keys $offsets] {
         set sum [expr {$sum + [measured_term $offsets $name $taps] ** 2}]
@@ -76,6 +77,35 @@ test stage-sigma-runs {the open-line sigma that the offset runs give, against th
     set runs [expr {180.0 / sqrt($taps) * sqrt($sum)}]
     set ratio [expr {[dict get $sizing predict line_sigma_deg] / $runs}]
     expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "sizer %.3f deg against %.3f deg from the runs" [dict get $sizing predict line_sigma_deg] $runs]}
+}
+
+test stage-sigma-sum {the sizing's open-line sigma against a sum of its terms} -body {
+    line_sigma_ratio $sizing
+} -result 1.000
+
+test stage-sigma-runs {the open-line sigma that the offset runs give, against the sizer's, within 30 %} -body {
+    runs_against_sizer $sizing $offsets
+} -result ok
+
+# SG13G2
+# The largest term, the tail's, against its own offset run, and the sums
+set sg13g2 [tulkin::kit::load sg13g2]
+set sg13g2_sizing [tulkin::size::load [tulkin::size::path dll500 sg13g2]]
+set sg13g2_offsets [tulkin::offsets::read [tulkin::offsets::path $sg13g2 dll500]]
+
+test stage-sigma-sg13g2-mt {SG13G2's term of the tail against its offset run on the extracted line, within 30 %} -body {
+    set measured [measured_term $sg13g2_offsets mt [dict get $sg13g2_sizing taps]]
+    set predicted [dict get $sg13g2_sizing mismatch mt term]
+    set ratio [expr {$predicted / $measured}]
+    expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "predicted %.4f %% against %.4f %% measured" [expr {100 * $predicted}] [expr {100 * $measured}]]}
+} -result ok
+
+test stage-sigma-sg13g2-sum {SG13G2's open-line sigma against a sum of its terms} -body {
+    line_sigma_ratio $sg13g2_sizing
+} -result 1.000
+
+test stage-sigma-sg13g2-runs {SG13G2's open-line sigma from the offset runs, against the sizer's, within 30 %} -body {
+    runs_against_sizer $sg13g2_sizing $sg13g2_offsets
 } -result ok
 
 file delete -force {*}$scratch

@@ -534,9 +534,10 @@ proc tulkin::cells::stage::search {kit fref taps kdTables measured external} {
 
 # The step that takes the most off the stage's variance for each fF that it
 # adds to C_L at the typical lock, among the next stored length of either
-# keeper and switches wider by growth. A step that would take C_L over the
-# kit's most is not taken, and nothing is returned when none fits. The
-# keepers' area costs little load, because they are short and narrow.
+# keeper up to the kit's keeper_lmax, and switches wider by growth. A step
+# that would take C_L over the kit's most is not taken, and nothing is
+# returned when none fits. The keepers' area costs little load, because they
+# are short and narrow.
 proc tulkin::cells::stage::next_step {kit devices lock kdRows external} {
     variable growth
     set most [expr {[dict get $kit sizing max_load_ff] * 1e-15}]
@@ -547,7 +548,9 @@ proc tulkin::cells::stage::next_step {kit devices lock kdRows external} {
         set size [dict get $devices $role]
         foreach l [dict get $kit tables lengths] {
             if {$l > [dict get $size l]} {
-                lappend candidates [dict create $role [dict replace $size l $l]]
+                if {$l <= [dict get $kit sizing keeper_lmax]} {
+                    lappend candidates [dict create $role [dict replace $size l $l]]
+                }
                 break
             }
         }
@@ -555,7 +558,8 @@ proc tulkin::cells::stage::next_step {kit devices lock kdRows external} {
     set wider [expr {$growth * [width [dict get $devices switch_n]]}]
     set ratio [dict get $kit sizing p_to_n]
     set l [dict get $devices switch_n l]
-    lappend candidates [dict create switch_n [fingers $kit nmos $wider $l] switch_p [fingers $kit pmos [expr {$ratio * $wider}] $l]]
+    set switch [fingers $kit nmos $wider $l]
+    lappend candidates [dict create switch_n $switch switch_p [fingers $kit pmos [expr {$ratio * [width $switch]}] $l]]
     set best {}
     set bestGain 0.0
     foreach candidate $candidates {

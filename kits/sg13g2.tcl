@@ -94,13 +94,14 @@ set kit [dict create \
 ]
 
 # SIZING
-# Loads on each tap that the line does not hold yet, and the stage's own
-# wiring, first taken as SKY130's until the extracted SG13G2 line gives its
-# own.
+# Loads on each tap that the line does not hold yet. The stage's own wiring
+# is the larger of the two outputs of tap 3 in the line's flat extraction
+# (4.73 and 5.49 fF).
 #
 # The mismatch weights scale each stage device's sensitivity form (see the
-# stage's mismatch model). They start as SKY130's, measured by tulkin offsets
-# on SKY130's extracted line, until this kit's offset runs give their own.
+# stage's mismatch model). They were measured by tulkin offsets on the
+# extracted dll500 line of the stage with switches of 1.85/0.13 and
+# 2.78/0.13, and worked out by studies/mismatch_weights.tcl.
 #
 # The switches' on-resistance times C_L is held to switch_share of the
 # typical stage delay. At ss the stage's four devices in series leave the
@@ -130,7 +131,7 @@ dict set kit sizing {
     tap_buffer_ff 2.5
     multiplexer_ff 1.5
     tap_wire_ff 3.0
-    stage_wire_ff 4.8
+    stage_wire_ff 5.5
     max_load_ff 24.0
     finger_max_um 5.0
     p_to_n 1.5
@@ -143,15 +144,15 @@ dict set kit sizing {
     power_budget {line 0.49e-3 front 0.02e-3 interpolator 0.09e-3 buffers 0.10e-3 loop 0.13e-3}
     power_limit 1.4e-3
     mismatch_weights {
-        mt    0.721
-        mh    1.04
-        mna   0.409
-        mpa   0.222
-        mnb   0.252
-        mpb   1.0
-        mnka  0.0159
-        mpka  0.0735
-        mnkb  0.212
-        mpkb  0.0186
+        mt    0.034
+        mh    0.529
+        mna   0.456
+        mpa   0.0487
+        mnb   0.105
+        mpb   0.705
+        mnka  0.00276
+        mpka  0.0319
+        mnkb  0.264
+        mpkb  0.000765
     }
 }

@@ -54,7 +54,8 @@ set kit [dict create \
         vds {0.1 0.2 0.3 0.45 0.6 0.75 0.9 1.05 1.2 1.32}
     } \
     klayout [dict create \
-        lvs [file join $pdk libs.tech klayout tech lvs run_lvs.py]] \
+        lvs [file join $pdk libs.tech klayout tech lvs run_lvs.py] \
+        lvs_options {--run_mode=deep}] \
     xschem [dict create \
         rc [file join $pdk libs.tech xschem xschemrc] \
         nmos sg13g2_pr/sg13_lv_nmos.sym \

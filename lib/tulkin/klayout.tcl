@@ -3,7 +3,9 @@ namespace eval tulkin::klayout {}
 # KIT'S KLAYOUT LVS
 # The kit's run_lvs.py exits 0 whether or not the netlists match, so only its
 # outcome line decides. It matches the layout against the LVS-format netlist
-# that the schematic step writes (CELL.cdl).
+# that the schematic step writes (CELL.cdl). In its flat mode the labels of
+# the line's stage cells join the top cell's on every tap net, and the port
+# check fails on names such as 'inp,outp,tp3', so the kit file runs it deep.
 proc tulkin::klayout::run {target kit} {
     if {![dict exists $kit klayout lvs]} {
         error "kit [dict get $kit name] has no KLayout LVS deck"
@@ -42,7 +44,8 @@ proc tulkin::klayout::lvs {kit folder cell} {
     file mkdir $runs
     set log [file join $runs run.out]
     set status [catch {
-        exec $::env(PYTHON_EXE) $deck --layout=$layout --netlist=$netlist --run_dir=$runs --topcell=$cell >$log 2>@1
+        exec $::env(PYTHON_EXE) $deck --layout=$layout --netlist=$netlist --run_dir=$runs --topcell=$cell \
+            {*}[dict get $kit klayout lvs_options] >$log 2>@1
     } message]
     if {$status} {
         error "run_lvs.py stopped: $message (see $log)"

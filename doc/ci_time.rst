@@ -335,7 +335,9 @@ The table gives the simulated time of every row of the specification and of
 the project's own rows, for each condition and kit. Runs that serve several
 rows are counted once, under the first row that needs them. The line and
 range rows are measured on SKY130 (loop and range benches above). The
-SG13G2 line rows take the same benches, so the same simulated time. The
+SG13G2 line rows take the same benches, and in the first SG13G2 sign-off run
+every line run settled within its first 45.6 ns, so they take the same
+simulated time (section SG13G2 below). The
 loop's rows are planned from the forms that the plan's Specification and
 Verification sections give, at the bounds below, since their benches are not
 built yet.
@@ -500,6 +502,44 @@ one device of stage 3 off by plus and minus its threshold sigma in each run
 ns per kit before CI's sign-off run. With eight runs side by side the
 first offset step took 2 minutes 40 seconds of wall time and 6.4 CPU
 minutes, while a sign-off simulation shared the machine.
+
+SG13G2
+------
+
+The first whole sign-off run of dll500_sg13g2 (the stage of 0.5 um sources,
+switches of 1.61/0.13 and 2.42/0.13 and keepers of 0.3/0.13) took 3 minutes
+47 seconds of wall time and 12.1 CPU minutes, with 147 s in the spec check
+and 79 s in the fault check, while a SKY130 build shared the machine. No
+line run of the three corners, the 40 samples or the fault needed the second
+run.
+
+We ran its tt, ss and ff decks again with the kit's OSDI start-up lines and
+one thread each, three side by side, and timed them with time(1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated ns per run (tt, ss, ff)
+     - CPU seconds per run (tt, ss, ff)
+   * - Line
+     - 45.6 at every corner
+     - 10.3, 10.2, 10.3
+   * - Range
+     - about 33, 40, 29
+     - 8.4, 9.7, 7.5
+
+The extracted SG13G2 line (184 devices and 395 parasitic capacitors) costs
+0.22 CPU seconds per simulated ns, close to SKY130's 9.9 to 10.1 s per
+45.6 ns run in the table above. The kit notes give the PSP models 2.6 times
+the cost of SKY130's BSIM4 on an inverter chain, and we have not found why
+the line does not show it. The SG13G2 line rows add about 2,355 simulated
+ns and 9 CPU minutes to CI. The loop's rows on SG13G2 stay planned at 2.6
+times SKY130's cost until their own benches are measured.
+
+The SG13G2 build adds its own k_d passes (two on dll500, about 4 minutes of
+wall time each with eight decks side by side), the offset runs (20 runs of
+45.6 ns) and the kit's KLayout LVS of both cells (16 s).
 
 k_d passes
 ----------

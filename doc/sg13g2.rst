@@ -80,4 +80,76 @@ limits on the project's rows, and the fault halved_starve against row
 line_tap4. The kit's own KLayout LVS deck (run_lvs.py) runs on both cells
 from the LVS-format netlist that xschem writes beside each cell's netlist
 (``make klayout``). The deck exits 0 whether or not the netlists match, so
-the step reads its outcome row.
+the step reads its outcome row. It runs in the deck's deep mode, because in
+its flat mode the labels of the line's stage cells join the line's own on
+every tap net, and the port check then fails on names such as
+'inp,outp,tp3' although every net and device matches.
+
+The first whole sign-off run of dll500_sg13g2 ended in SIGNOFF OPEN. DRC
+(the kit's KLayout deck), LVS and extraction of both cells passed, and the
+fault halved_starve was caught. The stage drew 216.3 um2 and the line
+2446.3 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+   * - line_tap4
+     - within 5 deg
+     - -0.229 to 0.097 deg
+     - ff, tt
+   * - line_tap4_mismatch
+     - within 5 deg
+     - -3.47 and +3.20 deg
+     - tt, 40 samples
+   * - line_tap4_sigma
+     - at most 0.83 deg
+     - 1.11 deg, not met
+     - tt, 40 samples
+   * - line_edge_match
+     - within 8 ps
+     - -9.42 ps, not met
+     - ss
+   * - line_fmax
+     - at least 720 MHz
+     - 950.5 MHz
+     - ss
+   * - line_fmin
+     - at most 330 MHz
+     - 350.8 MHz, not met
+     - ff
+   * - delay_prediction (stretch)
+     - at most 15 %
+     - 25.8 %, missed
+     - tt
+
+The three unmet rows stay in signoff/pending with these figures.
+
+- line_fmin. The sizer predicted 230 MHz at ff with VCN at 0.35 V, taking
+  the least k_d that it stored at ff (0.432, at 0.37 V). Below the stored
+  points k_d keeps falling on SG13G2, and the extracted line runs faster
+  than the four-stage k_d deck, so the check passed a tail that is about
+  6 % too strong at that end. fmax has 32 % to spare at ss, so a narrower
+  tail should meet both ends. The k_d passes never narrow the tail below the
+  stage that k_d was measured on, so the sizer needs a k_d point at the
+  bottom of the compliance range at ff before it can choose that tail.
+- line_edge_match. Tap 0 rises 9.42 ps faster than tap 8 at ss, and within
+  1.3 ps at tt and ff. The front stage carries a tap's load as on SKY130.
+  We have not yet run the study that would show where the difference at ss
+  comes from.
+- line_tap4_sigma. The open line spreads 1.11 deg against the first share
+  of 0.83 deg, less than SKY130's 1.56 deg. With the SG13G2 weights the
+  sizer predicts 0.82 deg (a stage sigma of 1.29 %, mostly the NMOS keeper
+  and the switches). The model carries threshold offsets only, while the
+  kit's mismatch library also draws the mobility and the drawn width and
+  length of every device, which the 40 samples include. With SKY130's
+  weights the tail had carried the largest term (1.6 %), but its offset run
+  on the extracted SG13G2 line moved tap 4 by about a twentieth of that.
+- delay_prediction. The line bench reads the prediction on the edges before
+  5.6 ns at the sizer's VCN, and reads 25.8 % at tt (1.9 % at ss). The
+  range bench read 950.5 MHz at ss with VCN at 0.73 V where the sizer
+  predicted 840 MHz, so the extracted line is faster than the four-stage
+  k_d deck there too.

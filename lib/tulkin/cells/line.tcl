@@ -146,7 +146,7 @@ proc tulkin::cells::line::replicas {kit devices} {
 
 # The replica's own current from the supply
 proc tulkin::cells::line::replica_power {kit corner current} {
-    return [expr {[dict get $kit sizing replica_scale] * $current * [tulkin::devices::corner_vdd $kit $corner]}]
+    return [expr {[dict get $kit sizing replica_scale] * $current * [dict get $kit vdd]}]
 }
 
 # The tap-N/2 error is half the difference of the first and the last N/2
@@ -166,11 +166,12 @@ proc tulkin::cells::line::tap4_budget {terms delay period taps} {
 }
 
 # Every switching output (two per stage) swings rail to rail once per cycle
-# each way, plus crowbar current. The taps carry the external load, the front
+# each way, plus crowbar current. Power is specified at the kit's nominal
+# supply at every corner, so each corner's devices are taken at that supply. The taps carry the external load, the front
 # stage drives stage 0 alone, and the end dummy drives nothing.
 proc tulkin::cells::line::power {kit corner devices external fref taps} {
     variable crowbar
-    set vdd [tulkin::devices::corner_vdd $kit $corner]
+    set vdd [dict get $kit vdd]
     set loaded [tulkin::cells::stage::output_load $kit $corner $devices $external]
     set front [tulkin::cells::stage::output_load $kit $corner $devices 0.0]
     set own [expr {$front - [tulkin::devices::gate_cap $kit $corner [dict get $devices switch_n]] - [tulkin::devices::gate_cap $kit $corner [dict get $devices switch_p]]}]
@@ -182,7 +183,7 @@ proc tulkin::cells::line::power {kit corner devices external fref taps} {
 # stage 0 sees the edge of every later stage (finding R3.1)
 proc tulkin::cells::line::front_power {kit corner fref} {
     variable crowbar
-    set vdd [tulkin::devices::corner_vdd $kit $corner]
+    set vdd [dict get $kit vdd]
     set capacitance [expr {2 * [tulkin::cells::stage::tap_load $kit] * 1e-15}]
     return [expr {(1 + $crowbar) * $capacitance * $vdd * $vdd * $fref}]
 }
@@ -231,7 +232,7 @@ proc tulkin::cells::line::report {target kit design} {
         {*}[tulkin::cells::stage::device_rows $kit $design]
     set front [front_power $kit tt $fref]
     set total [expr {[dict get $design power tt] + $front + [dict get $power_budget interpolator] + [dict get $power_budget buffers] + [dict get $power_budget loop]}]
-    lappend lines "" "## Power at [format %g [expr {$fref * 1e-6}]] MHz" "" \
+    lappend lines "" "## Power at [format %g [expr {$fref * 1e-6}]] MHz and [format %g [dict get $kit vdd]] V" "" \
         "The line is predicted from C_L. The other blocks are not designed yet and are counted at their budget." "" \
         "| Part | Predicted | Budget |" "|---|---|---|"
     dict for {corner value} [dict get $design power] {

@@ -25,6 +25,7 @@ Each step can be run alone for either kit (sky130 or sg13g2), and writes under b
 | Testbenches | `tclsh bin/tulkin benches dll500 sky130` | dll500/xschem/tb_*.sch, dll500/benches/ |
 | Layout | `tclsh bin/tulkin layout dll500 sky130` | dll500/mag/, dll500/gds/ |
 | Offset runs | `tclsh bin/tulkin offsets dll500 sky130` | dll500/layout/parasitic/, dll500/offsets_tt.tsv |
+| Kit's KLayout LVS | `tclsh bin/tulkin klayout dll500 sg13g2` (or `make klayout`) | dll500/klayout_lvs/ |
 
 k_d is measured on the stage that the sizer proposes. Until k_d has been measured on a stage that the sizing matches, the size step writes proposal.tcl instead of the sizing, and the k_d step measures k_d on that proposal. The first proposal takes a step input's k_d of 0.5, and every later one is at least as wide in its tail and head. `make` runs at most three passes of k_d and sizing, and fails with the reason if the third does not match.
 
@@ -39,6 +40,7 @@ The steps walk the cells that the target lists (targets/dll500.tcl has `cells {s
 | lib/tulkin/size.tcl, schematic.tcl, benches.tcl, layout.tcl | the steps, which walk the cells and write the views |
 | lib/tulkin/devices.tcl, lookup.tcl, tables.tcl, kd.tcl | device models from the gm/ID tables, the table look-up and the characterisation runs |
 | lib/tulkin/offsets.tcl | the offset runs on the extracted line |
+| lib/tulkin/klayout.tcl | the kit's own KLayout LVS deck on the drawn cells, for kits whose file names one |
 | lib/tulkin/xschem.tcl, netlist.tcl | xschem in batch, the netlist reader and SPICE device lines |
 | lib/tulkin/magic/ | the procedures that run inside Magic: painting, the kit's device generators and the row of stacked-row cells |
 | kits/sky130.tcl, kits/sg13g2.tcl | everything that names a kit: models, corners, devices, table grid, symbols, Magic's generators and rules, and the kit's sizing constants |
@@ -59,6 +61,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 - doc/design_review.rst holds the findings against the plan and the test or run that covers each.
 - doc/ci_time.rst records the simulation cost of each testbench.
 - studies/mismatch_weights.tcl works out the kit's mismatch weights from a sizing and its offset runs.
+- doc/sg13g2.rst gives what differs on SG13G2, how its sizing constants were found, and its first sign-off figures.
 - doc/restored_stage.rst gives the runs of restored lines that held the restored stage back (range and power on SKY130).
 - studies/restored_range.tcl runs those lines: `tclsh studies/restored_range.tcl sky130 build/sky130/dll500/sizing.tcl build/studies/restored` prints each variant's stage delay, line frequency, pair delay, internal slew, tap spacing and skew, and power at ss and tt.
 - studies/line_offsets.tcl runs the schematic line with a source in series with each gate of stage 3, for the findings on the stage's mismatch. For example, `tclsh studies/line_offsets.tcl sky130 tt build/sky130/dll500/kd_stage.tcl "0.851 {} 0.851 {mh 0.002}" 20 2e-9 build/studies/offsets` puts 2 mV on the head of the stage that k_d was last measured on.

@@ -111,8 +111,8 @@ fault halved_starve was caught. The stage drew 216.3 um2 and the line
      - tt, 40 samples
    * - line_edge_match
      - within 8 ps
-     - -9.42 ps, not met
-     - ss
+     - -9.42 and -8.87 ps, not met
+     - ss, tt
    * - line_fmax
      - at least 720 MHz
      - 950.5 MHz
@@ -136,8 +136,9 @@ The three unmet rows stay in signoff/pending with these figures.
   tail should meet both ends. The k_d passes never narrow the tail below the
   stage that k_d was measured on, so the sizer needs a k_d point at the
   bottom of the compliance range at ff before it can choose that tail.
-- line_edge_match. Tap 0 rises 9.42 ps faster than tap 8 at ss, and within
-  1.3 ps at tt and ff. The front stage carries a tap's load as on SKY130.
+- line_edge_match. Tap 0 rises 9.42 ps faster than tap 8 at ss and
+  8.87 ps faster at tt, and 1.30 ps slower at ff. The front stage carries a
+  tap's load as on SKY130, where the row reads within 3.5 ps.
   We have not yet run the study that would show where the difference at ss
   comes from.
 - line_tap4_sigma. The open line spreads 1.11 deg against the first share

@@ -166,9 +166,10 @@ proc tulkin::cells::line::tap4_budget {terms delay period taps} {
 }
 
 # Every switching output (two per stage) swings rail to rail once per cycle
-# each way, plus crowbar current. Power is specified at the kit's nominal
-# supply at every corner, so each corner's devices are taken at that supply. The taps carry the external load, the front
-# stage drives stage 0 alone, and the end dummy drives nothing.
+# each way, plus crowbar current. The taps carry the external load, the front
+# stage drives stage 0 alone, and the end dummy drives nothing. Power is
+# specified at the kit's nominal supply at every corner, so each corner's
+# devices are taken at that supply.
 proc tulkin::cells::line::power {kit corner devices external fref taps} {
     variable crowbar
     set vdd [dict get $kit vdd]

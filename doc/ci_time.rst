@@ -541,6 +541,14 @@ The SG13G2 build adds its own k_d passes (two on dll500, about 4 minutes of
 wall time each with eight decks side by side), the offset runs (20 runs of
 45.6 ns) and the kit's KLayout LVS of both cells (16 s).
 
+``.ci/run`` on a clean clone of commit 4b54ce7 with an empty HOME, building
+and signing off both kits, took 691 s from start to end on the 8 cores,
+against 675 s for SKY130 alone at commit 89bb14d. Both sign-off runs ended
+in SIGNOFF OPEN, the SKY130 spec check in 34 s and the SG13G2 one in 64 s.
+We did not time the steps before the sign-off one by one, so we cannot say
+why the second kit added so little, beyond that the two runs shared the
+machine with different loads.
+
 k_d passes
 ----------
 

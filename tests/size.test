@@ -62,6 +62,14 @@ test size-7c {the front stage's tap load in the power table against a hand calcu
     format %.2f [expr {1e6 * [tulkin::cells::line::front_power $kit tt 500e6]}]
 } -result 24.95
 
+# Power is specified at the nominal supply at every corner, so SG13G2's
+# front stage at ff draws 1.1 * 14 fF * (1.2 V)^2 * 500 MHz = 11.09 uW, where
+# its corner supply of 1.32 V would give 13.42 uW
+test size-7d {SG13G2's front-stage power at ff against a hand calculation at the nominal supply} -body {
+    set sg13g2 [tulkin::kit::load sg13g2]
+    format %.2f [expr {1e6 * [tulkin::cells::line::front_power $sg13g2 ff 500e6]}]
+} -result 11.09
+
 # LIMITS
 test size-8 {a load just over the kit's most fails} -body {
     tulkin::cells::stage::limits $kit 20.01e-15

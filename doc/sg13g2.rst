@@ -138,9 +138,16 @@ The three unmet rows stay in signoff/pending with these figures.
   bottom of the compliance range at ff before it can choose that tail.
 - line_edge_match. Tap 0 rises 9.42 ps faster than tap 8 at ss and
   8.87 ps faster at tt, and 1.30 ps slower at ff. The front stage carries a
-  tap's load as on SKY130, where the row reads within 3.5 ps.
-  We have not yet run the study that would show where the difference at ss
-  comes from.
+  tap's load as on SKY130, where the row reads within 3.5 ps. We ran the
+  sign-off tt deck with VCN held at its settled 0.4176 V and read the 20 to
+  80 % rise of every tap on the 20th edge. Taps 0 to 7 run 281 to 303 ps
+  in a pattern that repeats every four stages, and tap 8 reads 297.8 ps
+  where tap 0 reads 288.9 ps. With 7 fF on each output of the dummy stage,
+  like a tap's load, tap 8 read 287.6 ps and tap 0 290.7 ps. The dummy
+  stage's unloaded outputs therefore slow tap 8's edge, although the dummy
+  loads stage 8 like every other stage. Loading the dummy's outputs like a
+  tap would change the line that the plan describes, so the row stays open
+  until that is decided.
 - line_tap4_sigma. The open line spreads 1.11 deg against the first share
   of 0.83 deg, less than SKY130's 1.56 deg. With the SG13G2 weights the
   sizer predicts 0.82 deg (a stage sigma of 1.29 %, mostly the NMOS keeper

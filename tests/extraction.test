@@ -28,28 +28,36 @@ proc wiring {spice net} {
     return $sum
 }
 
-test extraction-1 {the kit's stage wiring against the extracted wiring of the outputs of tap 3, within 10 %} -body {
+# The kit's stage wiring against the larger output of tap 3, and each output
+# against it with 5 % to spare
+proc stage_wire_check {kit spice} {
     set larger [expr {max([wiring $spice tp3], [wiring $spice tn3])}]
     set ratio [expr {[dict get $kit sizing stage_wire_ff] / $larger}]
     expr {$ratio > 0.9 && $ratio < 1.1 ? "ok" : [format "kit %.2f fF against %.2f fF extracted" [dict get $kit sizing stage_wire_ff] $larger]}
+}
+
+proc outputs_within {kit spice} {
+    lmap net {tp3 tn3} {expr {[wiring $spice $net] <= 1.05 * [dict get $kit sizing stage_wire_ff]}}
+}
+
+test extraction-1 {the kit's stage wiring against the extracted wiring of the outputs of tap 3, within 10 %} -body {
+    stage_wire_check $kit $spice
 } -result ok
 
 # Either output alone, so that a larger one on either side is seen
 test extraction-2 {neither output of tap 3 carries more wiring than the kit's stage wiring and 5 %} -body {
-    lmap net {tp3 tn3} {expr {[wiring $spice $net] <= 1.05 * [dict get $kit sizing stage_wire_ff]}}
+    outputs_within $kit $spice
 } -result {1 1}
 
 set sg13g2 [tulkin::kit::load sg13g2]
 set sg13g2_spice [extracted_line sg13g2]
 
 test extraction-1b {SG13G2's stage wiring against the extracted wiring of the outputs of tap 3, within 10 %} -body {
-    set larger [expr {max([wiring $sg13g2_spice tp3], [wiring $sg13g2_spice tn3])}]
-    set ratio [expr {[dict get $sg13g2 sizing stage_wire_ff] / $larger}]
-    expr {$ratio > 0.9 && $ratio < 1.1 ? "ok" : [format "kit %.2f fF against %.2f fF extracted" [dict get $sg13g2 sizing stage_wire_ff] $larger]}
+    stage_wire_check $sg13g2 $sg13g2_spice
 } -result ok
 
 test extraction-2b {neither output of SG13G2's tap 3 carries more wiring than the kit's stage wiring and 5 %} -body {
-    lmap net {tp3 tn3} {expr {[wiring $sg13g2_spice $net] <= 1.05 * [dict get $sg13g2 sizing stage_wire_ff]}}
+    outputs_within $sg13g2 $sg13g2_spice
 } -result {1 1}
 
 test extraction-3 {a garbled capacitor fails} -body {

@@ -47,12 +47,16 @@ proc measured_term {offsets name taps} {
     return [expr {abs([dict get $row deg_per_mv]) * [dict get $row sigma_mv] * $taps / 180.0}]
 }
 
+proc term_against_run {sizing offsets name} {
+    set measured [measured_term $offsets $name [dict get $sizing taps]]
+    set predicted [dict get $sizing mismatch $name term]
+    set ratio [expr {$predicted / $measured}]
+    expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "predicted %.4f %% against %.4f %% measured" [expr {100 * $predicted}] [expr {100 * $measured}]]}
+}
+
 foreach {name role drain gate source bulk} $tulkin::cells::stage::topology {
     test stage-sigma-$name "the sizer's term of $name against its offset run on the extracted line, within 30 %" -body {
-        set measured [measured_term $offsets $name $taps]
-        set predicted [dict get $sizing mismatch $name term]
-        set ratio [expr {$predicted / $measured}]
-        expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "predicted %.4f %% against %.4f %% measured" [expr {100 * $predicted}] [expr {100 * $measured}]]}
+        term_against_run $sizing $offsets $name
     } -result ok
 }
 
@@ -88,16 +92,13 @@ test stage-sigma-runs {the open-line sigma that the offset runs give, against th
 } -result ok
 
 # SG13G2
-# The largest term, the tail's, against its own offset run, and the sums
+# The tail's term against its own offset run, and the sums
 set sg13g2 [tulkin::kit::load sg13g2]
 set sg13g2_sizing [tulkin::size::load [tulkin::size::path dll500 sg13g2]]
 set sg13g2_offsets [tulkin::offsets::read [tulkin::offsets::path $sg13g2 dll500]]
 
 test stage-sigma-sg13g2-mt {SG13G2's term of the tail against its offset run on the extracted line, within 30 %} -body {
-    set measured [measured_term $sg13g2_offsets mt [dict get $sg13g2_sizing taps]]
-    set predicted [dict get $sg13g2_sizing mismatch mt term]
-    set ratio [expr {$predicted / $measured}]
-    expr {$ratio > 0.7 && $ratio < 1.3 ? "ok" : [format "predicted %.4f %% against %.4f %% measured" [expr {100 * $predicted}] [expr {100 * $measured}]]}
+    term_against_run $sg13g2_sizing $sg13g2_offsets mt
 } -result ok
 
 test stage-sigma-sg13g2-sum {SG13G2's open-line sigma against a sum of its terms} -body {

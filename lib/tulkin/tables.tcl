@@ -137,7 +137,7 @@ proc tulkin::tables::collect {kit corner role folder} {
     set gates [gate_grid $kit $corner]
     set drains [drain_grid $kit $corner]
     set lengths [lengths $kit]
-    set fields [expr {[llength [vectors [tulkin::kit::device $kit $role] x]] + 1}]
+    set fields [expr {5 + $gateParts + [llength [dict get $op drain]]}]
     set rows {}
     foreach length $lengths lengthIndex [lsearch -all $lengths *] {
         foreach vds $drains drainIndex [lsearch -all $drains *] {

@@ -144,6 +144,11 @@ dict set kit sizing {
     source_lmax 0.5
     power_budget {line 0.49e-3 front 0.02e-3 interpolator 0.09e-3 buffers 0.10e-3 loop 0.13e-3}
     power_limit 1.4e-3
+    logic {n 0.30 p 0.45}
+    pump {power 0.035e-3 switch_n 0.3 switch_p 0.6}
+    pump_mirror_l 2.0
+    pump_mirror_wmax 40.0
+    gate_sensitivity {tail -0.00894 head 0.115}
     mismatch_weights {
         mt    0.034
         mh    0.529

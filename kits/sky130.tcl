@@ -119,6 +119,11 @@ dict set kit sizing {
     source_lmax 1.0
     power_budget {line 0.68e-3 front 0.03e-3 interpolator 0.20e-3 buffers 0.58e-3 loop 0.25e-3}
     power_limit 1.75e-3
+    logic {n 0.42 p 0.63}
+    pump {power 0.08e-3 switch_n 0.5 switch_p 1.0}
+    pump_mirror_l 2.0
+    pump_mirror_wmax 40.0
+    gate_sensitivity {tail 0.118 head 0.207}
     mismatch_weights {
         mt    0.721
         mh    1.04

@@ -162,13 +162,17 @@ test passes-26 {no step fits a load limit at the load itself} -body {
 
 # MEASUREMENT PLAN
 # At tt the lock delay is 250 ps and the top of the compliance range 1.45 V
-test passes-12 {the points at tt around its lock, just under and at the range check and at the supply} -body {
+test passes-12 {the points at tt around its lock, 10 % beyond the 400 MHz delay, just under and at the range check and at the supply} -body {
     tulkin::cells::stage::kd_plan $target $kit tt
-} -result {{delay 137.5} {delay 175} {delay 212.5} {delay 250} {delay 312.5} {vcn 1.4 delay 250} {vcn 1.45 delay 250} {vcn 1.8 delay 250}}
+} -result {{delay 137.5} {delay 175} {delay 212.5} {delay 250} {delay 312.5} {delay 343.8} {vcn 1.4 delay 250} {vcn 1.45 delay 250} {vcn 1.8 delay 250}}
 
-test passes-13 {at ss the points sit around the 600 MHz lock} -body {
+test passes-13 {at ss the points sit around the 600 MHz lock, with one more 10 % beyond the 400 MHz delay} -body {
     lmap point [lrange [tulkin::cells::stage::kd_plan $target $kit ss] 3 end] {dict values $point}
-} -result {208.3 260.4 {1.22 208.3} {1.27 208.3} {1.62 208.3}}
+} -result {208.3 260.4 343.8 {1.22 208.3} {1.27 208.3} {1.62 208.3}}
+
+test passes-13b {at ff the points reach 10 % beyond the 400 and 600 MHz delays already, so none is added} -body {
+    llength [tulkin::cells::stage::kd_plan $target $kit ff]
+} -result 8
 
 test passes-14 {a corner without a lock point fails} -body {
     tulkin::cells::stage::kd_plan $target $kit nokit

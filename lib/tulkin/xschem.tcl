@@ -295,3 +295,48 @@ proc tulkin::xschem::title_deck {path title} {
     }
     tulkin::util::write_file $path [join $lines \n]
 }
+
+# TESTBENCHES
+# A testbench of one cell: the cell as a primitive that the sign-off tool
+# supplies, sources and capacitors as {name plus minus value} entries, and
+# the control block. Returns the xschem script that draws tb_NAME and
+# netlists it as NAME.spice in FOLDER.
+proc tulkin::xschem::testbench {cell ports sources capacitors code drawings folder name} {
+    set text "xschem clear force schematic\n"
+    append text [list xschem instance $cell.sym 0 0 0 0 "name=xdut"] \n
+    append text [list xschem setprop symbol $cell.sym spice_primitive true] \n
+    set nets {}
+    foreach port $ports {
+        lappend nets $port $port
+    }
+    append text [list label_pins xdut 0 $nets] \n
+    set x -600
+    foreach {symbol entries} [list vsource.sym $sources capa.sym $capacitors] {
+        foreach {instance plus minus value} $entries {
+            set properties [expr {$symbol eq "capa.sym" ? "name=$instance value=$value m=1" : "name=$instance value=\"$value\""}]
+            append text [list xschem instance $symbol $x 400 0 0 $properties] \n
+            append text [list label_pins $instance $x [list p $plus m $minus]] \n
+            incr x 200
+        }
+    }
+    set code [string map {\\ \\\\ \" \\\"} $code]
+    append text [list xschem instance code.sym -600 900 0 0 "name=control only_toplevel=false value=\"$code\""] \n
+    append text [list xschem saveas [file join $drawings tb_$name.sch] schematic] \n
+    append text [list set netlist_dir $folder] \n
+    append text "set top_is_subckt 0\n"
+    append text [list xschem set netlist_name $name.spice] \n
+    append text "xschem netlist\n"
+    return $text
+}
+
+# Runs a testbench script and titles its deck
+proc tulkin::xschem::write_testbench {kit drawings folder name title body} {
+    file mkdir $folder
+    run $kit $drawings tb_$name $body
+    set deck [file join $folder $name.spice]
+    if {![file exists $deck]} {
+        error "xschem wrote no deck $deck (see [file join $drawings tb_$name.log])"
+    }
+    title_deck $deck $title
+    return $deck
+}

@@ -68,6 +68,11 @@ namespace eval tulkin::cells::stage {
     # The range check at ss asks k_d at the top of that range for the current
     # that the tables give, which may fall just under the measured one there.
     variable kd_below 0.05
+    # Reference frequencies of the loop's check, as multiples of fref. The
+    # points reach this far beyond the longest and the shortest of their
+    # delays, so that the loop gain can be taken as a slope at each of them.
+    variable loop_frequencies {0.8 1.0 1.2}
+    variable loop_reach 0.1
 
     # CHARACTERISATION
     # Stage delays in one period of a locked line
@@ -477,6 +482,8 @@ proc tulkin::cells::stage::widen {kit devices kdTables fref taps external} {
 proc tulkin::cells::stage::kd_plan {target kit corner} {
     variable kd_points
     variable kd_below
+    variable loop_frequencies
+    variable loop_reach
     variable tuning
     variable compliance
     if {![dict exists $tuning $corner]} {
@@ -484,6 +491,16 @@ proc tulkin::cells::stage::kd_plan {target kit corner} {
     }
     set lock [expr {1e12 / ([dict get $tuning $corner] * [dict get $target fref] * [dict get $target taps])}]
     set points [lmap point $kd_points {dict create delay [format %.4g [expr {$point * $lock}]]}]
+    set delays [lmap point $points {dict get $point delay}]
+    set loop [lmap factor $loop_frequencies {expr {1e12 / ($factor * [dict get $target fref] * [dict get $target taps])}}]
+    set longest [expr {(1 + $loop_reach) * [tcl::mathfunc::max {*}$loop]}]
+    set shortest [expr {(1 - $loop_reach) * [tcl::mathfunc::min {*}$loop]}]
+    if {$longest > [tcl::mathfunc::max {*}$delays]} {
+        lappend points [dict create delay [format %.4g $longest]]
+    }
+    if {$shortest < [tcl::mathfunc::min {*}$delays]} {
+        lappend points [dict create delay [format %.4g $shortest]]
+    }
     set vdd [corner_vdd $kit $corner]
     foreach vcn [list [expr {$vdd - $compliance - $kd_below}] [expr {$vdd - $compliance}] $vdd] {
         lappend points [dict create vcn [format %.4g $vcn] delay [format %.4g $lock]]

@@ -41,8 +41,8 @@ namespace eval tulkin::cells::pfd {
     # units of the least length. The reset path is rstb, b and the output,
     # sized for a reset pulse near the middle of its window at tt.
     variable units {
-        pfd_arm_p 1 pfd_arm_n 1 pfd_stack_n 2 pfd_pull_p 10 pfd_hold_p 1 pfd_prime_n 1
-        pfd_out_n 8 pfd_out_p 8 pfd_keep_n 1 pfd_keep_p 1 pfd_nand_n 12 pfd_nand_p 3
+        pfd_arm_p 1 pfd_arm_n 1 pfd_stack_n 2 pfd_pull_p 12 pfd_hold_p 1 pfd_prime_n 1
+        pfd_out_n 10 pfd_out_p 10 pfd_keep_n 1 pfd_keep_p 1 pfd_nand_n 16 pfd_nand_p 4
         pfd_inv_n 1 pfd_inv_p 1
     }
     variable keeper_length 4
@@ -282,7 +282,7 @@ proc tulkin::cells::pfd::control {target} {
     set high [expr {$period / 2 - $edge}]
     set from [expr {$start + 2.5 * $period}]
     set stop [expr {$start + (3 + $cycles) * $period + $period / 4}]
-    set lines [list "set num_threads=1" "save v(vdd) v(up) v(dn)" "op" "let supply = v(vdd)" "let half = supply / 2" \
+    set lines [list ".control" "set num_threads=1" "save v(vdd) v(up) v(dn)" "op" "let supply = v(vdd)" "let half = supply / 2" \
         {set supply = "$&supply"} {set half = "$&half"} "destroy all"]
     foreach {case shift} [list reset 0 late $skew early [expr {-$skew}]] {
         set delay [expr {$start + $period + $shift}]
@@ -304,5 +304,6 @@ proc tulkin::cells::pfd::control {target} {
         }
         lappend lines "destroy all"
     }
+    lappend lines ".endc"
     return [join $lines \n]
 }

@@ -423,7 +423,7 @@ proc tulkin::cells::pump::control {sizing target kit} {
     set period [expr {1.0 / [dict get $target fref]}]
     set from [expr {$period / 2 + $settle_cycles * $period - $period / 4}]
     set stop [expr {$from + $period + $period / 4}]
-    set lines [list "set num_threads=1" "op" "let supply = v(vdd)" {set supply = "$&supply"}]
+    set lines [list ".control" "set num_threads=1" "op" "let supply = v(vdd)" {set supply = "$&supply"}]
     lappend lines {*}[tulkin::benches::by_corner $kit lock [dict get $sizing bench pump_locks]] {set lock = "$&lock"}
     lappend lines "" "* MATCH OVER THE SPAN" \
         "alter vup dc = \$supply" "alter vdn dc = 0" [format "dc vvcn %g %g 0.005" $low $high] \
@@ -439,6 +439,6 @@ proc tulkin::cells::pump::control {sizing target kit} {
     lappend lines "" "* NET CHARGE OF EQUAL PULSES" "alter vdn dc = 0" \
         [format "tran 1e-12 %g" $stop] \
         [format "meas tran charge integ i(vvcn) from=%g to=%g" $from [expr {$from + $period}]] \
-        "let offset_ps = 2e12 * charge / (\$up_lock + \$down_lock)" "print offset_ps"
+        "let offset_ps = 2e12 * charge / (\$up_lock + \$down_lock)" "print offset_ps" ".endc"
     return [join $lines \n]
 }

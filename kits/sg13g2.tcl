@@ -157,3 +157,40 @@ dict set kit sizing {
         mpkb  0.000765
     }
 }
+
+# MIM LOOP CAPACITOR
+# The kit's cap_cmim subcircuit is a capacitor of model cmim_core with CJ of
+# cap_carea per area and CJSW of 0.04 fF per um of perimeter. Its typical
+# capacitor library sets cap_carea to 1.5 fF/um2, the worst-case one to 1.1
+# times that and the best-case one to 0.9 times, and CJSW stays. Sign-off
+# runs ss with the worst-case and ff with the best-case passives. The model's
+# TC1 and TC2 move it with temperature, by 0.04 % at 125 C.
+#
+# Units are the generator's, one column of ny plates whose top plates are
+# joined on TopMetal1 and bottom plates on Metal5. 'guard 1' would make it a
+# cap_rfcmim. The plate takes 1.8 um more than its side in the column's
+# pitch. The column stops at count_max units, 10.8 pF at 30 um, 255 um tall.
+dict set kit mim [dict create \
+    model cap_cmim \
+    models [dict create \
+        library [file join $pdk libs.tech ngspice models cornerCAP.lib] \
+        sections {tt cap_typ ss cap_wcs ff cap_bcs}] \
+    instance {w={w}u l={l}u m={count}} \
+    symbol sg13g2_pr/cap_cmim.sym \
+    pins {c0 c1} \
+    properties {name={name} model=cap_cmim w={w}e-6 l={l}e-6 m={count} spiceprefix=X} \
+    generator sg13g2::cap_cmim \
+    parameters {nx 1 bconnect 1 tconnect 1 guard 0 doports 0 ccov 100} \
+    count_parameter ny \
+    layers {top metal6 bottom metal5 plate mimcap contact mimcapcontact} \
+    capacitance {
+        tt {area 1.5e-15 perimeter 0.04e-15}
+        ss {area 1.65e-15 perimeter 0.04e-15}
+        ff {area 1.35e-15 perimeter 0.04e-15}
+    } \
+    temperature {tc1 3.6e-6 tc2 2e-9 nominal 27} \
+    side_min 2.0 \
+    side_max 30.0 \
+    grid 0.005 \
+    spacing 1.8 \
+    count_max 8]

@@ -132,3 +132,42 @@ dict set kit sizing {
         mpkb  0.0186
     }
 }
+
+# MIM LOOP CAPACITOR
+# The kit's sky130_fd_pr__cap_mim_m3_1 subcircuit widens each plate side by
+# sw_cap_mim_dw and takes sw_cap_mim_ca per area, C = ca (w + dw) (l + dw).
+# Its nominal capacitor parameters give ca 2.0 fF/um2 and dw 0.15 um, the
+# high ones 2.23 and 0.245 and the low ones 1.78 and 0.055. Sign-off swaps
+# the high passives into ss and the low ones into ff, so each corner carries
+# ca per area and ca dw / 2 per um of perimeter. The ca dw^2 left out is
+# under 0.14 fF a unit. The models section of each corner holds the same
+# passives, for runs outside sign-off.
+#
+# Units are the generator's, one column of ny plates whose top plates are
+# joined on met4 and bottom plates on met3. The plate takes 1.6 um more than
+# its side in the column's pitch. The column stops at count_max units, 14.5 pF
+# at 30 um, 253 um tall.
+dict set kit mim [dict create \
+    model sky130_fd_pr__cap_mim_m3_1 \
+    models [dict create \
+        library [file join $pdk libs.tech combined sky130.lib.spice] \
+        sections {tt tt ss hh ff ll}] \
+    instance {W={w} L={l} m={count}} \
+    symbol sky130_fd_pr/cap_mim_m3_1.sym \
+    pins {c0 c1} \
+    properties {name={name} model=cap_mim_m3_1 W={w} L={l} MF={count}} \
+    generator sky130::sky130_fd_pr__cap_mim_m3_1 \
+    parameters {nx 1 bconnect 1 tconnect 1 ccov 100} \
+    count_parameter ny \
+    layers {top metal4 bottom metal3 plate mimcap contact mimcapcontact} \
+    capacitance {
+        tt {area 2.0e-15 perimeter 0.15e-15}
+        ss {area 2.23e-15 perimeter 0.2732e-15}
+        ff {area 1.78e-15 perimeter 0.04895e-15}
+    } \
+    temperature {tc1 0 tc2 0 nominal 27} \
+    side_min 2.0 \
+    side_max 30.0 \
+    grid 0.005 \
+    spacing 1.6 \
+    count_max 8]

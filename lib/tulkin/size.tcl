@@ -70,6 +70,17 @@ proc tulkin::size::sizing_file {target kit design} {
         }
         lappend lines "    \}"
     }
+
+    # Keys that a cell names in its sizing_keys
+    foreach cell [dict get $target cells] {
+        set keys ::tulkin::cells::${cell}::sizing_keys
+        if {![info exists $keys]} continue
+        foreach key [set $keys] {
+            if {[dict exists $design $key]} {
+                lappend lines "    $key [list [dict get $design $key]]"
+            }
+        }
+    }
     lappend lines "\}"
     return "[join $lines \n]\n"
 }

@@ -549,6 +549,35 @@ We did not time the steps before the sign-off one by one, so we cannot say
 why the second kit added so little, beyond that the two runs shared the
 machine with different loads.
 
+Loop capacitor
+--------------
+
+The loop capacitor's bench is one operating point and one AC point at
+1 MHz on the extracted cell, so its cost is counted per run. We ran the
+decks of ``signoff sim signoff/dll500_KIT.toml loopcap --corner tt,ss,ff``
+again with the sign-off tool's ngspice start-up file and one thread, ten
+times each, and timed them with time(1). The cell held two MIM units for a
+2 pF stub of the loop capacitance, since the pump's sizing had not set it
+yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs per kit
+     - CPU seconds per run (tt, ss, ff)
+   * - Loop capacitor, SKY130
+     - 3
+     - 0.11, 0.11, 0.11
+   * - Loop capacitor, SG13G2
+     - 3
+     - 0.11, 0.11, 0.11
+
+Almost all of it is ngspice's start and the reading of the models, and the
+bench adds under a second to each kit's sign-off run. The same runs read
+cap_error_pct 1.24, 1.11 and 1.40 % on SKY130 and 0.51, 0.47 and 0.57 % on
+SG13G2 at tt, ss and ff, the extracted wiring on vcn.
+
 k_d passes
 ----------
 

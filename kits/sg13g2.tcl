@@ -169,7 +169,9 @@ dict set kit sizing {
 # Units are the generator's, one column of ny plates whose top plates are
 # joined on TopMetal1 and bottom plates on Metal5. 'guard 1' would make it a
 # cap_rfcmim. The plate takes 1.8 um more than its side in the column's
-# pitch. The column stops at count_max units, 10.8 pF at 30 um, 255 um tall.
+# pitch. The generator centres each plate on its origin, so a side on the
+# 5 nm grid but not on 10 nm would be drawn 5 nm longer. The column stops at
+# count_max units, 10.8 pF at 30 um, 255 um tall.
 dict set kit mim [dict create \
     model cap_cmim \
     models [dict create \
@@ -191,6 +193,6 @@ dict set kit mim [dict create \
     temperature {tc1 3.6e-6 tc2 2e-9 nominal 27} \
     side_min 2.0 \
     side_max 30.0 \
-    grid 0.005 \
+    grid 0.01 \
     spacing 1.8 \
     count_max 8]

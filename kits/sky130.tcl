@@ -145,8 +145,17 @@ dict set kit sizing {
 #
 # Units are the generator's, one column of ny plates whose top plates are
 # joined on met4 and bottom plates on met3. The plate takes 1.6 um more than
-# its side in the column's pitch. The column stops at count_max units, 14.5 pF
-# at 30 um, 253 um tall.
+# its side in the column's pitch. The generator centres each plate on its
+# origin, so a side on the 5 nm grid but not on 10 nm would be drawn 5 nm
+# longer. The column stops at count_max units, 14.5 pF at 30 um, 253 um
+# tall.
+#
+# The top plate's contact and met4 cover a fifth of the plate's width (ccov
+# 20). Magic extracts met4 over met3 as wiring, 0.084 fF/um2, though the
+# capm between them is the top plate and the model already holds all that
+# the plates store. With full coverage sign-off's extraction of a 2 pF cell
+# put 88 fF (4.4 %) of wiring between vcn and vss, with a fifth 23 fF, and
+# its bench then read 1.2 % over the prediction at tt.
 dict set kit mim [dict create \
     model sky130_fd_pr__cap_mim_m3_1 \
     models [dict create \
@@ -157,7 +166,7 @@ dict set kit mim [dict create \
     pins {c0 c1} \
     properties {name={name} model=cap_mim_m3_1 W={w} L={l} MF={count}} \
     generator sky130::sky130_fd_pr__cap_mim_m3_1 \
-    parameters {nx 1 bconnect 1 tconnect 1 ccov 100} \
+    parameters {nx 1 bconnect 1 tconnect 1 ccov 20} \
     count_parameter ny \
     layers {top metal4 bottom metal3 plate mimcap contact mimcapcontact} \
     capacitance {
@@ -168,6 +177,6 @@ dict set kit mim [dict create \
     temperature {tc1 0 tc2 0 nominal 27} \
     side_min 2.0 \
     side_max 30.0 \
-    grid 0.005 \
+    grid 0.01 \
     spacing 1.6 \
     count_max 8]

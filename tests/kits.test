@@ -16,6 +16,9 @@ set keys {
     {sizing source_lmin} {sizing source_lmax} {sizing keeper} {sizing keeper_lmax} {sizing power_budget}
     {sizing power_limit} {sizing mismatch_weights}
 }
+foreach key $tulkin::cells::loopcap::mim_keys {
+    lappend keys [list mim {*}$key]
+}
 set device_keys {model table probe instance op polarity lmin wmin grid avt_mv_um}
 set corner_keys {process vdd temp}
 
@@ -48,7 +51,8 @@ proc missing_keys {kit} {
 
 # Names of a kit that only its own file may hold
 proc kit_names {kit} {
-    set names [list [dict get $kit name] [dict get $kit signoff_kit] [dict get $kit magic tech]]
+    set names [list [dict get $kit name] [dict get $kit signoff_kit] [dict get $kit magic tech] \
+        [dict get $kit mim model] [namespace tail [dict get $kit mim generator]]]
     foreach role {nmos pmos} {
         lappend names [dict get $kit devices $role model] [dict get $kit devices $role table]
     }

@@ -78,7 +78,7 @@ test layout-8 {a kit without layout rules fails} -body {
 
 test layout-9 {an unknown cell fails} -body {
     tulkin::layout::draw $sizing $kit [file join $work nopart] interpolator
-} -returnCodes error -result {unknown cell 'interpolator' (known: line, stage)}
+} -returnCodes error -result "unknown cell 'interpolator' (known: [join [tulkin::cells::known] {, }])"
 
 test layout-10 {a generator that Magic does not know fails the drawing} -body {
     set broken $kit

@@ -47,7 +47,7 @@ test target-12 {a garbled cell name fails} -body {
 
 test target-13 {a cell without a generator file fails and names the known ones} -body {
     tulkin::cells::check {stage interpolator}
-} -returnCodes error -result {unknown cell 'interpolator' (known: line, stage)}
+} -returnCodes error -result "unknown cell 'interpolator' (known: [join [tulkin::cells::known] {, }])"
 
 test target-8 {the sky130 kit loads with its supply} -body {
     dict get [tulkin::kit::load sky130] vdd

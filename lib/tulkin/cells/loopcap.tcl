@@ -265,8 +265,9 @@ proc tulkin::cells::loopcap::draw {composite frame plan cells} {
             dict lappend rects $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {int(round($v * $factor))}}]
         }
     }
+    # The top plate's metal may be drawn only as part of the contact
     set layers [dict get $composite layers]
-    foreach role {top bottom plate contact} {
+    foreach role {bottom plate contact} {
         if {![dict exists $rects [dict get $layers $role]]} {
             error "the generated [dict get $composite generator] has no [dict get $layers $role]"
         }

@@ -31,12 +31,15 @@ k_d is measured on the stage that the sizer proposes. Until k_d has been measure
 
 The offset step extracts the line with its wiring capacitance and runs the line bench on it twenty times, with one device of stage 3 off by plus and minus its threshold sigma each time. The table gives each device's effect on tap 4 per mV. The sizer's mismatch model carries a term for every device of the stage, each a form of the device's role times the kit's threshold sigma and the kit's measured weight, and the tests hold each term to its offset run within 30 %.
 
-The steps walk the cells that the target lists (targets/dll500.tcl has `cells {stage line}`), in that order. Each cell has one generator file under lib/tulkin/cells/ with its sizing, schematic, layout and bench, so a new cell is one new file and one name in the target's list. A generator defines, in namespace tulkin::cells::NAME, the procedures size and report (the sizing step), views (the cells it emits), schematic, layout and benches.
+The steps walk the cells that the target lists (targets/dll500.tcl has `cells {stage line}`), in that order. Each cell has one generator file under lib/tulkin/cells/ with its sizing, schematic, layout and bench, so a new cell is one new file and one name in the target's list. A generator defines, in namespace tulkin::cells::NAME, the procedures size and report (the sizing step), views (the cells it emits), schematic, layout and benches. The sizing file keeps the devices, predictions and bench figures, and any other key of the design that a generator lists in its variable sizing_keys (the loop capacitor's `loopcap`).
+
+The loop capacitor integrates the charge pump's current on vcn, with its bottom plate on vss. The pump's sizing puts C_LF in the design as `loop capacitance` (farads), and the capacitor's sizing draws it as equal MIM units in parallel with the least area, spacing included, that reaches it at tt, up to the largest array in the kit's `mim` block. It predicts the array at each corner from the kit's area and perimeter terms, which move with the slow and fast passives that sign-off runs at ss and ff. Its bench measures the extracted cell with a small AC voltage on vcn and prints `cap_pf` and `cap_error_pct` against the prediction of the corner it runs at, which the deck picks by its supply (`tulkin::benches::by_corner`).
 
 | File | Holds |
 |---|---|
 | lib/tulkin/cells/stage.tcl | the delay stage: topology, sizing and its report, schematic, floorplan for the row, and the k_d characterisation deck |
 | lib/tulkin/cells/line.tcl | the line: its row of stages and the replica, its sizing (replica, power, tap-4 budget), schematic, layout, the line bench with its loop and the range bench |
+| lib/tulkin/cells/loopcap.tcl | the loop capacitor C_LF on vcn: the MIM array, its predicted capacitance at each corner, schematic, layout through the kit's MIM generator and the capacitance bench |
 | lib/tulkin/size.tcl, schematic.tcl, benches.tcl, layout.tcl | the steps, which walk the cells and write the views |
 | lib/tulkin/devices.tcl, lookup.tcl, tables.tcl, kd.tcl | device models from the gm/ID tables, the table look-up and the characterisation runs |
 | lib/tulkin/offsets.tcl | the offset runs on the extracted line |

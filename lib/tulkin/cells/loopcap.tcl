@@ -71,9 +71,9 @@ proc tulkin::cells::loopcap::area {kit size} {
 # Equal units in parallel with at least CAPACITANCE at tt and the least
 # footprint. For each count the side W runs over the grid and L is the least
 # that reaches the capacitance, so only W <= L is searched. Away from the
-# square unit the footprint grows by about spacing (W - L)^2 / W, which 3 um
-# under the square side is more than the one grid step of L that rounding
-# can save, so W starts there.
+# square unit the footprint grows by about spacing (W - L)^2 / 4W, which
+# 3 um under the square side is more than the one grid step of L that
+# rounding can save, so W starts there.
 proc tulkin::cells::loopcap::array {kit capacitance} {
     set mim [mim $kit]
     if {![tulkin::util::finite $capacitance]} {

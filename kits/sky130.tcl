@@ -137,3 +137,51 @@ dict set kit sizing {
         mpkb  0.0186
     }
 }
+
+# MIM LOOP CAPACITOR
+# The kit's sky130_fd_pr__cap_mim_m3_1 subcircuit widens each plate side by
+# sw_cap_mim_dw and takes sw_cap_mim_ca per area, C = ca (w + dw) (l + dw).
+# Its nominal capacitor parameters give ca 2.0 fF/um2 and dw 0.15 um, the
+# high ones 2.23 and 0.245 and the low ones 1.78 and 0.055. Sign-off swaps
+# the high passives into ss and the low ones into ff, so each corner carries
+# ca per area and ca dw / 2 per um of perimeter. The ca dw^2 left out is
+# under 0.14 fF a unit. The models section of each corner holds the same
+# passives, for runs outside sign-off.
+#
+# Units are the generator's, one column of ny plates whose top plates are
+# joined on met4 and bottom plates on met3. The plate takes 1.6 um more than
+# its side in the column's pitch. The generator centres each plate on its
+# origin, so a side on the 5 nm grid but not on 10 nm would be drawn 5 nm
+# longer. The column stops at count_max units, 14.5 pF at 30 um, 253 um
+# tall.
+#
+# The top plate's contact and met4 cover a fifth of the plate's width (ccov
+# 20). Magic extracts met4 over met3 as wiring, 0.084 fF/um2, though the
+# capm between them is the top plate and the model already holds all that
+# the plates store. With full coverage sign-off's extraction of a 2 pF cell
+# put 88 fF (4.4 %) of wiring between vcn and vss, with a fifth 23 fF, and
+# its bench then read 1.2 % over the prediction at tt.
+dict set kit mim [dict create \
+    model sky130_fd_pr__cap_mim_m3_1 \
+    models [dict create \
+        library [file join $pdk libs.tech combined sky130.lib.spice] \
+        sections {tt tt ss hh ff ll}] \
+    instance {W={w} L={l} m={count}} \
+    symbol sky130_fd_pr/cap_mim_m3_1.sym \
+    pins {c0 c1} \
+    properties {name={name} model=cap_mim_m3_1 W={w} L={l} MF={count}} \
+    generator sky130::sky130_fd_pr__cap_mim_m3_1 \
+    parameters {nx 1 bconnect 1 tconnect 1 ccov 20} \
+    count_parameter ny \
+    layers {top metal4 bottom metal3 plate mimcap contact mimcapcontact} \
+    capacitance {
+        tt {area 2.0e-15 perimeter 0.15e-15}
+        ss {area 2.23e-15 perimeter 0.2732e-15}
+        ff {area 1.78e-15 perimeter 0.04895e-15}
+    } \
+    temperature {tc1 0 tc2 0 nominal 27} \
+    side_min 2.0 \
+    side_max 30.0 \
+    grid 0.01 \
+    spacing 1.6 \
+    count_max 8]

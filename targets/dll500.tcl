@@ -3,4 +3,4 @@ fref 500e6
 taps 8
 bits 3
 # Cells, each sized after those before it
-cells {stage line}
+cells {stage line pfd pump loopcap}

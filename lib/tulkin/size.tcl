@@ -60,7 +60,7 @@ proc tulkin::size::sizing_file {target kit design} {
     }
     lappend lines "    \}" "    bench \{"
     dict for {key value} [dict get $design bench] {
-        lappend lines [format "        %-14s %s" $key $value]
+        lappend lines [format "        %-14s %s" $key [list $value]]
     }
     lappend lines "    \}"
     if {[dict exists $design mismatch]} {

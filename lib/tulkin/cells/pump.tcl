@@ -155,17 +155,27 @@ proc tulkin::cells::pump::line_gain {kit corner design vcn taps} {
 }
 
 # The replica's pole between VCN and VCP: every head's gate and the
-# replica's own devices on VCP, over the diode's transconductance
+# replica's own devices on VCP, over the diode's transconductance. The gates
+# are taken at the heads' bias, where they are saturated.
 proc tulkin::cells::pump::pole {kit corner devices current} {
     variable heads_per_line
     set scale [dict get $kit sizing replica_scale]
     set diode [dict get $devices replica_p]
-    set capacitance [expr {$heads_per_line * [gate_cap $kit $corner [dict get $devices head]] \
-        + [gate_cap $kit $corner $diode] + [drain_cap $kit $corner $diode] \
-        + [drain_cap $kit $corner [dict get $devices replica_n]]}]
     set replicaCurrent [expr {$scale * $current}]
+    set capacitance [expr {$heads_per_line * [biased_gate $kit $corner [dict get $devices head] $current] \
+        + [biased_gate $kit $corner $diode $replicaCurrent] + [drain_cap $kit $corner $diode] \
+        + [drain_cap $kit $corner [dict get $devices replica_n]]}]
     set conductance [expr {[gm_id $kit $corner $diode $replicaCurrent] * $replicaCurrent}]
     return [expr {$capacitance / $conductance}]
+}
+
+# Gate capacitance of a saturated device that carries CURRENT
+proc tulkin::cells::pump::biased_gate {kit corner size current} {
+    set vdd [corner_vdd $kit $corner]
+    set table [table $kit $corner [dict get $size type]]
+    set l [dict get $size l]
+    set vgs [tulkin::lookup::vgs_for $table id_w [expr {$current / [width $size]}] l $l vds [expr {$vdd / 2}]]
+    return [expr {[tulkin::lookup::value $table cgg_w l $l vgs $vgs vds [expr {$vdd / 2}]] * [width $size]}]
 }
 
 # The share of K_DL that follows VCN at once. A step of VCN reaches the tail
@@ -227,6 +237,7 @@ proc tulkin::cells::pump::damping {gain share settle} {
 
 # One point of the loop check at a corner and reference frequency
 proc tulkin::cells::pump::loop_point {kit corner design frequency taps capacitance} {
+    set capacitance [dict get $capacitance $corner]
     set devices [dict get $design devices]
     set lock [tulkin::cells::stage::lock_vcn $kit $corner $devices [dict get $design kd $corner] $frequency $taps [dict get $design external]]
     set vcn [dict get $lock vcn]
@@ -312,13 +323,19 @@ proc tulkin::cells::pump::size {target kit design} {
     set devices [dict merge $devices [logic_sizes $kit]]
     dict set design devices $devices
 
-    # C_LF for the nominal G at tt and fref, then the nine points
+    # C_LF for the nominal G at tt and fref, drawn as the loop capacitor's
+    # array, whose capacitance each corner's passives give
     set slope [line_gain $kit tt $design [dict get $nominal vcn] $taps]
     set capacitance [expr {$pumpCurrent * $slope / $gain_nominal}]
+    set array [tulkin::cells::loopcap::array $kit $capacitance]
+    set drawn {}
+    foreach corner {tt ss ff} {
+        dict set drawn $corner [tulkin::cells::loopcap::capacitance $kit $corner $array]
+    }
     set points {}
     foreach corner {tt ss ff} {
         foreach factor {0.8 1.0 1.2} {
-            lappend points [loop_point $kit $corner $design [expr {$factor * $fref}] $taps $capacitance]
+            lappend points [loop_point $kit $corner $design [expr {$factor * $fref}] $taps $drawn]
         }
     }
     loop_check $points

@@ -17,3 +17,26 @@ proc scratch_folder {name} {
     lappend ::scratch $folder
     return $folder
 }
+
+# A deck on the built schematic netlists at one corner of a kit, run in a
+# scratch folder. Returns every "name = number" that it printed.
+proc run_deck {kit corner netlists body folder} {
+    set settings [tulkin::kit::corner $kit $corner]
+    set lines [list "* test deck" [tulkin::netlist::model_library $kit $corner] ".temp [dict get $settings temp]" ".param vdd=[dict get $settings vdd]"]
+    foreach netlist $netlists {
+        lappend lines ".include $netlist"
+    }
+    set output [tulkin::util::ngspice $folder "[join [concat $lines [list $body ".end"]] \n]\n" [tulkin::kit::spice_init $kit]]
+    set values {}
+    foreach {- name value} [regexp -all -inline -line {^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)} $output] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# A built bench deck run on the schematic netlists instead of the extracted
+# ones: its title line, then the models and the cells, then its body
+proc run_bench {kit corner deck netlists folder} {
+    set lines [split [tulkin::util::read_file $deck] \n]
+    return [run_deck $kit $corner $netlists [join [lrange $lines 1 end] \n] $folder]
+}

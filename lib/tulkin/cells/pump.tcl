@@ -55,6 +55,7 @@ namespace eval tulkin::cells::pump {
     # The lock points span 400 MHz at ff to 600 MHz at ss, and the pump's
     # currents are matched over that VCN widened by this much at either end
     variable span_margin 0.1
+    variable headroom_least 0.1           ;# V, the replica's beyond saturation
 
     # BENCH
     variable settle_cycles 6           ;# periods before the cycle whose charge is taken
@@ -100,10 +101,26 @@ proc tulkin::cells::pump::sigma {kit devices current} {
     return [expr {sqrt($sum)}]
 }
 
+# Volts that the replica keeps beyond its saturation voltage, under the
+# PMOS diode of the up mirror, at a corner's current and VCN
+proc tulkin::cells::pump::headroom {kit corner devices current vcn} {
+    set vdd [corner_vdd $kit $corner]
+    set diode [dict get $devices pump_mirror_p]
+    set table [table $kit $corner pmos]
+    set vsg [tulkin::lookup::vgs_for $table id_w [expr {$current / [width $diode]}] l [dict get $diode l] vds [expr {$vdd / 2}]]
+    set replica [dict get $devices pump_replica]
+    set threshold [tulkin::lookup::value [table $kit $corner nmos] vt l [dict get $replica l] vgs $vcn vds [expr {$vdd / 2}]]
+    return [expr {$vdd - $vsg - max($vcn - $threshold, 0.0)}]
+}
+
 # The mirrors take the least gate area, over the stored lengths from the
 # kit's pump_mirror_l, whose four devices hold the difference's sigma to its
-# aim. Most of it is the pump current's gm/ID, so long devices win.
-proc tulkin::cells::pump::mirrors {kit devices current aim} {
+# aim. Most of it is the pump current's gm/ID, so long devices win. Long
+# and narrow diodes need a large source-gate voltage, so each candidate must
+# also leave the replica saturated at the top of the span at ss.
+proc tulkin::cells::pump::mirrors {kit devices current aim top} {
+    variable headroom_least
+    lassign $top topCorner topCurrent topVcn
     set least [dict get $kit sizing pump_mirror_l]
     set most [dict get $kit sizing pump_mirror_wmax]
     set ratio [dict get $kit sizing p_to_n]
@@ -116,6 +133,7 @@ proc tulkin::cells::pump::mirrors {kit devices current aim} {
             dict set trial pump_mirror_n [fingers $kit nmos [expr {$w / $ratio}] $length]
             dict set trial pump_up [dict get $trial pump_mirror_p]
             if {[catch {sigma $kit $trial $current} value] || $value > $aim} continue
+            if {[catch {headroom $kit $topCorner $trial $topCurrent $topVcn} room] || $room < $headroom_least} continue
             set area [expr {$length * ([width [dict get $trial pump_mirror_p]] + [width [dict get $trial pump_mirror_n]])}]
             if {![llength $best] || $area < [lindex $best 0]} {
                 set best [list $area $trial]
@@ -214,14 +232,19 @@ proc tulkin::cells::pump::damping {gain share settle} {
     if {$discriminant >= 0} {
         set roots [list [expr {($trace + sqrt($discriminant)) / 2}] [expr {($trace - sqrt($discriminant)) / 2}]]
         foreach root $roots {
-            if {$root <= 0} {
-                # a negative real root rings at half the reference frequency
-                set sigma [expr {log(abs($root))}]
-                return [expr {-$sigma / hypot($sigma, acos(-1))}]
-            }
-            if {$root >= 1} {
+            if {abs($root) >= 1} {
                 return 0.0
             }
+        }
+        set negative [lsearch -all -inline -exact [lmap root $roots {expr {$root <= 0}}] 1]
+        if {[llength $negative]} {
+            # a negative real root rings at half the reference frequency
+            set root [tcl::mathfunc::min {*}$roots]
+            if {$root == 0} {
+                return 1.0
+            }
+            set sigma [expr {log(abs($root))}]
+            return [expr {-$sigma / hypot($sigma, acos(-1))}]
         }
         lassign [lmap root $roots {expr {-log($root)}}] first second
         return [expr {($first + $second) / (2 * sqrt($first * $second))}]
@@ -311,16 +334,6 @@ proc tulkin::cells::pump::size {target kit design} {
     dict set devices pump_replica $replica
     set pumpCurrent [current $kit tt $devices [dict get $nominal vcn]]
 
-    # Mirrors for the offset, switches and logic from the kit
-    set reset [dict get $design pfd reset tt]
-    set aim [expr {$sigma_aim * 2 * $offset_budget / $reset}]
-    set devices [mirrors $kit $devices $pumpCurrent $aim]
-    set devices [up_output $devices]
-    set lmin [dict get [tulkin::kit::device $kit nmos] lmin]
-    foreach {role type key} {pump_switch_n nmos switch_n pump_switch_p pmos switch_p} {
-        dict set devices $role [dict create type $type w [dict get $pumpKit $key] l $lmin nf 1]
-    }
-    set devices [dict merge $devices [logic_sizes $kit]]
     dict set design devices $devices
 
     # C_LF for the nominal G at tt and fref, drawn as the loop capacitor's
@@ -340,6 +353,19 @@ proc tulkin::cells::pump::size {target kit design} {
     }
     loop_check $points
     lassign [span $points $fref] low high
+
+
+    # Mirrors for the offset, switches and logic from the kit
+    set reset [dict get $design pfd reset tt]
+    set aim [expr {$sigma_aim * 2 * $offset_budget / $reset}]
+    set devices [mirrors $kit $devices $pumpCurrent $aim [list ss [current $kit ss $devices $high] $high]]
+    set devices [up_output $devices]
+    set lmin [dict get [tulkin::kit::device $kit nmos] lmin]
+    foreach {role type key} {pump_switch_n nmos switch_n pump_switch_p pmos switch_p} {
+        dict set devices $role [dict create type $type w [dict get $pumpKit $key] l $lmin nf 1]
+    }
+    set devices [dict merge $devices [logic_sizes $kit]]
+    dict set design devices $devices
 
     set locks {}
     foreach point $points {

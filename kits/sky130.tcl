@@ -84,6 +84,7 @@ set kit [dict create \
             unit_gap 0.3 device_gap 0.6 channel_margin 0.5
             port_pitch 0.8 port_margin 0.6
             route_space 0.14 core_pitch 0.5 core_margin 0.3 strip_gap 0.7 finger_gap 0.8
+            local_space 0.17 route_via_metal 0.29 track_space 0.14 well_space 0.34
         }] \
 ]
 

@@ -1,8 +1,8 @@
 namespace eval tulkin::layout {
     variable rails {vss vdd}               ;# bottom, top
-    variable magic_files {paint devices row}
+    variable magic_files {paint devices row channel}
 
-    # Keys of the kit's magic block that the row engine reads
+    # Keys of the kit's magic block that the row and channel engines read
     variable magic_keys {rc nmos pmos grid generator gates split_length finger_vias finger_wmin layers rules}
     variable magic_layers {local route track route_via track_via nwell ptap ptap_contact ntap ntap_contact}
     variable magic_rules {
@@ -10,6 +10,7 @@ namespace eval tulkin::layout {
         strip rail contact_inset well_margin pitch side_pitch track_margin device_margin strip_margin
         unit_gap device_gap channel_margin port_pitch port_margin
         route_space core_pitch core_margin strip_gap finger_gap
+        local_space route_via_metal track_space well_space
     }
 }
 
@@ -36,7 +37,11 @@ proc tulkin::layout::run {target kit} {
 # Returns the cell names with their width and height in um.
 proc tulkin::layout::draw {sizing kit folder cells} {
     check_magic $kit
-    set plan [plan $sizing $kit $folder $cells]
+    return [render [plan $sizing $kit $folder $cells] $kit $folder]
+}
+
+# Draws the cells of a plan in Magic, as draw does
+proc tulkin::layout::render {plan kit folder} {
     foreach sub {mag gds layout} {
         file mkdir [file join $folder $sub]
     }

@@ -105,6 +105,15 @@ proc tulkin::magic::read_geometry {path} {
         set extent [union $extent $rect]
     }
 
+    # Gate contacts with the local layer on them, which a cell drawn without
+    # gate vias is wired through
+    set contacts {}
+    if {[dict exists $rects polycont]} {
+        foreach contact [merged [dict get $rects polycont]] {
+            lappend contacts [local_box $contact $rects]
+        }
+    }
+
     set columns [lsort -integer -index 0 $columns]
     set gates [lsort -integer -index 0 $gates]
     set well {}
@@ -114,7 +123,8 @@ proc tulkin::magic::read_geometry {path} {
         }
     }
     return [dict create extent $extent diff $diff columns $columns gates $gates pads $pads \
-        overhang [list $below $above] well $well]
+        overhang [list $below $above] well $well contacts [lsort -integer -index 0 $contacts] \
+        locals [lsort -integer -index 0 $columnLocals]]
 }
 
 # The local layer joined to a via: the via, and the local wiring and contacts

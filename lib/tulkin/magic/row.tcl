@@ -701,7 +701,11 @@ proc tulkin::magic::build {plan} {
     dict for {cell slice} [dict get $plan slices] {
         dict set plan slices $cell stacks [stacks $cell $slice]
     }
-    set frame [frame $plan]
+    # A plan of composites alone has no row cells and no frame
+    set frame {}
+    if {[dict size [dict get $plan slices]]} {
+        set frame [frame $plan]
+    }
     set cells {}
     dict for {cell slice} [dict get $plan slices] {
         dict set cells $cell [slice $cell $slice $frame $plan]

@@ -7,6 +7,10 @@ set pdk [file join $::env(PDK_ROOT) ihp-sg13g2]
 # avt_mv_um gives the threshold mismatch that the kit's mismatch library
 # draws: delvto has a sigma of avt_mv_um over the root of the gate area (m l w
 # in um2), with no factor for short or narrow fingers.
+#
+# route_via_metal is the square pad of Metal1 and Metal2 on a lone Via1, the cut
+# with the endcap enclosure (V1.c1, 0.05 um) all round. well_space is the
+# n-well's spacing to NMOS diffusion (NW.d).
 set kit [dict create \
     name sg13g2 \
     signoff_kit ihp-sg13g2 \

@@ -4,6 +4,10 @@ set pdk [file join $::env(PDK_ROOT) sky130A]
 # avt_mv_um and avt_shape give the threshold mismatch that the kit's models
 # draw: avt_mv_um over the root of the gate area, and for nfet_01v8 times
 # (0.992 + 0.064/L)(0.965 + 0.245/W)(0.999 + 0.056/(W L)) of each finger.
+#
+# route_via_metal is the square pad of metal on both sides of a lone mcon, the
+# cut with met1's wider enclosure (0.06 um) all round. well_space is the n-well's
+# spacing to NMOS diffusion (difftap.9).
 set kit [dict create \
     name sky130 \
     signoff_kit sky130 \

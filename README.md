@@ -42,8 +42,22 @@ The steps walk the cells that the target lists (targets/dll500.tcl has `cells {s
 | lib/tulkin/offsets.tcl | the offset runs on the extracted line |
 | lib/tulkin/klayout.tcl | the kit's own KLayout LVS deck on the drawn cells, for kits whose file names one |
 | lib/tulkin/xschem.tcl, netlist.tcl | xschem in batch, the netlist reader and SPICE device lines |
-| lib/tulkin/magic/ | the procedures that run inside Magic: painting, the kit's device generators and the row of stacked-row cells |
+| lib/tulkin/magic/ | the procedures that run inside Magic: painting, the kit's device generators, the row engine for the stage and replica cells (row.tcl) and the channel engine for gate-level cells (channel.tcl) |
 | kits/sky130.tcl, kits/sg13g2.tcl | everything that names a kit: models, corners, devices, table grid, symbols, Magic's generators and rules, and the kit's sizing constants |
+
+### Channel cells
+
+Gate-level cells such as the loop's detector and pump are drawn by the channel engine. A generator's layout procedure returns a composite, and its draw procedure calls `tulkin::magic::channel CELL SPEC`, which saves the cell and returns its width and height in Magic's internal units. SPEC holds three keys:
+
+| Key | Holds |
+|---|---|
+| devices | the device list that tulkin::layout::devices returns: for each name its type (nmos or pmos), w per finger, l, nf, drain, gate and source |
+| order | every device name, left to right |
+| ports | the nets labelled as ports, in order, including vdd and vss |
+
+NMOS devices sit in a row over the vss rail and its substrate tap strip, and PMOS devices in a row under the vdd rail and its n-well tap strip, each with its gates towards the channel between the rows. An NMOS and a PMOS that are listed next to each other start at the same x, so that a gate's two devices share their columns. The gate contacts of a device are joined on the local layer and leave through a via beside its left edge, so sources and drains rise on the route layer straight into the channel. Sources, drains and gates on a row's own rail go straight to that rail.
+
+The channel has a zone of tracks for each row, filled left-edge first, so a net takes one track in each zone that it reaches. A net on both rows crosses the channel once, on one of its own terminals where the other row has nothing of another net, or else in a column right of the devices. A rail net that ends in the channel, such as an NMOS gate held on by vdd, reaches its rail in such a column too. The engine refuses a spec whose order leaves out a device or names an unknown one, and stops with an error where two of its channel wires or track segments of different nets would come closer than the kit's spacing.
 
 ## Tools
 

@@ -1,6 +1,7 @@
 # A pump-like set for the channel engine: long current sources, one of them
 # with two fingers, diode-connected bias devices, series switches with their
-# internal nets, an inverter, and devices held on by a gate on the other rail.
+# internal nets, an inverter, devices held on by a gate on the other rail, and
+# dummies held off by a gate on their own rail.
 # name role drain gate source bulk
 set topology {
     mnb    nbias   nb   nb   vss vss
@@ -17,8 +18,10 @@ set topology {
     mnst1  nlogic  hold dn   st  vss
     mnst2  nlogic  st   up   vss vss
     mplong plong   hold hold vdd vdd
+    mnoff  nswitch out  vss  sn  vss
+    mpoff  pswitch out  vdd  sp  vdd
 }
-set order {mnb mpb mns mps mnsw mpsw mninv mpinv mnmir mnon mpon mnst1 mnst2 mplong}
+set order {mnb mpb mns mps mnsw mpsw mnoff mpoff mninv mpinv mnmir mnon mpon mnst1 mnst2 mplong}
 set ports {up dn out ref hold vdd vss}
 set sizes {
     sky130 {

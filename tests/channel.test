@@ -140,6 +140,21 @@ test channel-crossed "outputs that face each other's nets across the channel ris
     set result
 } -result {{} 1 {} 1}
 
+# An inverter's input and output each join its two devices in one straight
+# wire, with no track to hold the label
+test channel-inverter "an inverter's nets are labelled on the wires that cross the channel" -body {
+    set result {}
+    foreach kitName {sky130 sg13g2} {
+        set kit [dict get $kits $kitName]
+        set devices [tulkin::layout::devices {mn n y a vss vss mp p y a vdd vdd} [dict get [load_case gates] sizes $kitName] $kit]
+        set folder [file join $work inverter-$kitName]
+        draw_channel $kit $folder inverter [dict create devices $devices order {mp mn} ports {a y vdd vss}]
+        lappend result [mismatches $kit $devices [tulkin::layout::extract $kit $folder inverter]] \
+            [lmap entry [port_labels $folder inverter] {lindex $entry 0}]
+    }
+    set result
+} -result {{} {a y vdd vss} {} {a y vdd vss}}
+
 # Pairs start at one x, whichever of the two blocks is the wider
 test channel-pairs "pairs with the wider block on either side extract as listed" -body {
     set kit [dict get $kits sky130]
@@ -216,6 +231,29 @@ test channel-terminal "a device without a gate is refused" -body {
 test channel-port "a port on no device is refused" -body {
     refused [dict replace $base ports {a nowhere vdd vss}]
 } -returnCodes error -match glob -result {magic failed drawing the layout: port nowhere of refused is on no device (see *}
+
+test channel-width "a garbled width is refused" -body {
+    set spec $base
+    dict set spec devices mn1 w 0.42um
+    refused $spec
+} -returnCodes error -match glob -result {magic failed drawing the layout: device mn1 of refused has w '0.42um', which is not a length (see *}
+
+test channel-net "a terminal on a garbled net name is refused" -body {
+    set spec $base
+    dict set spec devices mn1 drain {an 2}
+    refused $spec
+} -returnCodes error -match glob -result {magic failed drawing the layout: device mn1 of refused has drain on 'an 2', which is no net name (see *}
+
+test channel-ports-twice "ports that name a net twice are refused" -body {
+    refused [dict replace $base ports {a b a vdd vss}]
+} -returnCodes error -match glob -result {magic failed drawing the layout: the ports of refused name a net twice (see *}
+
+# The engine's own check, before anything is painted
+test channel-clash "wires closer than the kit's route spacing stop the drawing" -body {
+    set kit [dict get $kits sky130]
+    dict set kit magic rules route_space 5.0
+    draw_channel $kit [file join $work clash] clash $base
+} -returnCodes error -match glob -result {magic failed drawing the layout: channel of clash: wires of * and * clash at x * (see *}
 
 test channel-spec "a spec without ports is refused" -body {
     refused [dict remove $base ports]

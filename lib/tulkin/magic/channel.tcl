@@ -564,9 +564,15 @@ proc tulkin::magic::channel {cell spec} {
             }
         }
         if {!$done} {
-            set wire [lsearch -inline -index 1 -exact $wires $net]
-            set ys [dict get $wire ys]
-            tag $net route [dict get $wire x] [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}] $number
+            set longest {}
+            foreach wire [lsearch -all -inline -index 1 -exact $wires $net] {
+                set ys [lsort -integer [dict get $wire ys]]
+                set span [expr {[lindex $ys end] - [lindex $ys 0]}]
+                if {$longest eq "" || $span > [lindex $longest 0]} {
+                    set longest [list $span [dict get $wire x] [expr {([lindex $ys 0] + [lindex $ys end]) / 2}]]
+                }
+            }
+            tag $net route [lindex $longest 1] [lindex $longest 2] $number
         }
     }
 

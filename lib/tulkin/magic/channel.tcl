@@ -305,6 +305,18 @@ proc tulkin::magic::channel {cell spec} {
         set contentRight [expr {max($contentRight, $x0 + [dict get $layouts $name width])}]
     }
     set columnsX [expr {$contentRight + $margin}]
+    set facing [lrepeat [llength $terminals] {}]
+    set count [llength $terminals]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [lindex $terminals $i]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set b [lindex $terminals $j]
+            if {[dict get $a side] ne [dict get $b side] && [channel_clash $a $b]} {
+                lset facing $i [concat [lindex $facing $i] $j]
+                lset facing $j [concat [lindex $facing $j] $i]
+            }
+        }
+    }
     set risers [dict create]
     set extra 0
     dict for {net entries} $nets {
@@ -323,14 +335,13 @@ proc tulkin::magic::channel {cell spec} {
             set terminal [lindex $terminals $index]
             set partner {}
             set free 1
-            set other 0
-            foreach candidate $terminals {
-                if {[dict get $candidate side] eq [dict get $terminal side] || ![channel_clash $terminal $candidate]} continue
+            foreach other [lindex $facing $index] {
+                set candidate [lindex $terminals $other]
                 if {[dict get $candidate net] ne $net || [dict get $candidate x] != [dict get $terminal x] || $partner ne ""} {
                     set free 0
                     break
                 }
-                set partner [lsearch -exact $terminals $candidate]
+                set partner $other
             }
             if {!$free} continue
             if {$partner ne ""} {

@@ -111,9 +111,10 @@ foreach kitName {sky130 sg13g2} {
     }
 }
 
-test channel-area "the gate case on SKY130 stays near 10 um2 a device" -body {
-    lassign [dict get [drawn_case sky130 gates] size] width height
-    expr {$width * $height / 34 < 12.0}
+test channel-area "the gate case on SKY130 takes under 8 um2 a device" -body {
+    set drawn [drawn_case sky130 gates]
+    lassign [dict get $drawn size] width height
+    expr {$width * $height / [dict size [dict get $drawn spec devices]] < 8.0}
 } -result 1
 
 # Two pairs whose drains cross: each output faces the other's net across the

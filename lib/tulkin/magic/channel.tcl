@@ -296,10 +296,13 @@ proc tulkin::magic::channel {cell spec} {
         incr index
     }
 
-    # A net on both sides crosses the channel once: on a terminal whose
-    # opposite number is of the same net or absent, or else in a column of its
-    # own right of the devices. Nets of a rail that end in the channel reach
-    # their rail in such a column too.
+    # A net on both sides takes one track where each terminal of one side
+    # faces nothing of another net across the channel, because those
+    # terminals can reach over to a track in the other side's zone. Otherwise
+    # it takes a track on each side and crosses once, on a terminal that faces
+    # nothing of another net, or else in a column of its own right of the
+    # devices. Nets of a rail that end in the channel reach their rail in such
+    # a column too.
     set contentRight $margin
     dict for {name x0} $placed {
         set contentRight [expr {max($contentRight, $x0 + [dict get $layouts $name width])}]
@@ -317,6 +320,27 @@ proc tulkin::magic::channel {cell spec} {
             }
         }
     }
+
+    # Free terminals with the terminal of their own net straight across, if any
+    set free [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        set terminal [lindex $terminals $index]
+        set partner {}
+        set clear 1
+        foreach other [lindex $facing $index] {
+            set candidate [lindex $terminals $other]
+            if {[dict get $candidate net] ne [dict get $terminal net] || \
+                    [dict get $candidate x] != [dict get $terminal x] || $partner ne ""} {
+                set clear 0
+                break
+            }
+            set partner $other
+        }
+        if {$clear} {
+            dict set free $index $partner
+        }
+    }
+
     set risers [dict create]
     set extra 0
     dict for {net entries} $nets {
@@ -329,21 +353,28 @@ proc tulkin::magic::channel {cell spec} {
             incr extra
             continue
         }
-        if {![llength [dict get $bySide N]] || ![llength [dict get $bySide P]]} continue
-        set best {}
-        foreach index [concat [dict get $bySide N] [dict get $bySide P]] {
-            set terminal [lindex $terminals $index]
-            set partner {}
-            set free 1
-            foreach other [lindex $facing $index] {
-                set candidate [lindex $terminals $other]
-                if {[dict get $candidate net] ne $net || [dict get $candidate x] != [dict get $terminal x] || $partner ne ""} {
-                    set free 0
-                    break
-                }
-                set partner $other
+        set lower [dict get $bySide N]
+        set upper [dict get $bySide P]
+        if {![llength $lower] || ![llength $upper]} continue
+        if {[llength $lower] == 1 && [llength $upper] == 1 && [dict exists $free $lower] && [dict get $free $lower] eq $upper} {
+            dict set risers $net [dict create kind terminal index $lower partner $upper x [dict get [lindex $terminals $lower] x]]
+            continue
+        }
+        set zone {}
+        foreach {side others} [list N $upper P $lower] {
+            if {[llength [lmap index $others {expr {[dict exists $free $index] ? [continue] : $index}}]] == 0} {
+                set zone $side
+                break
             }
-            if {!$free} continue
+        }
+        if {$zone ne ""} {
+            dict set risers $net [dict create kind merged zone $zone]
+            continue
+        }
+        set best {}
+        foreach index [concat $lower $upper] {
+            if {![dict exists $free $index]} continue
+            set partner [dict get $free $index]
             if {$partner ne ""} {
                 set best [list $index $partner]
                 break
@@ -363,7 +394,8 @@ proc tulkin::magic::channel {cell spec} {
     }
 
     # Track segments: a side's terminals and the riser of its net, on a track
-    # unless the side holds only the riser's own terminal
+    # unless the side holds only the riser's own terminal, or every terminal of
+    # a merged net in its zone
     set halfVia [half [rule track_via_metal]]
     set least [rule track_length]
     set segments [dict create N {} P {}]
@@ -373,11 +405,15 @@ proc tulkin::magic::channel {cell spec} {
         foreach {side index} $entries {
             dict lappend bySide $side $index
         }
-        foreach side {N P} {
+        if {[dict exists $risers $net] && [dict get $risers $net kind] eq "merged"} {
+            set zone [dict get $risers $net zone]
+            set bySide [dict create $zone [concat {*}[dict values $bySide]]]
+        }
+        foreach side [dict keys $bySide] {
             set members [dict get $bySide $side]
             if {![llength $members]} continue
             set xs [lmap index $members {dict get [lindex $terminals $index] x}]
-            if {[dict exists $risers $net]} {
+            if {[dict exists $risers $net] && [dict exists $risers $net x]} {
                 set riser [dict get $risers $net]
                 if {[dict get $riser kind] eq "terminal" && [llength $members] == 1 && \
                         ([lindex $members 0] == [dict get $riser index] || [lindex $members 0] eq [dict get $riser partner])} {
@@ -436,11 +472,15 @@ proc tulkin::magic::channel {cell spec} {
     foreach terminal $terminals {
         set net [dict get $terminal net]
         set side [dict get $terminal side]
+        set zone $side
+        if {[dict exists $risers $net] && [dict get $risers $net kind] eq "merged"} {
+            set zone [dict get $risers $net zone]
+        }
         set ys [list [dict get $terminal y]]
         set vias {}
-        if {[dict exists $trackY $side,$net]} {
-            lappend ys [dict get $trackY $side,$net]
-            lappend vias [dict get $trackY $side,$net]
+        if {[dict exists $trackY $zone,$net]} {
+            lappend ys [dict get $trackY $zone,$net]
+            lappend vias [dict get $trackY $zone,$net]
         }
         if {[dict exists $risers $net] && [dict get $risers $net kind] eq "terminal"} {
             set riser [dict get $risers $net]
@@ -459,7 +499,7 @@ proc tulkin::magic::channel {cell spec} {
         incr index
     }
     dict for {net riser} $risers {
-        if {[dict get $riser kind] eq "terminal"} continue
+        if {[dict get $riser kind] ni {column rail}} continue
         set ys {}
         set vias {}
         foreach side {N P} {

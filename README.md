@@ -57,7 +57,7 @@ Gate-level cells such as the loop's detector and pump are drawn by the channel e
 
 NMOS devices sit in a row over the vss rail and its substrate tap strip, and PMOS devices in a row under the vdd rail and its n-well tap strip, each with its gates towards the channel between the rows. An NMOS and a PMOS that are listed next to each other start at the same x, so that a gate's two devices share their columns. The gate contacts of a device are joined on the local layer and leave through a via beside its left edge, so sources and drains rise on the route layer straight into the channel. Sources, drains and gates on a row's own rail go straight to that rail.
 
-The channel has a zone of tracks for each row, filled left-edge first, so a net takes one track in each zone that it reaches. A net on both rows crosses the channel once, on one of its own terminals where the other row has nothing of another net, or else in a column right of the devices. A rail net that ends in the channel, such as an NMOS gate held on by vdd, reaches its rail in such a column too. The engine refuses a spec whose order leaves out a device or names an unknown one, and stops with an error where two of its channel wires or track segments of different nets would come closer than the kit's spacing.
+The channel has a zone of tracks for each row, each filled left-edge first. A terminal is free where the other row has nothing of another net facing it across the channel. A net on both rows whose terminals on one row are all free takes one track, in the other row's zone, and those terminals reach over to it. Any other net takes a track in each zone that it reaches and crosses the channel once, on a free terminal of its own, or else in a column right of the devices. An output whose NMOS and PMOS drains face each other, and nothing else, is joined by one straight wire. A rail net that ends in the channel, such as an NMOS gate held on by vdd, reaches its rail in such a column too. The engine refuses a spec whose order leaves out a device or names an unknown one, and stops with an error where two of its channel wires or track segments of different nets would come closer than the kit's spacing.
 
 ## Tools
 

@@ -97,6 +97,11 @@ proc tulkin::magic::channel_device {device} {
     lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
     set edge [expr {$type eq "nmos" ? $dy2 : $dy1}]
     set away [expr {$type eq "nmos" ? -1 : 1}]
+    foreach contact [dict get $geometry contacts] {
+        if {$away * ([lindex $contact [expr {$away < 0 ? 1 : 3}]] - $edge) > 0} {
+            error "the $type device w $w l $l has a gate contact on the far side of its diffusion"
+        }
+    }
     set pad [rule route_via_metal]
     set x0 [expr {$pad + max([rule local_space], [rule route_space])}]
     set unitWidth [expr {$ex2 - $ex1}]
@@ -226,7 +231,6 @@ proc tulkin::magic::channel {cell spec} {
     set margin [rule channel_margin]
     set cut [rule track_via]
     set pad [rule route_via_metal]
-    set space [rule route_space]
     set sides [dict create nmos N pmos P]
 
     # Device cells, generated before the cell is opened, because the generator
@@ -523,7 +527,7 @@ proc tulkin::magic::channel {cell spec} {
         set width [expr {max($width, [lindex $track 2] + $margin)}]
     }
 
-    channel_verify $cell $terminals $straight $wires $trackY $onTrack
+    channel_verify $cell $wires $trackY $onTrack
 
     cellname create $cell
     load $cell
@@ -562,14 +566,23 @@ proc tulkin::magic::channel {cell spec} {
         fill route [dict get $terminal x1] $y [dict get $terminal x2] [dict get $railY [dict get $terminal net]]
     }
 
-    # Channel wires, tracks and their vias
+    # Channel wires, tracks and their vias. Vias close together on one wire
+    # or one track leave a notch between their pads, which is filled to the
+    # pads' width.
+    set long [rule track_via_metal]
     set viasAt [dict create]
     foreach wire $wires {
         set ys [lsort -integer [dict get $wire ys]]
         set x [dict get $wire x]
-        foreach y [dict get $wire vias] {
+        set vias [lsort -integer [dict get $wire vias]]
+        foreach y $vias {
             track_via $x $y
             dict lappend viasAt [list $y [dict get $wire net]] $x
+        }
+        foreach a [lrange $vias 0 end-1] b [lrange $vias 1 end] {
+            if {$b - $a - $long < [rule route_space]} {
+                fill route [expr {$x - [half $cut]}] $a [expr {$x - [half $cut] + $cut}] $b
+            }
         }
         if {[lindex $ys 0] == [lindex $ys end]} continue
         set h [half [dict get $wire width]]
@@ -582,9 +595,6 @@ proc tulkin::magic::channel {cell spec} {
         fill track $x1 [expr {$y - $h}] $x2 [expr {$y - $h + $trackWidth}]
     }
 
-    # Vias close together on one track leave a notch between their pads,
-    # which is filled to the pads' height
-    set long [rule track_via_metal]
     dict for {key xs} $viasAt {
         set y [lindex $key 0]
         set xs [lsort -integer $xs]
@@ -636,7 +646,7 @@ proc tulkin::magic::channel {cell spec} {
 # Wires of different nets on the route layer keep its spacing, and so do track
 # segments on one track. A failure here is an error of the engine, caught
 # before it reaches DRC.
-proc tulkin::magic::channel_verify {cell terminals straight wires trackY onTrack} {
+proc tulkin::magic::channel_verify {cell wires trackY onTrack} {
     set space [rule route_space]
     set halfVia [half [rule track_via_metal]]
     set rects {}

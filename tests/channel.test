@@ -133,10 +133,11 @@ test channel-crossed "outputs that face each other's nets across the channel ris
         set spec [dict create devices [tulkin::layout::devices $topology $sizes $kit] order {mn1 mp1 mn2 mp2} ports {g1 g2 a b vdd vss}]
         set folder [file join $work crossed-$kitName]
         lassign [draw_channel $kit $folder crossed $spec] width
-        set blocks [draw_channel $kit [file join $work straight-$kitName] straight \
-            [dict replace $spec devices [tulkin::layout::devices [string map {"p2 p a" "p2 p b" "p1 p b" "p1 p a"} $topology] $sizes $kit]]]
+        set uncrossed [string map {"p2 p a" "p2 p b" "p1 p b" "p1 p a"} $topology]
+        lassign [draw_channel $kit [file join $work straight-$kitName] straight \
+            [dict replace $spec devices [tulkin::layout::devices $uncrossed $sizes $kit]]] straightWidth
         lappend result [mismatches $kit [dict get $spec devices] [tulkin::layout::extract $kit $folder crossed]] \
-            [expr {$width - [lindex $blocks 0] > [dict get $kit magic rules pitch]}]
+            [expr {$width - $straightWidth > [dict get $kit magic rules pitch]}]
     }
     set result
 } -result {{} 1 {} 1}
@@ -260,7 +261,5 @@ test channel-spec "a spec without ports is refused" -body {
     refused [dict remove $base ports]
 } -returnCodes error -match glob -result {magic failed drawing the layout: channel cell refused has no ports (see *}
 
+file delete -force {*}$scratch
 cleanupTests
-foreach folder $scratch {
-    file delete -force $folder
-}

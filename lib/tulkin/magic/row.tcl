@@ -701,7 +701,7 @@ proc tulkin::magic::build {plan} {
     dict for {cell slice} [dict get $plan slices] {
         dict set plan slices $cell stacks [stacks $cell $slice]
     }
-    # A plan of composites alone has no row, so no frame
+    # A plan of composites alone has no row cells and no frame
     set frame {}
     if {[dict size [dict get $plan slices]]} {
         set frame [frame $plan]

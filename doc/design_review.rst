@@ -121,8 +121,10 @@ First review
        device is widened. Widening its diode halves the current instead.
      - minor
      - The fault names the output device.
-     - Loop (not built yet): the fault doubled_up_mirror on row
-       static_phase_error.
+     - Charge pump: the up output mpu is drawn from its own size, the
+       diode's times up_ratio, so a one-line patch of up_ratio to 2 widens
+       it alone. Its fault entry doubled_up_mirror on row
+       static_phase_error comes with the closed loop.
 
 Second review
 -------------
@@ -573,8 +575,12 @@ signoff/pending until that test exists.
      - minor
      - The loop check includes the pole and holds the damping at 0.5 or
        more.
-     - Loop (not built yet): the sizing report's loop table and the acquire
-       bench.
+     - The pump's sizing prints G, the pole and the damping at tt, ss and
+       ff and 400, 500 and 600 MHz, and stops the build with the corner and
+       frequency of a G outside 0.05 to 0.5 or a damping under 0.5 (tests
+       pump-5 to pump-11). On SKY130 the nine points give G 0.066 to 0.263
+       and damping 0.69 to 1.18 (sizing report of dll500). The acquire
+       bench comes with the closed loop.
    * - R3.6
      - The layout paragraph still drew a tied-input dummy in front of
        stage 0.
@@ -627,7 +633,8 @@ below.
        spread 2.4 to 2.5 between ss and ff on both kits.
      - serious
      - t_rst between 50 and 150 ps, with the pump's mismatch term at 9 ps.
-     - Phase detector (not built yet): row pfd_reset at every corner.
+     - Phase detector: row pfd_reset at every corner on both kits, and
+       the sizer's prediction against the schematic bench (test pfd-2).
    * - R4.3
      - The stage could reach its share only through head area, which loads
        VCP and slows the replica's pole until no G from 0.05 up keeps a
@@ -650,8 +657,7 @@ below.
        because the tail carries nanoamperes at the compliance edges.
      - serious
      - Mismatch is held over the lock points' VCN widened by 0.1 V.
-     - Charge pump (not built yet): rows pump_mismatch and
-       pump_lock_mismatch.
+     - Charge pump: rows pump_mismatch and pump_lock_mismatch on both kits.
    * - R4.6
      - A hand check of the line's power against N C_L VDD^2 f with N = 8 is
        2.4 times off.
@@ -780,8 +786,10 @@ of open items has none for this reading and the project may add only
      - minor
      - Take the loop gain from the measured slope of the stage delay
        against VCN, and state the slew of every t_r figure.
-     - Loop (not built yet): the loop table. Restored stage (held back):
-       the t_r test at the lock's slew and at the top of the range.
+     - Charge pump: the loop table takes K_DL as the slope of the delay
+       that the measured k_d gives, and prints t_r as the rest of t_d
+       (tests pump-3 and pump-4). Restored stage (held back): the t_r test
+       at the lock's slew and at the top of the range.
    * - R6.6
      - One mismatch form cannot serve both first inverters, because the
        stepping side passes its threshold at about 16 mV/ps and the ramping
@@ -804,3 +812,56 @@ of open items has none for this reading and the project may add only
      - The study's ss rows. A sizer on the branch restored-stage-attempt
        measured k_d on its first restored proposal and found no delay
        under 269 ps at ss.
+
+Loop cells
+----------
+
+The phase detector, the charge pump and the loop capacitor were built on
+both kits from the changed plan (sections Loop and Budgets). These are the
+failing cases that we met on the way, in the schematic runs of each cell at
+tt, ss and ff, and what the cells do about them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A flip-flop of six NAND gates with the reset through its clear input
+       puts four to six gate delays in the reset path. On SKY130 the reset
+       pulse read 340 ps at tt and 510 ps at ss.
+     - serious
+     - Each half is a precharged stage that its own output disarms, and
+       the NAND of both outputs pulls the half's internal node straight
+       back. The path is three gates, sized for the middle of the window.
+     - Row pfd_reset; tests pfd-2 and pfd-3.
+   * - L2
+     - A pump whose switches sit at the sources of its mirrors needs its
+       source nodes recharged at every edge. With 4/2 um mirrors and equal
+       90 ps pulses its net charge was 81 ps of the pump current at tt.
+     - serious
+     - Both sources conduct always and steer their current into a node
+       that a second copy of the tail holds near VCN while their pulse is
+       off.
+     - Row pump_offset.
+   * - L3
+     - A long and narrow PMOS diode needs so much source-gate voltage that
+       the replica leaves saturation: the pump gave 7.06 uA where the
+       sizer predicted 9.84 uA.
+     - serious
+     - The mirror search keeps the replica 0.1 V beyond saturation at the
+       top of the span at ss.
+     - Test pump-1.
+   * - L4
+     - The net charge of equal pulses follows the drains of the mirror
+       outputs (about 35 fF on SKY130) and the steering node, which sits
+       about 10 mV below VCN. It read +26 to +32 ps at tt whatever the
+       pass gates.
+     - serious
+     - Open. A unity-gain buffer that holds the steering node at VCN, or a
+       cascode that hides the large drains, would remove it.
+     - Row pump_offset, listed in signoff/pending.

@@ -109,10 +109,11 @@ set kit [dict create \
 # extracted dll500 line of the stage with its NMOS keepers at 0.42/0.25, and
 # worked out by studies/mismatch_weights.tcl.
 #
-# The PMOS half of each pass gate in the pump cancels the charge that the
-# NMOS half injects. With 0.42 um NMOS the net charge of equal up and down
-# pulses at tt went from -17 ps at 0.63 um PMOS to +6 ps at 2.0 um in
-# schematic runs of the pump bench, and crosses zero near 1.6 um.
+# The pump's pass gates take the kit's least NMOS and the PMOS of a logic
+# finger. In schematic runs of the pump bench at tt with the mirrors that
+# the offset sigma sizes, the net charge of equal up and down pulses read
+# +26, +29 and +32 ps at 0.63, 0.84 and 1.1 um of PMOS, so the pass gates
+# do not set it.
 dict set kit sizing {
     tap_buffer_ff 2.5
     multiplexer_ff 1.5
@@ -130,7 +131,7 @@ dict set kit sizing {
     power_budget {line 0.68e-3 front 0.03e-3 interpolator 0.20e-3 buffers 0.58e-3 loop 0.25e-3}
     power_limit 1.75e-3
     logic {n 0.42 p 0.63}
-    pump {power 0.08e-3 switch_n 0.42 switch_p 1.6}
+    pump {power 0.08e-3 switch_n 0.42 switch_p 0.63}
     pump_mirror_l 2.0
     pump_mirror_wmax 40.0
     gate_sensitivity {tail 0.118 head 0.207}

@@ -1,6 +1,6 @@
 # Tulkin
 
-Tulkin sizes and draws a delay-locked line (DLL) with a phase interpolator from a target that gives the reference frequency, the tap count and the interpolator bits. It characterises the kit's devices in ngspice, sizes every device from equations, emits schematics and testbenches through xschem and draws the layout through Magic. The first target is dll500 (500 MHz, 8 taps, 3 bits). This release builds the delay stage and the delay line on SKY130 and on IHP SG13G2 from the same code. The loop and the interpolator follow.
+Tulkin sizes and draws a delay-locked line (DLL) with a phase interpolator from a target that gives the reference frequency, the tap count and the interpolator bits. It characterises the kit's devices in ngspice, sizes every device from equations, emits schematics and testbenches through xschem and draws the layout through Magic. The first target is dll500 (500 MHz, 8 taps, 3 bits). This release builds the delay stage, the delay line and the loop's phase path (phase detector, charge pump and loop capacitor) on SKY130 and on IHP SG13G2 from the same code. The closed loop, its start-up cells and the interpolator follow.
 
 ## Use
 
@@ -31,7 +31,7 @@ k_d is measured on the stage that the sizer proposes. Until k_d has been measure
 
 The offset step extracts the line with its wiring capacitance and runs the line bench on it twenty times, with one device of stage 3 off by plus and minus its threshold sigma each time. The table gives each device's effect on tap 4 per mV. The sizer's mismatch model carries a term for every device of the stage, each a form of the device's role times the kit's threshold sigma and the kit's measured weight, and the tests hold each term to its offset run within 30 %.
 
-The steps walk the cells that the target lists (targets/dll500.tcl has `cells {stage line}`), in that order. Each cell has one generator file under lib/tulkin/cells/ with its sizing, schematic, layout and bench, so a new cell is one new file and one name in the target's list. A generator defines, in namespace tulkin::cells::NAME, the procedures size and report (the sizing step), views (the cells it emits), schematic, layout and benches. The sizing file keeps the devices, predictions and bench figures, and any other key of the design that a generator lists in its variable sizing_keys (the loop capacitor's `loopcap`).
+The steps walk the cells that the target lists (targets/dll500.tcl has `cells {stage line pfd pump loopcap}`), in that order. Each cell has one generator file under lib/tulkin/cells/ with its sizing, schematic, layout and bench, so a new cell is one new file and one name in the target's list. A generator defines, in namespace tulkin::cells::NAME, the procedures size and report (the sizing step), views (the cells it emits), schematic, layout and benches. The sizing file keeps the devices, predictions and bench figures, and any other key of the design that a generator lists in its variable sizing_keys (the loop capacitor's `loopcap`).
 
 The loop capacitor integrates the charge pump's current on vcn, with its bottom plate on vss. The pump's sizing puts C_LF in the design as `loop capacitance` (farads), and the capacitor's sizing draws it as equal MIM units in parallel with the least area, spacing included, that reaches it at tt, up to the largest array in the kit's `mim` block. It predicts the array at each corner from the kit's area and perimeter terms, which move with the slow and fast passives that sign-off runs at ss and ff. Its bench measures the extracted cell with a small AC voltage on vcn and prints `cap_pf` and `cap_error_pct` against the prediction of the corner it runs at, which the deck picks by its supply (`tulkin::benches::by_corner`).
 
@@ -39,6 +39,8 @@ The loop capacitor integrates the charge pump's current on vcn, with its bottom 
 |---|---|
 | lib/tulkin/cells/stage.tcl | the delay stage: topology, sizing and its report, schematic, floorplan for the row, and the k_d characterisation deck |
 | lib/tulkin/cells/line.tcl | the line: its row of stages and the replica, its sizing (replica, power, tap-4 budget), schematic, layout, the line bench with its loop and the range bench |
+| lib/tulkin/cells/pfd.tcl | the phase detector: two primed flip-flops and the reset path, its predicted reset pulse at every corner, schematic, gate-row layout and the bench of the reset pulse with tap 8 on time, late and early |
+| lib/tulkin/cells/pump.tcl | the charge pump: the tail's copy at 1/k, the mirrors sized for the offset sigma, k and C_LF from the loop check at nine points with the replica's pole, schematic, gate-row layout and the bench of current match and net charge |
 | lib/tulkin/cells/loopcap.tcl | the loop capacitor C_LF on vcn: the MIM array, its predicted capacitance at each corner, schematic, layout through the kit's MIM generator and the capacitance bench |
 | lib/tulkin/size.tcl, schematic.tcl, benches.tcl, layout.tcl | the steps, which walk the cells and write the views |
 | lib/tulkin/devices.tcl, lookup.tcl, tables.tcl, kd.tcl | device models from the gm/ID tables, the table look-up and the characterisation runs |

@@ -858,10 +858,21 @@ tt, ss and ff, and what the cells do about them.
      - Test pump-1.
    * - L4
      - The net charge of equal pulses follows the drains of the mirror
-       outputs (about 35 fF on SKY130) and the steering node, which sits
-       about 10 mV below VCN. It read +26 to +32 ps at tt whatever the
-       pass gates.
+       outputs and the steering node, which sits about 10 mV below VCN.
+       On SKY130 it read +26 to +32 ps at tt in schematic runs whatever the
+       pass gates, 0.41 ps on the first extracted pump and 11.9 ps on the
+       extracted pump with the wider mirrors that the sigma row needed.
      - serious
      - Open. A unity-gain buffer that holds the steering node at VCN, or a
        cascode that hides the large drains, would remove it.
      - Row pump_offset, listed in signoff/pending.
+   * - L5
+     - The extracted detector is slower than its schematic (105 against
+       83 ps at tt on SKY130), because the gate row's tracks add about
+       10 fF to each node of the reset path. Its late and early figures
+       also shrink, to 4.6 and -1.1 ps at tt for 5 ps of skew.
+     - serious
+     - Open. The predictor carries 8 fF of wiring on each node, and the
+       tap-8 half is drawn as the mirror image of the tap-0 half. A
+       shorter reset path in the layout is still needed.
+     - Rows pfd_reset, pfd_late and pfd_early, listed in signoff/pending.

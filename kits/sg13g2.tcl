@@ -152,7 +152,7 @@ dict set kit sizing {
     logic {n 0.30 p 0.45}
     pump {power 0.035e-3 switch_n 0.3 switch_p 0.6}
     pump_mirror_l 2.0
-    pump_mirror_wmax 40.0
+    pump_mirror_wmax 80.0
     gate_sensitivity {tail -0.00894 head 0.115}
     mismatch_weights {
         mt    0.034

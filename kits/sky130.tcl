@@ -133,7 +133,7 @@ dict set kit sizing {
     logic {n 0.42 p 0.63}
     pump {power 0.08e-3 switch_n 0.42 switch_p 0.63}
     pump_mirror_l 2.0
-    pump_mirror_wmax 40.0
+    pump_mirror_wmax 80.0
     gate_sensitivity {tail 0.118 head 0.207}
     mismatch_weights {
         mt    0.721

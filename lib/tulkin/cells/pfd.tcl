@@ -41,12 +41,15 @@ namespace eval tulkin::cells::pfd {
     # units of the least length. The reset path is rstb, b and the output,
     # sized for a reset pulse near the middle of its window at tt.
     variable units {
-        pfd_arm_p 1 pfd_arm_n 1 pfd_stack_n 2 pfd_pull_p 12 pfd_hold_p 1 pfd_prime_n 1
-        pfd_out_n 10 pfd_out_p 10 pfd_keep_n 1 pfd_keep_p 1 pfd_nand_n 16 pfd_nand_p 4
+        pfd_arm_p 1 pfd_arm_n 1 pfd_stack_n 2 pfd_pull_p 18 pfd_hold_p 1 pfd_prime_n 1
+        pfd_out_n 15 pfd_out_p 15 pfd_keep_n 1 pfd_keep_p 1 pfd_nand_n 24 pfd_nand_p 6
         pfd_inv_n 1 pfd_inv_p 1
     }
     variable keeper_length 4
-    variable wire_ff 1.0                  ;# wiring on each node of the reset path
+    # Wiring on each node of the reset path. The first extracted detector on
+    # SKY130 took 118 ps at tt where its schematic took 83 ps, as if each
+    # node carried about 10 fF more.
+    variable wire_ff 8.0
     # Each gate of the reset path is driven by the ramp of the one before,
     # which in schematic runs of the detector on both kits took 1.7 to 2.2
     # times the delay of a step input.
@@ -228,12 +231,17 @@ proc tulkin::cells::pfd::schematic {view sizing kit drawings netlists} {
     return $text
 }
 
-# One gate row, each half's devices in the order of the topology so that
-# the NMOS and PMOS of a gate share columns
+# One gate row with the shared reset in the middle and the tap-8 half
+# drawn as the mirror image of the tap-0 half, so that both halves see the
+# same wiring on rstb and on their outputs. Within a half the NMOS and
+# PMOS of a gate share columns.
 proc tulkin::cells::pfd::layout {view sizing kit} {
     variable ports
     set devices [tulkin::layout::devices [topology] [dict get $sizing devices] $kit]
-    set spec [dict create devices $devices order [dict keys $devices] ports $ports]
+    set names [dict keys $devices]
+    set order [concat [lsearch -all -inline $names mu*] [lsearch -all -inline -not [lsearch -all -inline -not $names mu*] md*] \
+        [lreverse [lsearch -all -inline $names md*]]]
+    set spec [dict create devices $devices order $order ports $ports]
     return [dict create composites [list [dict create name [dict get $view name] draw [namespace current]::draw spec $spec]]]
 }
 

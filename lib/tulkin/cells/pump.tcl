@@ -49,9 +49,11 @@ namespace eval tulkin::cells::pump {
     variable heads_per_line 11            ;# front stage, stages 0 to 8 and the dummy
     variable step_vcn 0.005               ;# V, of the difference that gives K_DL
     # Pump offset in the tap-4 budget, in s: half of t_rst times the sigma of
-    # the up and down difference. The sizer aims at this fraction of it.
+    # the up and down difference. The sizer aims at this fraction of it,
+    # because 40 samples read the sigma of 1.93 % that it aimed at first as
+    # 1.90 %, against 1.8 % for the row.
     variable offset_budget 0.8e-12
-    variable sigma_aim 1.0
+    variable sigma_aim 0.85
     # The lock points span 400 MHz at ff to 600 MHz at ss, and the pump's
     # currents are matched over that VCN widened by this much at either end
     variable span_margin 0.1

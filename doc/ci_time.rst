@@ -578,6 +578,36 @@ bench adds under a second to each kit's sign-off run. The same runs read
 cap_error_pct 1.24, 1.11 and 1.40 % on SKY130 and 0.51, 0.47 and 0.57 % on
 SG13G2 at tt, ss and ff, the extracted wiring on vcn.
 
+Phase detector and charge pump
+------------------------------
+
+The detector's bench runs three transients of 15.5 ns at a 1 ps step, one
+for each case, and the pump's bench two DC sweeps of VCN, two operating
+points and a transient of 13 ns. Both run at every corner, and the pump's
+also for the 40 samples of row pump_sigma. We timed each deck once at tt
+with time(1) on the schematic netlists of dll500 on SKY130, with one
+thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs per kit
+     - Simulated ns per run
+     - CPU seconds per run at tt, SKY130
+   * - Phase detector
+     - 3
+     - 46.5
+     - 9.7
+   * - Charge pump
+     - 43
+     - 13 and two sweeps
+     - 4.5
+
+The detector costs about 0.21 CPU seconds per simulated ns at its 1 ps
+step, and the pump's 43 runs add about 3 CPU minutes to each kit's
+sign-off run, most of it the samples.
+
 k_d passes
 ----------
 

@@ -89,11 +89,6 @@ proc tulkin::cells::pfd::topology {} {
     return [concat $result $shared]
 }
 
-proc tulkin::cells::pfd::roles {} {
-    variable units
-    return [dict keys $units]
-}
-
 # SIZING
 proc tulkin::cells::pfd::sizes {kit} {
     variable units

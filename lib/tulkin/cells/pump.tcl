@@ -63,17 +63,6 @@ namespace eval tulkin::cells::pump {
     variable settle_cycles 6           ;# periods before the cycle whose charge is taken
 }
 
-proc tulkin::cells::pump::roles {} {
-    variable topology
-    set roles {}
-    foreach {name role drain gate source bulk} $topology {
-        if {$role ni $roles} {
-            lappend roles $role
-        }
-    }
-    return $roles
-}
-
 # SIZING
 # The inverters and pass gates that make each switch's two phases, at the
 # kit's logic finger

@@ -876,3 +876,21 @@ tt, ss and ff, and what the cells do about them.
        tap-8 half is drawn as the mirror image of the tap-0 half. A
        shorter reset path in the layout is still needed.
      - Rows pfd_reset, pfd_late and pfd_early, listed in signoff/pending.
+   * - L6
+     - On the extracted SG13G2 detector at ff the reset ends before the
+       output has disarmed its half, so the half sets again and the
+       pairing is lost (the bench reads -407 ps of reset pulse).
+     - serious
+     - Open. The disarm must finish inside the shortest reset pulse, or
+       the reset must also disarm the half.
+     - Rows pfd_reset, pfd_late and pfd_early on SG13G2, listed in
+       signoff/pending.
+   * - L7
+     - On SG13G2 the up current is 5.4 % under the down current at the
+       typical lock and 10.3 % at ss over the span (extracted pump), where
+       SKY130's pump stays within 2.4 %.
+     - serious
+     - Open. The mirrors of SG13G2 need their own drain voltages matched,
+       for example by a cascode or a replica of the output's drain.
+     - Rows pump_mismatch and pump_lock_mismatch on SG13G2, listed in
+       signoff/pending.

@@ -894,3 +894,13 @@ tt, ss and ff, and what the cells do about them.
        for example by a cascode or a replica of the output's drain.
      - Rows pump_mismatch and pump_lock_mismatch on SG13G2, listed in
        signoff/pending.
+   * - L8
+     - The sizer takes K_DL as the slope of the delay that k_d gives, but
+       k_d is measured with the input period at eight stage delays, so that
+       slope also carries how the period moves the delay. With the
+       reference period held, the schematic line on SKY130 gives a G of
+       0.086 at tt and 500 MHz where the sizer predicts 0.15.
+     - serious
+     - Open. K_DL must come from delays at the reference period, for
+       example k_d points at a fixed period beside each lock point.
+     - Test pump-4, listed as miss:pump-4.

@@ -50,8 +50,8 @@ test pfd-2 {the predicted reset pulse against the bench on the schematic at tt, 
 } -result {1 1}
 
 test pfd-3 {a hand calculation of one gate delay of the reset path: rstb at tt on SKY130} -body {
-    # Two 6.72 um NMOS in series pull rstb, which carries both 7.56 um pull-up
-    # gates, the NAND's own drains and 1 fF of wire, to half of 1.8 V.
+    # Two 10.08 um NMOS in series pull rstb, which carries both 11.34 um
+    # pull-up gates, the NAND's own drains and 8 fF of wire, to half of 1.8 V.
     set kit [tulkin::kit::load sky130]
     set devices [tulkin::cells::pfd::sizes $kit]
     set stages [tulkin::cells::pfd::reset_stages $kit tt $devices 3e-15]
@@ -59,9 +59,9 @@ test pfd-3 {a hand calculation of one gate delay of the reset path: rstb at tt o
     set pull [dict get $devices pfd_pull_p]
     set current [expr {[tulkin::devices::saturated_current $kit tt $nand 1.8] / 2}]
     set charge [expr {(2 * [tulkin::devices::gate_cap $kit tt $pull] + [tulkin::devices::drain_cap $kit tt $nand] \
-        + 2 * [tulkin::devices::drain_cap $kit tt [dict get $devices pfd_nand_p]] + 1e-15) * 0.9}]
-    list [dict get $nand w] [dict get $pull w] [expr {abs([dict get $stages rstb] / ($charge / $current) - 1) < 1e-9}]
-} -result {6.720 7.560 1}
+        + 2 * [tulkin::devices::drain_cap $kit tt [dict get $devices pfd_nand_p]] + 8e-15) * 0.9}]
+    list [tulkin::devices::width $nand] [tulkin::devices::width $pull] [expr {abs([dict get $stages rstb] / ($charge / $current) - 1) < 1e-9}]
+} -result {10.08 11.34 1}
 
 test pfd-4 {reset pulses just inside the window pass} -body {
     tulkin::cells::pfd::reset_check {tt 86e-12 ss 149.9e-12 ff 50.1e-12}

@@ -77,8 +77,8 @@ test pump-4 {G against a simulation of the schematic line at the typical lock pl
     set current [expr {[dict get $skySizing predict pump_ua] * 1e-6}]
     set capacitance [expr {[dict get $skySizing predict loopcap_pf] * 1e-12}]
     set simulated [expr {$current * $slope / $capacitance}]
-    expr {abs($simulated / 0.15 - 1) <= 0.3}
-} -result 1
+    list [format %.3f $simulated] [expr {abs($simulated / 0.15 - 1) <= 0.3}]
+} -match glob -result {* 1}
 
 # LOOP CHECK
 proc point {corner frequency gain damping} {

@@ -31,7 +31,7 @@ test target-7 {an unknown target fails} -body {
 
 test target-9 {the dll500 target names its cells in order} -body {
     dict get [tulkin::target::load dll500] cells
-} -result {stage line}
+} -result {stage line pfd pump loopcap}
 
 test target-10 {a target without cells fails} -body {
     tulkin::target::parse "fref 500e6\ntaps 8\nbits 3\n" case

@@ -46,9 +46,9 @@ namespace eval tulkin::cells::pfd {
         pfd_inv_n 1 pfd_inv_p 1
     }
     variable keeper_length 4
-    # Wiring on each node of the reset path. The first extracted detector on
-    # SKY130 took 118 ps at tt where its schematic took 83 ps, as if each
-    # node carried about 10 fF more.
+    # Wiring on each node of the reset path. The first extracted detector
+    # took 118 ps at tt where its schematic took 83 ps, as if each node
+    # carried about 10 fF more.
     variable wire_ff 8.0
     # Each gate of the reset path is driven by the ramp of the one before,
     # which in schematic runs of the detector on both kits took 1.7 to 2.2

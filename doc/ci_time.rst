@@ -608,7 +608,7 @@ The detector costs about 0.21 CPU seconds per simulated ns at its 1 ps
 step, and the pump's 43 runs add about 3 CPU minutes to each kit's
 sign-off run, most of it the samples. With the three loop cells on both
 kits, .ci/run on a clean clone with an empty HOME took 972 s of wall time
-on 8 cores shared with other simulations (commit 56b1a4d's tree, before
+on 8 cores shared with other simulations (commit 8d7366e, before
 this note). The CPU seconds of that run were not recorded.
 
 k_d passes

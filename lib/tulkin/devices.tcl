@@ -66,14 +66,24 @@ proc tulkin::devices::current_sigma {kit corner size vgs} {
     return [expr {$gmid * [threshold_sigma $kit $size]}]
 }
 
-# gm/ID of a saturated device that carries CURRENT, with half the supply
-# across it
-proc tulkin::devices::gm_id {kit corner size current} {
+# Gate voltage of a saturated device that carries CURRENT, with half the
+# supply across it
+proc tulkin::devices::bias_voltage {kit corner size current} {
     set vdd [corner_vdd $kit $corner]
     set table [table $kit $corner [dict get $size type]]
-    set l [dict get $size l]
-    set vgs [tulkin::lookup::vgs_for $table id_w [expr {$current / [width $size]}] l $l vds [expr {$vdd / 2}]]
-    return [tulkin::lookup::value $table gm_id l $l vgs $vgs vds [expr {$vdd / 2}]]
+    return [tulkin::lookup::vgs_for $table id_w [expr {$current / [width $size]}] l [dict get $size l] vds [expr {$vdd / 2}]]
+}
+
+# A column of the tables for that device at that bias
+proc tulkin::devices::biased {kit corner size current column} {
+    set vdd [corner_vdd $kit $corner]
+    set table [table $kit $corner [dict get $size type]]
+    set vgs [bias_voltage $kit $corner $size $current]
+    return [tulkin::lookup::value $table $column l [dict get $size l] vgs $vgs vds [expr {$vdd / 2}]]
+}
+
+proc tulkin::devices::gm_id {kit corner size current} {
+    return [biased $kit $corner $size $current gm_id]
 }
 
 # The kit's threshold mismatch over the whole gate area, times its own

@@ -96,9 +96,7 @@ proc tulkin::cells::pump::sigma {kit devices current} {
 # PMOS diode of the up mirror, at a corner's current and VCN
 proc tulkin::cells::pump::headroom {kit corner devices current vcn} {
     set vdd [corner_vdd $kit $corner]
-    set diode [dict get $devices pump_mirror_p]
-    set table [table $kit $corner pmos]
-    set vsg [tulkin::lookup::vgs_for $table id_w [expr {$current / [width $diode]}] l [dict get $diode l] vds [expr {$vdd / 2}]]
+    set vsg [bias_voltage $kit $corner [dict get $devices pump_mirror_p] $current]
     set replica [dict get $devices pump_replica]
     set threshold [tulkin::lookup::value [table $kit $corner nmos] vt l [dict get $replica l] vgs $vcn vds [expr {$vdd / 2}]]
     return [expr {$vdd - $vsg - max($vcn - $threshold, 0.0)}]
@@ -180,11 +178,7 @@ proc tulkin::cells::pump::pole {kit corner devices current} {
 
 # Gate capacitance of a saturated device that carries CURRENT
 proc tulkin::cells::pump::biased_gate {kit corner size current} {
-    set vdd [corner_vdd $kit $corner]
-    set table [table $kit $corner [dict get $size type]]
-    set l [dict get $size l]
-    set vgs [tulkin::lookup::vgs_for $table id_w [expr {$current / [width $size]}] l $l vds [expr {$vdd / 2}]]
-    return [expr {[tulkin::lookup::value $table cgg_w l $l vgs $vgs vds [expr {$vdd / 2}]] * [width $size]}]
+    return [expr {[biased $kit $corner $size $current cgg_w] * [width $size]}]
 }
 
 # The share of K_DL that follows VCN at once. A step of VCN reaches the tail

@@ -877,14 +877,16 @@ tt, ss and ff, and what the cells do about them.
        shorter reset path in the layout is still needed.
      - Rows pfd_reset, pfd_late and pfd_early, listed in signoff/pending.
    * - L6
-     - On the extracted SG13G2 detector at ff the reset ends before the
-       output has disarmed its half, so the half sets again and the
-       pairing is lost (the bench reads -407 ps of reset pulse).
+     - The extracted detector loses its pairing when the reset ends before
+       the output has disarmed its half, so the half sets again. This
+       happens on SG13G2 at ff with tap 8 on time (the bench reads -407 ps
+       of reset pulse), and on SKY130 at ff with tap 8 early by 100 or
+       300 ps and at tt at 400 MHz with the pump on its outputs.
      - serious
      - Open. The disarm must finish inside the shortest reset pulse, or
        the reset must also disarm the half.
-     - Rows pfd_reset, pfd_late and pfd_early on SG13G2, listed in
-       signoff/pending.
+     - Rows pfd_reset, pfd_late and pfd_early on SG13G2 and row lock_range
+       on SKY130, listed in signoff/pending.
    * - L7
      - On SG13G2 the up current is 5.4 % under the down current at the
        typical lock and 10.3 % at ss over the span (extracted pump), where
